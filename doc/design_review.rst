@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was put to reviewers before any design work. They had no part in it and were given only the requirements and the plan. Their task was to break it: they worked concrete cases through it at the worst corner (headroom, range, stability and start-up, with real loads and parasitics), recomputed its budgets and reported a fault only when they could show a failing case. The first review produced findings 1 to 11, worked with ngspice and the kit's models, and each fix is now part of the plan. The second set of cases, C1 to C4, was found by reading the plan and the specification, without simulation. Afterwards we ran the shortest simulation that can show each of them today, where one exists. The decks, commands and figures are in ``doc/review_runs/``.
+
+Each row names the test or run that covers it. Most are not built yet, and such a row names the step of the plan that brings it. Until then the item stands on ``signoff/pending``. Nothing here is claimed to pass. The second review's rows start with their status: fixed, already handled, not built yet (the rule goes into the plan's step and onto the pending list), still open, or wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 32 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - Bodies at VNEG put 2.1 V (2.6 V at ff_cold) between gate and body of an on switch, against VGB_MAX = 1.6 V of sg13_lv_nmos. The 3.3 V driver devices reach VDB = 2.6 V against 1.6 V. ngspice warns only with the SOA flag on, and signoff does not judge device voltages.
+     - high
+     - Bodies through rhigh to VSS. Driver output devices stacked (see C4). Every bench sets the SOA flag and prints ``soa_violations``, held at zero by a ``device_voltages`` row in each configuration.
+     - SOA count tests in ``tests/test_soa.py`` and the ``switch_device_voltages`` row of ``signoff/dsa.toml`` (switch cell step). See the note below on counting.
+   * - 2
+     - A code change dumps 1.1 to 1.3 pC of gate charge into VNEG. A 10 pF reservoir rises to -0.948 V at ss_hot and a 5 pF one to -0.874 V at ss_hot_capmin, so ``pumped_rail_in_system`` fails while the pump's own bench passes.
+     - high
+     - Reservoir sized for the worst change, 8 pF or more. Frame rate times that charge added to the pump load (see C2). Falling gates may step through VSS.
+     - A 1.3 pC step in the ``pump`` bench (charge pump step). ``cosim`` at ss_hot and ff_cold in ``signoff run signoff/dsa_top.toml`` (gate driver and co-simulation step). Both on signoff/pending (``cpump:*``, ``dsa_top:*``).
+   * - 3
+     - Return loss of 8 dB has under 1 dB of room without inductors. Schematic chains reach 8.0 to 8.5 dB at the worst corner, and 10 fF of wiring per path end brings 7.4 dB at ff_cold.
+     - high
+     - Return loss is a constraint from the equation stage on. 3 fF of wiring per RF node, narrow lines with no mesh under them, shunt widths per cell, optional end pads (see C3). The own spiral-inductor model comes forward after three recorded attempts.
+     - ``signoff run signoff/dsa.toml`` prints ``spdt.wiring_fF`` and ``dpdt.wiring_fF`` (switch cell step). This pex figure is the whole cell's wiring capacitance, so it bounds every RF port's share but does not split it by port. The code-0 return-loss test (8.3 dB or more at ss_hot and ff_cold, 16 GHz) comes with the bit cell step, then ``sp64`` with the core step.
+   * - 4
+     - A co-simulation with a 14 GHz tone takes about 3 h per corner, and comparing with the ideal A(0) + 0.5 dB x code flags 17 codes of a chain whose RMS error passes.
+     - high
+     - No tone in the transient. The settled gate and rail voltages of each frame set DC sources on a separate extracted ``dsa_core``, and ``sp`` compares it with the code sent, simulated the same way at the same corner.
+     - ``cosim`` in ``signoff run signoff/dsa_top.toml``, timed at ss_hot, with 0 code errors on the clean copy and 1 or more with the swapped-SPI fault (gate driver and co-simulation step, ``dsa_top:*``).
+   * - 5
+     - With the isolbox ring tied straight to VDD, the isolbox junction grounds the floating body at RF, and a 64 um switch at tt goes from 0.98 dB to 3.0 dB on. Magic drops the junctions, and LVS does not see whether a ring or tap reaches its supply.
+     - high
+     - Ring and nBuLay through rhigh to VDD. signoff's LVS takes no isolbox in the schematic and Magic extracts none, so the junctions are added back by an own bench on the extracted netlist with one ``isolbox`` per drawn isolbox, under a ``tool:`` row on signoff/pending. An own check that every ring and tap reaches its port.
+     - Own junction bench ``make junctions``, which prints the on-state loss of a 64 um switch with and without the isolbox junctions. Well-tie check ``tests/test_wellties.py``, which must fail the planted floating ring ``tests/faults/floating_ring.patch``.
+   * - 6
+     - The optimiser may reorder the steered bits while a hand-written decoder keeps the default order. With the order 16-8-2-4, code 4 gives 8 dB.
+     - medium
+     - One decode table generated from the sized design, read by the netlister, the benches, XSPICE and Verilog.
+     - For all 24 orders, the selected paths add up to 0.5 dB x code (core step, ``dsa:*``).
+   * - 7
+     - Wiring that belongs to no cell fails the 2 degree cascade row. 2 fF per path end at the top level moves S21 by 2.65 degrees at ss_hot.
+     - high
+     - The cells of ``dsa_core`` abut at their ports, and the chain has no RF shapes of its own.
+     - A layout test of ``dsa_core`` and the ``cascade`` bench (core step, ``dsa:*``, ``telstep:invariant:cascade``).
+   * - 8
+     - A 16 dB bit at 15.45 dB passes RMS amplitude error (0.39 dB) but makes the step from 31 to 32 negative and fails ``monotonic_attenuation``, with no margin left for Monte Carlo.
+     - medium
+     - Benches print ``min_step_db``, and the optimiser holds it at 0.1 dB or more at every corner.
+     - Synthetic S21 cases in ``tests/cases/``, one just past the guard accepted and one just short rejected (figures step, then optimiser step, ``telstep:invariant:monotonic``).
+   * - 9
+     - With a quarter of its Cf, a pump at -0.905 V or one that never reaches -0.9 V crashes the post script for want of ``startup_us``, and signoff counts a crash as an error, not a catch. A pump with f x Cf above about 25 uA/V stays below -0.9 V with a quarter of its Cf.
+     - medium
+     - Post scripts print every figure, an unreached one as a failing value, and exit non-zero only on broken data. Cf is sized for area, and the equation stage checks that the quarter-Cf case sits 30 mV or more above -0.9 V. The reservoir carries code changes.
+     - Unit cases of the post script at -0.85 V and -0.905 V. ``signoff run signoff/cpump.toml --only faults`` must name the catch (charge pump step, ``cpump:*``).
+   * - 10
+     - The RF benches drove off gates at -0.9 V only, yet a deeper rail is not always kinder. With bodies at VNEG, phase error rose from 5.05 to 5.25 degrees at tt at -1.14 V.
+     - medium
+     - The RF benches run both -0.9 V and the corner's deepest rail and report the worse.
+     - ``sp64`` at both gate levels at every corner (core step, ``dsa:*``).
+   * - 11
+     - OpenVAF's ``absdelay`` crashes ngspice's AC analysis, so a Verilog-A model built on delays cannot be compared in ``sp``.
+     - low
+     - Phase from lumped sections.
+     - The Verilog-A model against the Touchstone tables at 12, 14 and 16 GHz (views step, ``telstep:views:veriloga``).
+   * - C1
+     - Only the switch cells get the isolbox junctions back. The Touchstone tables and the core's binding RF rows would come from Magic's netlist without them, which is optimistic by about 0.1 dB of return loss per fF where return loss has no room.
+     - high
+     - Not built yet. Rule for the core, charge pump, gate driver and views steps: every cell with an isolbox (``dsa_core``, ``cpump``, ``gdrv``, ``dsa_top``) is simulated on its extracted netlist plus one ``isolbox`` per drawn isolbox, and the Touchstone tables are written from that netlist. Where signoff judges a row on Magic's netlist alone, the own bench runs it again with the junctions and must meet it too.
+     - None yet, since none of these cells exists (core and views steps, ``telstep:review:table:case_isolbox``).
+   * - C2
+     - No frame rate is fixed. At 20 MHz SCLK (about 2.9 M frames/s), 1.1 to 1.3 pC per frame adds 3.2 to 3.8 uA to VNEG. With f x Cf capped at 25 uA/V, this load plus 1 uA costs 168 to 192 mV against 180 mV of headroom at 1.08 V.
+     - high
+     - Not built yet. Rule for the charge pump and co-simulation steps: the spec holds the pump clock and a minimum frame interval, and the pump is sized for 1 uA plus the worst charge over that interval. That interval, the VSS step of the drivers and f x Cf are chosen together so that the quarter-Cf case of finding 9 still fails at 1 uA. ``cosim`` runs back-to-back worst frames at the interval, and the datasheet prints both keys.
+     - Hand calculation from the case's figures only, since no pump exists (charge pump and co-simulation steps, ``telstep:review:table:case_frame_rate``).
+   * - C3
+     - A 0.5 dB end pad needs 1.44 ohm series arms. In rppd this is 138.9 um x 0.5 um with 24.0 fF of model capacitance, and the pad then lowers return loss instead of raising it.
+     - high
+     - Not built yet. Rule for the bit cell and optimiser steps: the pad's series arms are rsil (8.68 um x 0.5 um at tt, 1.56 fF), the shunt arm rppd, both sized from the whole model. Every return-loss run of a pad uses the kit's resistor subcircuits, never ideal resistors.
+     - ``doc/review_runs/pad_0p5db_tt.cir``, run 2026-12-19 at tt and 16 GHz behind a load of 8.0 dB return loss, worst load phase: ideal arms 9.00 dB at 0.500 dB loss, rppd arms 6.97 dB at 0.563 dB, rsil arms 8.83 dB at 0.502 dB. Wiring and the heads' Metal1 are not in the model. Pad cells come with the bit cell step (``telstep:review:table:case_pads``).
+   * - C4
+     - Stacking alone does not keep the gate driver's output devices within 1.6 V of their bodies (VDB_MAX and VSB_MAX of the 3.3 V models). At ff_cold the output swings from 1.32 V to -1.25 V, and with shared wells at the rails the upper device of each half sees the whole swing to its body.
+     - high
+     - Not built yet. Rule for the gate driver step: each stacked output device sits in its own well tied to its own source, a switch holds the middle node at VSS while that half of the stack is off, and one driver is proved at ff_cold with no SOA warning after the initial solution.
+     - ``doc/review_runs/gdrv_stack_ffcold.cir``, run 2026-12-19 at ff_cold: shared wells give VDB of 2.574 V (NMOS) and 2.572 V (PMOS). Wells tied to own sources, without the hold switch, settle at 1.32 V and 1.49 V but reach 2.24 V and 2.32 V at the edges. Gate driver step (``telstep:review:table:case_gdrv_wells``).
+
+Counting SOA warnings
+---------------------
+
+The PSP models print their SOA warning at every evaluation, including the Newton iterations of the operating point, where trial voltages reach hundreds of volts. In the control run of ``gdrv_stack_ffcold.cir`` (VNEG and the low gate swing at -0.2 V, 2026-12-19) ngspice printed 427 warning lines, none after the initial transient solution, while the largest converged VDB was 1.53 V. The violating run also held six lines of trial values inside the transient. A count over the whole log therefore fails a bench that stays within its limits, so ``soa_violations`` must be counted after the initial solution, and a warning that no converged point confirms must not decide the row.

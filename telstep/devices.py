@@ -1,0 +1,13 @@
+# Bias resistors of every switch: rhigh, about 15 kOhm at tt and 11 kOhm at bcs,
+# so the gate, body and ring float at RF.
+BIAS_RES_W_UM = 0.5
+BIAS_RES_L_UM = 5.0
+
+SWITCH_CELLS = ("sw_series", "sw_shunt", "spdt", "dpdt")
+
+PORTS = {
+    "sw_series": ("A", "Z", "G", "VDD", "VSS"),
+    "sw_shunt": ("A", "G", "VDD", "VSS"),
+    "spdt": ("C", "P0", "P1", "G0", "G1", "GS0", "GS1", "VDD", "VSS"),
+    "dpdt": ("A", "B", "C", "D", "GAC", "GAD", "GBC", "GBD", "GSA", "GSB", "GSC", "GSD", "VDD", "VSS"),
+}

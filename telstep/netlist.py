@@ -1,0 +1,64 @@
+import argparse
+import os
+import sys
+import tempfile
+
+import jinja2
+
+from telstep import devices, spec as specfile
+
+_env = jinja2.Environment(loader=jinja2.PackageLoader("telstep", "templates"),
+                          undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def _num(value):
+    return f"{value:g}"
+
+
+def render_cells(spec, source):
+    """Netlist text of every switch cell, keyed by cell name."""
+    sw = spec.switch
+    common = {"source": source, "length": _num(sw.gate_length_um),
+              "bias_w": _num(devices.BIAS_RES_W_UM), "bias_l": _num(devices.BIAS_RES_L_UM)}
+    texts = {}
+    for cell, shunt, width, fingers in (("sw_series", False, sw.series_width_um, sw.series_fingers),
+                                        ("sw_shunt", True, sw.shunt_width_um, sw.shunt_fingers)):
+        texts[cell] = _env.get_template("switch.spice.j2").render(
+            cell=cell, ports=devices.PORTS[cell], shunt=shunt, width=_num(width), fingers=fingers, **common)
+    for cell in ("spdt", "dpdt"):
+        texts[cell] = _env.get_template(f"{cell}.spice.j2").render(source=source)
+    return texts
+
+
+def write_atomic(path, text):
+    """Write through a temporary name, so an interrupted run leaves the old file whole."""
+    folder = os.path.dirname(path) or "."
+    os.makedirs(folder, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".tmp_")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="telstep netlist")
+    parser.add_argument("spec", nargs="?", default="spec/ku_dsa.toml")
+    parser.add_argument("--out", default="cells")
+    args = parser.parse_args(argv)
+    try:
+        spec = specfile.load(args.spec)
+    except specfile.SpecError as error:
+        print(error, file=sys.stderr)
+        return 1
+    for cell, text in render_cells(spec, args.spec).items():
+        write_atomic(os.path.join(args.out, f"{cell}.spice"), text)
+        print(f"wrote {args.out}/{cell}.spice")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,6 @@
+pdk = "ihp-sg13g2"
+
+[band
+low_ghz = 12.0
+high_ghz = 16.0
+z0_ohm = 50.0
