@@ -1,0 +1,96 @@
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from telstep.metrics import MeasureError, loss_db, soa_violations, y_from_s
+
+# wrdata columns of benches/switch.sp, in order
+SWITCH_NODES = ("c", "p0", "p1", "a", "cc", "d", "on_a", "on_z", "off_a", "off_z")
+SWITCH_LEVELS = ("mid", "deep")     # off gates at -0.9 V and at -vdd
+BAND_POINTS = 17
+CENTRE_HZ = 14e9
+
+
+def read_wrdata(path, names):
+    """Complex node voltages written by ngspice's wrdata: frequency, real, imaginary per vector."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing raw data {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"unparsed raw data {path}: {error}") from error
+    if table.shape[1] != 3 * len(names):
+        raise MeasureError(f"{path}: {table.shape[1]} columns, expected {3 * len(names)}")
+    if table.shape[0] != BAND_POINTS:
+        raise MeasureError(f"{path}: {table.shape[0]} frequencies, expected {BAND_POINTS}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    freq = table[:, 0]
+    return freq, {name: table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k, name in enumerate(names)}
+
+
+def switch_figures(folder):
+    """Figures of the switch bench, each the worse of the two off-gate levels."""
+    per_level = []
+    for level in SWITCH_LEVELS:
+        freq, drive1 = read_wrdata(os.path.join(folder, f"switch_{level}_1.txt"), SWITCH_NODES)
+        _, drive2 = read_wrdata(os.path.join(folder, f"switch_{level}_2.txt"), SWITCH_NODES)
+
+        # a driven port reads 1 + S(k,k), every other port S(j,k)
+        spdt_rl = np.minimum(loss_db(drive1["c"] - 1), loss_db(drive2["p0"] - 1))
+        dpdt_rl = np.minimum(loss_db(drive1["a"] - 1), loss_db(drive2["cc"] - 1))
+        centre = int(np.argmin(np.abs(freq - CENTRE_HZ)))
+        omega = 2 * math.pi * freq[centre]
+        y_on = y_from_s(drive1["on_a"] - 1, drive1["on_z"], drive2["on_a"], drive2["on_z"] - 1)[centre]
+        y_off = y_from_s(drive1["off_a"] - 1, drive1["off_z"], drive2["off_a"], drive2["off_z"] - 1)[centre]
+        per_level.append({
+            "spdt_il_db": loss_db(drive1["p0"]).max(),
+            "spdt_iso_db": loss_db(drive1["p1"]).min(),
+            "spdt_rl_db": spdt_rl.min(),
+            "dpdt_il_db": loss_db(drive1["cc"]).max(),
+            "dpdt_iso_db": loss_db(drive1["d"]).min(),
+            "dpdt_rl_db": dpdt_rl.min(),
+            "series_il_db": loss_db(drive1["on_z"]).max(),
+            "series_ron_ohm": (-1 / y_on[1, 0]).real,
+            "series_coff_ff": (-y_off[1, 0]).imag / omega * 1e15,
+        })
+    worse = {"spdt_il_db": max, "spdt_iso_db": min, "spdt_rl_db": min, "dpdt_il_db": max,
+             "dpdt_iso_db": min, "dpdt_rl_db": min, "series_il_db": max, "series_ron_ohm": max,
+             "series_coff_ff": max}
+    figures = {name: pick(level[name] for level in per_level) for name, pick in worse.items()}
+    figures["series_ron_coff_fs"] = figures["series_ron_ohm"] * figures["series_coff_ff"]
+    return figures
+
+
+BENCHES = {"switch": switch_figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m telstep.measure")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--log", help="ngspice output (default DIR/run.log)")
+    args = parser.parse_args(argv)
+    if not args.dir:
+        print("measure: no run folder (--dir or $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    log = args.log or os.path.join(args.dir, "run.log")
+    try:
+        figures = BENCHES[args.bench](args.dir)
+        if not os.path.isfile(log):
+            raise MeasureError(f"missing ngspice log {log}")
+        with open(log, errors="replace") as stream:
+            figures["soa_violations"] = soa_violations(stream.read())
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
