@@ -1,8 +1,8 @@
 SPEC ?= spec/ku_dsa.toml
 PYTHON ?= python3
-CONFIGS := dsa
+CONFIGS := dsa cpump dsa_top
 
-.PHONY: all netlists layouts extract junctions signoff test clean
+.PHONY: all netlists layouts extract junctions welltie signoff test clean
 
 all: netlists layouts signoff
 
@@ -12,17 +12,24 @@ netlists:
 layouts:
 	$(PYTHON) -m telstep.layout $(SPEC)
 
-extract: layouts
-	signoff extract signoff/dsa.toml
+extract: netlists layouts
+	signoff extract signoff/dsa.toml sw_series sw_shunt spdt dpdt
 
 junctions: extract
 	$(PYTHON) -m telstep.junctions
 
+# every configuration runs; one that ends in FAIL or ERROR fails the target
 signoff: netlists layouts
-	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
+	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
-test: netlists layouts
+welltie: layouts
+	$(PYTHON) -m telstep.welltie
+
+# pytest comes first, so that it compares the committed netlists before they are rewritten
+test:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-build-isolation -e .
 	$(PYTHON) -m pytest -q
+	$(MAKE) welltie
 	$(MAKE) junctions
 	$(MAKE) signoff
 

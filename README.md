@@ -1,0 +1,38 @@
+# Telstep
+
+Telstep sizes, draws and signs off a 6-bit digital step attenuator for 12 to 16 GHz (0.5 dB steps, 31.5 dB range) and the negative charge pump that biases its switches, on IHP SG13G2 with the 1.2 V devices. A TOML spec goes in. Sized SPICE netlists, KLayout layouts built from the kit's SG13_dev PCells, and the sign-off of every cell on its extracted netlist come out.
+
+The first cells are built: the series and shunt switches (`sw_series`, `sw_shunt`), the SPDT and the DPDT. Each switch is an sg13_lv_nmos at L = 0.13 um in its own isolbox, with its gate behind rhigh from the gate line, its body behind rhigh to VSS and its isolbox ring behind rhigh to VDD. Everything that is not built or not met yet is listed in `signoff/pending`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | netlists and layouts from `spec/ku_dsa.toml`, then `signoff run` on each configuration |
+| `make test` | installs the Python packages that are missing, runs pytest, the own junction bench and every signoff configuration |
+
+Other targets: `make netlists` (writes `cells/*.spice`), `make layouts` (writes `build/gds/`), `make junctions` (extracts the switch cells and reruns the switch bench with the isolbox junctions), `make signoff`.
+
+## Sign-off
+
+Sign-off is the command `signoff`, which the project needs installed (`signoff help`). It runs the kit's DRC and LVS, extracts parasitics and runs the benches of `benches/` on the extracted netlists at tt, ss_hot and ff_cold, against the limits in `signoff/*.limits.toml`. The configurations are `signoff/dsa.toml`, `signoff/cpump.toml` and `signoff/dsa_top.toml`. A cell is signed off only where the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
+
+signoff's LVS takes no isolbox in a schematic and Magic's extraction has none, so the benches that signoff runs see the switches without the isolbox junctions. `make junctions` adds one kit `isolbox` per drawn isolbox to Magic's netlist and runs the switch bench again at every corner, with and without the junctions. A row on `signoff/pending` keeps this open. LVS does not look at whether a ring or a tap reaches its supply either, so `python3 -m telstep.welltie` checks that on the drawn layout.
+
+## Requirements
+
+- IHP SG13G2 under `$PDK_ROOT` (`ihp-sg13g2`), with its ngspice models and KLayout PCells.
+- ngspice 45, KLayout's Python module, Magic and netgen (through `signoff`).
+- Python 3.11 with numpy, scipy, scikit-rf, jinja2, optuna, klayout, matplotlib and pytest (`pip install -e .`).
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `spec/` | input specs (`ku_dsa.toml` is the default) |
+| `telstep/` | the package: spec reader, netlister and templates, layout generators, ngspice runner, bench post scripts |
+| `cells/` | generated netlists, one per cell |
+| `benches/` | ngspice decks for sign-off |
+| `signoff/` | configurations, locked limits, the pending list |
+| `doc/` | design review and review runs |
+| `tests/` | pytest; `cases/` written here, `fixtures/` from elsewhere, `faults/` planted test bugs |
