@@ -1,8 +1,9 @@
 SPEC ?= spec/ku_dsa.toml
 PYTHON ?= python3
+PACKAGES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 CONFIGS := dsa cpump dsa_top
 
-.PHONY: all netlists layouts extract junctions welltie signoff test clean
+.PHONY: all install netlists layouts extract junctions welltie signoff test clean
 
 all: netlists layouts signoff
 
@@ -25,9 +26,11 @@ signoff: netlists layouts
 welltie: layouts
 	$(PYTHON) -m telstep.welltie
 
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+
 # pytest comes first, so that it compares the committed netlists before they are rewritten
-test:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-build-isolation -e .
+test: install
 	$(PYTHON) -m pytest -q
 	$(MAKE) welltie
 	$(MAKE) junctions
