@@ -31,10 +31,10 @@ def _log(name):
 
 def test_lines_before_marker_and_repeats_count_once():
     # the 1.9 V line sits before the marker; three pairs follow, one of them twice
-    assert soa_violations(_log("repeated.log")) == 3
+    assert soa_violations(_log("repeated.out")) == 3
 
 
-@pytest.mark.parametrize("name", ["garbled.log", "no_marker.log", "stepping.log"])
+@pytest.mark.parametrize("name", ["garbled.out", "no_marker.out", "stepping.out"])
 def test_broken_log_fails(name):
     with pytest.raises(MeasureError):
         soa_violations(_log(name))
