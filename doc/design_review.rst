@@ -18,7 +18,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - Bodies at VNEG put 2.1 V (2.6 V at ff_cold) between gate and body of an on switch, against VGB_MAX = 1.6 V of sg13_lv_nmos. The 3.3 V driver devices reach VDB = 2.6 V against 1.6 V. ngspice warns only with the SOA flag on, and signoff does not judge device voltages.
      - high
      - Bodies through rhigh to VSS. Driver output devices stacked (see C4). Every bench sets the SOA flag and prints ``soa_violations``, held at zero by a ``device_voltages`` row in each configuration.
-     - SOA count tests in ``tests/test_soa.py`` and the ``switch_device_voltages`` row of ``signoff/dsa.toml`` (switch cell step). See the note below on counting.
+     - ``tests/test_soa.py``: one sg13_lv_nmos at 1.61 V gate to body counts 3 warnings, at 1.59 V none, and a garbled log, a log without the marker and a log with stepping after it fail. The ``switch_device_voltages`` row of ``signoff/dsa.toml`` held 0 at tt, ss_hot and ff_cold, with off gates at -0.9 V and at -vdd (``signoff run signoff/dsa.toml``, 2026-12-19). See the note below on counting.
    * - 2
      - A code change dumps 1.1 to 1.3 pC of gate charge into VNEG. A 10 pF reservoir rises to -0.948 V at ss_hot and a 5 pF one to -0.874 V at ss_hot_capmin, so ``pumped_rail_in_system`` fails while the pump's own bench passes.
      - high
@@ -28,7 +28,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - Return loss of 8 dB has under 1 dB of room without inductors. Schematic chains reach 8.0 to 8.5 dB at the worst corner, and 10 fF of wiring per path end brings 7.4 dB at ff_cold.
      - high
      - Return loss is a constraint from the equation stage on. 3 fF of wiring per RF node, narrow lines with no mesh under them, shunt widths per cell, optional end pads (see C3). The own spiral-inductor model comes forward after three recorded attempts.
-     - ``signoff run signoff/dsa.toml`` prints ``spdt.wiring_fF`` and ``dpdt.wiring_fF`` (switch cell step). This pex figure is the whole cell's wiring capacitance, so it bounds every RF port's share but does not split it by port. The code-0 return-loss test (8.3 dB or more at ss_hot and ff_cold, 16 GHz) comes with the bit cell step, then ``sp64`` with the core step.
+     - ``signoff run signoff/dsa.toml`` prints ``spdt.wiring_fF`` and ``dpdt.wiring_fF``, the whole cell's wiring. Split by port from ``signoff extract`` (2026-12-19), the wiring that the spdt and dpdt add around their switch cells is 0.1 fF at spdt C, 0.9 fF at P0 and P1, 0.1 fF at dpdt A and B, and 4.8 and 5.2 fF at dpdt C and D, whose trunks cross the crossing rows. The switch cells' own buses add 2.8 to 3.2 fF per series terminal and 4.6 fF per shunt, so no RF port meets 3 fF in all. The own per-port check and the code-0 return-loss test (8.3 dB or more at ss_hot and ff_cold, 16 GHz) come with the bit cell step, then ``sp64`` with the core step.
    * - 4
      - A co-simulation with a 14 GHz tone takes about 3 h per corner, and comparing with the ideal A(0) + 0.5 dB x code flags 17 codes of a chain whose RMS error passes.
      - high
@@ -38,7 +38,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - With the isolbox ring tied straight to VDD, the isolbox junction grounds the floating body at RF, and a 64 um switch at tt goes from 0.98 dB to 3.0 dB on. Magic drops the junctions, and LVS does not see whether a ring or tap reaches its supply.
      - high
      - Ring and nBuLay through rhigh to VDD. signoff's LVS takes no isolbox in the schematic and Magic extracts none, so the junctions are added back by an own bench on the extracted netlist with one ``isolbox`` per drawn isolbox, under a ``tool:`` row on signoff/pending. An own check that every ring and tap reaches its port.
-     - Own junction bench ``make junctions``, which prints the on-state loss of a 64 um switch with and without the isolbox junctions. Well-tie check ``tests/test_wellties.py``, which must fail the planted floating ring ``tests/faults/floating_ring.patch``.
+     - ``make junctions`` (2026-12-19): the on-state loss of the 64 um switch at tt is 1.035 dB on Magic's netlist and 1.101 dB with its isolbox junctions, and the dpdt's worst return loss falls from 13.0 to 12.0 dB. The well-tie check ``python3 -m telstep.welltie`` passes every ring, body and tap of the four cells, and ``tests/test_wellties.py`` fails the planted floating ring ``tests/faults/floating_ring.patch`` in all four, which signoff's LVS passes.
    * - 6
      - The optimiser may reorder the steered bits while a hand-written decoder keeps the default order. With the order 16-8-2-4, code 4 gives 8 dB.
      - medium
@@ -93,4 +93,6 @@ Each row names the test or run that covers it. Most are not built yet, and such 
 Counting SOA warnings
 ---------------------
 
-The PSP models print their SOA warning at every evaluation, including the Newton iterations of the operating point, where trial voltages reach hundreds of volts. In the control run of ``gdrv_stack_ffcold.cir`` (VNEG and the low gate swing at -0.2 V, 2026-12-19) ngspice printed 427 warning lines, none after the initial transient solution, while the largest converged VDB was 1.53 V. The violating run also held six lines of trial values inside the transient. A count over the whole log therefore fails a bench that stays within its limits, so ``soa_violations`` must be counted after the initial solution, and a warning that no converged point confirms must not decide the row.
+The PSP models print their SOA warning at every evaluation, including the Newton iterations of the operating point, where trial voltages reach hundreds of volts. In the control run of ``gdrv_stack_ffcold.cir`` (VNEG and the low gate swing at -0.2 V, 2026-12-19) ngspice printed 427 warning lines, none after the initial transient solution, while the largest converged VDB was 1.53 V. The violating run also held six lines of trial values inside the transient. A count over the whole log therefore fails a bench that stays within its limits.
+
+``soa_violations`` is therefore counted after a marker: the bench's echo after its first ``op``, or ngspice's initial transient solution. It counts each (device, quantity) pair once. The switch bench changes gate levels and drives by ``alter``, never by ``reset``, so later analyses start from a solved point. A log in which gmin or source stepping appears after the marker fails the count, since its trial values could be counted. With the isolbox junctions in, every analysis fell back on gmin stepping. The junction bench now sets a nodeset on each ring and body at its rail, after which no stepping appears.

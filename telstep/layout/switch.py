@@ -39,16 +39,9 @@ class SwitchCell:
     rf_y: dict              # RF bus centre heights
 
 
-def _fingers(width, fingers):
-    finger = width / fingers
-    if abs(round(finger / 0.01) * 0.01 - finger) > 1e-9 or finger < 0.3:
-        raise ValueError(f"finger width {finger:.4f} um must be a multiple of 10 nm and at least 0.3 um")
-    return finger
-
-
 def draw_switch(layout, name, width, fingers, length, shunt):
     """sw_series (A to Z) or sw_shunt (A to VSS): one nmos in an isolbox, biased through rhigh."""
-    finger = _fingers(width, fingers)
+    finger = width / fingers          # on the PCell's grid: the spec reader refuses other sizes
     cell = layout.create_cell(name)
     d = Drawer(layout, cell)
     ports = {}
@@ -93,8 +86,8 @@ def draw_switch(layout, name, width, fingers, length, shunt):
     if len(gates) != fingers or len(strips) != fingers + 1:
         raise RuntimeError(f"{name}: nmos PCell gave {len(gates)} gates and {len(strips)} strips")
 
-    # gate bar below the fingers, contacted at its left end only, so the source strips
-    # can cross it on Metal1; the gate sits behind 15 kOhm, so the poly bar resistance does not matter
+    # The gate bar is contacted at its left end only, so the source strips can cross it on Metal1.
+    # Its resistance does not matter behind the 15 kOhm gate resistor.
     bar_y0, bar_y1 = ty - GATE_BAR_DROP - 0.30, ty - GATE_BAR_DROP
     for g in gates:
         d.box(GATPOLY, g.left, bar_y1 - 0.01, g.right, g.bottom + 0.01)

@@ -11,7 +11,7 @@ The first cells are built: the series and shunt switches (`sw_series`, `sw_shunt
 | `make` | netlists and layouts from `spec/ku_dsa.toml`, then `signoff run` on each configuration |
 | `make test` | installs the Python packages that are missing, runs pytest, the own junction bench and every signoff configuration |
 
-Other targets: `make netlists` (writes `cells/*.spice`), `make layouts` (writes `build/gds/`), `make junctions` (extracts the switch cells and reruns the switch bench with the isolbox junctions), `make signoff`.
+Other targets: `make netlists` (writes `cells/*.spice`), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make junctions` (extracts the switch cells and reruns the switch bench with the isolbox junctions), `make signoff`.
 
 ## Sign-off
 
@@ -23,7 +23,7 @@ signoff's LVS takes no isolbox in a schematic and Magic's extraction has none, s
 
 - IHP SG13G2 under `$PDK_ROOT` (`ihp-sg13g2`), with its ngspice models and KLayout PCells.
 - ngspice 45, KLayout's Python module, Magic and netgen (through `signoff`).
-- Python 3.11 with numpy, scipy, scikit-rf, jinja2, optuna, klayout, matplotlib and pytest (`pip install -e .`).
+- Python 3.11 with numpy, scipy, scikit-rf, jinja2, optuna, klayout, matplotlib and pytest (`make install` takes them from `pyproject.toml`).
 
 ## Layout of the repository
 
