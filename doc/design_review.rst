@@ -38,7 +38,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - With the isolbox ring tied straight to VDD, the isolbox junction grounds the floating body at RF, and a 64 um switch at tt goes from 0.98 dB to 3.0 dB on. Magic drops the junctions, and LVS does not see whether a ring or tap reaches its supply.
      - high
      - Ring and nBuLay through rhigh to VDD. signoff's LVS takes no isolbox in the schematic and Magic extracts none, so the junctions are added back by an own bench on the extracted netlist with one ``isolbox`` per drawn isolbox, under a ``tool:`` row on signoff/pending. An own check that every ring and tap reaches its port.
-     - ``make junctions`` (2026-12-19): the on-state loss of the 64 um switch at tt is 1.035 dB on Magic's netlist and 1.101 dB with its isolbox junctions, and the dpdt's worst return loss falls from 13.0 to 12.0 dB. The well-tie check ``python3 -m telstep.welltie`` passes every ring, body and tap of the four cells, and ``tests/test_wellties.py`` fails the planted floating ring ``tests/faults/floating_ring.patch`` in all four, which signoff's LVS passes.
+     - ``make junctions`` (2026-12-19): the on-state loss of the 64 um switch at tt is 1.035 dB on Magic's netlist and 1.101 dB with its isolbox junctions, and the dpdt's worst return loss falls from 13.0 to 12.0 dB. The well-tie check ``python3 -m telstep.welltie`` passes every ring, body and tap of the four cells, and ``tests/test_wellties.py`` fails the planted floating ring ``tests/faults/floating_ring.patch`` in all four. ``signoff run signoff/dsa.toml --only lvs`` on a patched copy passed LVS (2026-12-19), which is why the own check exists.
    * - 6
      - The optimiser may reorder the steered bits while a hand-written decoder keeps the default order. With the order 16-8-2-4, code 4 gives 8 dB.
      - medium

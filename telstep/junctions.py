@@ -5,9 +5,9 @@ import re
 import sys
 
 from telstep import measure, ngspice
-from telstep.metrics import MeasureError, soa_violations
+from telstep.devices import SWITCH_CELLS
+from telstep.metrics import MeasureError
 
-CELLS = ("sw_series", "sw_shunt", "spdt", "dpdt")
 BENCH_CELLS = ("sw_series", "spdt", "dpdt")
 _WELL = re.compile(r"^well_(\d+)_(\d+)_(\d+)_(\d+)_dw$")
 
@@ -74,7 +74,7 @@ def add_isolboxes(netlist_text, records):
 
 def build(extracted, gds, out):
     os.makedirs(out, exist_ok=True)
-    for cell in CELLS:
+    for cell in SWITCH_CELLS:
         try:
             with open(os.path.join(extracted, f"{cell}.spice")) as stream:
                 text = stream.read()
@@ -97,11 +97,7 @@ def bench(netlists, corner, folder, deck="benches/switch.sp"):
     with open(os.path.join(folder, "cells.spice"), "w") as stream:
         stream.write("\n".join(cells))
     text = ngspice.header(corner) + ".include cells.spice\n" + ngspice.bench_body(deck)
-    log = ngspice.run(folder, text)
-    figures = measure.switch_figures(folder)
-    with open(log, errors="replace") as stream:
-        figures["soa_violations"] = soa_violations(stream.read())
-    return figures
+    return measure.figures("switch", folder, ngspice.run(folder, text))
 
 
 def main(argv=None):

@@ -68,6 +68,16 @@ def switch_figures(folder):
 BENCHES = {"switch": switch_figures}
 
 
+def figures(bench, folder, log):
+    """Every figure of one run of a bench, with the SOA count from its ngspice log."""
+    found = BENCHES[bench](folder)
+    if not os.path.isfile(log):
+        raise MeasureError(f"missing ngspice log {log}")
+    with open(log, errors="replace") as stream:
+        found["soa_violations"] = soa_violations(stream.read())
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m telstep.measure")
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -79,15 +89,11 @@ def main(argv=None):
         return 2
     log = args.log or os.path.join(args.dir, "run.log")
     try:
-        figures = BENCHES[args.bench](args.dir)
-        if not os.path.isfile(log):
-            raise MeasureError(f"missing ngspice log {log}")
-        with open(log, errors="replace") as stream:
-            figures["soa_violations"] = soa_violations(stream.read())
+        printed = figures(args.bench, args.dir, log)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    for name, value in printed.items():
         print(f"{name} = {value:.6g}")
     return 0
 

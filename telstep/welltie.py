@@ -7,10 +7,9 @@ from collections import deque
 
 import klayout.db as db
 
+from telstep.devices import SWITCH_CELLS
 from telstep.layout.kit import (ACTIV, CONT, GATPOLY, LABEL_DATATYPE, METAL1, METAL2, METAL3, METAL4, NBULAY,
                                 NSD, NWELL, PSD, VIA1, VIA2, VIA3)
-
-CELLS = ("sw_series", "sw_shunt", "spdt", "dpdt")
 
 # GDS LAYERS
 SALBLOCK = (28, 0)
@@ -245,7 +244,7 @@ def check_cell(folder, cell):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="telstep welltie")
-    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("cells", nargs="*", default=list(SWITCH_CELLS))
     parser.add_argument("--gds", default="build/gds", help="folder with CELL.gds and CELL.isolbox.json")
     args = parser.parse_args(argv)
     failed = False

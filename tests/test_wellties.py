@@ -9,12 +9,12 @@ import klayout.db as db
 import pytest
 
 from telstep import welltie
+from telstep.devices import SWITCH_CELLS as CELLS
 from telstep.layout.kit import ACTIV, CONT, GATPOLY, LABEL_DATATYPE, METAL1, NBULAY, NSD, NWELL, PSD
 from telstep.welltie import POLYRES, SALBLOCK, WellTieError, check_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests" / "faults" / "floating_ring.patch"
-CELLS = ("sw_series", "sw_shunt", "spdt", "dpdt")
 
 
 def _build(repo, out):

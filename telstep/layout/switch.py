@@ -206,11 +206,6 @@ def _layer_boxes(layout, cell, spec):
     return [p.bbox().to_dtype(layout.dbu) for p in region.merged().each()]
 
 
-def _res_length(layout, rhigh):
-    box = rhigh.dbbox()
-    return box.height()
-
-
 def _place_res(d, rhigh, x_left, y_centre):
     """Lay an rhigh along x, its left end at x_left; return its (left, right) Metal1 heads."""
     box = rhigh.dbbox()
