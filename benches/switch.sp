@@ -3,6 +3,8 @@
 * so S(j,k) = V(j) for j /= k and S(k,k) = V(k) - 1 at the driven port k.
 * Levels and drives change by alter, never by reset, so every analysis after the first operating
 * point starts from a solved one: the SOA count then sees no Newton trial values.
+* The operating point is limited by count (ten fixed gmin and source steps, no transient op), so a
+* circuit without a solution fails in seconds instead of stepping for minutes.
 .param voff=-0.9
 .param swsoa=1
 
@@ -53,6 +55,7 @@ VDD vdd_rail 0 {vdd}
 
 .control
 set num_threads=1
+optran 1 10 10 0 0 0
 op
 echo telstep soa count from here
 

@@ -1,14 +1,17 @@
 import argparse
-import json
+import math
 import os
 import re
 import sys
+import tomllib
 
-from telstep import measure, ngspice
+from telstep import isolbox, measure, ngspice
 from telstep.devices import SWITCH_CELLS
 from telstep.metrics import MeasureError
 
+BENCH = "switch"
 BENCH_CELLS = ("sw_series", "spdt", "dpdt")
+ROW_KEYS = {"name", "figure", "min", "max", "unit", "cell", "stretch", "about", "corners", "reason"}
 _WELL = re.compile(r"^well_(\d+)_(\d+)_(\d+)_(\d+)_dw$")
 
 
@@ -40,6 +43,11 @@ def _well_point(name):
 
 def add_isolboxes(netlist_text, records):
     """Magic's netlist of a cell plus one kit isolbox for each drawn isolbox, before .ends."""
+    for record in records:
+        try:
+            isolbox.check(record, "isolbox records")
+        except isolbox.RecordError as error:
+            raise JunctionError(str(error)) from error
     lines = netlist_text.splitlines()
     nets = _nets(lines)
     wells = {name: _well_point(name) for name in nets if _well_point(name)}
@@ -78,9 +86,8 @@ def build(extracted, gds, out):
         try:
             with open(os.path.join(extracted, f"{cell}.spice")) as stream:
                 text = stream.read()
-            with open(os.path.join(gds, f"{cell}.isolbox.json")) as stream:
-                records = json.load(stream)
-        except (OSError, json.JSONDecodeError) as error:
+            records = isolbox.read(os.path.join(gds, f"{cell}.isolbox.json"))
+        except (OSError, isolbox.RecordError) as error:
             raise JunctionError(f"{cell}: {error}") from error
         joined, added = add_isolboxes(text, records)
         with open(os.path.join(out, f"{cell}.spice"), "w") as stream:
@@ -100,29 +107,92 @@ def bench(netlists, corner, folder, deck="benches/switch.sp"):
     return measure.figures("switch", folder, ngspice.run(folder, text))
 
 
+def _toml(path):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise JunctionError(f"can't read {path}: {error}") from error
+
+
+def configuration(path):
+    """Corners and switch-bench rows of a signoff configuration and the files it includes."""
+    files = [_toml(path)]
+    include = files[0].get("include", [])
+    for name in [include] if isinstance(include, str) else include:
+        files.append(_toml(name))
+    corners = {corner["name"]: corner for data in files for corner in data.get("corner", [])}
+    if not corners:
+        raise JunctionError(f"{path}: no corners")
+    rows = [row for data in files for row in data.get("spec", [])
+            if isinstance(row, dict) and str(row.get("figure", "")).startswith(BENCH + ".")]
+    if not rows:
+        raise JunctionError(f"{path}: no row on the {BENCH} bench")
+
+    # a row that this run can't judge as signoff would (mismatch samples, sweeps) stops it
+    for row in rows:
+        unknown = set(row) - ROW_KEYS
+        if unknown:
+            raise JunctionError(f"{path}: row {row.get('name')}: {', '.join(sorted(unknown))} not judged here")
+        bounds = [row[key] for key in ("min", "max") if key in row]
+        if not bounds or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in bounds):
+            raise JunctionError(f"{path}: row {row.get('name')}: no numeric min or max")
+        if not set(row.get("corners", corners)) <= set(corners):
+            raise JunctionError(f"{path}: row {row.get('name')}: unknown corner in {row['corners']}")
+    return corners, rows
+
+
+def judge(rows, results):
+    """Lines for every row at every corner of the joined run, and whether a binding row missed."""
+    lines, missed = [], False
+    for row in rows:
+        figure = row["figure"].split(".", 1)[1]
+        for corner, figures in results.items():
+            if corner not in row.get("corners", results):
+                continue
+            if figure not in figures:
+                raise JunctionError(f"row {row['name']}: the run at {corner} gave no {figure}")
+            value = figures[figure]
+            bound = " and ".join(f"at {word} {row[key]:g}" for key, word in (("min", "least"), ("max", "most"))
+                                 if key in row)
+            ok = (math.isfinite(value) and value >= row.get("min", -math.inf) and value <= row.get("max", math.inf))
+            kind = "stretch" if row.get("stretch") else "binding"
+            verdict = "pass" if ok else ("missed" if kind == "stretch" else "FAIL")
+            lines.append(f"{verdict:6} {kind} {row['name']} at {corner}: {figure} = {value:.4g} ({bound})")
+            missed |= not ok and kind == "binding"
+    return lines, missed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m telstep.junctions")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="build/junctions")
     parser.add_argument("--runs", default="runs/junctions")
-    parser.add_argument("--limits", default="signoff/dsa.limits.toml")
+    parser.add_argument("--config", default="signoff/dsa.toml")
     args = parser.parse_args(argv)
     try:
+        corners, rows = configuration(args.config)
         build(args.extracted, args.gds, args.out)
-        rows = []
-        for name, corner in ngspice.corners(args.limits).items():
-            bare = bench(args.extracted, corner, os.path.join(args.runs, name, "bare"))
-            joined = bench(args.out, corner, os.path.join(args.runs, name, "junctions"))
-            rows.append((name, bare, joined))
+        bare, joined = {}, {}
+        for name, corner in corners.items():
+            bare[name] = bench(args.extracted, corner, os.path.join(args.runs, name, "bare"))
+            joined[name] = bench(args.out, corner, os.path.join(args.runs, name, "junctions"))
+        lines, missed = judge(rows, joined)
     except (JunctionError, ngspice.RunError, MeasureError, OSError) as error:
         print(f"junctions: {error}", file=sys.stderr)
         return 1
+
     print("| corner | figure | Magic's netlist | with isolbox junctions |")
     print("|---|---|---|---|")
-    for name, bare, joined in rows:
-        for figure in joined:
-            print(f"| {name} | {figure} | {bare[figure]:.4g} | {joined[figure]:.4g} |")
+    for name in corners:
+        for figure in joined[name]:
+            print(f"| {name} | {figure} | {bare[name][figure]:.4g} | {joined[name][figure]:.4g} |")
+    print(f"\nrows of {args.config} on the joined netlists:")
+    print("\n".join(lines))
+    if missed:
+        print("junctions: a binding row missed with the isolbox junctions", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -2,21 +2,16 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+# operating point bounded by count: Newton, fixed gmin and source ladders, no transient op
+COUNT_LIMITS = re.compile(r"^\s*optran\s+1\s+([2-9]|[1-9]\d+)\s+([2-9]|[1-9]\d+)\s+0\s+0\s+0\s*$", re.M | re.I)
 _ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find|unknown subckt|no such|singular matrix|"
                     r"timestep too small|simulation\(s\) aborted", re.I)
 
 
 class RunError(RuntimeError):
     """An ngspice run that failed, with the path of its log."""
-
-
-def corners(limits_path):
-    """The specification's corners, as the locked limits file gives them."""
-    with open(limits_path, "rb") as stream:
-        return {c["name"]: c for c in tomllib.load(stream)["corner"]}
 
 
 def header(corner):
@@ -48,7 +43,11 @@ def bench_body(deck_path):
 
 def run(folder, deck_text, name="run"):
     """Run one deck in its own folder with one ngspice thread; return the log path."""
+    if not COUNT_LIMITS.search(deck_text):
+        raise RunError(f"deck for {folder} has no count limits: 'optran 1 N N 0 0 0' in its control section")
     root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RunError("PDK_ROOT is not set")
     os.makedirs(folder, exist_ok=True)
     shutil.copy(os.path.join(root, "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder)
     deck = os.path.abspath(os.path.join(folder, f"{name}.sp"))

@@ -1,0 +1,4 @@
+include = "tests/cases/junctions/corners.toml"
+
+[[spec]
+name = "voltages"
