@@ -1,12 +1,11 @@
 import argparse
-import json
-import math
 import os
 import sys
 from collections import deque
 
 import klayout.db as db
 
+from telstep import isolbox
 from telstep.devices import SWITCH_CELLS
 from telstep.layout.kit import (ACTIV, CONT, GATPOLY, LABEL_DATATYPE, METAL1, METAL2, METAL3, METAL4, NBULAY,
                                 NSD, NWELL, PSD, VIA1, VIA2, VIA3)
@@ -24,22 +23,9 @@ class WellTieError(Exception):
 
 def _records(path):
     try:
-        with open(path) as stream:
-            records = json.load(stream)
-    except (OSError, ValueError) as error:
-        raise WellTieError(f"can't read isolbox records {path}: {error}")
-    if not isinstance(records, list):
-        raise WellTieError(f"{path}: expected a list of isolbox records")
-    for record in records:
-        box = record.get("box") if isinstance(record, dict) else None
-        if (not isinstance(box, list) or len(box) != 4
-                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in box)
-                or not all(isinstance(record.get(key), str) for key in ("name", "body", "ring"))):
-            raise WellTieError(f"{path}: garbled isolbox record {record!r}")
-    names = [record["name"] for record in records]
-    if len(set(names)) != len(names):
-        raise WellTieError(f"{path}: repeated isolbox names")
-    return records
+        return isolbox.read(path)
+    except isolbox.RecordError as error:
+        raise WellTieError(str(error)) from error
 
 
 def _inside_point(polygon, dbu):
@@ -78,34 +64,38 @@ class Extraction:
         diffusion = layers["activ"] - layers["gatpoly"]
         self.poly = layers["gatpoly"] - layers["polyres"]
         self.pdiff = diffusion & layers["psd"]
-        ndiff = diffusion - layers["psd"]
+        self.ndiff = diffusion - layers["psd"]
         self.nwell = layers["nwell"].interacting(layers["nbulay"])
         self.pwell = self.nwell.holes()
-        for name, region in (("poly", self.poly), ("pdiff", self.pdiff), ("ndiff", ndiff),
+        for name, region in (("poly", self.poly), ("pdiff", self.pdiff), ("ndiff", self.ndiff),
                              ("ringwell", self.nwell), ("pwell", self.pwell)):
             l2n.register(region, name)
 
         # CONNECTIVITY
         cont, metal1 = layers["cont"], self.metals["Metal1"]
-        for region in (cont, self.poly, self.pdiff, ndiff, self.nwell, layers["nbulay"], self.pwell, *vias,
+        for region in (cont, self.poly, self.pdiff, self.ndiff, self.nwell, layers["nbulay"], self.pwell, *vias,
                        *self.metals.values()):
             l2n.connect(region)
-        for region in (self.poly, self.pdiff, ndiff, metal1):
+        for region in (self.poly, self.pdiff, self.ndiff, metal1):
             l2n.connect(cont, region)
         metals = list(self.metals.values())
         for via, lower, upper in zip(vias, metals, metals[1:]):
             l2n.connect(lower, via)
             l2n.connect(via, upper)
-        l2n.connect(ndiff, self.nwell)
+        l2n.connect(self.ndiff, self.nwell)
         l2n.connect(self.nwell, layers["nbulay"])
         l2n.connect(self.pdiff, self.pwell)
         l2n.extract_netlist()
+        self.circuit = l2n.netlist().circuit_by_name(top.name)
+        if self.circuit is None:
+            raise WellTieError(f"no circuit extracted for cell {top.name}")
 
         # RESISTORS
         # Every PolyRes shape joins the poly pieces at its ends; rhigh has pSD, nSD and SalBlock over it.
         poly_flat = flat(GATPOLY) - flat(POLYRES)
         rhigh_marks = flat(PSD) & flat(NSD) & flat(SALBLOCK)
         self.resistors = []
+        self.ends = db.Region()
         for body in flat(POLYRES).merged().each():
             ends = poly_flat.interacting(db.Region(body).sized(1))
             if ends.count() != 2:
@@ -113,6 +103,7 @@ class Extraction:
             nets = [self.net(self.poly, end) for end in ends.each()]
             kind = "rhigh" if (db.Region(body) - rhigh_marks).is_empty() else "other"
             self.resistors.append((nets[0], nets[1], kind))
+            self.ends += ends
 
         self.nbulay = flat(NBULAY)
         self.pdiff_flat = (flat(ACTIV) - flat(GATPOLY)) & flat(PSD)
@@ -151,6 +142,29 @@ class Extraction:
             return False, f"reaches {supply} through {distance[goal]} resistors in series, {not_one}"
         return False, f"does not reach {supply}"
 
+    def stray(self, net, well, ring):
+        """What a ring net (or a body net, ring false) holds besides its own well and taps, metal and one
+        resistor end, as a phrase for the first such find, or None."""
+        def held(region):
+            return self.l2n.shapes_of_net(self.circuit.net_by_cluster_id(net), region, True)
+
+        own = db.Region(well)
+        wells = (held(self.nwell) + held(self.pwell)) - own
+        if not wells.is_empty():
+            return f"holds another well at {_where(wells, self.dbu)}"
+        taps = self.ndiff if ring else self.pdiff
+        for kind, region in (("n+", self.ndiff), ("p+", self.pdiff)):
+            found = held(region) - own if region is taps else held(region)
+            if not found.is_empty():
+                return f"holds {kind} diffusion at {_where(found, self.dbu)}, not a tap of its own well"
+        gates = held(self.poly) - self.ends
+        if not gates.is_empty():
+            return f"holds gate poly at {_where(gates, self.dbu)}"
+        ends = sum((a == net) + (b == net) for a, b, _ in self.resistors)
+        if ends != 1:
+            return f"holds {ends} resistor ends, not 1"
+        return None
+
 
 def _labels(layout, top):
     """Port labels of the top cell only, name -> [(metal name, point)]."""
@@ -165,12 +179,16 @@ def _labels(layout, top):
     return labels
 
 
+def _port_nets(extraction, labels, name):
+    dbu = extraction.dbu
+    return {extraction.probe(extraction.metals[metal], point, f"the {name} label on {metal} at "
+                             f"({point.x * dbu:.3f}, {point.y * dbu:.3f})") for metal, point in labels[name]}
+
+
 def _supply(extraction, labels, name):
     if name not in labels:
         raise WellTieError(f"no {name} label in the top cell")
-    dbu = extraction.dbu
-    nets = {extraction.probe(extraction.metals[metal], point, f"the {name} label on {metal} at "
-                             f"({point.x * dbu:.3f}, {point.y * dbu:.3f})") for metal, point in labels[name]}
+    nets = _port_nets(extraction, labels, name)
     if len(nets) != 1:
         raise WellTieError(f"the {name} labels sit on {len(nets)} different nets")
     return nets.pop()
@@ -217,19 +235,34 @@ def check_cell(folder, cell):
         items.append((True, f"isolboxes: {len(drawn)} drawn, each on its record's box"))
 
     # RINGS AND BODIES
+    # A well entry carries either its net or the reason it has none.
+    wells = []
     for record, ring in matched:
         name = record["name"]
-        passed, text = extraction.path(extraction.net(extraction.nwell, ring), vdd, "VDD")
-        items.append((passed, f"ring {name}: {text}"))
+        wells.append((f"ring {name}", ring, extraction.net(extraction.nwell, ring)))
         if ring.holes() != 1:
-            items.append((False, f"body {name}: the ring encloses {ring.holes()} p-wells, not 1"))
+            wells.append((f"body {name}", None, f"the ring encloses {ring.holes()} p-wells, not 1"))
             continue
         well = db.Polygon(list(ring.each_point_hole(0)))
         if extraction.pdiff_flat.interacting(db.Region(well)).is_empty():
-            items.append((False, f"body {name}: no p+ tap in the isolated p-well"))
+            wells.append((f"body {name}", None, "no p+ tap in the isolated p-well"))
             continue
-        passed, text = extraction.path(extraction.net(extraction.pwell, well), vss, "VSS")
-        items.append((passed, f"body {name}: {text}"))
+        wells.append((f"body {name}", well, extraction.net(extraction.pwell, well)))
+
+    owners = [(f"port {label}", net) for label in sorted(labels) for net in _port_nets(extraction, labels, label)]
+    owners += [(what, net) for what, well, net in wells if well is not None]
+    for what, well, net in wells:
+        if well is None:
+            items.append((False, f"{what}: {net}"))
+            continue
+        ring = what.startswith("ring")
+        passed, text = extraction.path(net, vdd, "VDD") if ring else extraction.path(net, vss, "VSS")
+        if passed:
+            shared = [other for other, other_net in owners if other_net == net and other != what]
+            problem = f"shares its net with {shared[0]}" if shared else extraction.stray(net, well, ring)
+            if problem:
+                passed, text = False, problem
+        items.append((passed, f"{what}: {text}"))
 
     # SUBSTRATE TAPS
     taps = list((extraction.pdiff_flat - extraction.nbulay).merged().each())

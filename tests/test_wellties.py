@@ -11,10 +11,12 @@ import pytest
 from telstep import welltie
 from telstep.devices import SWITCH_CELLS as CELLS
 from telstep.layout.kit import ACTIV, CONT, GATPOLY, LABEL_DATATYPE, METAL1, NBULAY, NSD, NWELL, PSD
-from telstep.welltie import POLYRES, SALBLOCK, WellTieError, check_cell
+from telstep.layout.switch import RING_WIDTH
+from telstep.welltie import METALS, POLYRES, SALBLOCK, VIAS, WellTieError, check_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests" / "faults" / "floating_ring.patch"
+RING_TO_VSS = ROOT / "tests" / "faults" / "ring_to_vss.patch"
 
 
 def _build(repo, out):
@@ -38,17 +40,26 @@ def built(tmp_path_factory):
     return _build(ROOT, tmp_path_factory.mktemp("clean") / "gds")
 
 
-@pytest.fixture(scope="module")
-def floating(tmp_path_factory):
-    copy = tmp_path_factory.mktemp("floating_ring") / "repo"
+def _planted(tmp_path_factory, patch):
+    copy = tmp_path_factory.mktemp(patch.stem) / "repo"
     files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
     for name in files.decode().split("\0"):
         if name and (ROOT / name).is_file():
             (copy / name).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(ROOT / name, copy / name)
-    applied = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, capture_output=True, text=True)
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     return _build(copy, copy / "build" / "gds")
+
+
+@pytest.fixture(scope="module")
+def floating(tmp_path_factory):
+    return _planted(tmp_path_factory, PATCH)
+
+
+@pytest.fixture(scope="module")
+def ring_on_vss(tmp_path_factory):
+    return _planted(tmp_path_factory, RING_TO_VSS)
 
 
 def _copy(built, cell, folder):
@@ -118,6 +129,19 @@ def test_floating_ring_fails_in_every_cell(floating):
             assert f"ok   {cell} body {record['name']}: reaches VSS through rhigh" in lines
 
 
+# PLANTED RING ON VSS
+def test_ring_strapped_to_vss_fails(ring_on_vss):
+    head = RING_TO_VSS.read_text().split("--- a/")[0]
+    assert "Deliberate test bug" in head and "only to a copy" in head
+    result = _run(ring_on_vss)
+    assert result.returncode == 1
+    expected = [f"FAIL {cell} ring iso: shares its net with port VSS" for cell in ("sw_series", "sw_shunt")]
+    for cell in ("spdt", "dpdt"):
+        records = json.loads((ring_on_vss / f"{cell}.isolbox.json").read_text())
+        expected += [f"FAIL {cell} ring {record['name']}: reaches VDD directly, {NOT_ONE}" for record in records]
+    assert [line for line in result.stdout.splitlines() if not line.startswith("ok ")] == expected
+
+
 # EDITED LAYOUTS
 def _short_body_rhigh(layout, top):
     # the body rhigh is the lowest resistor row of sw_series
@@ -179,6 +203,81 @@ def test_label_off_metal_fails(built, tmp_path):
     _edit(tmp_path, "sw_series", move_vss)
     with pytest.raises(WellTieError, match="no net found under the VSS label"):
         check_cell(tmp_path, "sw_series")
+
+
+# STRAPS ON METAL4
+def _point(layout, top, records, kind, name):
+    """(x, y, metal) in um on a ring, body tap, gate pad or port of a flattened cell."""
+    if kind == "port":
+        metal, point = welltie._labels(layout, top)[name][0]
+        return point.x * layout.dbu, point.y * layout.dbu, metal
+    box = db.DBox(*records[name]["box"])
+    if kind == "ring":
+        # the ring's unwired contact patch at its lower left corner
+        return box.left + RING_WIDTH / 2, box.bottom + RING_WIDTH / 2, "Metal1"
+    well = db.Region(box.enlarged(-RING_WIDTH, -RING_WIDTH).to_itype(layout.dbu))
+    marks = {"body": (ACTIV, PSD), "gate": (CONT, GATPOLY)}[kind]
+    centre = (_region(layout, top, marks[0]) & _region(layout, top, marks[1]) & well).bbox().center()
+    return centre.x * layout.dbu, centre.y * layout.dbu, "Metal1"
+
+
+def _strap(folder, cell, *ends):
+    """Join the ends, given as (kind, name) for _point, by via stacks and a Metal4 line."""
+    records = {record["name"]: record for record in json.loads((folder / f"{cell}.isolbox.json").read_text())}
+    metals = list(METALS)
+
+    def change(layout, top):
+        def box(spec, x, y, half):
+            top.shapes(layout.layer(*spec)).insert(db.DBox(x - half, y - half, x + half, y + half))
+
+        points = [_point(layout, top, records, *end) for end in ends]
+        for x, y, metal in points:
+            for k in range(metals.index(metal), len(VIAS)):
+                box(VIAS[k], x, y, 0.095)
+                box(METALS[metals[k + 1]], x, y, 0.15)
+        metal4 = top.shapes(layout.layer(*METALS["Metal4"]))
+        for (x0, y0, _), (x1, y1, _) in zip(points, points[1:]):
+            metal4.insert(db.DBox(min(x0, x1) - 0.15, y0 - 0.15, max(x0, x1) + 0.15, y0 + 0.15))
+            metal4.insert(db.DBox(x1 - 0.15, min(y0, y1) - 0.15, x1 + 0.15, max(y0, y1) + 0.15))
+    _edit(folder, cell, change)
+
+
+@pytest.mark.parametrize("cell, ends, failures", [
+    pytest.param("sw_series", [("ring", "iso"), ("body", "iso")],
+                 ["ring iso: shares its net with body iso", "body iso: shares its net with ring iso"],
+                 id="ring_to_own_body"),
+    pytest.param("sw_series", [("ring", "iso"), ("port", "VDD")],
+                 ["ring iso: reaches VDD directly, not through exactly one rhigh"], id="ring_to_vdd"),
+    pytest.param("sw_series", [("ring", "iso"), ("port", "G")], ["ring iso: shares its net with port G"],
+                 id="ring_to_gate_port"),
+    pytest.param("sw_series", [("ring", "iso"), ("port", "A")], ["ring iso: shares its net with port A"],
+                 id="ring_to_rf_port"),
+    pytest.param("sw_series", [("ring", "iso"), ("gate", "iso")], ["ring iso: holds gate poly at (3.730, 7.640)"],
+                 id="ring_to_gate"),
+    pytest.param("sw_series", [("body", "iso"), ("port", "VDD")], ["body iso: shares its net with port VDD"],
+                 id="body_to_vdd"),
+    pytest.param("sw_series", [("body", "iso"), ("port", "Z")], ["body iso: shares its net with port Z"],
+                 id="body_to_sources"),
+    pytest.param("spdt", [("ring", "x0_iso"), ("body", "x1_iso")],
+                 ["ring x0_iso: shares its net with body x1_iso", "body x1_iso: shares its net with ring x0_iso"],
+                 id="ring_to_other_body"),
+    pytest.param("spdt", [("body", "x0_iso"), ("ring", "xs1_iso")],
+                 ["body x0_iso: shares its net with ring xs1_iso", "ring xs1_iso: shares its net with body x0_iso"],
+                 id="body_to_other_ring"),
+])
+def test_strap_fails(built, tmp_path, cell, ends, failures):
+    _copy(built, cell, tmp_path)
+    _strap(tmp_path, cell, *ends)
+    assert _failures(check_cell(tmp_path, cell)) == failures
+
+
+def test_ring_strapped_to_unrecorded_body_fails(built, tmp_path):
+    _copy(built, "spdt", tmp_path)
+    _strap(tmp_path, "spdt", ("ring", "x1_iso"), ("body", "x0_iso"))
+    _records(tmp_path, "spdt", lambda records: records[1:])
+    assert _failures(check_cell(tmp_path, "spdt")) == ["drawn isolbox at (1.200, 16.800) matches no record",
+                                                       "4 isolboxes drawn, 3 records",
+                                                       "ring x1_iso: holds another well at (2.250, 17.850)"]
 
 
 # INPUTS
@@ -245,9 +344,21 @@ def test_missing_record_fails(built, tmp_path):
                                                        "4 isolboxes drawn, 3 records"]
 
 
+@pytest.mark.parametrize("side", ["l_um", "w_um"])
+def test_record_side_off_its_box_fails(built, tmp_path, side):
+    _copy(built, "spdt", tmp_path)
+
+    def stretch(records):
+        records[2][side] = round(records[2][side] + 0.005, 3)
+        return records
+    _records(tmp_path, "spdt", stretch)
+    with pytest.raises(WellTieError, match="isolbox x1_iso is recorded as"):
+        check_cell(tmp_path, "spdt")
+
+
 # SMALL DRAWN CASES
 def _mini(folder, ring=("rhigh",), body=("rhigh",), ring_parallel=False, body_parallel=False, body_tap=True,
-          tap_cut=False):
+          tap_cut=False, body_source=False, ring_spare=False):
     """One isolbox with its ring and body chains of poly resistors, an nmos and a substrate tap, in um."""
     layout = db.Layout()
     layout.dbu = 0.001
@@ -288,7 +399,9 @@ def _mini(folder, ring=("rhigh",), body=("rhigh",), ring_parallel=False, body_pa
     box(METAL1, 8.3, 9.0, 8.7, 10.7)
     for x in (8.5, 9.5) if ring_parallel else (8.5,):
         chain(x, 9.0, 0.8, ring)
-    box(METAL1, 8.3, 8.6, 9.7 if ring_parallel else 8.7, 9.0)
+    if ring_spare:
+        chain(9.5, 9.0, 5.0, ("rhigh",))   # its lower end is left open
+    box(METAL1, 8.3, 8.6, 9.7 if ring_parallel or ring_spare else 8.7, 9.0)
     box(METAL1, 8.0, 0.8, 10.5, 1.2)
     top.shapes(layout.layer(METAL1[0], LABEL_DATATYPE)).insert(db.DText("VDD", db.DTrans(db.DVector(10.0, 1.0))))
 
@@ -302,12 +415,14 @@ def _mini(folder, ring=("rhigh",), body=("rhigh",), ring_parallel=False, body_pa
         chain(x, 9.0, 0.0, body)
     box(METAL1, 2.8, 8.6, 4.2 if body_parallel else 3.2, 9.0)
 
-    # nmos, source on the body drop and drain on VSS, so a gate that joined them would short the body rhigh
+    # nmos, drain on VSS, source on the body drop only for body_source
     box(ACTIV, 4.5, 16.0, 7.5, 17.0)
     box(GATPOLY, 5.9, 15.6, 6.1, 17.4)
     box(CONT, 4.72, 16.42, 4.88, 16.58)
     box(CONT, 7.12, 16.42, 7.28, 16.58)
-    box(METAL1, 2.8, 16.3, 5.0, 16.7)
+    box(METAL1, 4.6, 16.3, 5.0, 16.7)
+    if body_source:
+        box(METAL1, 2.8, 16.3, 5.0, 16.7)
     box(METAL1, 7.0, 0.0, 7.4, 16.7)
 
     # substrate tap and VSS rail
@@ -343,6 +458,7 @@ NOT_ONE = "not through exactly one rhigh"
                  id="ring_two_in_parallel"),
     pytest.param({"ring": ("rppd",)}, "ring iso: reaches VDD through a PolyRes resistor that is not rhigh",
                  id="ring_not_rhigh"),
+    pytest.param({"ring_spare": True}, "ring iso: holds 2 resistor ends, not 1", id="ring_with_spare_rhigh"),
     pytest.param({"body": ()}, f"body iso: reaches VSS directly, {NOT_ONE}", id="body_no_rhigh"),
     pytest.param({"body": ("rhigh", "rhigh")}, f"body iso: reaches VSS through 2 resistors in series, {NOT_ONE}",
                  id="body_two_in_series"),
@@ -351,6 +467,9 @@ NOT_ONE = "not through exactly one rhigh"
     pytest.param({"body_tap": False}, "body iso: no p+ tap in the isolated p-well", id="body_without_tap"),
     pytest.param({"tap_cut": True}, "substrate tap at (0.400, 0.100): not on the VSS net through metal",
                  id="substrate_tap_cut"),
+    # A gate that joined source and drain would put the body on VSS and give "reaches VSS directly" instead.
+    pytest.param({"body_source": True}, "body iso: holds n+ diffusion at (4.500, 16.000), not a tap of its own well",
+                 id="body_to_source"),
 ])
 def test_mini_fails(tmp_path, options, failure):
     assert _mini(tmp_path, **options) == [failure]
