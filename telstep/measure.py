@@ -11,7 +11,9 @@ from telstep.metrics import MeasureError, loss_db, soa_violations, y_from_s
 SWITCH_NODES = ("c", "p0", "p1", "a", "cc", "d", "on_a", "on_z", "off_a", "off_z")
 SWITCH_LEVELS = ("mid", "deep")     # off gates at -0.9 V and at -vdd
 BAND_POINTS = 17
+BAND_HZ = np.linspace(12e9, 16e9, BAND_POINTS)
 CENTRE_HZ = 14e9
+GRID_RTOL = 1e-8                    # wrdata prints nine significant digits
 
 
 def read_wrdata(path, names):
@@ -29,15 +31,36 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not finite")
     freq = table[:, 0]
+    for k, name in enumerate(names):
+        if not np.allclose(table[:, 3 * k], freq, rtol=GRID_RTOL, atol=0):
+            raise MeasureError(f"{path}: the frequency column of v({name}) differs from the first")
     return freq, {name: table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k, name in enumerate(names)}
+
+
+def read_switch_run(folder):
+    """The band grid and the node voltages of every level and drive of one switch bench run."""
+    grids, raw = {}, {}
+    for level in SWITCH_LEVELS:
+        for drive in (1, 2):
+            name = f"switch_{level}_{drive}.txt"
+            grids[name], raw[level, drive] = read_wrdata(os.path.join(folder, name), SWITCH_NODES)
+
+    first, freq = next(iter(grids.items()))
+    for name, grid in grids.items():
+        if not np.allclose(grid, freq, rtol=GRID_RTOL, atol=0):
+            raise MeasureError(f"{name} and {first} are on different frequency grids")
+    if not np.allclose(freq, BAND_HZ, rtol=GRID_RTOL, atol=0):
+        raise MeasureError(f"{first}: {freq[0]:.6g} to {freq[-1]:.6g} Hz, expected {BAND_POINTS} points "
+                           f"from {BAND_HZ[0]:.6g} to {BAND_HZ[-1]:.6g} Hz")
+    return freq, raw
 
 
 def switch_figures(folder):
     """Figures of the switch bench, each the worse of the two off-gate levels."""
+    freq, raw = read_switch_run(folder)
     per_level = []
     for level in SWITCH_LEVELS:
-        freq, drive1 = read_wrdata(os.path.join(folder, f"switch_{level}_1.txt"), SWITCH_NODES)
-        _, drive2 = read_wrdata(os.path.join(folder, f"switch_{level}_2.txt"), SWITCH_NODES)
+        drive1, drive2 = raw[level, 1], raw[level, 2]
 
         # a driven port reads 1 + S(k,k), every other port S(j,k)
         spdt_rl = np.minimum(loss_db(drive1["c"] - 1), loss_db(drive2["p0"] - 1))

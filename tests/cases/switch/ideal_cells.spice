@@ -1,11 +1,16 @@
-* ideal stand-ins for the switch bench: 10 ohm on, 20 fF off, for the hand calculation
+* ideal stand-ins for the switch bench, for the hand calculation
+* A switch that is on adds 10 ohm and, through a 1 ohm gate-switched branch, 10 fF, so the on and
+* off capacitances differ. 20 fF in series with 2 nH stays in both states. Its effective capacitance
+* rises from 26 fF at 12 GHz to 29 fF at 14 GHz, which pins the 14 GHz point of Ron and Coff.
 .subckt sw_series A Z G VDD VSS
 B1 A Z I = (V(G, VSS) > 0 ? 0.1 : 1e-15) * V(A, Z)
-C1 A Z 20f
+B2 A N2 I = (V(G, VSS) > 0 ? 1 : 1e-15) * V(A, N2)
+C2 N2 Z 10f
+C1 A N1 20f
+L1 N1 Z 2n
 .ends sw_series
 .subckt sw_shunt A G VDD VSS
-B1 A VSS I = (V(G, VSS) > 0 ? 0.1 : 1e-15) * V(A, VSS)
-C1 A VSS 20f
+X1 A VSS G VDD VSS sw_series
 .ends sw_shunt
 .subckt spdt C P0 P1 G0 G1 GS0 GS1 VDD VSS
 X0 C P0 G0 VDD VSS sw_series
