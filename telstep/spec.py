@@ -16,6 +16,8 @@ TOPOLOGY_OF_WEIGHT = {
 TOPOLOGIES = ("switched_shunt", "steered_tee")
 FINGER_GRID_NM = 10
 FINGER_MIN_NM = 300
+LENGTH_GRID_NM = 5
+LENGTH_MIN_NM = 130             # sg13_lv_nmos
 
 
 class SpecError(ValueError):
@@ -184,9 +186,19 @@ def _finger(path, key, width_um, fingers):
         raise SpecError(path, key, f"{described} is below {FINGER_MIN_NM / 1000.0:g} um")
 
 
+def _gate_length(path, length_um):
+    key = "switch.gate_length_um"
+    _positive(path, key, length_um)
+    steps = length_um * 1000.0 / LENGTH_GRID_NM
+    if abs(steps - round(steps)) > 1e-6:
+        raise SpecError(path, key, f"{length_um:g} um is off the {LENGTH_GRID_NM} nm grid")
+    if round(steps) * LENGTH_GRID_NM < LENGTH_MIN_NM:
+        raise SpecError(path, key, f"{length_um:g} um is below the device's {LENGTH_MIN_NM / 1000.0:g} um")
+
+
 def _switch(path, raw):
     switch = Switch(**_table(path, "switch", raw, SWITCH_FIELDS))
-    _positive(path, "switch.gate_length_um", switch.gate_length_um)
+    _gate_length(path, switch.gate_length_um)
     for side in ("series", "shunt"):
         width = getattr(switch, f"{side}_width_um")
         fingers = getattr(switch, f"{side}_fingers")

@@ -344,8 +344,18 @@ def test_switch_length_not_positive(tmp_path, old, key, value):
     fails(tmp_path, key, "must be positive", (old, old.split(" = ")[0] + " = " + value))
 
 
-def test_gate_length_tiny_positive_passes(tmp_path):
-    assert passes(tmp_path, ("gate_length_um = 0.13", "gate_length_um = 1e-9")).switch.gate_length_um == 1e-9
+@pytest.mark.parametrize("value, reason", [
+    ("0.125", "0.125 um is below the device's 0.13 um"),
+    ("1e-9", "1e-09 um is below the device's 0.13 um"),
+    ("0.1325", "0.1325 um is off the 5 nm grid"),
+])
+def test_gate_length_refused(tmp_path, value, reason):
+    fails(tmp_path, "switch.gate_length_um", reason, ("gate_length_um = 0.13", f"gate_length_um = {value}"))
+
+
+@pytest.mark.parametrize("value", [0.13, 0.135])
+def test_gate_length_on_grid_passes(tmp_path, value):
+    assert passes(tmp_path, ("gate_length_um = 0.13", f"gate_length_um = {value}")).switch.gate_length_um == value
 
 
 @pytest.mark.parametrize("old, key", [
