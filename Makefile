@@ -5,7 +5,7 @@ CONFIGS := dsa cpump dsa_top
 
 .PHONY: all install netlists layouts extract junctions welltie signoff test clean
 
-all: netlists layouts signoff
+all: install netlists layouts signoff
 
 netlists:
 	$(PYTHON) -m telstep.netlist $(SPEC)

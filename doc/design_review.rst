@@ -37,8 +37,8 @@ Each row names the test or run that covers it. Most are not built yet, and such 
    * - 5
      - With the isolbox ring tied straight to VDD, the isolbox junction grounds the floating body at RF, and a 64 um switch at tt goes from 0.98 dB to 3.0 dB on. Magic drops the junctions, and LVS does not see whether a ring or tap reaches its supply.
      - high
-     - Ring and nBuLay through rhigh to VDD. signoff's LVS takes no isolbox in the schematic and Magic extracts none, so the junctions are added back by an own bench on the extracted netlist with one ``isolbox`` per drawn isolbox, under a ``tool:`` row on signoff/pending. An own check that every ring and tap reaches its port.
-     - ``make junctions`` (2026-12-19): the on-state loss of the 64 um switch at tt is 1.035 dB on Magic's netlist and 1.101 dB with its isolbox junctions, and the dpdt's worst return loss falls from 13.0 to 12.0 dB. The well-tie check ``python3 -m telstep.welltie`` passes every ring, body and tap of the four cells, and ``tests/test_wellties.py`` fails the planted floating ring ``tests/faults/floating_ring.patch`` in all four. ``signoff run signoff/dsa.toml --only lvs`` on a patched copy passed LVS (2026-12-19), which is why the own check exists.
+     - Ring and nBuLay through rhigh to VDD. signoff's LVS takes no isolbox in the schematic and Magic extracts none, so the junctions are added back by an own bench on the extracted netlist with one ``isolbox`` per drawn isolbox, under a ``tool:`` row on signoff/pending. An own check on the layout that the net of every ring holds only that ring and one rhigh to VDD, the net of every body only its p-well and one rhigh to VSS, and every substrate tap sits on VSS through metal.
+     - ``make junctions`` (2026-12-19): the on-state loss of the 64 um switch at tt is 1.035 dB on Magic's netlist and 1.101 dB with its isolbox junctions, and the dpdt's worst return loss falls from 13.0 to 12.0 dB. The well-tie check ``python3 -m telstep.welltie`` passes every ring, body and tap of the four cells, and ``tests/test_wellties.py`` fails the planted floating ring ``tests/faults/floating_ring.patch`` in all four. ``signoff run signoff/dsa.toml --only lvs`` on a patched copy passed LVS (2026-12-19), which is why the own check exists. Until 2026-12-20 the check asked only whether one rhigh joined the ring to VDD, so a ring strapped to VSS passed. ``tests/test_wellties.py`` now also fails a ring strapped to VSS (``tests/faults/ring_to_vss.patch``), to its own body, to VDD without its rhigh and to a port, and a ring or body strapped to another switch's body or ring. ``make junctions`` holds the figures with the junctions to the rows of ``signoff/dsa.toml`` and fails when a binding row misses.
    * - 6
      - The optimiser may reorder the steered bits while a hand-written decoder keeps the default order. With the order 16-8-2-4, code 4 gives 8 dB.
      - medium
@@ -89,6 +89,46 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - high
      - Not built yet. Rule for the gate driver step: each stacked output device sits in its own well tied to its own source, a switch holds the middle node at VSS while that half of the stack is off, and one driver is proved at ff_cold with no SOA warning after the initial solution.
      - ``doc/review_runs/gdrv_stack_ffcold.cir``, run 2026-12-19 at ff_cold: shared wells give VDB of 2.574 V (NMOS) and 2.572 V (PMOS). Wells tied to own sources, without the hold switch, settle at 1.32 V and 1.49 V but reach 2.24 V and 2.32 V at the edges. Gate driver step (``telstep:review:table:case_gdrv_wells``).
+
+Revision with inductors
+-----------------------
+
+A chain study on the first extracted switch cells showed that no series width from 32 to 96 um meets reference loss at ss_hot or return loss at every corner, so the plan was revised to add series spiral inductors with an own model, rsil series arms for the end pads, spec keys for the pump clock and frame interval, and own-source wells for the gate driver's output devices. One reviewer with only the specification and the revised plan worked cases through it with short ngspice runs. None of these rows is built yet, and each stands on ``signoff/pending`` under the key named in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 32 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - Inductance in the reference path alone, against an RC-compensated T, turns into phase error at the corners. rppd moves +11.7 % at ss_hot and -10.4 % at ff_cold and cmim about 10 %, so with the capacitor fitted at tt, 150 pH costs 3.1 degrees RMS at ss_hot and 260 pH 5.1 degrees.
+     - high
+     - Not built yet. Both paths of a bit see the same series inductance: inductors at RFIN and RFOUT, and a pair of equal values inside each T-network bit. The equation stage checks each bit's phase drift at ss_hot and ff_cold.
+     - The per-bit phase drift check of the equation stage and ``sp64`` at three corners (``telstep:optimiser:equations``, ``dsa:spec:rms_phase_error``).
+   * - R2
+     - The inductor area budget was wrong. 100 pH needs a 106 um x 107 um box and 200 pH a 137 um x 138 um box, so eight 200 pH inductors and the devices sum to 166,000 um2. inductor3 has a centre tap that the kit needs, so a three-terminal model line cannot call it.
+     - high
+     - Not built yet. Each box is computed from its value, and the core's bounding box is held to the limit. inductor3 is modelled with the kit's four terminals, LC open. Spirals may pack with overlapping keep-outs, while no switch cell enters a keep-out, so mutual inductance enters the model.
+     - The ``core_area`` row of ``dsa_core`` and LVS of each inductor cell (``dsa:spec:core_area``, ``dsa:lvs:ind_in`` and the other inductor cells, ``telstep:inductor:model``).
+   * - R3
+     - The reservoir rule counted switch gate charge only. The worst change puts 0.52 to 0.64 pC into VNEG at ss_hot, plus 0.33 pC from the driver wells that swing to VNEG, so 8 pF steps 121 mV to -0.88 V.
+     - high
+     - Not built yet. Qworst comes from a transient of the extracted ``gdrv`` with its junctions and real load, and the reservoir is sized for it (about 12 to 14 pF).
+     - The pump bench with the measured step and ``cosim`` at ss_hot (``cpump:*``, ``dsa_top:spec:pumped_rail_in_system``).
+   * - R4
+     - With frames 0, 31, 32 and 63 only, 10 of the 15 possible bit swaps change no latched code, so the planted SPI fault can go uncaught.
+     - medium
+     - Not built yet. Codes 21, 38 and 56 are added to the frames, after which every swap changes a code.
+     - A unit test over all 15 swaps and the swapped-bit ``[[fault]]`` (``dsa_top:spec:attenuation_versus_code``).
+   * - R5
+     - CI could not hold the co-simulation. Three corners, the fault copy and the junction run of ``dsa_top`` take about 90 CPU minutes at 10 minutes each.
+     - medium
+     - Not built yet. ``cosim`` is held to 6 minutes per corner, CI runs in parallel jobs and prints each part's wall time.
+     - ``.ci/run`` timing (``dsa_top:*``).
 
 Counting SOA warnings
 ---------------------

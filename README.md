@@ -8,16 +8,16 @@ The first cells are built: the series and shunt switches (`sw_series`, `sw_shunt
 
 | command | what it does |
 |---|---|
-| `make` | netlists and layouts from `spec/ku_dsa.toml`, then `signoff run` on each configuration |
-| `make test` | installs the Python packages that are missing, runs pytest, the own junction bench and every signoff configuration |
+| `make` | installs the Python packages that are missing, writes the netlists and layouts from `spec/ku_dsa.toml`, then runs `signoff run` on each configuration |
+| `make test` | installs the Python packages that are missing, runs pytest, the own well-tie check, the own junction bench and every signoff configuration |
 
-Other targets: `make netlists` (writes `cells/*.spice`), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make junctions` (extracts the switch cells and reruns the switch bench with the isolbox junctions), `make signoff`.
+Other targets: `make netlists` (writes `cells/*.spice`), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make junctions` (extracts the switch cells, reruns the switch bench with the isolbox junctions and judges the rows), `make signoff`.
 
 ## Sign-off
 
 Sign-off is the command `signoff`, which the project needs installed (`signoff help`). It runs the kit's DRC and LVS, extracts parasitics and runs the benches of `benches/` on the extracted netlists at tt, ss_hot and ff_cold, against the limits in `signoff/*.limits.toml`. The configurations are `signoff/dsa.toml`, `signoff/cpump.toml` and `signoff/dsa_top.toml`. A cell is signed off only where the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
 
-signoff's LVS takes no isolbox in a schematic and Magic's extraction has none, so the benches that signoff runs see the switches without the isolbox junctions. `make junctions` adds one kit `isolbox` per drawn isolbox to Magic's netlist and runs the switch bench again at every corner, with and without the junctions. A row on `signoff/pending` keeps this open. LVS does not look at whether a ring or a tap reaches its supply either, so `python3 -m telstep.welltie` checks that on the drawn layout.
+signoff's LVS takes no isolbox in a schematic and Magic's extraction has none, so the benches that signoff runs see the switches without the isolbox junctions. `make junctions` adds one kit `isolbox` per drawn isolbox to Magic's netlist, runs the switch bench again at every corner with and without the junctions, and holds the figures with the junctions to the rows of `signoff/dsa.toml`. It fails when a binding row misses and prints the stretch rows. A row on `signoff/pending` keeps this open. LVS does not look at whether a ring or a tap reaches its supply either, so `python3 -m telstep.welltie` checks on the drawn layout that the net of every ring holds only that ring and one rhigh to VDD, the net of every body only its p-well and one rhigh to VSS, and every substrate tap sits on VSS through metal.
 
 ## Requirements
 
@@ -35,4 +35,4 @@ signoff's LVS takes no isolbox in a schematic and Magic's extraction has none, s
 | `benches/` | ngspice decks for sign-off |
 | `signoff/` | configurations, locked limits, the pending list |
 | `doc/` | design review and review runs |
-| `tests/` | pytest; `cases/` written here, `fixtures/` from elsewhere, `faults/` planted test bugs |
+| `tests/` | pytest; `cases/` holds inputs written here, `faults/` planted test bugs |
