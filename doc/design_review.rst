@@ -93,7 +93,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
 Revision with inductors
 -----------------------
 
-A chain study on the first extracted switch cells showed that no series width from 32 to 96 um meets reference loss at ss_hot or return loss at every corner, so the plan was revised to add series spiral inductors with an own model, rsil series arms for the end pads, spec keys for the pump clock and frame interval, and own-source wells for the gate driver's output devices. One reviewer with only the specification and the revised plan worked cases through it with short ngspice runs. None of these rows is built yet, and each stands on ``signoff/pending`` under the key named in its last column.
+A chain study on the first extracted switch cells showed that no series width from 32 to 96 um meets reference loss at ss_hot or return loss at every corner, so the plan was revised to add series spiral inductors with an own model, rsil series arms for the end pads, spec keys for the pump clock and frame interval, and own-source wells for the gate driver's output devices. One reviewer with only the specification and the revised plan worked cases through it with short ngspice runs. The figures below are that reviewer's, as the lead's design review of the plan gives them (section "Review of the revision with inductors", 2026-12-20); the project has not run them again. None of these rows is built yet, and each stands on ``signoff/pending`` under the key named in its last column.
 
 .. list-table::
    :header-rows: 1

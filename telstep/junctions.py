@@ -121,7 +121,10 @@ def configuration(path):
     include = files[0].get("include", [])
     for name in [include] if isinstance(include, str) else include:
         files.append(_toml(name))
-    corners = {corner["name"]: corner for data in files for corner in data.get("corner", [])}
+    listed = [corner for data in files for corner in data.get("corner", [])]
+    if not all(isinstance(corner, dict) and isinstance(corner.get("name"), str) for corner in listed):
+        raise JunctionError(f"{path}: a corner without a name")
+    corners = {corner["name"]: corner for corner in listed}
     if not corners:
         raise JunctionError(f"{path}: no corners")
     rows = [row for data in files for row in data.get("spec", [])

@@ -158,7 +158,8 @@ def test_missing_figure_fails(rows):
 
 @pytest.mark.parametrize("name, message", [("garbled.toml", "can't read"), ("samples.toml", "samples not judged"),
                                            ("no_bound.toml", "no numeric min or max"),
-                                           ("missing.toml", "can't read"), ("corners.toml", "no row")])
+                                           ("missing.toml", "can't read"), ("corners.toml", "no row"),
+                                           ("unnamed_corner.toml", "a corner without a name")])
 def test_unusable_configuration_fails(monkeypatch, name, message):
     monkeypatch.chdir(ROOT)
     with pytest.raises(JunctionError, match=message):
