@@ -3,12 +3,22 @@ PYTHON ?= python3
 PACKAGES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 CONFIGS := dsa cpump dsa_top
 
-.PHONY: all install netlists layouts extract junctions welltie signoff test clean
+.PHONY: all install design switch-fit benchmark netlists layouts extract junctions welltie signoff test clean
 
 all: install netlists layouts signoff
 
 netlists:
 	$(PYTHON) -m telstep.netlist $(SPEC)
+
+# the sized design of the equation stage, and the switch fit that its resistor values use
+design:
+	$(PYTHON) -m telstep.design $(SPEC)
+
+switch-fit:
+	$(PYTHON) -m telstep.equations.switch $(SPEC)
+
+benchmark:
+	$(PYTHON) -m telstep.benchmark
 
 layouts:
 	$(PYTHON) -m telstep.layout $(SPEC)

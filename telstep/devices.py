@@ -1,5 +1,5 @@
-# Bias resistors of every switch: rhigh, about 15 kOhm at tt and 11 kOhm at bcs,
-# so the gate, body and ring float at RF.
+# Bias resistors of every switch: rhigh of 16.5 kOhm at tt and 14.5 kOhm at ff_cold by the kit
+# model, so the gate, body and ring float at RF.
 BIAS_RES_W_UM = 0.5
 BIAS_RES_L_UM = 5.0
 

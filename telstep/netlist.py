@@ -15,16 +15,21 @@ def _num(value):
     return f"{value:g}"
 
 
+def switch_cell(cell, width_um, fingers, length_um, source, shunt=False):
+    """One switch cell: the nmos with its gate, body and ring behind rhigh."""
+    ports = devices.PORTS["sw_shunt" if shunt else "sw_series"]
+    return _env.get_template("switch.spice.j2").render(
+        cell=cell, ports=ports, shunt=shunt, width=_num(width_um), fingers=fingers, length=_num(length_um),
+        source=source, bias_w=_num(devices.BIAS_RES_W_UM), bias_l=_num(devices.BIAS_RES_L_UM))
+
+
 def render_cells(spec, source):
     """Netlist text of every switch cell, keyed by cell name."""
     sw = spec.switch
-    common = {"source": source, "length": _num(sw.gate_length_um),
-              "bias_w": _num(devices.BIAS_RES_W_UM), "bias_l": _num(devices.BIAS_RES_L_UM)}
     texts = {}
     for cell, shunt, width, fingers in (("sw_series", False, sw.series_width_um, sw.series_fingers),
                                         ("sw_shunt", True, sw.shunt_width_um, sw.shunt_fingers)):
-        texts[cell] = _env.get_template("switch.spice.j2").render(
-            cell=cell, ports=devices.PORTS[cell], shunt=shunt, width=_num(width), fingers=fingers, **common)
+        texts[cell] = switch_cell(cell, width, fingers, sw.gate_length_um, source, shunt)
     for cell in ("spdt", "dpdt"):
         texts[cell] = _env.get_template(f"{cell}.spice.j2").render(source=source)
     return texts

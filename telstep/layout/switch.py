@@ -87,7 +87,7 @@ def draw_switch(layout, name, width, fingers, length, shunt):
         raise RuntimeError(f"{name}: nmos PCell gave {len(gates)} gates and {len(strips)} strips")
 
     # The gate bar is contacted at its left end only, so the source strips can cross it on Metal1.
-    # Its resistance does not matter behind the 15 kOhm gate resistor.
+    # Its resistance does not matter behind the gate's rhigh of 14.5 kOhm or more.
     bar_y0, bar_y1 = ty - GATE_BAR_DROP - 0.30, ty - GATE_BAR_DROP
     for g in gates:
         d.box(GATPOLY, g.left, bar_y1 - 0.01, g.right, g.bottom + 0.01)

@@ -1,0 +1,191 @@
+import argparse
+import math
+import os
+import sys
+import tomllib
+from dataclasses import dataclass
+
+from telstep import netlist, spec as specfile
+from telstep.equations import network, switch
+
+GENERATOR = "python3 -m telstep.design"
+SIZING_CORNER = "tt"
+DEFAULT_ORDER = (16.0, 2.0, 8.0, 4.0)       # steered bits from RFIN
+TEE_KEYS = {"target_db", "trim_db", "scale"}
+SHUNT_KEYS = {"target_db", "trim_db", "scale"}
+TOP_KEYS = {"spec", "z0_ohm", "order", "switch", "cell"}
+SWITCH_KEYS = {"series_width_um", "shunt_width_um"}
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    topology: str
+    target_db: float
+    trim_db: float          # added to the target before the equations
+    scale: float            # on every resistor of the cell
+
+
+@dataclass(frozen=True)
+class Design:
+    path: str
+    spec: str
+    z0_ohm: float
+    order: tuple
+    series_width_um: float
+    shunt_width_um: float
+    cells: dict
+
+
+def cell_name(weight_db, topology):
+    label = f"{weight_db:g}".replace(".", "p")
+    return f"tpad_{label}db" if topology == "steered_tee" else f"shunt_{label}db"
+
+
+# RESISTORS FROM THE EQUATIONS, AT EVERY USE
+
+def resistors(design, name, corner=SIZING_CORNER, fit=switch.DATA):
+    """Resistor values of a bit, recomputed from its target, trim and scale and the switch Ron."""
+    cell = design.cells[name]
+    attenuation = cell.target_db + cell.trim_db
+    try:
+        if cell.topology == "steered_tee":
+            ron = switch.ron_ohm(design.series_width_um, corner, fit)
+            r1, r2 = network.tee(attenuation, design.z0_ohm, ron)
+            return {"r1_ohm": r1 * cell.scale, "r2_ohm": r2 * cell.scale}
+        ron = switch.ron_ohm(design.shunt_width_um, corner, fit)
+        return {"r_ohm": network.shunt(attenuation, design.z0_ohm, ron) * cell.scale}
+    except (network.NetworkError, switch.FitError) as error:
+        raise DesignError(f"{design.path}: cell {name}: {error}") from error
+
+
+def attenuation_estimate_db(design, name, corner=SIZING_CORNER, fit=switch.DATA):
+    """Loss of a bit's attenuating state over its reference state, resistive switches between Z0 ports."""
+    cell = design.cells[name]
+    values = resistors(design, name, corner, fit)
+    z0 = design.z0_ohm
+    if cell.topology == "steered_tee":
+        ron = switch.ron_ohm(design.series_width_um, corner, fit)
+        series, shunt = values["r1_ohm"] + ron, values["r2_ohm"]
+        attenuating = 2 * z0 * shunt / ((series + z0) * (series + z0 + 2 * shunt))
+        reference = z0 / (z0 + ron)
+        return 20 * math.log10(reference / attenuating)
+    branch = values["r_ohm"] + switch.ron_ohm(design.shunt_width_um, corner, fit)
+    return 20 * math.log10(1 + z0 / (2 * branch))
+
+
+# SIZED DESIGN FILE
+
+def _number(path, key, value, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DesignError(f"{path}: {key} must be a finite number, got {value!r}")
+    if positive and value <= 0:
+        raise DesignError(f"{path}: {key} must be positive, got {value!r}")
+    return float(value)
+
+
+def _refuse_values(path, design, name, raw):
+    """A resistor value in the file is refused, since the equations give it at every use."""
+    for key in sorted(raw):
+        if key.endswith("_ohm"):
+            try:
+                given = resistors(design, name).get(key)
+            except DesignError:
+                given = None
+            found = f"the equations give {given:.6g} ohm" if given is not None else "the equations give no such value"
+            raise DesignError(f"{path}: cell {name} carries {key} = {raw[key]!r}, a resistor value; {found}, and "
+                              f"the sized design holds only targets and correction factors")
+
+
+def load(path):
+    try:
+        with open(path, "rb") as stream:
+            raw = tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DesignError(f"can't read the sized design {path}: {error}") from error
+    unknown = set(raw) - TOP_KEYS
+    missing = TOP_KEYS - set(raw)
+    if unknown or missing:
+        raise DesignError(f"{path}: unknown keys {sorted(unknown)}, missing keys {sorted(missing)}")
+    if not isinstance(raw["switch"], dict) or set(raw["switch"]) != SWITCH_KEYS:
+        raise DesignError(f"{path}: [switch] must hold exactly {', '.join(sorted(SWITCH_KEYS))}")
+    order = raw["order"]
+    if not isinstance(order, list) or sorted(_number(path, "order", weight) for weight in order) != [2, 4, 8, 16]:
+        raise DesignError(f"{path}: order must list the steered bits 2, 4, 8 and 16 dB once each, got {order!r}")
+    if not isinstance(raw["cell"], dict):
+        raise DesignError(f"{path}: [cell] must be a table of cells")
+
+    expected = {cell_name(weight, topology): (weight, topology) for weight, topology in specfile.TOPOLOGY_OF_WEIGHT.items()}
+    design = Design(path=path, spec=str(raw["spec"]), z0_ohm=_number(path, "z0_ohm", raw["z0_ohm"], True),
+                    order=tuple(float(weight) for weight in order),
+                    series_width_um=_number(path, "switch.series_width_um", raw["switch"]["series_width_um"], True),
+                    shunt_width_um=_number(path, "switch.shunt_width_um", raw["switch"]["shunt_width_um"], True),
+                    cells={})
+    if set(raw["cell"]) != set(expected):
+        raise DesignError(f"{path}: cells {sorted(raw['cell'])}, expected {sorted(expected)}")
+
+    # targets first, so that a refusal can name what the equations give
+    for name, (weight, topology) in expected.items():
+        entry = raw["cell"][name]
+        if not isinstance(entry, dict):
+            raise DesignError(f"{path}: cell {name} must be a table")
+        keys = TEE_KEYS if topology == "steered_tee" else SHUNT_KEYS
+        design.cells[name] = Cell(name, topology,
+                                  _number(path, f"cell {name} target_db", entry.get("target_db"), True),
+                                  _number(path, f"cell {name} trim_db", entry.get("trim_db")),
+                                  _number(path, f"cell {name} scale", entry.get("scale"), True))
+        if design.cells[name].target_db != weight:
+            raise DesignError(f"{path}: cell {name} targets {entry['target_db']} dB, its weight is {weight:g} dB")
+    for name in expected:
+        entry = raw["cell"][name]
+        _refuse_values(path, design, name, entry)
+        unknown = set(entry) - (TEE_KEYS if design.cells[name].topology == "steered_tee" else SHUNT_KEYS)
+        if unknown:
+            raise DesignError(f"{path}: cell {name}: unknown keys {', '.join(sorted(unknown))}")
+    return design
+
+
+def render(spec, source):
+    """The equation stage's sized design: every bit at its weight, no trim."""
+    lines = [f"# generated by {GENERATOR} from {source}; do not edit",
+             f'spec = "{source}"',
+             f"z0_ohm = {spec.band.z0_ohm:g}",
+             f"order = [{', '.join(f'{weight:g}' for weight in DEFAULT_ORDER)}]",
+             "", "[switch]",
+             f"series_width_um = {spec.switch.series_width_um:g}",
+             f"shunt_width_um = {spec.switch.shunt_width_um:g}"]
+    for bit in spec.bits:
+        lines += ["", f"[cell.{cell_name(bit.weight_db, bit.topology)}]",
+                  f"target_db = {bit.weight_db:g}", "trim_db = 0", "scale = 1"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("spec", nargs="?", default="spec/ku_dsa.toml")
+    parser.add_argument("--out", default="design/ku_dsa.sized.toml")
+    args = parser.parse_args(argv)
+    try:
+        spec = specfile.load(args.spec)
+    except specfile.SpecError as error:
+        print(error, file=sys.stderr)
+        return 1
+    netlist.write_atomic(args.out, render(spec, args.spec))
+    try:
+        design = load(args.out)
+        for name in design.cells:
+            values = ", ".join(f"{key} {value:.4g}" for key, value in resistors(design, name).items())
+            print(f"{name:12} {values}  estimate {attenuation_estimate_db(design, name):.4f} dB")
+    except DesignError as error:
+        print(error, file=sys.stderr)
+        return 1
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -4,6 +4,8 @@ Telstep sizes, draws and signs off a 6-bit digital step attenuator for 12 to 16 
 
 The first cells are built: the series and shunt switches (`sw_series`, `sw_shunt`), the SPDT and the DPDT. Each switch is an sg13_lv_nmos at L = 0.13 um in its own isolbox, with its gate behind rhigh from the gate line, its body behind rhigh to VSS and its isolbox ring behind rhigh to VDD. Everything that is not built or not met yet is listed in `signoff/pending`.
 
+The resistor values of every bit follow from its target attenuation, Z0 and the on resistance of its switches, which `telstep/equations/switch_fit.toml` gives as a fit of ngspice runs at four widths and the three corners. The sized design (`design/ku_dsa.sized.toml`) holds targets and correction factors only, and every netlist and estimate computes the values again when it uses them. A sized design that carries a resistor value is refused with the name of its cell. The ngspice runner writes one deck per corner and candidate, which loads the corner's models once and runs every state by altering the DC gate sources, and a pool of worker processes shares the cores.
+
 ## Commands
 
 | command | what it does |
@@ -11,7 +13,7 @@ The first cells are built: the series and shunt switches (`sw_series`, `sw_shunt
 | `make` | installs the Python packages that are missing, writes the netlists and layouts from `spec/ku_dsa.toml`, then runs `signoff run` on each configuration |
 | `make test` | installs the Python packages that are missing, runs pytest, the own well-tie check, the own junction bench and every signoff configuration |
 
-Other targets: `make netlists` (writes `cells/*.spice`), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make junctions` (extracts the switch cells, reruns the switch bench with the isolbox junctions and judges the rows), `make signoff`.
+Other targets: `make netlists` (writes `cells/*.spice`), `make design` (writes the sized design `design/ku_dsa.sized.toml` of the equation stage), `make switch-fit` (fits Ron and Coff of `sw_series` against width to ngspice at every corner and writes `telstep/equations/switch_fit.toml`), `make benchmark` (runs the 64 states of `dpdt` in one ngspice process and in 64, and prints the ratio of wall times), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make junctions` (extracts the switch cells, reruns the switch bench with the isolbox junctions and judges the rows), `make signoff`.
 
 ## Sign-off
 
@@ -30,7 +32,8 @@ signoff's LVS takes no isolbox in a schematic and Magic's extraction has none, s
 | folder | contents |
 |---|---|
 | `spec/` | input specs (`ku_dsa.toml` is the default) |
-| `telstep/` | the package: spec reader, netlister and templates, layout generators, ngspice runner, bench post scripts |
+| `telstep/` | the package: spec reader, `equations/` (switch fit, resistors, cmim, T-network and shunt-bit values), sized-design reader, netlister and templates, layout generators, ngspice runner, figures and bench post scripts |
+| `design/` | the sized design, generated |
 | `cells/` | generated netlists, one per cell |
 | `benches/` | ngspice decks for sign-off |
 | `signoff/` | configurations, locked limits, the pending list |
