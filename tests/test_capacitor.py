@@ -1,5 +1,4 @@
 import math
-import re
 
 import pytest
 
@@ -15,18 +14,13 @@ LARGEST_SIDE_UM = 72.965
 
 
 def _ngspice_ff(folder, corner):
-    lines = [f"* cap_cmim at {corner['name']}", ngspice.header(corner)]
-    for index, (w_um, l_um) in enumerate(SIZES):
-        lines += [f"X{index} p{index} 0 cap_cmim w={w_um}u l={l_um}u", f"V{index} p{index} 0 dc 0 ac 1"]
-    lines += [".control", "set num_threads=1", "optran 1 10 10 0 0 0", "ac lin 1 1e9 1e9"]
-    lines += [f"let c{index} = imag(-i(v{index})) / (2 * pi * 1e9)" for index in range(len(SIZES))]
-    lines += ["print " + " ".join(f"c{index}" for index in range(len(SIZES))), ".endc", ".end"]
-    log = ngspice.run(folder, "\n".join(lines) + "\n")
-    with open(log) as stream:
-        found = dict(re.findall(r"^c(\d+) = (\S+)$", stream.read(), re.M))
-    missing = [str(index) for index in range(len(SIZES)) if str(index) not in found]
-    assert not missing, f"{log}: no value for c{', c'.join(missing)}"
-    return [float(found[str(index)]) * 1e15 for index in range(len(SIZES))]
+    circuit = "".join(f"X{index} p{index} 0 cap_cmim w={w_um}u l={l_um}u\nV{index} p{index} 0 dc 0 ac 1\n"
+                      for index, (w_um, l_um) in enumerate(SIZES))
+    vectors = tuple(f"i(v{index})" for index in range(len(SIZES)))
+    job = ngspice.Job(name="cmim", corner=corner, circuit=circuit, states=(ngspice.State("zero"),),
+                      analysis="ac lin 1 1e9 1e9", vectors=vectors, points=1)
+    data = ngspice.run_job(job, folder).data["zero"]
+    return [(-data[vector][0]).imag / (2 * math.pi * 1e9) * 1e15 for vector in vectors]
 
 
 # AGAINST NGSPICE

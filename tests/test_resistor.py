@@ -1,5 +1,4 @@
 import math
-import re
 
 import pytest
 
@@ -15,18 +14,14 @@ GEOMETRIES = [("rppd", 0.5, 0.5), ("rppd", 2.0, 10.0), ("rppd", 10.0, 3.0),
 
 
 def _ngspice_ohm(folder, corner):
-    lines = [f"* kit resistors at {corner['name']}", ngspice.header(corner)]
-    for index, (kind, w_um, l_um) in enumerate(GEOMETRIES):
-        lines += [f"X{index} p{index} 0 0 {kind} w={w_um}u l={l_um}u", f"V{index} p{index} 0 1"]
-    lines += [".control", "set num_threads=1", "optran 1 10 10 0 0 0", "op"]
-    lines += [f"let r{index} = -1 / i(v{index})" for index in range(len(GEOMETRIES))]
-    lines += ["print " + " ".join(f"r{index}" for index in range(len(GEOMETRIES))), ".endc", ".end"]
-    log = ngspice.run(folder, "\n".join(lines) + "\n")
-    with open(log) as stream:
-        found = dict(re.findall(r"^r(\d+) = (\S+)$", stream.read(), re.M))
-    missing = [str(index) for index in range(len(GEOMETRIES)) if str(index) not in found]
-    assert not missing, f"{log}: no value for r{', r'.join(missing)}"
-    return [float(found[str(index)]) for index in range(len(GEOMETRIES))]
+    # small signal at zero bias, which is what the equations give
+    circuit = "".join(f"X{index} p{index} 0 0 {kind} w={w_um}u l={l_um}u\nV{index} p{index} 0 dc 0 ac 1\n"
+                      for index, (kind, w_um, l_um) in enumerate(GEOMETRIES))
+    vectors = tuple(f"i(v{index})" for index in range(len(GEOMETRIES)))
+    job = ngspice.Job(name="resistors", corner=corner, circuit=circuit, states=(ngspice.State("zero"),),
+                      analysis="ac lin 1 1 1", vectors=vectors, points=1)
+    data = ngspice.run_job(job, folder).data["zero"]
+    return [(-1 / data[vector][0]).real for vector in vectors]
 
 
 def _half_step_ohm(kind, w_um, l_um, corner):
