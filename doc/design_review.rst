@@ -53,7 +53,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - A 16 dB bit at 15.45 dB passes RMS amplitude error (0.39 dB) but makes the step from 31 to 32 negative and fails ``monotonic_attenuation``, with no margin left for Monte Carlo.
      - medium
      - Benches print ``min_step_db``, and the optimiser holds it at 0.1 dB or more at every corner.
-     - Synthetic S21 cases in ``tests/cases/``, one just past the guard accepted and one just short rejected (figures step, then optimiser step, ``telstep:invariant:monotonic``).
+     - The figure: ``test_min_step_least_code_and_frequency`` and ``test_nonmonotonic_step_at_zero`` in ``tests/test_metrics.py`` compute ``min_step_db`` at 0.099 and 0.101 dB with the least step at the first and last code and frequency, and count a step of exactly 0 dB. The optimiser's hold at 0.1 dB is not built (``telstep:invariant:monotonic``).
    * - 9
      - With a quarter of its Cf, a pump at -0.905 V or one that never reaches -0.9 V crashes the post script for want of ``startup_us``, and signoff counts a crash as an error, not a catch. A pump with f x Cf above about 25 uA/V stays below -0.9 V with a quarter of its Cf.
      - medium

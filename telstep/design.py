@@ -11,8 +11,7 @@ from telstep.equations import network, switch
 GENERATOR = "python3 -m telstep.design"
 SIZING_CORNER = "tt"
 DEFAULT_ORDER = (16.0, 2.0, 8.0, 4.0)       # steered bits from RFIN
-TEE_KEYS = {"target_db", "trim_db", "scale"}
-SHUNT_KEYS = {"target_db", "trim_db", "scale"}
+CELL_KEYS = {"target_db", "trim_db", "scale"}
 TOP_KEYS = {"spec", "z0_ohm", "order", "switch", "cell"}
 SWITCH_KEYS = {"series_width_um", "shunt_width_um"}
 
@@ -70,8 +69,7 @@ def attenuation_estimate_db(design, name, corner=SIZING_CORNER, fit=switch.DATA)
     z0 = design.z0_ohm
     if cell.topology == "steered_tee":
         ron = switch.ron_ohm(design.series_width_um, corner, fit)
-        series, shunt = values["r1_ohm"] + ron, values["r2_ohm"]
-        attenuating = 2 * z0 * shunt / ((series + z0) * (series + z0 + 2 * shunt))
+        attenuating = network.tee_s21(values["r1_ohm"] + ron, values["r2_ohm"], z0)
         reference = z0 / (z0 + ron)
         return 20 * math.log10(reference / attenuating)
     branch = values["r_ohm"] + switch.ron_ohm(design.shunt_width_um, corner, fit)
@@ -133,7 +131,6 @@ def load(path):
         entry = raw["cell"][name]
         if not isinstance(entry, dict):
             raise DesignError(f"{path}: cell {name} must be a table")
-        keys = TEE_KEYS if topology == "steered_tee" else SHUNT_KEYS
         design.cells[name] = Cell(name, topology,
                                   _number(path, f"cell {name} target_db", entry.get("target_db"), True),
                                   _number(path, f"cell {name} trim_db", entry.get("trim_db")),
@@ -143,7 +140,7 @@ def load(path):
     for name in expected:
         entry = raw["cell"][name]
         _refuse_values(path, design, name, entry)
-        unknown = set(entry) - (TEE_KEYS if design.cells[name].topology == "steered_tee" else SHUNT_KEYS)
+        unknown = set(entry) - CELL_KEYS
         if unknown:
             raise DesignError(f"{path}: cell {name}: unknown keys {', '.join(sorted(unknown))}")
     return design

@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from telstep import ngspice
 from telstep.metrics import MeasureError, loss_db, soa_violations, y_from_s
 
 # wrdata columns of benches/switch.sp, in order
@@ -18,23 +19,10 @@ GRID_RTOL = 1e-8                    # wrdata prints nine significant digits
 
 def read_wrdata(path, names):
     """Complex node voltages written by ngspice's wrdata: frequency, real, imaginary per vector."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"missing raw data {path}")
     try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"unparsed raw data {path}: {error}") from error
-    if table.shape[1] != 3 * len(names):
-        raise MeasureError(f"{path}: {table.shape[1]} columns, expected {3 * len(names)}")
-    if table.shape[0] != BAND_POINTS:
-        raise MeasureError(f"{path}: {table.shape[0]} frequencies, expected {BAND_POINTS}")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: a value is not finite")
-    freq = table[:, 0]
-    for k, name in enumerate(names):
-        if not np.allclose(table[:, 3 * k], freq, rtol=GRID_RTOL, atol=0):
-            raise MeasureError(f"{path}: the frequency column of v({name}) differs from the first")
-    return freq, {name: table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k, name in enumerate(names)}
+        return ngspice.read_table(path, names, BAND_POINTS)
+    except ngspice.RunError as error:
+        raise MeasureError(str(error)) from error
 
 
 def read_switch_run(folder):

@@ -138,31 +138,31 @@ def deck(job):
     return "\n".join(lines)
 
 
-def read_table(path, vectors, points, log):
+def read_table(path, vectors, points, log=None):
     """Complex vectors of one wrdata file: frequency, real and imaginary for each vector."""
+    see = f", see {log}" if log else ""
     if not os.path.isfile(path):
-        raise RunError(f"missing output {path}, see {log}")
+        raise RunError(f"missing output {path}{see}")
     rows = []
     with open(path) as stream:
         for number, line in enumerate(stream, 1):
             try:
                 row = [float(word) for word in line.split()]
             except ValueError:
-                raise RunError(f"unparsed line {number} of {path}: {line.strip()[:60]}, see {log}") from None
+                raise RunError(f"unparsed line {number} of {path}: {line.strip()[:60]}{see}") from None
             if len(row) != 3 * len(vectors):
-                raise RunError(f"line {number} of {path} has {len(row)} columns, expected {3 * len(vectors)}, "
-                               f"see {log}")
+                raise RunError(f"line {number} of {path} has {len(row)} columns, expected {3 * len(vectors)}{see}")
             rows.append(row)
     table = np.array(rows)
     if table.shape[0] != points:
-        raise RunError(f"{path}: {table.shape[0]} rows, expected {points}, see {log}")
+        raise RunError(f"{path}: {table.shape[0]} rows, expected {points}{see}")
     if not np.all(np.isfinite(table)):
-        raise RunError(f"{path}: a value is not finite, see {log}")
+        raise RunError(f"{path}: a value is not finite{see}")
     freq = table[:, 0]
     data = {}
     for k, vector in enumerate(vectors):
         if not np.array_equal(table[:, 3 * k], freq):
-            raise RunError(f"{path}: the frequencies of {vector} differ from the first vector's, see {log}")
+            raise RunError(f"{path}: the frequencies of {vector} differ from the first vector's{see}")
         data[vector] = table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2]
     return freq, data
 

@@ -28,7 +28,7 @@ def tee_ideal(attenuation_db, z0_ohm=50.0):
     return z0 * (k - 1) / (k + 1), 2 * z0 * k / (k * k - 1)
 
 
-def _tee_s21(series, shunt, z0):
+def tee_s21(series, shunt, z0):
     """S21 of a symmetric T with arms `series` and shunt arm `shunt` between Z0 ports."""
     return 2 * z0 * shunt / ((series + z0) * (series + z0 + 2 * shunt))
 
@@ -52,7 +52,7 @@ def tee(attenuation_db, z0_ohm=50.0, ron_ohm=0.0):
         return (z0 + 2 * ron - series) * (series + z0) / (2 * (series - ron))
 
     def miss(series):
-        return _tee_s21(series, shunt_arm(series), z0) - wanted
+        return tee_s21(series, shunt_arm(series), z0) - wanted
 
     # near a = Ron the T passes as the reference path does, near a = Z0 + 2 Ron its shunt arm shorts,
     # so every positive attenuation has one root between

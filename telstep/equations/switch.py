@@ -50,17 +50,17 @@ def _y21(data, first):
 def measure(widths, corners, root, length_um=0.13, source="cells/sw_series.spice", workers=None):
     """Ron (ohm) and Coff (fF) of sw_series at each width and corner from ngspice."""
     widths = [float(width) for width in widths]
-    jobs = [ngspice.Job(name=f"w{width:g}".replace(".", "p"), corner=corner,
-                        circuit=_circuit(width, length_um, source), states=(ngspice.State("bias"),),
-                        analysis=f"sp lin 1 {FREQ_HZ:g} {FREQ_HZ:g}", vectors=VECTORS, points=1)
-            for corner in corners for width in widths]
+    points = [(corner, index, width) for corner in corners for index, width in enumerate(widths)]
+    jobs = [ngspice.Job(name=f"width{index}", corner=corner, circuit=_circuit(width, length_um, source),
+                        states=(ngspice.State("bias"),), analysis=f"sp lin 1 {FREQ_HZ:g} {FREQ_HZ:g}",
+                        vectors=VECTORS, points=1)
+            for corner, index, width in points]
     measured = {corner["name"]: {} for corner in corners}
-    for job, result in zip(jobs, ngspice.run_jobs(jobs, root, workers)):
+    for (corner, _, width), result in zip(points, ngspice.run_jobs(jobs, root, workers)):
         data = result.data["bias"]
         omega = 2 * math.pi * result.freq[0]
         y_on, y_off = _y21(data, 1), _y21(data, 3)
-        width = float(job.name[1:].replace("p", "."))
-        measured[result.corner][width] = ((-1 / y_on).real, (-y_off).imag / omega * 1e15)
+        measured[corner["name"]][width] = ((-1 / y_on).real, (-y_off).imag / omega * 1e15)
     return measured
 
 
