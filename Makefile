@@ -2,8 +2,9 @@ SPEC ?= spec/ku_dsa.toml
 PYTHON ?= python3
 PACKAGES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 CONFIGS := dsa cpump dsa_top
+SIZED ?= design/ku_dsa.sized.toml
 
-.PHONY: all install design switch-fit benchmark netlists layouts extract junctions welltie signoff test clean
+.PHONY: all install design switch-fit benchmark netlists layouts extract junctions nport welltie signoff test clean
 
 all: install netlists layouts signoff
 
@@ -23,8 +24,17 @@ benchmark:
 layouts:
 	$(PYTHON) -m telstep.layout $(SPEC)
 
+# the bit cells and pads that the sized design holds
 extract: netlists layouts
-	signoff extract signoff/dsa.toml sw_series sw_shunt spdt dpdt
+	@cells="$$($(PYTHON) -m telstep.bitcells $(SIZED))" || exit 1; \
+	signoff extract signoff/dsa.toml sw_series sw_shunt spdt dpdt $$cells
+
+# wiring on every RF port, per-cell Touchstone files in build/nport and the code-0 chain built from them;
+# the wiring report fails only when it can't read a netlist, since pytest judges the budget
+nport: extract
+	$(PYTHON) -m telstep.wiring; test $$? -ne 2
+	$(PYTHON) -m telstep.nport
+	$(PYTHON) -m telstep.cascade
 
 junctions: extract
 	$(PYTHON) -m telstep.junctions
@@ -41,9 +51,10 @@ install:
 
 # pytest comes first, so that it compares the committed netlists before they are rewritten
 test: install
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rP
 	$(MAKE) welltie
 	$(MAKE) junctions
+	$(MAKE) nport
 	$(MAKE) signoff
 
 clean:

@@ -11,3 +11,14 @@ PORTS = {
     "spdt": ("C", "P0", "P1", "G0", "G1", "GS0", "GS1", "VDD", "VSS"),
     "dpdt": ("A", "B", "C", "D", "GAC", "GAD", "GBC", "GBD", "GSA", "GSB", "GSC", "GSD", "VDD", "VSS"),
 }
+
+# RF ports of every cell, in netlist order
+RF_PORTS = {
+    "sw_series": ("A", "Z"),
+    "sw_shunt": ("A",),
+    "spdt": ("C", "P0", "P1"),
+    "dpdt": ("A", "B", "C", "D"),
+    "tpad_2db": ("TA", "TB"), "tpad_4db": ("TA", "TB"), "tpad_8db": ("TA", "TB"), "tpad_16db": ("TA", "TB"),
+    "shunt_0p5db": ("A",), "shunt_1db": ("A",),
+    "pad_in": ("A", "Z"), "pad_out": ("A", "Z"),
+}

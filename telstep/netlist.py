@@ -23,8 +23,13 @@ def switch_cell(cell, width_um, fingers, length_um, source, shunt=False):
         source=source, bias_w=_num(devices.BIAS_RES_W_UM), bias_l=_num(devices.BIAS_RES_L_UM))
 
 
-def render_cells(spec, source):
-    """Netlist text of every switch cell, keyed by cell name."""
+def bit_cell(cell, ports, parts, source):
+    """One bit cell or end pad from its parts."""
+    return _env.get_template("bit.spice.j2").render(cell=cell, ports=ports, parts=parts, source=source, num=_num)
+
+
+def render_cells(spec, source, design=None, design_source=None):
+    """Netlist text of every switch cell and, given a sized design, every bit cell, keyed by cell name."""
     sw = spec.switch
     texts = {}
     for cell, shunt, width, fingers in (("sw_series", False, sw.series_width_um, sw.series_fingers),
@@ -32,6 +37,10 @@ def render_cells(spec, source):
         texts[cell] = switch_cell(cell, width, fingers, sw.gate_length_um, source, shunt)
     for cell in ("spdt", "dpdt"):
         texts[cell] = _env.get_template(f"{cell}.spice.j2").render(source=source)
+    if design is not None:
+        from telstep import bitcells
+        for cell in bitcells.names(design):
+            texts[cell] = bit_cell(cell, bitcells.ports(cell), bitcells.parts(design, cell), design_source)
     return texts
 
 
@@ -52,14 +61,18 @@ def write_atomic(path, text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="telstep netlist")
     parser.add_argument("spec", nargs="?", default="spec/ku_dsa.toml")
+    parser.add_argument("--design", default="design/ku_dsa.sized.toml")
     parser.add_argument("--out", default="cells")
     args = parser.parse_args(argv)
+    from telstep import bitcells, design as designfile
     try:
         spec = specfile.load(args.spec)
-    except specfile.SpecError as error:
+        design = designfile.load(args.design)
+        texts = render_cells(spec, args.spec, design, args.design)
+    except (specfile.SpecError, designfile.DesignError, bitcells.CellError, ValueError) as error:
         print(error, file=sys.stderr)
         return 1
-    for cell, text in render_cells(spec, args.spec).items():
+    for cell, text in texts.items():
         write_atomic(os.path.join(args.out, f"{cell}.spice"), text)
         print(f"wrote {args.out}/{cell}.spice")
     return 0

@@ -53,6 +53,12 @@ class Rail:
 
 
 @dataclass(frozen=True)
+class Pad:
+    in_db: float            # 0 leaves the pad out
+    out_db: float
+
+
+@dataclass(frozen=True)
 class Switch:
     gate_length_um: float
     series_width_um: float
@@ -68,15 +74,19 @@ class Spec:
     bits: tuple         # sorted by weight
     budget: Budget
     rail: Rail
+    pad: Pad
     switch: Switch
 
 
 # FIELDS AND KINDS
-TOP_FIELDS = {"pdk": "str", "band": "table", "bit": "tables", "budget": "table", "rail": "table", "switch": "table"}
+TOP_FIELDS = {"pdk": "str", "band": "table", "bit": "tables", "budget": "table", "rail": "table", "pad": "table",
+              "switch": "table"}
 BAND_FIELDS = {"low_ghz": "float", "high_ghz": "float", "z0_ohm": "float"}
 BIT_FIELDS = {"weight_db": "float", "topology": "str"}
 BUDGET_FIELDS = {"core_area_um2": "float"}
 RAIL_FIELDS = {"vneg_target_v": "float", "pump_load_ua": "float"}
+PAD_FIELDS = {"in_db": "float", "out_db": "float"}
+PAD_MAX_DB = 1.0
 SWITCH_FIELDS = {
     "gate_length_um": "float",
     "series_width_um": "float",
@@ -225,8 +235,14 @@ def load(path):
         raise SpecError(path, "rail.vneg_target_v", f"must be negative, got {rail.vneg_target_v:g}")
     _positive(path, "rail.pump_load_ua", rail.pump_load_ua)
 
+    pad = Pad(**_table(path, "pad", top["pad"], PAD_FIELDS))
+    for name in PAD_FIELDS:
+        value = getattr(pad, name)
+        if not 0 <= value <= PAD_MAX_DB:
+            raise SpecError(path, f"pad.{name}", f"must be from 0 to {PAD_MAX_DB:g} dB, got {value:g}")
+
     switch = _switch(path, top["switch"])
-    return Spec(pdk=top["pdk"], band=band, bits=bits, budget=budget, rail=rail, switch=switch)
+    return Spec(pdk=top["pdk"], band=band, bits=bits, budget=budget, rail=rail, pad=pad, switch=switch)
 
 
 def main(argv):

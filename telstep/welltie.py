@@ -277,11 +277,18 @@ def check_cell(folder, cell):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="telstep welltie")
-    parser.add_argument("cells", nargs="*", default=list(SWITCH_CELLS))
+    parser.add_argument("cells", nargs="*", help="default: the switch cells and the shunt bits of the design")
+    parser.add_argument("--design", default="design/ku_dsa.sized.toml")
     parser.add_argument("--gds", default="build/gds", help="folder with CELL.gds and CELL.isolbox.json")
     args = parser.parse_args(argv)
+    from telstep import bitcells, design as designfile
+    try:
+        shunts = [name for name in bitcells.names(designfile.load(args.design)) if bitcells.kind_of(name) == "shunt"]
+    except designfile.DesignError as error:
+        print(f"FAIL {error}")
+        return 1
     failed = False
-    for cell in args.cells:
+    for cell in args.cells or list(SWITCH_CELLS) + shunts:
         try:
             items = check_cell(args.gds, cell)
         except WellTieError as error:

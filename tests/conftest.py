@@ -15,3 +15,73 @@ def root():
 @pytest.fixture
 def cases():
     return CASES
+
+
+# LISTED MISSES
+# A case named in a telstep:miss:TEST row of signoff/pending is expected to fail. It is marked
+# strict, so a case that starts to pass fails until its row is removed.
+PENDING = os.path.join(ROOT, "signoff", "pending")
+MISS = "telstep:miss:"
+
+
+def listed_misses(path=PENDING):
+    rows = {}
+    with open(path) as stream:
+        for line in stream:
+            if line.startswith(MISS):
+                key, _, reason = line.rstrip("\n").partition(" ")
+                rows[key[len(MISS):]] = reason.strip()
+    return rows
+
+
+def pytest_collection_modifyitems(config, items):
+    misses = listed_misses()
+    for item in items:
+        if item.name in misses:
+            item.add_marker(pytest.mark.xfail(strict=True, reason=f"listed miss: {misses[item.name]}"))
+
+
+# EXTRACTED CELLS
+def _extract_config(gds):
+    """signoff/dsa.toml with absolute paths and the kind and kit of its locked limits."""
+    import tomllib
+
+    with open(os.path.join(ROOT, "signoff", "dsa.toml"), "rb") as stream:
+        config = tomllib.load(stream)
+    with open(os.path.join(ROOT, config["include"]), "rb") as stream:
+        limits = tomllib.load(stream)
+    library = dict(config["library"], layout=f"{gds}/{{cell}}.gds", schematic=f"{ROOT}/cells/{{cell}}.spice")
+    lines = [f'kind = "{limits["kind"]}"', f'kit = "{limits["kit"]}"', "[library]"]
+    lines += [f"{key} = {_toml(value)}" for key, value in library.items()]
+    for cell in config.get("cell", []):
+        lines += ["[[cell]]"] + [f"{key} = {_toml(value)}" for key, value in cell.items()]
+    return "\n".join(lines) + "\n"
+
+
+def _toml(value):
+    if isinstance(value, list):
+        return "[" + ", ".join(_toml(item) for item in value) + "]"
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    return f'"{value}"' if isinstance(value, str) else repr(value)
+
+
+# Every cell is drawn from the committed sources and extracted by signoff into a folder of the
+# session, so the tests never read a stale build/.
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory):
+    import subprocess
+    import sys
+
+    from telstep import bitcells, design, devices
+
+    folder = tmp_path_factory.mktemp("extracted")
+    built = subprocess.run([sys.executable, "-m", "telstep.layout", "--out", str(folder / "gds")], cwd=ROOT,
+                           env={**os.environ, "PYTHONPATH": ROOT}, capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    cells = list(devices.SWITCH_CELLS) + bitcells.names(design.load(os.path.join(ROOT, "design", "ku_dsa.sized.toml")))
+    config = folder / "extract.toml"
+    config.write_text(_extract_config(folder / "gds"))
+    run = subprocess.run(["signoff", "extract", str(config), *cells], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder / "build" / "extracted"

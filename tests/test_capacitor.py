@@ -69,11 +69,12 @@ def test_side_gives_capacitance_within_grid(name, c_ff):
 
 # REFUSALS AT THE LIMITS
 def test_smallest_side():
-    smallest = capacitor.MIN_SIDE_UM
+    smallest = capacitor.smallest_side_um()
+    assert smallest == 1.145
     c_ff = capacitance_ff(smallest, smallest, TT)
     assert side_um(c_ff, TT) == smallest
     under = 2 * c_ff - capacitance_ff(smallest + GRID_UM, smallest + GRID_UM, TT)
-    with pytest.raises(ValueError, match=r"cap_cmim: .* fF at tt: w = 1.135 um is under the PCell minimum"):
+    with pytest.raises(ValueError, match=r"cap_cmim: .* fF at tt: 1.14 um x 1.14 um is 1.2996 um2, under the 1.3 um2"):
         side_um(under, TT)
     for w_um, l_um in ((1.135, 10.0), (10.0, 1.135)):
         with pytest.raises(ValueError, match="under the PCell minimum"):
@@ -81,6 +82,13 @@ def test_smallest_side():
         with pytest.raises(ValueError, match="under the PCell minimum"):
             bottom_plate_ff(w_um, l_um)
     assert capacitance_ff(1.14, 10.0, TT) > 0
+
+
+def test_mim_area_just_under_drc_minimum_is_refused():
+    # MIM.f: 1.14 x 1.14 um is 1.2996 um2, 1.14 x 1.145 um is 1.3053 um2
+    with pytest.raises(ValueError, match="under the 1.3 um2 of DRC rule MIM.f"):
+        capacitance_ff(1.14, 1.14, TT)
+    assert capacitance_ff(1.14, 1.145, TT) > 0
 
 
 def test_largest_side():

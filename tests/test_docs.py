@@ -6,7 +6,7 @@ from conftest import ROOT
 README = open(f"{ROOT}/README.md").read()
 # words that the README uses for each step of the test target
 STEP_WORDS = {"pytest": "pytest", "welltie": "well-tie check", "junctions": "junction bench",
-              "signoff": "signoff configuration"}
+              "nport": "per-cell S-parameters", "signoff": "signoff configuration"}
 
 
 def _row(command):
@@ -32,7 +32,7 @@ def test_readme_names_every_step_of_the_test_target():
     row = _row("make test")
     steps = re.findall(r"-m (pytest)|\$\(MAKE\) (\w+)", _recipe("test"))
     names = [module or target for module, target in steps]
-    assert names == ["pytest", "welltie", "junctions", "signoff"]
+    assert names == ["pytest", "welltie", "junctions", "nport", "signoff"]
     assert all(STEP_WORDS[name] in row for name in names)
 
 
@@ -57,3 +57,12 @@ def test_isolbox_tool_row_says_what_signoff_does():
     assert reason.startswith("tool: ")
     assert "lvs refuses an isolbox in a schematic" in reason
     assert "takes an own netlist with isolboxes only against such a schematic" in reason
+
+
+def test_every_listed_miss_names_a_written_test():
+    from conftest import listed_misses
+
+    sources = "".join(open(path).read() for path in __import__("glob").glob(f"{ROOT}/tests/test_*.py"))
+    for name in listed_misses():
+        function = name.split("[", 1)[0]
+        assert re.search(rf"^def {re.escape(function)}\(", sources, re.M), f"telstep:miss:{name} names no test"

@@ -50,6 +50,10 @@ core_area_um2 = 150000.0
 vneg_target_v = -1.0
 pump_load_ua = 1.0
 
+[pad]
+in_db = 0.5
+out_db = 0.5
+
 [switch]
 gate_length_um = 0.13
 series_width_um = 64.0
@@ -172,6 +176,7 @@ def test_missing_bit_weight(tmp_path):
     ("[band]\nlow_ghz = 12.0\nhigh_ghz = 16.0\nz0_ohm = 50.0\n", "band"),
     ("[budget]\ncore_area_um2 = 150000.0\n", "budget"),
     ("[rail]\nvneg_target_v = -1.0\npump_load_ua = 1.0\n", "rail"),
+    ("[pad]\nin_db = 0.5\nout_db = 0.5\n", "pad"),
     ("[switch]\ngate_length_um = 0.13\nseries_width_um = 64.0\nseries_fingers = 16\nshunt_width_um = 16.0\nshunt_fingers = 4\n", "switch"),
 ])
 def test_missing_section(tmp_path, section, key):
@@ -331,6 +336,30 @@ def test_pump_load_not_positive(tmp_path, value):
 
 def test_pump_load_tiny_positive_passes(tmp_path):
     assert passes(tmp_path, ("pump_load_ua = 1.0", "pump_load_ua = 1e-9")).rail.pump_load_ua == 1e-9
+
+
+# END PADS
+@pytest.mark.parametrize("old, new, key", [
+    ("in_db = 0.5", "in_db = 1.01", "pad.in_db"),
+    ("out_db = 0.5", "out_db = 1.01", "pad.out_db"),
+    ("in_db = 0.5", "in_db = -0.01", "pad.in_db"),
+    ("out_db = 0.5", "out_db = -0.01", "pad.out_db"),
+])
+def test_pad_out_of_range(tmp_path, old, new, key):
+    fails(tmp_path, key, "must be from 0 to 1 dB", (old, new))
+
+
+def test_pad_at_both_ends_of_its_range_passes(tmp_path):
+    pad = passes(tmp_path, ("in_db = 0.5", "in_db = 0.0"), ("out_db = 0.5", "out_db = 1.0")).pad
+    assert (pad.in_db, pad.out_db) == (0.0, 1.0)
+
+
+def test_pad_not_a_number(tmp_path):
+    fails(tmp_path, "pad.in_db", "must be a number", ("in_db = 0.5", 'in_db = "0.5"'))
+
+
+def test_pad_missing_key(tmp_path):
+    fails(tmp_path, "pad.out_db", "missing", ("out_db = 0.5\n", ""))
 
 
 # SWITCH SIZES

@@ -1,9 +1,7 @@
 import math
-import os
 
 import pytest
 
-from conftest import ROOT
 from telstep import corners as cornerfile
 from telstep.equations import switch
 

@@ -9,12 +9,13 @@ import klayout.db as db
 import pytest
 
 from telstep import welltie
-from telstep.devices import SWITCH_CELLS as CELLS
+from telstep.devices import SWITCH_CELLS
 from telstep.layout.kit import ACTIV, CONT, GATPOLY, LABEL_DATATYPE, METAL1, NBULAY, NSD, NWELL, PSD
 from telstep.layout.switch import RING_WIDTH
 from telstep.welltie import METALS, POLYRES, SALBLOCK, VIAS, WellTieError, check_cell
 
 ROOT = Path(__file__).resolve().parents[1]
+CELLS = SWITCH_CELLS + ("shunt_0p5db", "shunt_1db")      # every cell of the design with an isolbox
 PATCH = ROOT / "tests" / "faults" / "floating_ring.patch"
 RING_TO_VSS = ROOT / "tests" / "faults" / "ring_to_vss.patch"
 
@@ -139,6 +140,7 @@ def test_ring_strapped_to_vss_fails(ring_on_vss):
     for cell in ("spdt", "dpdt"):
         records = json.loads((ring_on_vss / f"{cell}.isolbox.json").read_text())
         expected += [f"FAIL {cell} ring {record['name']}: reaches VDD directly, {NOT_ONE}" for record in records]
+    expected += [f"FAIL {cell} ring xs1_iso: shares its net with port VSS" for cell in ("shunt_0p5db", "shunt_1db")]
     assert [line for line in result.stdout.splitlines() if not line.startswith("ok ")] == expected
 
 

@@ -19,6 +19,8 @@ TNOM_C = 27.0
 # 5625 um2 per device of DRC rule MIM.g.
 MIN_SIDE_UM = 1.14
 PCELL_MAX_FF = 8000.0
+# the kit's DRC wants 1.30 um2 of MIM per device (MIM.f), more than the PCell's smallest square
+MIN_AREA_UM2 = 1.30
 PCELL_AREA_FF_UM2 = 1.5
 PCELL_EDGE_FF_UM = 0.04
 PCELL_GROWTH_UM = 0.01
@@ -71,6 +73,8 @@ def _check_size(wanted, w_um, l_um):
     for name, side in (("w", w_um), ("l", l_um)):
         if side < MIN_SIDE_UM - EPSILON_UM:
             _refuse(wanted, f"{name} = {side} um is under the PCell minimum of {MIN_SIDE_UM} um")
+    if w_um * l_um < MIN_AREA_UM2 - EPSILON_UM:
+        _refuse(wanted, f"{w_um} um x {l_um} um is {w_um * l_um:.4f} um2, under the {MIN_AREA_UM2} um2 of DRC rule MIM.f")
     figure = pcell_ff(w_um, l_um)
     if figure > PCELL_MAX_FF:
         _refuse(wanted, f"{w_um} um x {l_um} um is {figure:.1f} fF by the PCell's figure, "
@@ -85,6 +89,12 @@ def capacitance_ff(w_um, l_um, corner):
     area, temperature = _conditions(wanted, corner)
     _check_size(wanted, w_um, l_um)
     return (area * w_um * l_um + 2 * EDGE_FF_UM * (w_um + l_um)) * temperature
+
+
+def smallest_side_um():
+    """Side of the smallest square cap_cmim that the PCell draws and DRC passes."""
+    side = max(MIN_SIDE_UM, math.sqrt(MIN_AREA_UM2))
+    return round(math.ceil(round(side / GRID_UM, 6)) * GRID_UM, 3)
 
 
 def side_um(c_ff, corner):

@@ -4,10 +4,12 @@ import json
 import os
 import sys
 
-from telstep import spec as specfile
+from telstep import bitcells, design as designfile, spec as specfile
 from telstep.layout import kit
 from telstep.layout.composite import draw_dpdt, draw_spdt
+from telstep.layout.shuntbit import draw_pad, draw_shunt_bit
 from telstep.layout.switch import draw_switch
+from telstep.layout.tee import draw_tee
 from telstep.netlist import write_atomic
 
 
@@ -29,11 +31,29 @@ DRAW = {
 }
 
 
-def build(spec, out):
+def _bit(name, design):
+    parts = bitcells.parts(design, name)
+    kind = bitcells.kind_of(name)
+    if kind == "tee":
+        return lambda layout, spec: draw_tee(layout, name, parts)
+    if kind == "pad":
+        return lambda layout, spec: draw_pad(layout, name, parts)
+    return lambda layout, spec: draw_shunt_bit(layout, name, parts, _shunt(layout, spec))
+
+
+def build(spec, out, design=None, only=None):
     """One GDS per cell, each with its own copy of the switch cells it holds."""
     os.makedirs(out, exist_ok=True)
     drawn = {}
-    for name, draw in DRAW.items():
+    draws = dict(DRAW)
+    if design is not None:
+        draws.update({name: _bit(name, design) for name in bitcells.names(design)})
+    unknown = set(only or ()) - set(draws)
+    if unknown:
+        raise SystemExit(f"telstep layout: no generator for {', '.join(sorted(unknown))}")
+    for name, draw in draws.items():
+        if only and name not in only:
+            continue
         layout = kit.new_layout()
         cell = draw(layout, spec)
         path = os.path.join(out, f"{name}.gds")
@@ -50,14 +70,17 @@ def build(spec, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="telstep layout")
     parser.add_argument("spec", nargs="?", default="spec/ku_dsa.toml")
+    parser.add_argument("--design", default="design/ku_dsa.sized.toml")
     parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--cells", nargs="+", help="draw these cells only")
     args = parser.parse_args(argv)
     try:
         spec = specfile.load(args.spec)
-    except specfile.SpecError as error:
+        design = designfile.load(args.design)
+    except (specfile.SpecError, designfile.DesignError) as error:
         print(error, file=sys.stderr)
         return 1
-    build(spec, args.out)
+    build(spec, args.out, design, args.cells)
     return 0
 
 

@@ -1,4 +1,4 @@
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
@@ -32,7 +32,7 @@ class Placed:
         return self.trans.disp.x + self.switch.width
 
 
-def _place(d, name, switch, x, row_y0, row_h, mirrored):
+def place_switch(d, name, switch, x, row_y0, row_h, mirrored):
     """Place a switch with its rail on the row's outer edge: bottom, or top when mirrored."""
     if mirrored:
         trans = db.DCplxTrans(1.0, 0, True, db.DVector(kit.um(x), kit.um(row_y0 + row_h)))
@@ -94,7 +94,7 @@ def _gate_ports(d, placed, names):
         d.port(names[p.name], metal, box.left, box.bottom, box.right, box.top)
 
 
-def _isolboxes(placed):
+def isolbox_records(placed):
     records = []
     for p in placed:
         for iso in p.switch.isolboxes:
@@ -111,6 +111,7 @@ class Composite:
     width: float
     height: float
     isolboxes: list
+    rf_y: dict = field(default_factory=dict)    # RF line centres at the cell's edges
 
 
 def draw_spdt(layout, series, shunt):
@@ -121,10 +122,10 @@ def draw_spdt(layout, series, shunt):
     shunt_x = series.width + GAP
     width = shunt_x + shunt.width
 
-    x0 = _place(d, "x0", series, 0, row_h, row_h, True)
-    xs0 = _place(d, "xs0", shunt, shunt_x, row_h, row_h, True)
-    x1 = _place(d, "x1", series, 0, 0, row_h, False)
-    xs1 = _place(d, "xs1", shunt, shunt_x, 0, row_h, False)
+    x0 = place_switch(d, "x0", series, 0, row_h, row_h, True)
+    xs0 = place_switch(d, "xs0", shunt, shunt_x, row_h, row_h, True)
+    x1 = place_switch(d, "x1", series, 0, 0, row_h, False)
+    xs1 = place_switch(d, "xs1", shunt, shunt_x, 0, row_h, False)
     placed = [x0, xs0, x1, xs1]
 
     # C joins the two A buses at the left edge
@@ -141,7 +142,7 @@ def draw_spdt(layout, series, shunt):
 
     _supplies(d, placed, width, [0, 2 * row_h - RAIL_H])
     _gate_ports(d, placed, {"x0": "G0", "x1": "G1", "xs0": "GS0", "xs1": "GS1"})
-    return Composite(cell, width + STRAP_COLUMN, 2 * row_h, _isolboxes(placed))
+    return Composite(cell, width + STRAP_COLUMN, 2 * row_h, isolbox_records(placed))
 
 
 def draw_dpdt(layout, series, shunt):
@@ -157,11 +158,11 @@ def draw_dpdt(layout, series, shunt):
     rows = {}
     for k, name in enumerate(("xac", "xad", "xbc", "xbd")):
         y0 = (3 - k) * row_h
-        rows[name] = _place(d, name, series, sx, y0, row_h, k % 2 == 0)
-    xsa = _place(d, "xsa", shunt, 0, 3 * row_h, row_h, True)
-    xsc = _place(d, "xsc", shunt, rx, 3 * row_h, row_h, True)
-    xsb = _place(d, "xsb", shunt, 0, 0, row_h, False)
-    xsd = _place(d, "xsd", shunt, rx, 0, row_h, False)
+        rows[name] = place_switch(d, name, series, sx, y0, row_h, k % 2 == 0)
+    xsa = place_switch(d, "xsa", shunt, 0, 3 * row_h, row_h, True)
+    xsc = place_switch(d, "xsc", shunt, rx, 3 * row_h, row_h, True)
+    xsb = place_switch(d, "xsb", shunt, 0, 0, row_h, False)
+    xsd = place_switch(d, "xsd", shunt, rx, 0, row_h, False)
     placed = list(rows.values()) + [xsa, xsc, xsb, xsd]
 
     # A and B: the shunt's bus into the upper row's A, a bar down to the lower row's A
@@ -194,4 +195,4 @@ def draw_dpdt(layout, series, shunt):
     names = {"xac": "GAC", "xad": "GAD", "xbc": "GBC", "xbd": "GBD",
              "xsa": "GSA", "xsb": "GSB", "xsc": "GSC", "xsd": "GSD"}
     _gate_ports(d, placed, names)
-    return Composite(cell, width + STRAP_COLUMN, 4 * row_h, _isolboxes(placed))
+    return Composite(cell, width + STRAP_COLUMN, 4 * row_h, isolbox_records(placed))

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -20,6 +21,7 @@ PSD = (14, 0)
 NSD = (7, 0)
 TEXT = (63, 0)
 
+GRID_UM = 0.005
 PIN_DATATYPE = 2
 LABEL_DATATYPE = 25
 
@@ -70,7 +72,7 @@ def pcell(layout, name, **params):
 
 def um(value):
     """Snap a length in um to the 5 nm grid."""
-    return round(round(value / 0.005) * 0.005, 4)
+    return round(round(value / GRID_UM) * GRID_UM, 4)
 
 
 class Drawer:
@@ -109,8 +111,9 @@ class Drawer:
         pitch = size + space
         nx = max(1, int((x1 - x0 - size) / pitch + 1e-9) + 1)
         ny = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
-        sx = x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2
-        sy = y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2
+        # centred, then floored onto the grid: an odd spare would leave every cut half a step off
+        sx = math.floor(round((x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2) / GRID_UM, 6)) * GRID_UM
+        sy = math.floor(round((y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2) / GRID_UM, 6)) * GRID_UM
         layer = self.layer(via)
         dbu = self.layout.dbu
         search = db.DBox(x0 - space, y0 - space, x1 + space, y1 + space).to_itype(dbu)

@@ -21,19 +21,27 @@ scale = 1
 target_db = 2
 trim_db = 0
 scale = 1
+comp_position = "bridge"
+comp_ff = 5
 
 [cell.tpad_4db]
 target_db = 4
 trim_db = 0
 scale = 1
+comp_position = "bridge"
+comp_ff = 5
 
 [cell.tpad_8db]
 target_db = 8
 trim_db = 0
 scale = 1
+comp_position = "bridge"
+comp_ff = 5
 
 [cell.tpad_16db]
 r1_ohm = 36.32
 target_db = 16
 trim_db = 0
 scale = 1
+comp_position = "bridge"
+comp_ff = 5

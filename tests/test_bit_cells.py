@@ -1,0 +1,89 @@
+import cmath
+import math
+import os
+
+import pytest
+
+from conftest import ROOT
+from telstep import bitcells, cascade, corners, design, devices, ngspice, nport, wiring
+from telstep.equations import capacitor, resistor
+
+SIZED = os.path.join(ROOT, "design", "ku_dsa.sized.toml")
+CODE0_RL_DB = 8.3
+COMPOSITES = [(cell, port) for cell, ports in devices.RF_PORTS.items() if cell not in wiring.SWITCHES
+              for port in ports]
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return design.load(SIZED)
+
+
+@pytest.fixture(scope="module")
+def touchstones(extracted, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("nport")
+    cells = list(devices.SWITCH_CELLS) + bitcells.names(design.load(SIZED))
+    nport.extract(cells, str(extracted), str(folder / "touchstone"), str(folder / "runs"))
+    return folder / "touchstone"
+
+
+# WIRING OF EVERY RF PORT
+@pytest.mark.parametrize("cell, port", COMPOSITES, ids=[f"{cell}-{port}" for cell, port in COMPOSITES])
+def test_rf_port_within_budget(extracted, cell, port):
+    row = {row.port: row for row in wiring.rows(cell, str(extracted), os.path.join(ROOT, "cells"))}[port]
+    print(f"{cell} {port}: {row.added_ff:.2f} fF added ({row.total_ff:.2f} fF in all, {row.switch_ff:.2f} fF in its "
+          f"switch cells), budget {wiring.BUDGET_FF:g} fF")
+    assert row.passed, f"{cell} {port} adds {row.added_ff:.2f} fF against the {wiring.BUDGET_FF:g} fF budget"
+
+
+# PER-CELL S-PARAMETERS
+def test_every_state_of_every_cell_is_written_and_read_back(touchstones, sized):
+    cells = list(devices.SWITCH_CELLS) + bitcells.names(sized)
+    for corner in corners.NAMES:
+        for cell in cells:
+            for state in nport.states_of(cell):
+                network = nport.read(nport.touchstone_path(str(touchstones), corner, cell, state),
+                                     len(devices.RF_PORTS[cell]))
+                assert network.nports == len(devices.RF_PORTS[cell])
+
+
+# CODE 0 FROM THE EXTRACTED CELLS
+@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
+def test_code0_return_loss(touchstones, sized, corner):
+    chain = cascade.chain(cascade.load(str(touchstones), corner, sized), sized, cascade.reference(sized))
+    rl_in, rl_out = cascade.return_loss_db(chain, cascade.RL_FREQUENCY_HZ)
+    print(f"code 0 at {corner}, 16 GHz: return loss {rl_in:.3f} dB in, {rl_out:.3f} dB out")
+    assert min(rl_in, rl_out) >= CODE0_RL_DB, f"{rl_in:.2f} dB in, {rl_out:.2f} dB out at {corner}"
+
+
+# 16 DB T BY HAND
+def test_tee_16db_at_12ghz_by_hand(sized, tmp_path):
+    """Schematic tpad_16db in ngspice against a bridged T of its drawn resistors and cmim."""
+    tt = corners.load()["tt"]
+    with open(os.path.join(ROOT, "cells", "tpad_16db.spice")) as stream:
+        result = ngspice.run_job(nport.job("tpad_16db", stream.read(), tt), str(tmp_path))
+    network = nport.networks(result, "tpad_16db")["pass"]
+    s21, s11 = network.s[0, 1, 0], network.s[0, 0, 0]
+    assert network.f[0] == 12e9
+
+    # the T as a pi (star to delta), with the cmim across the series arms
+    parts = {part.name: part for part in bitcells.parts(sized, "tpad_16db")}
+    r1 = resistor.resistance_ohm("rppd", parts["R1A"].w_um, parts["R1A"].l_um, tt)
+    r2 = resistor.resistance_ohm("rppd", parts["R2"].w_um, parts["R2"].l_um, tt)
+    farad = capacitor.capacitance_ff(parts["C1"].w_um, parts["C1"].l_um, tt) * 1e-15
+    star = r1 * r1 + 2 * r1 * r2
+    across = r2 / star + 2j * math.pi * 12e9 * farad
+    shunt = r1 / star
+    y0 = 1 / 50
+    denominator = (y0 + across + shunt) ** 2 - across ** 2
+    s21_hand = 2 * across * y0 / denominator
+    s11_hand = (y0 ** 2 - (across + shunt) ** 2 + across ** 2) / denominator
+
+    loss, loss_hand = -20 * math.log10(abs(s21)), -20 * math.log10(abs(s21_hand))
+    phase, phase_hand = math.degrees(cmath.phase(s21)), math.degrees(cmath.phase(s21_hand))
+    print(f"tpad_16db at 12 GHz, tt: {loss:.4f} dB and {phase:+.3f} deg by ngspice, "
+          f"{loss_hand:.4f} dB and {phase_hand:+.3f} deg by hand; |S11| {abs(s11):.4f} and {abs(s11_hand):.4f}")
+    # the rppd model's own capacitance to the substrate, left out by hand, lags about 0.2 degrees
+    assert loss == pytest.approx(loss_hand, abs=0.05)
+    assert phase == pytest.approx(phase_hand, abs=0.5)
+    assert abs(s11) == pytest.approx(abs(s11_hand), abs=0.01)

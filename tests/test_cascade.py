@@ -1,0 +1,101 @@
+import math
+import os
+from dataclasses import replace
+
+import numpy as np
+import pytest
+import skrf
+
+from conftest import ROOT
+from telstep import cascade, design
+
+FREQUENCY = skrf.Frequency(12, 16, 17, unit="ghz")
+TEES = {"tpad_2db": 2.0, "tpad_4db": 4.0, "tpad_8db": 8.0, "tpad_16db": 16.0}
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return design.load(os.path.join(ROOT, "design", "ku_dsa.sized.toml"))
+
+
+def _network(s):
+    s = np.asarray(s, complex)
+    return skrf.Network(frequency=FREQUENCY, s=np.broadcast_to(s, (len(FREQUENCY),) + s.shape).copy(), z0=50)
+
+
+def _switch(ports, through):
+    """Ideal switch: each pair in `through` passes, every other port is matched."""
+    s = np.zeros((ports, ports))
+    for a, b in through:
+        s[a, b] = s[b, a] = 1
+    return _network(s)
+
+
+def _attenuator(db, reflect=0.0):
+    k = 10 ** (-db / 20)
+    return _network([[reflect, k], [k, 0]])
+
+
+def _shunt(ohm):
+    return _network([[(ohm - 50) / (ohm + 50)]])
+
+
+def _ideal(shunt_on_ohm=(1e12, 1e12), pad_db=0.5, reflect=0.0):
+    networks = {("spdt", "p0"): _switch(3, [(0, 1)]), ("spdt", "p1"): _switch(3, [(0, 2)])}
+    for state, (a, c) in {"ac": (0, 2), "ad": (0, 3), "bc": (1, 2), "bd": (1, 3)}.items():
+        networks[("dpdt", state)] = _switch(4, [(a, c)])
+    for name, db in TEES.items():
+        networks[(name, "pass")] = _attenuator(db, reflect)
+    for name, ohm in zip(("shunt_0p5db", "shunt_1db"), shunt_on_ohm):
+        networks[(name, "off")] = _network([[1.0]])
+        networks[(name, "on")] = _shunt(ohm)
+    for name in ("pad_in", "pad_out"):
+        networks[(name, "pass")] = _attenuator(pad_db)
+    return networks
+
+
+def _loss(network):
+    return -20 * np.log10(abs(network.s[:, 1, 0]))
+
+
+def test_reference_state_passes_only_the_pads(sized):
+    chain = cascade.chain(_ideal(), sized, cascade.reference(sized))
+    assert _loss(chain) == pytest.approx(1.0, abs=1e-9)
+    assert np.all(abs(chain.s[:, 0, 0]) < 1e-9)
+
+
+@pytest.mark.parametrize("order", [(16, 2, 8, 4), (4, 8, 2, 16), (2, 4, 8, 16)])
+def test_each_steered_bit_adds_its_own_loss(sized, order):
+    ordered = replace(sized, order=tuple(float(weight) for weight in order))
+    for name, db in TEES.items():
+        attenuating = dict(cascade.reference(ordered), **{name: True})
+        assert _loss(cascade.chain(_ideal(), ordered, attenuating)) == pytest.approx(1.0 + db, abs=1e-9), name
+    every = {name: name in TEES for name in sized.cells}
+    assert _loss(cascade.chain(_ideal(), ordered, every)) == pytest.approx(31.0, abs=1e-9)
+
+
+def test_shunt_bit_loss_by_hand(sized):
+    # 100 ohm across the line between two 50 ohm ends: S21 = 2 R / (2 R + Z0) = 0.8
+    attenuating = dict(cascade.reference(sized), shunt_1db=True)
+    chain = cascade.chain(_ideal(shunt_on_ohm=(1e12, 100.0), pad_db=1e-12), sized, attenuating)
+    assert _loss(chain) == pytest.approx(-20 * math.log10(0.8), abs=1e-6)
+
+
+def test_reflection_of_a_steered_bit_reaches_the_input_only_when_selected(sized):
+    networks = _ideal(pad_db=1e-12, reflect=0.2)
+    assert np.all(abs(cascade.chain(networks, sized, cascade.reference(sized)).s[:, 0, 0]) < 1e-9)
+    first = sized.order[0]
+    attenuating = dict(cascade.reference(sized), **{design.cell_name(first, "steered_tee"): True})
+    assert abs(cascade.chain(networks, sized, attenuating).s[0, 0, 0]) == pytest.approx(0.2, abs=1e-9)
+
+
+def test_missing_state_fails(sized):
+    networks = _ideal()
+    del networks[("dpdt", "ac")]
+    with pytest.raises(cascade.CascadeError, match="dpdt in state ac"):
+        cascade.chain(networks, sized, cascade.reference(sized))
+
+
+def test_return_loss_off_the_sweep_fails():
+    with pytest.raises(cascade.CascadeError, match="not a point"):
+        cascade.return_loss_db(_attenuator(1.0), 16.1e9)

@@ -1,0 +1,111 @@
+import cmath
+import math
+import os
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from telstep import corners, design
+from telstep.equations import capacitor, compensation, switch
+
+SIZED = os.path.join(ROOT, "design", "ku_dsa.sized.toml")
+TT = corners.load()["tt"]
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return design.load(SIZED)
+
+
+def _fake(bare, slope):
+    """Phase error that moves linearly with the cmim, `slope` degrees per fF."""
+    def errors(design_, name, trials, corner_names, root, workers=None):
+        return {(position, c_ff, corner): (bare + slope * c_ff, 16.0) for position, c_ff in trials
+                for corner in corner_names}
+    return errors
+
+
+# POSITION AND VALUE
+@pytest.mark.parametrize("bare, slope, position", [(-1.0, 0.1, "bridge"), (1.0, -0.1, "centre")])
+def test_sign_of_the_bare_error_picks_the_position(sized, monkeypatch, bare, slope, position):
+    monkeypatch.setattr(compensation, "phase_errors", _fake(bare, slope))
+    found, c_ff, seen = compensation.solve(sized, "tpad_8db")
+    assert (found, seen) == (position, bare)
+    assert c_ff == pytest.approx(10.0)
+
+
+def test_value_comes_from_the_bracketing_trials(sized, monkeypatch):
+    # zero at 30 fF lies between the 20 and 40 fF trials
+    monkeypatch.setattr(compensation, "phase_errors", _fake(-3.0, 0.1))
+    assert compensation.solve(sized, "tpad_8db")[1] == pytest.approx(30.0)
+
+
+def test_value_below_the_smallest_cmim_takes_the_smallest(sized, monkeypatch):
+    monkeypatch.setattr(compensation, "phase_errors", _fake(-0.1, 0.2))
+    side = capacitor.smallest_side_um()
+    smallest = capacitor.capacitance_ff(side, side, TT)
+    assert compensation.solve(sized, "tpad_8db")[1] == pytest.approx(smallest)
+
+
+def test_no_crossing_within_the_trials_fails(sized, monkeypatch):
+    monkeypatch.setattr(compensation, "phase_errors", _fake(-1.0, 0.001))
+    with pytest.raises(compensation.CompensationError, match="no cmim up to 320 fF"):
+        compensation.solve(sized, "tpad_8db")
+
+
+def test_shunt_bit_takes_no_cmim(sized):
+    with pytest.raises(compensation.CompensationError, match="only a T-network bit"):
+        compensation.solve(sized, "shunt_1db")
+
+
+# SECOND CALCULATION
+def _s21(elements, nodes, z0=50.0):
+    """S21 from nodal analysis: a 1 V source behind z0 at 'in', z0 load at 'out'."""
+    index = {node: k for k, node in enumerate(nodes)}
+    y = np.zeros((len(nodes), len(nodes)), complex)
+    for a, b, admittance in elements + [("in", None, 1 / z0), ("out", None, 1 / z0)]:
+        for node, other in ((a, b), (b, a)):
+            if node is None:
+                continue
+            y[index[node], index[node]] += admittance
+            if other is not None:
+                y[index[node], index[other]] -= admittance
+    current = np.zeros(len(nodes), complex)
+    current[index["in"]] = 1 / z0
+    voltages = np.linalg.solve(y, current)
+    return 2 * voltages[index["out"]]
+
+
+def _attenuating_path(omega, r1, r2, bridge_ff):
+    fit = switch.load()["tt"]
+    ron = fit["ron_ohm_um"] / 64 + fit["ron_ohm"]
+    ron_shunt = fit["ron_ohm_um"] / 16 + fit["ron_ohm"]
+    coff = (fit["coff_ff_per_um"] * 64 + fit["coff_ff"]) * 1e-15
+    coff_shunt = (fit["coff_ff_per_um"] * 16 + fit["coff_ff"]) * 1e-15
+    cap = lambda farad: 1j * omega * farad
+    elements = [("in", "ta", 1 / ron), ("tb", "out", 1 / ron), ("ta", None, cap(coff_shunt)),
+                ("tb", None, cap(coff_shunt)), ("ta", "mid", 1 / r1), ("mid", "tb", 1 / r1), ("mid", None, 1 / r2),
+                ("in", "ref", cap(coff)), ("ref", "out", cap(coff)), ("ref", None, 2 / ron_shunt)]
+    if bridge_ff:
+        elements.append(("ta", "tb", cap(bridge_ff * 1e-15)))
+    return _s21(elements, ["in", "ta", "mid", "tb", "ref", "out"])
+
+
+def test_bridge_lead_agrees_with_a_nodal_calculation(sized, tmp_path):
+    # the lead that 20 fF across the 16 dB T adds, ngspice against ideal resistors and the switch fit
+    found = compensation.phase_errors(sized, "tpad_16db", [("bridge", 0.0), ("bridge", 20.0)], ["tt"],
+                                      str(tmp_path))
+    simulated = found[("bridge", 20.0, "tt")][0] - found[("bridge", 0.0, "tt")][0]
+    values = design.resistors(sized, "tpad_16db")
+    omega = 2 * math.pi * compensation.FREQ_HZ
+    side = capacitor.side_um(20.0, TT)
+    drawn = capacitor.capacitance_ff(side, side, TT)
+    with_cap = _attenuating_path(omega, values["r1_ohm"], values["r2_ohm"], drawn)
+    without = _attenuating_path(omega, values["r1_ohm"], values["r2_ohm"], 0)
+    calculated = math.degrees(cmath.phase(with_cap / without))
+    print(f"16 dB T, 20 fF bridge at 14 GHz: lead {simulated:.3f} deg by ngspice, {calculated:.3f} deg by nodes")
+    assert calculated > 0 and simulated == pytest.approx(calculated, rel=0.15)
+
+    # and the attenuation of the bare T against the equations' estimate
+    assert found[("bridge", 0.0, "tt")][1] == pytest.approx(design.attenuation_estimate_db(sized, "tpad_16db"), abs=0.3)

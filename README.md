@@ -2,18 +2,20 @@
 
 Telstep sizes, draws and signs off a 6-bit digital step attenuator for 12 to 16 GHz (0.5 dB steps, 31.5 dB range) and the negative charge pump that biases its switches, on IHP SG13G2 with the 1.2 V devices. A TOML spec goes in. Sized SPICE netlists, KLayout layouts built from the kit's SG13_dev PCells, and the sign-off of every cell on its extracted netlist come out.
 
-The first cells are built: the series and shunt switches (`sw_series`, `sw_shunt`), the SPDT and the DPDT. Each switch is an sg13_lv_nmos at L = 0.13 um in its own isolbox, with its gate behind rhigh from the gate line, its body behind rhigh to VSS and its isolbox ring behind rhigh to VDD. Everything that is not built or not met yet is listed in `signoff/pending`.
+The switch cells and the bit cells are built. The series and shunt switches (`sw_series`, `sw_shunt`), the SPDT and the DPDT each hold sg13_lv_nmos devices at L = 0.13 um, every one in its own isolbox, with its gate behind rhigh from the gate line, its body behind rhigh to VSS and its isolbox ring behind rhigh to VDD. The bit cells are the T networks `tpad_2db` to `tpad_16db` (an rppd T and one phase-compensation cap_cmim), the shunt bits `shunt_0p5db` and `shunt_1db` (an rppd into a `sw_shunt`) and the end pads `pad_in` and `pad_out` (rsil series arms, rppd shunt arm). Everything that is not built or not met yet is listed in `signoff/pending`.
 
-The resistor values of every bit follow from its target attenuation, Z0 and the on resistance of its switches, which `telstep/equations/switch_fit.toml` gives as a fit of ngspice runs at four widths and the three corners. The sized design (`design/ku_dsa.sized.toml`) holds targets and correction factors only, and every netlist and estimate computes the values again when it uses them. A sized design that carries a resistor value is refused with the name of its cell. The ngspice runner writes one deck per corner and candidate, which loads the corner's models once and runs every state by altering the DC gate sources, and a pool of worker processes shares the cores.
+No cell has a line from one of its ports to another, because signoff refuses a cell whose ports are shorted inside it. A T-network bit therefore holds the T alone (`TA TB VSS`), and its reference path is the connection between the switch cells at its ends. A shunt bit has one RF port, `A`, on a line that runs through the cell from edge to edge, as the `sw_shunt` bus does. An end pad of 0 dB in the spec is left out of the chain rather than drawn as a line.
+
+The equation stage (`make design`) also places and sizes the compensation cmim of each T-network bit. It runs the schematic bit between its switch cells in ngspice at 14 GHz, puts the cmim across the series arms where the attenuating path lags and from the centre node to VSS where it leads, and interpolates its value to zero phase error at tt. Resistor widths follow from the values, as the narrowest width on a 0.5 um grid whose length reaches the PCell minimum. The resistor values of every bit follow from its target attenuation, Z0 and the on resistance of its switches, which `telstep/equations/switch_fit.toml` gives as a fit of ngspice runs at four widths and the three corners. The sized design (`design/ku_dsa.sized.toml`) holds targets and correction factors only, and every netlist and estimate computes the values again when it uses them. A sized design that carries a resistor value is refused with the name of its cell. The ngspice runner writes one deck per corner and candidate, which loads the corner's models once and runs every state by altering the DC gate sources, and a pool of worker processes shares the cores.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages that are missing, writes the netlists and layouts from `spec/ku_dsa.toml`, then runs `signoff run` on each configuration |
-| `make test` | installs the Python packages that are missing, runs pytest, the own well-tie check, the own junction bench and every signoff configuration |
+| `make test` | installs the Python packages that are missing, runs pytest, the own well-tie check, the own junction bench, the per-cell S-parameters with the wiring and code-0 reports, and every signoff configuration |
 
-Other targets: `make netlists` (writes `cells/*.spice`), `make design` (writes the sized design `design/ku_dsa.sized.toml` of the equation stage), `make switch-fit` (fits Ron and Coff of `sw_series` against width to ngspice at every corner and writes `telstep/equations/switch_fit.toml`), `make benchmark` (runs the 64 states of `dpdt` in one ngspice process and in 64, and prints the ratio of wall times), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make junctions` (extracts the switch cells, reruns the switch bench with the isolbox junctions and judges the rows), `make signoff`.
+Other targets: `make netlists` (writes `cells/*.spice`), `make design` (writes the sized design `design/ku_dsa.sized.toml` of the equation stage), `make switch-fit` (fits Ron and Coff of `sw_series` against width to ngspice at every corner and writes `telstep/equations/switch_fit.toml`), `make benchmark` (runs the 64 states of `dpdt` in one ngspice process and in 64, and prints the ratio of wall times), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make junctions` (extracts the switch cells, reruns the switch bench with the isolbox junctions and judges the rows), `make nport` (extracts every cell, prints the wiring capacitance on each RF port against the 3 fF budget, writes the S-parameters of every cell in each of its states at the three corners to `build/nport/`, and prints code 0 of the chain assembled from them with scikit-rf), `make signoff`.
 
 ## Sign-off
 
@@ -32,10 +34,10 @@ signoff's LVS takes no isolbox in a schematic and Magic's extraction has none, s
 | folder | contents |
 |---|---|
 | `spec/` | input specs (`ku_dsa.toml` is the default) |
-| `telstep/` | the package: spec reader, `equations/` (switch fit, resistors, cmim, T-network and shunt-bit values), sized-design reader, netlister and templates, layout generators, ngspice runner, figures and bench post scripts |
+| `telstep/` | the package: spec reader, `equations/` (switch fit, resistors, cmim, T-network and shunt-bit values, compensation cmim), sized-design reader, bit-cell parts, netlister and templates, layout generators, ngspice runner, per-cell S-parameters, the scikit-rf chain, the wiring check, figures and bench post scripts |
 | `design/` | the sized design, generated |
 | `cells/` | generated netlists, one per cell |
 | `benches/` | ngspice decks for sign-off |
 | `signoff/` | configurations, locked limits, the pending list |
-| `doc/` | design review and review runs |
+| `doc/` | design review, review runs and design notes |
 | `tests/` | pytest; `cases/` holds inputs written here, `faults/` planted test bugs |
