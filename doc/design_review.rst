@@ -28,7 +28,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - Return loss of 8 dB has under 1 dB of room without inductors. Schematic chains reach 8.0 to 8.5 dB at the worst corner, and 10 fF of wiring per path end brings 7.4 dB at ff_cold.
      - high
      - Return loss is a constraint from the equation stage on. 3 fF of wiring per RF node, narrow lines with no mesh under them, shunt widths per cell, optional end pads (see C3). The own spiral-inductor model comes forward after three recorded attempts.
-     - ``signoff run signoff/dsa.toml`` prints ``spdt.wiring_fF`` and ``dpdt.wiring_fF``, the whole cell's wiring. Split by port from ``signoff extract`` (2026-12-19), the wiring that the spdt and dpdt add around their switch cells is 0.1 fF at spdt C, 0.9 fF at P0 and P1, 0.1 fF at dpdt A and B, and 4.8 and 5.2 fF at dpdt C and D, whose trunks cross the crossing rows. The switch cells' own buses add 2.8 to 3.2 fF per series terminal and 4.6 fF per shunt, so no RF port meets 3 fF in all. The own per-port check and the code-0 return-loss test (8.3 dB or more at ss_hot and ff_cold, 16 GHz) come with the bit cell step, then ``sp64`` with the core step.
+     - ``signoff run signoff/dsa.toml`` prints each cell's whole wiring (``CELL.wiring_fF``). The own per-port check ``python3 -m telstep.wiring`` (``make nport``, 2026-12-20) counts what loads each RF port and finds that the spdt and dpdt add 0.10 fF at spdt C, 0.87 fF at P0 and P1, 0.14 and 0.15 fF at dpdt A and B, and 4.78 and 5.18 fF at dpdt C and D, whose trunks cross the crossing rows. The switch cells' own buses load 2.8 to 3.2 fF per series terminal and 4.6 fF per shunt. The 2 and 4 dB T networks miss the budget too (8.06 and 9.88 fF, 3.19 and 3.82 fF), while the 8 and 16 dB bits, the shunt bits and the pads meet it. ``test_code0_return_loss`` assembles code 0 from the extracted cells' S-parameters with scikit-rf and reads 8.752 and 8.663 dB at ss_hot and 8.404 and 8.302 dB at ff_cold at 16 GHz with the 0.5 dB pads, and 7.448 dB at ff_cold without them (``doc/bit_cells.md``). The failing ports are listed misses. ``sp64`` comes with the core step.
    * - 4
      - A co-simulation with a 14 GHz tone takes about 3 h per corner, and comparing with the ideal A(0) + 0.5 dB x code flags 17 codes of a chain whose RMS error passes.
      - high
@@ -82,8 +82,8 @@ Each row names the test or run that covers it. Most are not built yet, and such 
    * - C3
      - A 0.5 dB end pad needs 1.44 ohm series arms. In rppd this is 138.9 um x 0.5 um with 24.0 fF of model capacitance, and the pad then lowers return loss instead of raising it.
      - high
-     - Not built yet. Rule for the bit cell and optimiser steps: the pad's series arms are rsil (8.68 um x 0.5 um at tt, 1.56 fF), the shunt arm rppd, both sized from the whole model. Every return-loss run of a pad uses the kit's resistor subcircuits, never ideal resistors.
-     - ``doc/review_runs/pad_0p5db_tt.cir``, run 2026-12-19 at tt and 16 GHz behind a load of 8.0 dB return loss, worst load phase: ideal arms 9.00 dB at 0.500 dB loss, rppd arms 6.97 dB at 0.563 dB, rsil arms 8.83 dB at 0.502 dB. Wiring and the heads' Metal1 are not in the model. Pad cells come with the bit cell step (``telstep:review:table:case_pads``).
+     - Fixed. ``pad_in`` and ``pad_out`` have rsil series arms (9 um x 0.565 um at tt) and an rppd shunt arm (0.5 um x 1.435 um), both sized from the whole model. Every return-loss run of a pad uses the kit's resistor subcircuits, never ideal resistors.
+     - ``doc/review_runs/pad_0p5db_tt.cir``, run 2026-12-19 at tt and 16 GHz behind a load of 8.0 dB return loss, worst load phase: ideal arms 9.00 dB at 0.500 dB loss, rppd arms 6.97 dB at 0.563 dB, rsil arms 8.83 dB at 0.502 dB. The drawn pads pass signoff's DRC, LVS and extraction, load each port with 1.32 fF of wiring, and run with the kit's models in the code-0 chain of ``make nport`` (2026-12-20), where they raise return loss at 16 GHz by 0.85 to 0.87 dB for 1.12 to 1.16 dB of loss at each corner (``doc/bit_cells.md``).
    * - C4
      - Stacking alone does not keep the gate driver's output devices within 1.6 V of their bodies (VDB_MAX and VSB_MAX of the 3.3 V models). At ff_cold the output swings from 1.32 V to -1.25 V, and with shared wells at the rails the upper device of each half sees the whole swing to its body.
      - high

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import numpy as np
 from skrf.circuit import Circuit
 
@@ -117,13 +119,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         design = designfile.load(args.design)
-        print("| corner | code 0 loss at 16 GHz (dB) | input return loss (dB) | output return loss (dB) |")
-        print("|---|---|---|---|")
+        # the same cells without the end pads, to show what the pads buy
+        variants = [("as sized", design)] + ([("no end pads", replace(design, pads={}))] if design.pads else [])
+        print("| corner | chain | code 0 loss at 16 GHz (dB) | input return loss (dB) | output return loss (dB) |")
+        print("|---|---|---|---|---|")
         for corner in cornerfile.NAMES:
-            network = chain(load(args.touchstone, corner, design), design, reference(design))
-            rl_in, rl_out = return_loss_db(network, RL_FREQUENCY_HZ)
-            loss = loss_db(network, RL_FREQUENCY_HZ)
-            print(f"| {corner} | {loss:.3f} | {rl_in:.3f} | {rl_out:.3f} |")
+            networks = load(args.touchstone, corner, design)
+            for label, variant in variants:
+                network = chain(networks, variant, reference(variant))
+                rl_in, rl_out = return_loss_db(network, RL_FREQUENCY_HZ)
+                loss = loss_db(network, RL_FREQUENCY_HZ)
+                print(f"| {corner} | {label} | {loss:.3f} | {rl_in:.3f} | {rl_out:.3f} |")
     except (designfile.DesignError, nport.NportError, CascadeError) as error:
         print(f"cascade: {error}", file=sys.stderr)
         return 1

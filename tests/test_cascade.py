@@ -99,3 +99,8 @@ def test_missing_state_fails(sized):
 def test_return_loss_off_the_sweep_fails():
     with pytest.raises(cascade.CascadeError, match="not a point"):
         cascade.return_loss_db(_attenuator(1.0), 16.1e9)
+
+
+def test_report_without_touchstone_files_fails(tmp_path, capsys):
+    assert cascade.main(["--touchstone", str(tmp_path)]) == 1
+    assert "missing Touchstone file" in capsys.readouterr().err

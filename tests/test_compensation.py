@@ -109,3 +109,17 @@ def test_bridge_lead_agrees_with_a_nodal_calculation(sized, tmp_path):
 
     # and the attenuation of the bare T against the equations' estimate
     assert found[("bridge", 0.0, "tt")][1] == pytest.approx(design.attenuation_estimate_db(sized, "tpad_16db"), abs=0.3)
+
+
+# EXTRACTED CELLS
+def test_given_netlist_runs_the_same_bench(sized, tmp_path):
+    with open(os.path.join(ROOT, "cells", "tpad_8db.spice")) as stream:
+        given = compensation.check(sized, "tpad_8db", str(tmp_path / "given"), cell_text=stream.read())
+    drawn = compensation.check(sized, "tpad_8db", str(tmp_path / "parts"))
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        assert given[corner] == pytest.approx(drawn[corner], abs=1e-9)
+
+
+def test_report_without_extracted_netlists_fails(tmp_path, capsys):
+    assert compensation.main(["--design", SIZED, "--extracted", str(tmp_path), "--runs", str(tmp_path / "runs")]) == 1
+    assert "can't read the extracted netlist" in capsys.readouterr().err

@@ -24,11 +24,15 @@ def _switches(design):
                                 design.spec, shunt=True).rstrip())
 
 
-def circuit(design, name, parts):
+def circuit(design, name, parts=None, cell_text=None):
     """A T bit between its switch cells: the reference path a node with a shunt at each end, the
-    attenuating path the T, each entered and left through an on or off sw_series."""
+    attenuating path the T, each entered and left through an on or off sw_series. The T is drawn
+    from its parts, or taken as given (an extracted netlist of the cell)."""
     series, shunt = _switches(design)
-    cell = netlist.bit_cell(name, bitcells.ports(name), parts, design.path).rstrip()
+    if cell_text is None:
+        cell = netlist.bit_cell(name, bitcells.ports(name), parts, design.path).rstrip()
+    else:
+        cell = cell_text.rstrip()
     lines = [series, shunt, cell,
              "Vp1 in 0 dc 0 ac 1 portnum 1 z0 50",
              "Vp2 out 0 dc 0 ac 1 portnum 2 z0 50",
@@ -63,27 +67,28 @@ def _parts(design, name, position, c_ff, corner):
                                         ff=capacitor.capacitance_ff(side, side, corner)),)
 
 
+def _measure(circuits, root, workers):
+    """Phase (degrees) and loss (dB) of attenuating over reference for each (key, circuit, corner)."""
+    jobs = [ngspice.Job(name=job_name, corner=corner, circuit=text, states=_states(corner),
+                        analysis=f"sp lin 1 {FREQ_HZ:g} {FREQ_HZ:g}", vectors=VECTORS, points=1)
+            for _, job_name, text, corner in circuits]
+    found = {}
+    for (key, *_), result in zip(circuits, ngspice.run_jobs(jobs, root, workers)):
+        ratio = result.data["attenuating"]["s_2_1"][0] / result.data["reference"]["s_2_1"][0]
+        found[key] = (math.degrees(cmath.phase(ratio)), -20 * math.log10(abs(ratio)))
+    return found
+
+
 def phase_errors(design, name, trials, corner_names, root, workers=None):
     """Phase of S21 attenuating less reference at 14 GHz, degrees, for each (position, fF) trial
     and corner, together with the bit's attenuation in dB."""
     corners = cornerfile.load()
-    sizing = corners["tt"]
-    jobs, keys = [], []
+    circuits = []
     for index, (position, c_ff) in enumerate(trials):
-        parts = _parts(design, name, position, c_ff, sizing)
-        for corner_name in corner_names:
-            corner = corners[corner_name]
-            jobs.append(ngspice.Job(name=f"{name}_trial{index}", corner=corner,
-                                    circuit=circuit(design, name, parts), states=_states(corner),
-                                    analysis=f"sp lin 1 {FREQ_HZ:g} {FREQ_HZ:g}", vectors=VECTORS, points=1))
-            keys.append((position, c_ff, corner_name))
-    found = {}
-    for key, result in zip(keys, ngspice.run_jobs(jobs, root, workers)):
-        reference = result.data["reference"]["s_2_1"][0]
-        attenuating = result.data["attenuating"]["s_2_1"][0]
-        ratio = attenuating / reference
-        found[key] = (math.degrees(cmath.phase(ratio)), -20 * math.log10(abs(ratio)))
-    return found
+        text = circuit(design, name, _parts(design, name, position, c_ff, corners["tt"]))
+        circuits += [((position, c_ff, corner_name), f"{name}_trial{index}", text, corners[corner_name])
+                     for corner_name in corner_names]
+    return _measure(circuits, root, workers)
 
 
 def solve(design, name, root="runs/compensation", workers=None):
@@ -110,12 +115,16 @@ def solve(design, name, root="runs/compensation", workers=None):
     return position, max(c_ff, smallest), bare
 
 
-def check(design, name, root="runs/compensation", workers=None):
-    """Phase error and attenuation of the sized cell at every corner."""
-    cell = design.cells[name]
-    trial = (cell.comp_position, cell.comp_ff)
-    found = phase_errors(design, name, [trial], list(cornerfile.NAMES), root, workers)
-    return {corner: found[(*trial, corner)] for corner in cornerfile.NAMES}
+def check(design, name, root="runs/compensation", workers=None, cell_text=None):
+    """Phase error and attenuation at every corner, of the sized cell or of the netlist given."""
+    if cell_text is None:
+        cell = design.cells[name]
+        trial = (cell.comp_position, cell.comp_ff)
+        found = phase_errors(design, name, [trial], list(cornerfile.NAMES), root, workers)
+        return {corner: found[(*trial, corner)] for corner in cornerfile.NAMES}
+    corners = cornerfile.load()
+    text = circuit(design, name, cell_text=cell_text)
+    return _measure([(corner, f"{name}_given", text, corners[corner]) for corner in cornerfile.NAMES], root, workers)
 
 
 def with_compensation(design, values):
@@ -124,3 +133,42 @@ def with_compensation(design, values):
     for name, (position, c_ff) in values.items():
         cells[name] = replace(cells[name], comp_position=position, comp_ff=c_ff)
     return replace(design, cells=cells)
+
+
+def main(argv=None):
+    import argparse
+    import os
+    import sys
+
+    from telstep import design as designfile
+
+    parser = argparse.ArgumentParser(prog="python3 -m telstep.equations.compensation")
+    parser.add_argument("--design", default="design/ku_dsa.sized.toml")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--runs", default="runs/compensation")
+    args = parser.parse_args(argv)
+    try:
+        design = designfile.load(args.design)
+        tees = [name for name in bitcells.names(design) if bitcells.kind_of(name) == "tee"]
+        print("| cell | cmim | netlist | " + " | ".join(f"{corner} (deg, dB)" for corner in cornerfile.NAMES) + " |")
+        print("|---|---|---|" + "---|" * len(cornerfile.NAMES))
+        for name in tees:
+            cell = design.cells[name]
+            path = os.path.join(args.extracted, f"{name}.spice")
+            try:
+                with open(path) as stream:
+                    extracted = stream.read()
+            except OSError as error:
+                raise CompensationError(f"can't read the extracted netlist {path}: {error}") from error
+            for label, text in (("schematic", None), ("extracted", extracted)):
+                found = check(design, name, os.path.join(args.runs, label), cell_text=text)
+                figures = " | ".join(f"{found[corner][0]:+.3f}, {found[corner][1]:.3f}" for corner in cornerfile.NAMES)
+                print(f"| {name} | {cell.comp_ff:g} fF {cell.comp_position} | {label} | {figures} |")
+    except (designfile.DesignError, CompensationError, bitcells.CellError, ngspice.RunError) as error:
+        print(f"compensation: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
