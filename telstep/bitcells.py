@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 from telstep import design as designfile
+from telstep.devices import SWITCH_CELLS
 from telstep.corners import load as load_corners
 from telstep.equations import capacitor, network, resistor
 
@@ -111,6 +112,11 @@ def parts(design, name, corner_name=designfile.SIZING_CORNER):
 def names(design):
     """Every bit cell of the sized design, pads that are left out excepted."""
     return [name for name in design.cells] + [name for name in PAD_CELLS if name in design.pads]
+
+
+def cells(design):
+    """The switch cells and every bit cell: what is drawn, extracted and measured."""
+    return list(SWITCH_CELLS) + names(design)
 
 
 def main(argv=None):

@@ -159,9 +159,9 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--out", default="build/nport")
     args = parser.parse_args(argv)
-    from telstep import bitcells, design as designfile, devices
+    from telstep import bitcells, design as designfile
     try:
-        cells = args.cells or list(devices.SWITCH_CELLS) + bitcells.names(designfile.load(args.design))
+        cells = args.cells or bitcells.cells(designfile.load(args.design))
         written = extract(cells, args.netlists, args.out)
     except (NportError, ngspice.RunError, designfile.DesignError) as error:
         print(f"nport: {error}", file=sys.stderr)

@@ -239,10 +239,10 @@ def main(argv=None):
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--schematics", default="cells")
     args = parser.parse_args(argv)
-    from telstep import bitcells, design as designfile, devices
+    from telstep import bitcells, design as designfile
     found = []
     try:
-        cells = args.cells or list(devices.SWITCH_CELLS) + bitcells.names(designfile.load(args.design))
+        cells = args.cells or bitcells.cells(designfile.load(args.design))
         for cell in cells:
             found += rows(cell, args.extracted, args.schematics)
     except (WiringError, designfile.DesignError) as error:

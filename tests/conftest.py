@@ -73,13 +73,13 @@ def extracted(tmp_path_factory):
     import subprocess
     import sys
 
-    from telstep import bitcells, design, devices
+    from telstep import bitcells, design
 
     folder = tmp_path_factory.mktemp("extracted")
     built = subprocess.run([sys.executable, "-m", "telstep.layout", "--out", str(folder / "gds")], cwd=ROOT,
                            env={**os.environ, "PYTHONPATH": ROOT}, capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
-    cells = list(devices.SWITCH_CELLS) + bitcells.names(design.load(os.path.join(ROOT, "design", "ku_dsa.sized.toml")))
+    cells = bitcells.cells(design.load(os.path.join(ROOT, "design", "ku_dsa.sized.toml")))
     config = folder / "extract.toml"
     config.write_text(_extract_config(folder / "gds"))
     run = subprocess.run(["signoff", "extract", str(config), *cells], cwd=folder, capture_output=True, text=True)

@@ -10,8 +10,8 @@ from telstep.equations import capacitor, resistor
 
 SIZED = os.path.join(ROOT, "design", "ku_dsa.sized.toml")
 CODE0_RL_DB = 8.3
-COMPOSITES = [(cell, port) for cell, ports in devices.RF_PORTS.items() if cell not in wiring.SWITCHES
-              for port in ports]
+CELLS = bitcells.cells(design.load(SIZED))
+COMPOSITES = [(cell, port) for cell in CELLS if cell not in wiring.SWITCHES for port in devices.RF_PORTS[cell]]
 
 
 @pytest.fixture(scope="module")
@@ -22,8 +22,7 @@ def sized():
 @pytest.fixture(scope="module")
 def touchstones(extracted, tmp_path_factory):
     folder = tmp_path_factory.mktemp("nport")
-    cells = list(devices.SWITCH_CELLS) + bitcells.names(design.load(SIZED))
-    nport.extract(cells, str(extracted), str(folder / "touchstone"), str(folder / "runs"))
+    nport.extract(CELLS, str(extracted), str(folder / "touchstone"), str(folder / "runs"))
     return folder / "touchstone"
 
 
@@ -37,10 +36,9 @@ def test_rf_port_within_budget(extracted, cell, port):
 
 
 # PER-CELL S-PARAMETERS
-def test_every_state_of_every_cell_is_written_and_read_back(touchstones, sized):
-    cells = list(devices.SWITCH_CELLS) + bitcells.names(sized)
+def test_every_state_of_every_cell_is_written_and_read_back(touchstones):
     for corner in corners.NAMES:
-        for cell in cells:
+        for cell in CELLS:
             for state in nport.states_of(cell):
                 network = nport.read(nport.touchstone_path(str(touchstones), corner, cell, state),
                                      len(devices.RF_PORTS[cell]))
@@ -56,9 +54,9 @@ def test_code0_return_loss(touchstones, sized, corner):
     assert min(rl_in, rl_out) >= CODE0_RL_DB, f"{rl_in:.2f} dB in, {rl_out:.2f} dB out at {corner}"
 
 
-# 16 DB T BY HAND
-def test_tee_16db_at_12ghz_by_hand(sized, tmp_path):
-    """Schematic tpad_16db in ngspice against a bridged T of its drawn resistors and cmim."""
+# 16 DB T IN CLOSED FORM
+def test_tee_16db_at_12ghz_in_closed_form(sized, tmp_path):
+    """Schematic tpad_16db in ngspice against the closed form of a bridged T of its drawn resistors and cmim."""
     tt = corners.load()["tt"]
     with open(os.path.join(ROOT, "cells", "tpad_16db.spice")) as stream:
         result = ngspice.run_job(nport.job("tpad_16db", stream.read(), tt), str(tmp_path))
@@ -76,14 +74,14 @@ def test_tee_16db_at_12ghz_by_hand(sized, tmp_path):
     shunt = r1 / star
     y0 = 1 / 50
     denominator = (y0 + across + shunt) ** 2 - across ** 2
-    s21_hand = 2 * across * y0 / denominator
-    s11_hand = (y0 ** 2 - (across + shunt) ** 2 + across ** 2) / denominator
+    s21_closed = 2 * across * y0 / denominator
+    s11_closed = (y0 ** 2 - (across + shunt) ** 2 + across ** 2) / denominator
 
-    loss, loss_hand = -20 * math.log10(abs(s21)), -20 * math.log10(abs(s21_hand))
-    phase, phase_hand = math.degrees(cmath.phase(s21)), math.degrees(cmath.phase(s21_hand))
+    loss, loss_closed = -20 * math.log10(abs(s21)), -20 * math.log10(abs(s21_closed))
+    phase, phase_closed = math.degrees(cmath.phase(s21)), math.degrees(cmath.phase(s21_closed))
     print(f"tpad_16db at 12 GHz, tt: {loss:.4f} dB and {phase:+.3f} deg by ngspice, "
-          f"{loss_hand:.4f} dB and {phase_hand:+.3f} deg by hand; |S11| {abs(s11):.4f} and {abs(s11_hand):.4f}")
-    # the rppd model's own capacitance to the substrate, left out by hand, lags about 0.2 degrees
-    assert loss == pytest.approx(loss_hand, abs=0.05)
-    assert phase == pytest.approx(phase_hand, abs=0.5)
-    assert abs(s11) == pytest.approx(abs(s11_hand), abs=0.01)
+          f"{loss_closed:.4f} dB and {phase_closed:+.3f} deg in closed form; |S11| {abs(s11):.4f} and {abs(s11_closed):.4f}")
+    # the rppd model's own capacitance to the substrate, left out of the closed form, lags about 0.2 degrees
+    assert loss == pytest.approx(loss_closed, abs=0.05)
+    assert phase == pytest.approx(phase_closed, abs=0.5)
+    assert abs(s11) == pytest.approx(abs(s11_closed), abs=0.01)

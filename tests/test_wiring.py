@@ -67,7 +67,7 @@ def test_cell_with_no_known_ports_fails():
 # A COMPOSITE LESS ITS SWITCH CELLS
 def _composite(tmp_path, farad):
     folder = tmp_path / "extracted"
-    shutil.copytree(os.path.join(WIRING, "extracted"), folder)
+    shutil.copytree(os.path.join(WIRING, "cells"), folder)
     text = (folder / "composite.spice").read_text().replace("Cw0 P VSS 4.5e-15", f"Cw0 P VSS {farad}")
     (folder / "composite.spice").write_text(text)
     return wiring.rows("composite", str(folder), WIRING, ports=("P",))[0]
@@ -83,7 +83,7 @@ def test_composite_is_judged_on_what_it_adds(tmp_path, farad, passed):
 
 def test_composite_without_its_switch_extraction_fails(tmp_path):
     folder = tmp_path / "extracted"
-    shutil.copytree(os.path.join(WIRING, "extracted"), folder)
+    shutil.copytree(os.path.join(WIRING, "cells"), folder)
     (folder / "sw_shunt.spice").unlink()
     with pytest.raises(wiring.WiringError, match="sw_shunt.spice"):
         wiring.rows("composite", str(folder), WIRING, ports=("P",))

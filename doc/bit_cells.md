@@ -31,7 +31,7 @@ The equation stage runs the schematic bit between schematic switch cells (on ser
 
 The uncompensated figures are from `python3 -m telstep.design`, the others from `python3 -m telstep.equations.compensation` (part of `make nport`), both on 2026-12-20 with the layouts of commit 4abaa0a. On the extracted cells the compensation is lost, because the port wiring adds lag and the cmim's via stacks add about 5 ohm in series with it. The cmim is not yet refitted on the extracted cell (`telstep:optimiser:equations:extracted_compensation`).
 
-Two checks stand behind these runs. The lead that 20 fF across the 16 dB T adds at 14 GHz is 13.24 degrees in ngspice and 13.12 degrees by nodal analysis of ideal resistors and the switch fit (`test_bridge_lead_agrees_with_a_nodal_calculation`). The schematic `tpad_16db` alone at 12 GHz and tt loses 16.098 dB at +1.06 degrees in ngspice, against 16.097 dB at +1.29 degrees for a bridged T of its drawn resistors and cmim computed by hand, with |S11| 0.088 in both (`test_tee_16db_at_12ghz_by_hand`, CI run of 4abaa0a). The rppd model's own capacitance to the substrate accounts for the 0.23 degrees.
+Two checks stand behind these runs. The lead that 20 fF across the 16 dB T adds at 14 GHz is 13.24 degrees in ngspice and 13.12 degrees by nodal analysis of ideal resistors and the switch fit (`test_bridge_lead_agrees_with_a_nodal_calculation`). The schematic `tpad_16db` alone at 12 GHz and tt loses 16.098 dB at +1.06 degrees in ngspice, against 16.097 dB at +1.29 degrees from the closed form of a bridged T of its drawn resistors and cmim, with |S11| 0.088 in both (`test_tee_16db_at_12ghz_in_closed_form`, CI run of 4abaa0a). The rppd model's own capacitance to the substrate, which the closed form leaves out, accounts for the 0.23 degrees.
 
 ## Wiring on the RF ports
 
