@@ -29,13 +29,16 @@ extract: netlists layouts
 	@cells="$$($(PYTHON) -m telstep.bitcells $(SIZED))" || exit 1; \
 	signoff extract signoff/dsa.toml sw_series sw_shunt spdt dpdt $$cells
 
-# wiring on every RF port, per-cell Touchstone files in build/nport, the code-0 chain built from them and
-# each T's phase error on its schematic and its extracted netlist;
+# wiring on every RF port, per-cell Touchstone files in build/nport (and with the isolbox junctions in
+# build/nport_junctions), the code-0 chain built from each, and each T's phase error on its schematic and
+# its extracted netlist;
 # the wiring report fails only when it can't read a netlist, since pytest judges the budget
 nport: extract
 	$(PYTHON) -m telstep.wiring; test $$? -ne 2
 	$(PYTHON) -m telstep.nport
 	$(PYTHON) -m telstep.cascade
+	$(PYTHON) -m telstep.nport --junctions build/gds --out build/nport_junctions
+	$(PYTHON) -m telstep.cascade --touchstone build/nport_junctions
 	$(PYTHON) -m telstep.equations.compensation
 
 junctions: extract

@@ -121,6 +121,7 @@ def main(argv=None):
         design = designfile.load(args.design)
         # the same cells without the end pads, to show what the pads buy
         variants = [("as sized", design)] + ([("no end pads", replace(design, pads={}))] if design.pads else [])
+        print(f"code 0 from the S-parameters in {args.touchstone}")
         print("| corner | chain | code 0 loss at 16 GHz (dB) | input return loss (dB) | output return loss (dB) |")
         print("|---|---|---|---|---|")
         for corner in cornerfile.NAMES:

@@ -130,8 +130,21 @@ def read(path, ports):
     return network
 
 
-def extract(cells, netlists, folder, root="runs/nport", corner_names=cornerfile.NAMES, workers=None):
-    """Every state of every cell at every corner, one ngspice process for each cell and corner."""
+def _with_isolboxes(cell, text, gds):
+    """The netlist plus one kit isolbox for each isolbox that the generator recorded in the cell."""
+    from telstep import isolbox, junctions
+
+    path = os.path.join(gds, f"{cell}.isolbox.json")
+    try:
+        records = isolbox.read(path)
+        return junctions.add_isolboxes(text, records)[0] if records else text
+    except (isolbox.RecordError, junctions.JunctionError) as error:
+        raise NportError(f"{cell}: {error}") from error
+
+
+def extract(cells, netlists, folder, root="runs/nport", corner_names=cornerfile.NAMES, workers=None, gds=None):
+    """Every state of every cell at every corner, one ngspice process for each cell and corner.
+    Given the folder of the drawn cells, each netlist gets its isolbox junctions back first."""
     corners = cornerfile.load()
     jobs, keys = [], []
     for cell in cells:
@@ -141,6 +154,8 @@ def extract(cells, netlists, folder, root="runs/nport", corner_names=cornerfile.
                 text = stream.read()
         except OSError as error:
             raise NportError(f"can't read the netlist {path}: {error}") from error
+        if gds is not None:
+            text = _with_isolboxes(cell, text, gds)
         for corner_name in corner_names:
             jobs.append(job(cell, text, corners[corner_name]))
             keys.append((cell, corner_name))
@@ -158,11 +173,12 @@ def main(argv=None):
     parser.add_argument("--design", default="design/ku_dsa.sized.toml")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--out", default="build/nport")
+    parser.add_argument("--junctions", metavar="GDS", help="add the isolbox junctions recorded in this folder")
     args = parser.parse_args(argv)
     from telstep import bitcells, design as designfile
     try:
         cells = args.cells or bitcells.cells(designfile.load(args.design))
-        written = extract(cells, args.netlists, args.out)
+        written = extract(cells, args.netlists, args.out, gds=args.junctions)
     except (NportError, ngspice.RunError, designfile.DesignError) as error:
         print(f"nport: {error}", file=sys.stderr)
         return 1

@@ -26,6 +26,15 @@ def touchstones(extracted, tmp_path_factory):
     return folder / "touchstone"
 
 
+@pytest.fixture(scope="module")
+def junction_touchstones(extracted, tmp_path_factory):
+    """The same with one kit isolbox for each drawn isolbox, the netlist whose figures count."""
+    folder = tmp_path_factory.mktemp("nport_junctions")
+    gds = extracted.parent.parent / "gds"
+    nport.extract(CELLS, str(extracted), str(folder / "touchstone"), str(folder / "runs"), gds=str(gds))
+    return folder / "touchstone"
+
+
 # WIRING OF EVERY RF PORT
 @pytest.mark.parametrize("cell, port", COMPOSITES, ids=[f"{cell}-{port}" for cell, port in COMPOSITES])
 def test_rf_port_within_budget(extracted, cell, port):
@@ -51,6 +60,14 @@ def test_code0_return_loss(touchstones, sized, corner):
     chain = cascade.chain(cascade.load(str(touchstones), corner, sized), sized, cascade.reference(sized))
     rl_in, rl_out = cascade.return_loss_db(chain, cascade.RL_FREQUENCY_HZ)
     print(f"code 0 at {corner}, 16 GHz: return loss {rl_in:.3f} dB in, {rl_out:.3f} dB out")
+    assert min(rl_in, rl_out) >= CODE0_RL_DB, f"{rl_in:.2f} dB in, {rl_out:.2f} dB out at {corner}"
+
+
+@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
+def test_code0_return_loss_with_junctions(junction_touchstones, sized, corner):
+    chain = cascade.chain(cascade.load(str(junction_touchstones), corner, sized), sized, cascade.reference(sized))
+    rl_in, rl_out = cascade.return_loss_db(chain, cascade.RL_FREQUENCY_HZ)
+    print(f"code 0 with isolbox junctions at {corner}, 16 GHz: return loss {rl_in:.3f} dB in, {rl_out:.3f} dB out")
     assert min(rl_in, rl_out) >= CODE0_RL_DB, f"{rl_in:.2f} dB in, {rl_out:.2f} dB out at {corner}"
 
 

@@ -79,3 +79,17 @@ def test_netlist_without_its_rf_port_fails():
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(nport.NportError, match="can't read the netlist"):
         nport.extract(["tpad_16db"], str(tmp_path), str(tmp_path / "out"), str(tmp_path / "runs"))
+
+
+def test_junctions_without_isolbox_records_fail(tmp_path):
+    (tmp_path / "tpad_16db.spice").write_text(".subckt tpad_16db TA TB VSS\n.ends tpad_16db\n")
+    with pytest.raises(nport.NportError, match="tpad_16db: can't read isolbox records"):
+        nport.extract(["tpad_16db"], str(tmp_path), str(tmp_path / "out"), str(tmp_path / "runs"), gds=str(tmp_path))
+
+
+def test_junctions_join_the_recorded_nets(tmp_path):
+    (tmp_path / "cell.isolbox.json").write_text('[{"name": "x_iso", "body": "x_body", "ring": "x_ring", '
+                                               '"substrate": "VSS", "l_um": 2.0, "w_um": 3.0, "box": [0, 0, 2, 3]}]')
+    text = ".subckt cell A VSS\nX1 A x_body x_ring VSS nothing\n.ends cell\n"
+    joined = nport._with_isolboxes("cell", text, str(tmp_path))
+    assert "Xx_iso x_body x_ring VSS isolbox l=2u w=3u" in joined.splitlines()

@@ -15,7 +15,7 @@ The equation stage (`make design`) also places and sizes the compensation cmim o
 | `make` | installs the Python packages that are missing, writes the netlists and layouts from `spec/ku_dsa.toml`, then runs `signoff run` on each configuration |
 | `make test` | installs the Python packages that are missing, runs pytest, the own well-tie check, the own junction bench, the per-cell S-parameters with the wiring and code-0 reports, and every signoff configuration |
 
-Other targets: `make netlists` (writes `cells/*.spice`), `make design` (writes the sized design `design/ku_dsa.sized.toml` of the equation stage), `make switch-fit` (fits Ron and Coff of `sw_series` against width to ngspice at every corner and writes `telstep/equations/switch_fit.toml`), `make benchmark` (runs the 64 states of `dpdt` in one ngspice process and in 64, and prints the ratio of wall times), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make junctions` (extracts the switch cells, reruns the switch bench with the isolbox junctions and judges the rows), `make nport` (extracts every cell, prints the wiring capacitance on each RF port against the 3 fF budget, writes the S-parameters of every cell in each of its states at the three corners to `build/nport/`, and prints code 0 of the chain assembled from them with scikit-rf), `make signoff`.
+Other targets: `make netlists` (writes `cells/*.spice`), `make design` (writes the sized design `design/ku_dsa.sized.toml` of the equation stage), `make switch-fit` (fits Ron and Coff of `sw_series` against width to ngspice at every corner and writes `telstep/equations/switch_fit.toml`), `make benchmark` (runs the 64 states of `dpdt` in one ngspice process and in 64, and prints the ratio of wall times), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make junctions` (extracts the switch cells, reruns the switch bench with the isolbox junctions and judges the rows), `make nport` (extracts every cell, prints the wiring capacitance on each RF port against the 3 fF budget, writes the S-parameters of every cell in each of its states at the three corners to `build/nport/`, and again with the isolbox junctions to `build/nport_junctions/`, prints code 0 of the chain assembled from each with scikit-rf, and prints the phase error of each T on its schematic and its extracted netlist), `make signoff`.
 
 ## Sign-off
 

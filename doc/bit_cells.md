@@ -52,7 +52,7 @@ The T cells were drawn twice. The second layout puts the cmim over the T, drops 
 
 ## Code 0 from the extracted cells
 
-`python3 -m telstep.nport` runs every cell's extracted netlist in each state of its gates, one ngspice process per cell and corner, 12 to 16 GHz in 17 points, and writes N-port Touchstone files to `build/nport/`, each read back with scikit-rf. `python3 -m telstep.cascade` connects them into code 0 with scikit-rf: pads, shunt bits off, every steered bit on its reference path with its T hanging on the unselected ports, and no inductors yet. Off gates are at -0.9 V. Figures at 16 GHz from `make nport` on 4abaa0a:
+`python3 -m telstep.nport` runs every cell's extracted netlist (Magic's, without the isolbox junctions) in each state of its gates, one ngspice process per cell and corner, 12 to 16 GHz in 17 points, and writes N-port Touchstone files to `build/nport/`, each read back with scikit-rf. `python3 -m telstep.cascade` connects them into code 0 with scikit-rf: pads, shunt bits off, every steered bit on its reference path with its T hanging on the unselected ports, and no inductors yet. Off gates are at -0.9 V. Figures at 16 GHz from `make nport` on 4abaa0a:
 
 | corner | chain | loss (dB) | input return loss (dB) | output return loss (dB) |
 |---|---|---|---|---|
@@ -63,4 +63,14 @@ The T cells were drawn twice. The second layout puts the cmim over the T, drops 
 | ff_cold | as sized | 10.205 | 8.404 | 8.302 |
 | ff_cold | no end pads | 9.082 | 7.552 | 7.448 |
 
-Return loss is worst at 16 GHz at every corner, and the test's floor of 8.3 dB at ss_hot and ff_cold holds by 0.002 dB at the output at ff_cold. The 0.5 dB pads carry it. Without them the same cells give 7.45 dB at ff_cold for 1.1 dB less loss, which is the trade of one for the other that the chain study found. The loss is far over the 10 dB of the reference state at every corner, which the inductors of the next step address. These runs leave out the isolbox junctions of the switch cells.
+Return loss is worst at 16 GHz at every corner, and the test's floor of 8.3 dB at ss_hot and ff_cold holds by 0.002 dB at the output at ff_cold. The 0.5 dB pads carry it. Without them the same cells give 7.45 dB at ff_cold for 1.1 dB less loss, which is the trade of one for the other that the chain study found. The loss is far over the 10 dB of the reference state at every corner, which the inductors of the next step address.
+
+The figures that count carry the isolbox junctions. `make nport` runs the same cells again with one kit isolbox for each drawn isolbox (`build/nport_junctions/`), on the layouts of 4abaa0a:
+
+| corner | chain | loss (dB) | input return loss (dB) | output return loss (dB) |
+|---|---|---|---|---|
+| tt | as sized | 12.396 | 8.326 | 8.210 |
+| ss_hot | as sized | 14.620 | 8.727 | 8.594 |
+| ff_cold | as sized | 11.378 | 8.044 | 7.950 |
+
+The junctions cost 1.2 to 1.4 dB of loss and 0.03 to 0.36 dB of return loss. At ff_cold code 0 misses 8.3 dB by 0.35 dB at the output (`test_code0_return_loss_with_junctions[ff_cold]`, a listed miss). The next attempt adds the inductors at RFIN, at RFOUT and in each T-network bit. With 100 to 200 pH at each switch-cell port the chain study found return loss above 10.4 dB at every corner.
