@@ -28,7 +28,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - Return loss of 8 dB has under 1 dB of room without inductors. Schematic chains reach 8.0 to 8.5 dB at the worst corner, and 10 fF of wiring per path end brings 7.4 dB at ff_cold.
      - high
      - Return loss is a constraint from the equation stage on. 3 fF of wiring per RF node, narrow lines with no mesh under them, shunt widths per cell, optional end pads (see C3). The own spiral-inductor model comes forward after three recorded attempts.
-     - ``signoff run signoff/dsa.toml`` prints each cell's whole wiring (``CELL.wiring_fF``). The own per-port check ``python3 -m telstep.wiring`` (``make nport``, 2026-12-20) counts what loads each RF port and finds that the spdt and dpdt add 0.10 fF at spdt C, 0.87 fF at P0 and P1, 0.14 and 0.15 fF at dpdt A and B, and 4.78 and 5.18 fF at dpdt C and D, whose trunks cross the crossing rows. The switch cells' own buses load 2.8 to 3.2 fF per series terminal and 4.6 fF per shunt. The 2 and 4 dB T networks miss the budget too (8.06 and 9.88 fF, 3.19 and 3.82 fF), while the 8 and 16 dB bits, the shunt bits and the pads meet it. ``test_code0_return_loss`` assembles code 0 from the extracted cells' S-parameters with scikit-rf and reads 8.752 and 8.663 dB at ss_hot and 8.404 and 8.302 dB at ff_cold at 16 GHz with the 0.5 dB pads, and 7.448 dB at ff_cold without them. With the isolbox junctions (``test_code0_return_loss_with_junctions``) ff_cold falls to 8.044 and 7.950 dB, 0.35 dB short (``doc/bit_cells.md``, ``make nport`` 2026-12-20). The failing ports and the ff_cold junction case are listed misses. ``sp64`` comes with the core step.
+     - ``signoff run signoff/dsa.toml`` prints each cell's whole wiring (``CELL.wiring_fF``). The own per-port check ``python3 -m telstep.wiring`` (``make nport``, 2026-12-20) counts what loads each RF port and finds that the spdt and dpdt add 0.10 fF at spdt C, 0.87 fF at P0 and P1, 0.14 and 0.15 fF at dpdt A and B, and 4.78 and 5.18 fF at dpdt C and D, whose trunks cross the crossing rows. The switch cells' own buses load 2.8 to 3.2 fF per series terminal and 4.6 fF per shunt. The 2 and 4 dB T networks miss the budget too (8.06 and 9.88 fF, 3.19 and 3.82 fF), while the 8 and 16 dB bits, the shunt bits and the pads meet it. ``test_code0_return_loss`` assembles code 0 from the extracted cells' S-parameters with scikit-rf and reads 8.752 and 8.663 dB at ss_hot and 8.404 and 8.302 dB at ff_cold at 16 GHz with the 0.5 dB pads, and 7.448 dB at ff_cold without them. With the isolbox junctions (``test_code0_return_loss[junctions-ff_cold]``) ff_cold falls to 8.044 and 7.950 dB, 0.35 dB short (``doc/bit_cells.md``, ``make nport`` 2026-12-20). The failing ports and the ff_cold junction case are listed misses. ``sp64`` comes with the core step.
    * - 4
      - A co-simulation with a 14 GHz tone takes about 3 h per corner, and comparing with the ideal A(0) + 0.5 dB x code flags 17 codes of a chain whose RMS error passes.
      - high
@@ -73,7 +73,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - Only the switch cells get the isolbox junctions back. The Touchstone tables and the core's binding RF rows would come from Magic's netlist without them, which is optimistic by about 0.1 dB of return loss per fF where return loss has no room.
      - high
      - Not built yet. Rule for the core, charge pump, gate driver and views steps: every cell with an isolbox (``dsa_core``, ``cpump``, ``gdrv``, ``dsa_top``) is simulated on its extracted netlist plus one ``isolbox`` per drawn isolbox, and the Touchstone tables are written from that netlist. Where signoff judges a row on Magic's netlist alone, the own bench runs it again with the junctions and must meet it too.
-     - The per-cell S-parameters of the bit cell step run once on Magic's netlists and once with one kit isolbox per drawn isolbox (``make nport``, 2026-12-20), and ``test_code0_return_loss_with_junctions`` holds code 0 with the junctions to 8.3 dB. At ff_cold the junctions take code 0 from 8.302 to 7.950 dB at 16 GHz, a listed miss. The core and the views are not built (``telstep:review:table:case_isolbox``).
+     - The per-cell S-parameters of the bit cell step run once on Magic's netlists and once with one kit isolbox per drawn isolbox (``make nport``, 2026-12-20), and ``test_code0_return_loss`` holds code 0 with the junctions to 8.3 dB. At ff_cold the junctions take code 0 from 8.302 to 7.950 dB at 16 GHz, a listed miss. The core and the views are not built (``telstep:review:table:case_isolbox``).
    * - C2
      - No frame rate is fixed. At 20 MHz SCLK (about 2.9 M frames/s), 1.1 to 1.3 pC per frame adds 3.2 to 3.8 uA to VNEG. With f x Cf capped at 25 uA/V, this load plus 1 uA costs 168 to 192 mV against 180 mV of headroom at 1.08 V.
      - high

@@ -28,7 +28,6 @@ def touchstones(extracted, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def junction_touchstones(extracted, tmp_path_factory):
-    """The same with one kit isolbox for each drawn isolbox, the netlist whose figures count."""
     folder = tmp_path_factory.mktemp("nport_junctions")
     gds = extracted.parent.parent / "gds"
     nport.extract(CELLS, str(extracted), str(folder / "touchstone"), str(folder / "runs"), gds=str(gds))
@@ -55,19 +54,14 @@ def test_every_state_of_every_cell_is_written_and_read_back(touchstones):
 
 
 # CODE 0 FROM THE EXTRACTED CELLS
-@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
-def test_code0_return_loss(touchstones, sized, corner):
-    chain = cascade.chain(cascade.load(str(touchstones), corner, sized), sized, cascade.reference(sized))
+@pytest.mark.parametrize("netlists, corner", [("magic", "ss_hot"), ("magic", "ff_cold"),
+                                              ("junctions", "ss_hot"), ("junctions", "ff_cold")])
+def test_code0_return_loss(request, sized, netlists, corner):
+    """Magic's netlists, then the same with one kit isolbox per drawn isolbox, the netlist whose figures count."""
+    folder = request.getfixturevalue("touchstones" if netlists == "magic" else "junction_touchstones")
+    chain = cascade.chain(cascade.load(str(folder), corner, sized), sized, cascade.reference(sized))
     rl_in, rl_out = cascade.return_loss_db(chain, cascade.RL_FREQUENCY_HZ)
-    print(f"code 0 at {corner}, 16 GHz: return loss {rl_in:.3f} dB in, {rl_out:.3f} dB out")
-    assert min(rl_in, rl_out) >= CODE0_RL_DB, f"{rl_in:.2f} dB in, {rl_out:.2f} dB out at {corner}"
-
-
-@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
-def test_code0_return_loss_with_junctions(junction_touchstones, sized, corner):
-    chain = cascade.chain(cascade.load(str(junction_touchstones), corner, sized), sized, cascade.reference(sized))
-    rl_in, rl_out = cascade.return_loss_db(chain, cascade.RL_FREQUENCY_HZ)
-    print(f"code 0 with isolbox junctions at {corner}, 16 GHz: return loss {rl_in:.3f} dB in, {rl_out:.3f} dB out")
+    print(f"code 0 on {netlists} netlists at {corner}, 16 GHz: return loss {rl_in:.3f} dB in, {rl_out:.3f} dB out")
     assert min(rl_in, rl_out) >= CODE0_RL_DB, f"{rl_in:.2f} dB in, {rl_out:.2f} dB out at {corner}"
 
 

@@ -73,4 +73,4 @@ The figures that count carry the isolbox junctions. `make nport` runs the same c
 | ss_hot | as sized | 14.620 | 8.727 | 8.594 |
 | ff_cold | as sized | 11.378 | 8.044 | 7.950 |
 
-The junctions cost 1.2 to 1.4 dB of loss and 0.03 to 0.36 dB of return loss. At ff_cold code 0 misses 8.3 dB by 0.35 dB at the output (`test_code0_return_loss_with_junctions[ff_cold]`, a listed miss). The next attempt adds the inductors at RFIN, at RFOUT and in each T-network bit. With 100 to 200 pH at each switch-cell port the chain study found return loss above 10.4 dB at every corner.
+The junctions cost 1.2 to 1.4 dB of loss and 0.03 to 0.36 dB of return loss. At ff_cold code 0 misses 8.3 dB by 0.35 dB at the output (`test_code0_return_loss[junctions-ff_cold]`, a listed miss). The next attempt adds the inductors at RFIN, at RFOUT and in each T-network bit. With 100 to 200 pH at each switch-cell port the chain study found return loss above 10.4 dB at every corner.
