@@ -3,7 +3,7 @@ import math
 import os
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from telstep import netlist, spec as specfile
 from telstep.equations import network, switch
@@ -51,7 +51,7 @@ class Design:
     series_width_um: float
     shunt_width_um: float
     cells: dict
-    pads: dict = None
+    pads: dict = field(default_factory=dict)
 
 
 def cell_name(weight_db, topology):

@@ -1,6 +1,6 @@
 # Bit cells
 
-The attenuating cells of the chain are four T-network bits, two shunt bits and two end pads. Every resistor value comes from the equations at each use, and the widths and lengths below follow from those values at tt. A resistor takes the narrowest width on a 0.5 um grid whose length still reaches the PCell's 0.5 um minimum, which is also the layout with the least area and the least capacitance to the substrate.
+The attenuating cells of the chain are four T-network bits, two shunt bits and two end pads. Every resistor value comes from the equations at each use, and the widths and lengths below follow from those values at tt (`make design` and `make netlists`, commit 4abaa0a). A resistor takes the narrowest width on a 0.5 um grid whose length still reaches the PCell's 0.5 um minimum, which is also the layout with the least area and the least capacitance to the substrate.
 
 | cell | ports | devices (w x l, um) |
 |---|---|---|
@@ -48,7 +48,7 @@ Two checks stand behind these runs. The lead that 20 fF across the 16 dB T adds 
 | `tpad_16db` | TA, TB | 2.04, 1.97 | pass |
 | `pad_in`, `pad_out` | A, Z | 1.32 each | pass |
 
-The T cells were drawn twice. The second layout puts the cmim over the T, drops the port lines along the resistor heads and shortens every port line. It brought the 8 and 16 dB bits within budget and the 4 dB bit from 4.23 and 5.27 fF to 3.19 and 3.82 fF. The PCell's own head (poly and Metal1) loads about 0.19 fF per um of resistor width, so the 29.5 um heads of the 2 dB bit's R1 give 5.6 fF before any wiring. rsil series arms would be narrow enough, but they rise 49 % at ss_hot against 12 % for the rppd shunt arm, which detunes the T. Metal3 or Metal4 along the heads raised the load in Magic's model, since every layer adds its own fringe to the substrate. The six ports over budget are listed misses on `signoff/pending`.
+The T cells were drawn twice. The second layout puts the cmim over the T, drops the port lines along the resistor heads and shortens every port line. It brought the 8 and 16 dB bits within budget and the 4 dB bit from 4.23 and 5.27 fF to 3.19 and 3.82 fF. By Magic's capacitance rules for the kit, the PCell's own head (poly and Metal1) loads about 0.19 fF per um of resistor width (estimate made with the second layout, 2026-12-20), so the 29.5 um heads of the 2 dB bit's R1 give 5.6 fF before any wiring. rsil series arms would be narrow enough, but by the kit's models (`telstep/equations/resistor.py`) rsil rises 49 % at ss_hot against 12 % for the rppd shunt arm, which detunes the T. Trial extractions of the second layout (2026-12-20, not kept) show that more metal along the heads raises the load, since every layer adds its own fringe to the substrate: Metal2 to Metal4 put 10.05 fF on the 2 dB bit's TA, and the PCell's Metal1 alone 6.91 fF. The kept layout still carries a Metal2 strip on heads of 20 um or more (only the 2 dB bit), because Metal1 alone would put about 0.9 ohm more in series with its 5.7 ohm arm. The six ports over budget are listed misses on `signoff/pending`.
 
 ## Code 0 from the extracted cells
 
