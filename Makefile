@@ -4,7 +4,8 @@ PACKAGES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(ope
 CONFIGS := dsa cpump dsa_top
 SIZED ?= design/ku_dsa.sized.toml
 
-.PHONY: all install design switch-fit benchmark netlists layouts extract junctions nport welltie signoff test clean
+.PHONY: all install design switch-fit models benchmark netlists layouts extract inductors inductor-check junctions nport \
+	welltie signoff test clean
 
 all: install netlists layouts signoff
 
@@ -17,6 +18,19 @@ design:
 
 switch-fit:
 	$(PYTHON) -m telstep.equations.switch $(SPEC)
+
+# the inductor model library, from the equations
+models:
+	$(PYTHON) -m telstep.equations.inductor
+
+# each inductor cell's own extraction: its kit device, and its leads' cuts and capacitance
+inductors: netlists layouts
+	$(PYTHON) -m telstep.inductors extract $(SPEC)
+
+# every drawn spiral against the model by Greenhouse's sum, and each bit's phase drift
+inductor-check: layouts
+	$(PYTHON) -m telstep.inductors check $(SPEC)
+	$(PYTHON) -m telstep.inductors drift $(SPEC)
 
 benchmark:
 	$(PYTHON) -m telstep.benchmark
@@ -33,19 +47,19 @@ extract: netlists layouts
 # build/nport_junctions), the code-0 chain built from each, and each T's phase error on its schematic and
 # its extracted netlist;
 # the wiring report fails only when it can't read a netlist, since pytest judges the budget
-nport: extract
+nport: extract inductors
 	$(PYTHON) -m telstep.wiring; test $$? -ne 2
-	$(PYTHON) -m telstep.nport
-	$(PYTHON) -m telstep.cascade
-	$(PYTHON) -m telstep.nport --junctions build/gds --out build/nport_junctions
-	$(PYTHON) -m telstep.cascade --touchstone build/nport_junctions
+	$(PYTHON) -m telstep.nport --inductors build/inductors
+	$(PYTHON) -m telstep.cascade --inductors
+	$(PYTHON) -m telstep.nport --junctions build/gds --out build/nport_junctions --inductors build/inductors
+	$(PYTHON) -m telstep.cascade --touchstone build/nport_junctions --inductors
 	$(PYTHON) -m telstep.equations.compensation
 
 junctions: extract
 	$(PYTHON) -m telstep.junctions
 
 # every configuration runs; one that ends in FAIL or ERROR fails the target
-signoff: netlists layouts
+signoff: netlists layouts inductors
 	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 welltie: layouts
@@ -57,6 +71,7 @@ install:
 # pytest comes first, so that it compares the committed netlists before they are rewritten
 test: install
 	$(PYTHON) -m pytest -q -rP
+	$(MAKE) inductor-check
 	$(MAKE) welltie
 	$(MAKE) junctions
 	$(MAKE) nport

@@ -28,7 +28,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - Return loss of 8 dB has under 1 dB of room without inductors. Schematic chains reach 8.0 to 8.5 dB at the worst corner, and 10 fF of wiring per path end brings 7.4 dB at ff_cold.
      - high
      - Return loss is a constraint from the equation stage on. 3 fF of wiring per RF node, narrow lines with no mesh under them, shunt widths per cell, optional end pads (see C3). The own spiral-inductor model comes forward after three recorded attempts.
-     - ``signoff run signoff/dsa.toml`` prints each cell's whole wiring (``CELL.wiring_fF``). The own per-port check ``python3 -m telstep.wiring`` (``make nport``, 2026-12-20) counts what loads each RF port and finds that the spdt and dpdt add 0.10 fF at spdt C, 0.87 fF at P0 and P1, 0.14 and 0.15 fF at dpdt A and B, and 4.78 and 5.18 fF at dpdt C and D, whose trunks cross the crossing rows. The switch cells' own buses load 2.8 to 3.2 fF per series terminal and 4.6 fF per shunt. The 2 and 4 dB T networks miss the budget too (8.06 and 9.88 fF, 3.19 and 3.82 fF), while the 8 and 16 dB bits, the shunt bits and the pads meet it. ``test_code0_return_loss`` assembles code 0 from the extracted cells' S-parameters with scikit-rf and reads 8.752 and 8.663 dB at ss_hot and 8.404 and 8.302 dB at ff_cold at 16 GHz with the 0.5 dB pads, and 7.448 dB at ff_cold without them. With the isolbox junctions (``test_code0_return_loss[junctions-ff_cold]``) ff_cold falls to 8.044 and 7.950 dB, 0.35 dB short (``doc/bit_cells.md``, ``make nport`` 2026-12-20). The failing ports and the ff_cold junction case are listed misses. ``sp64`` comes with the core step.
+     - ``signoff run signoff/dsa.toml`` prints each cell's whole wiring (``CELL.wiring_fF``). The own per-port check ``python3 -m telstep.wiring`` (``make nport``, 2026-12-20) counts what loads each RF port and finds that the spdt and dpdt add 0.10 fF at spdt C, 0.87 fF at P0 and P1, 0.14 and 0.15 fF at dpdt A and B, and 4.78 and 5.18 fF at dpdt C and D, whose trunks cross the crossing rows. The switch cells' own buses load 2.8 to 3.2 fF per series terminal and 4.6 fF per shunt. The 2 and 4 dB T networks miss the budget too (8.06 and 9.88 fF, 3.19 and 3.82 fF), while the 8 and 16 dB bits, the shunt bits and the pads meet it. ``test_code0_return_loss`` assembles code 0 from the extracted cells' S-parameters with scikit-rf and reads 8.752 and 8.663 dB at ss_hot and 8.404 and 8.302 dB at ff_cold at 16 GHz with the 0.5 dB pads, and 7.448 dB at ff_cold without them. With the isolbox junctions (``test_code0_return_loss[junctions-ff_cold]``) ff_cold falls to 8.044 and 7.950 dB, 0.35 dB short (``doc/bit_cells.md``, ``make nport`` 2026-12-20). The failing ports and the ff_cold junction case are listed misses. With the inductor cells of the spec in place (150 pH at RFIN, RFOUT and in both paths of each steered bit), ``test_code0_return_loss_with_inductors`` reads 16.91 and 16.88 dB at ss_hot and 17.74 dB at ff_cold at 16 GHz with the junctions, and 12.8 dB or more over 12 to 16 GHz at every corner (``doc/inductor_cells.md``, ``make nport`` 2026-12-20). ``sp64`` comes with the core step.
    * - 4
      - A co-simulation with a 14 GHz tone takes about 3 h per corner, and comparing with the ideal A(0) + 0.5 dB x code flags 17 codes of a chain whose RMS error passes.
      - high
@@ -93,7 +93,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
 Revision with inductors
 -----------------------
 
-A chain study on the first extracted switch cells showed that no series width from 32 to 96 um meets reference loss at ss_hot or return loss at every corner, so the plan was revised to add series spiral inductors with an own model, rsil series arms for the end pads, spec keys for the pump clock and frame interval, and own-source wells for the gate driver's output devices. One reviewer with only the specification and the revised plan worked cases through it with short ngspice runs. The figures below are that reviewer's, as the lead's design review of the plan gives them (section "Review of the revision with inductors", 2026-12-20); the project has not run them again. None of these rows is built yet, and each stands on ``signoff/pending`` under the key named in its last column.
+A chain study on the first extracted switch cells showed that no series width from 32 to 96 um meets reference loss at ss_hot or return loss at every corner, so the plan was revised to add series spiral inductors with an own model, rsil series arms for the end pads, spec keys for the pump clock and frame interval, and own-source wells for the gate driver's output devices. One reviewer with only the specification and the revised plan worked cases through it with short ngspice runs. The failing cases below are that reviewer's figures, as the lead's design review of the plan gives them (section "Review of the revision with inductors", 2026-12-20), and the project has not run them again. R1 and R2 are covered by the inductor step. R3 to R5 belong to later steps and stand on ``signoff/pending`` under the key in their last column.
 
 .. list-table::
    :header-rows: 1
@@ -105,30 +105,30 @@ A chain study on the first extracted switch cells showed that no series width fr
      - Fix, or reason for none
      - Test or run
    * - R1
-     - Inductance in the reference path alone, against an RC-compensated T, turns into phase error at the corners. rppd moves +11.7 % at ss_hot and -10.4 % at ff_cold and cmim about 10 %, so with the capacitor fitted at tt, 150 pH costs 3.1 degrees RMS at ss_hot and 260 pH 5.1 degrees.
+     - A spiral has no process corner, but the T's rppd moves +11.7 % at ss_hot and -10.4 % at ff_cold and its cmim about 10 %. A T whose cmim was fitted at tt against 150 pH in the reference path alone drifts to 3.1 degrees of RMS phase error at ss_hot, and 260 pH to 5.1 degrees.
      - high
-     - Not built yet. Both paths of a bit see the same series inductance: inductors at RFIN and RFOUT, and a pair of equal values inside each T-network bit. The equation stage checks each bit's phase drift at ss_hot and ff_cold.
-     - The per-bit phase drift check of the equation stage and ``sp64`` at three corners (``telstep:optimiser:equations``, ``dsa:spec:rms_phase_error``).
+     - Fixed. Inductors sit at RFIN and RFOUT, which every state shares, and in pairs inside each T-network bit, one per path. The spec gives one value that both paths of a bit take. A spec that sets the paths apart is refused with the bit's name when the difference drifts the bit's phase at ss_hot or ff_cold past its share of the RMS phase row (0.2 of it, over four bits drifting alike, 0.444 degrees), with the drift computed from the kit's models of that bit's own R1 and cmim.
+     - ``tests/test_inductor_plan.py``: a difference 1 % past the share is refused by name and one 1 % inside passes, for the 2 and 16 dB bits in both senses, the bit past its share is named whichever bit comes first, and ``python3 -m telstep.netlist`` stops on such a spec. ``tests/test_inductor_model.py`` checks the drift formula against a hand calculation (150 pH, 1.117 x 1.10 gives 1.719 degrees). ``make inductor-check`` prints every bit's drift, 0 at 150 pH in both paths (2026-12-20). ``sp64`` at three corners comes with the core (``dsa:spec:rms_phase_error``).
    * - R2
-     - The inductor area budget was wrong. 100 pH needs a 106 um x 107 um box and 200 pH a 137 um x 138 um box, so eight 200 pH inductors and the devices sum to 166,000 um2. inductor3 has a centre tap that the kit needs, so a three-terminal model line cannot call it.
+     - The plan's inductor area was wrong. 100 pH needs a 106 um x 107 um box with its keep-out and 200 pH a 137 um x 138 um box, so eight 200 pH spirals and the devices come to 166,000 um2. inductor3's centre tap must be drawn for the kit to see the device, so a model line with three terminals can't call it.
      - high
-     - Not built yet. Each box is computed from its value, and the core's bounding box is held to the limit. inductor3 is modelled with the kit's four terminals, LC open. Spirals may pack with overlapping keep-outs, while no switch cell enters a keep-out, so mutual inductance enters the model.
-     - The ``core_area`` row of ``dsa_core`` and LVS of each inductor cell (``dsa:spec:core_area``, ``dsa:lvs:ind_in`` and the other inductor cells, ``telstep:inductor:model``).
+     - Fixed for the cells. The equations give each inductor's box from its value, and pick the geometry with the smallest box. The model library has ``inductor3 LA LC LB SUB`` with LC open, and the cells leave the PCell's centre tap unconnected. The kit's DRC passes spirals with overlapping keep-outs down to the pitch at which their outer turns keep 2.0 um apart, and a switch cell up to 0.5 um inside the keep-out's box, so the core can cluster its spirals. The mutual inductance of two spirals side by side is in the model and in Greenhouse's sum.
+     - LVS of each of the ten inductor cells passed in ``signoff run signoff/dsa.toml`` (2026-12-20), and of two inductor3 cells (w 2, d 25.84 and w 3, d 40) in ``doc/review_runs/inductor_cells.toml`` (``doc/review_runs/inductor_probes.md``). ``test_box_of_the_plan`` gives 106.02 um x 107.02 um for the 40 um spiral. ``make inductor-check`` holds the model's coupling of two 150 pH cells at the closest pitch to Greenhouse's within 10 % (-5.6 %, k = 0.061). The core's bounding box is held by the ``core_area`` row with the core (``dsa:spec:core_area``).
    * - R3
-     - The reservoir rule counted switch gate charge only. The worst change puts 0.52 to 0.64 pC into VNEG at ss_hot, plus 0.33 pC from the driver wells that swing to VNEG, so 8 pF steps 121 mV to -0.88 V.
+     - The reservoir rule counted switch gate charge only. The worst code change puts 0.52 to 0.64 pC into VNEG at ss_hot, and the driver wells that swing to VNEG add 0.33 pC, so an 8 pF reservoir steps 121 mV to -0.88 V.
      - high
-     - Not built yet. Qworst comes from a transient of the extracted ``gdrv`` with its junctions and real load, and the reservoir is sized for it (about 12 to 14 pF).
-     - The pump bench with the measured step and ``cosim`` at ss_hot (``cpump:*``, ``dsa_top:spec:pumped_rail_in_system``).
+     - Not built yet. Qworst comes from a transient of the extracted ``gdrv`` with its junctions and real load, and the reservoir is sized for it, about 12 to 14 pF.
+     - The pump bench with the measured step and ``cosim`` at ss_hot (charge pump and co-simulation steps, ``telstep:review:table:case_pump_charge``).
    * - R4
-     - With frames 0, 31, 32 and 63 only, 10 of the 15 possible bit swaps change no latched code, so the planted SPI fault can go uncaught.
+     - With frames of codes 0, 31, 32 and 63 only, 10 of the 15 possible swaps of two SPI bits change no latched code, so the planted swapped-bit fault can pass.
      - medium
-     - Not built yet. Codes 21, 38 and 56 are added to the frames, after which every swap changes a code.
-     - A unit test over all 15 swaps and the swapped-bit ``[[fault]]`` (``dsa_top:spec:attenuation_versus_code``).
+     - Not built yet. Codes 21, 38 and 56 join the frames, after which every swap changes at least one latched code.
+     - A unit test over all 15 swaps and the swapped-bit ``[[fault]]`` (co-simulation step, ``telstep:review:table:case_spi_swaps``).
    * - R5
      - CI could not hold the co-simulation. Three corners, the fault copy and the junction run of ``dsa_top`` take about 90 CPU minutes at 10 minutes each.
      - medium
-     - Not built yet. ``cosim`` is held to 6 minutes per corner, CI runs in parallel jobs and prints each part's wall time.
-     - ``.ci/run`` timing (``dsa_top:*``).
+     - Not built yet. ``cosim`` is held to 6 minutes per corner, and CI runs the configurations in parallel jobs and prints each part's wall time.
+     - ``.ci/run`` timing (CI step, ``telstep:review:table:case_ci_time``).
 
 Counting SOA warnings
 ---------------------

@@ -31,11 +31,27 @@ def _pick(networks, cell, state):
         raise CascadeError(f"no S-parameters of {cell} in state {state}") from None
 
 
-def chain(networks, design, attenuating):
+def inductor_cells(design):
+    """The inductor cells of the chain: at RFIN and RFOUT, and one in each path of every steered bit."""
+    cells = ["ind_in", "ind_out"]
+    for weight in design.order:
+        cells += [f"ind_t{weight:g}_ref", f"ind_t{weight:g}_att"]
+    return cells
+
+
+def _series(networks, cell, node, nodes):
+    """Join a two-port cell's A to `node`; its Z is the new node."""
+    network = _copy(_pick(networks, cell, "pass"), cell)
+    nodes.append(node + [(network, 0)])
+    return [(network, 1)], network
+
+
+def chain(networks, design, attenuating, inductors=False):
     """The chain from RFIN to RFOUT, connected with scikit-rf from per-cell networks of one corner.
 
     `networks` maps (cell, state) to a network; `attenuating` maps each bit cell to True where the
-    bit attenuates."""
+    bit attenuates. With `inductors`, the inductor cells sit after the 0.5 dB bit, before the 1 dB
+    bit and at the head of both paths of every steered bit."""
     tees = [designfile.cell_name(weight, "steered_tee") for weight in design.order]
     frequency = next(iter(networks.values())).frequency
     rfin = Circuit.Port(frequency, "RFIN", z0=50)
@@ -50,12 +66,18 @@ def chain(networks, design, attenuating):
         nodes.append(node + [(pad, 0)])
         node = [(pad, 1)]
     node.append((_copy(_pick(networks, "shunt_0p5db", shunt_state[attenuating["shunt_0p5db"]]), "sh0p5"), 0))
+    if inductors:
+        node, _ = _series(networks, "ind_in", node, nodes)
     spdt_in = _copy(_pick(networks, "spdt", "p1" if attenuating[tees[0]] else "p0"), "spdt_in")
     nodes.append(node + [(spdt_in, 0)])
 
     # steered bits, a dpdt between neighbours; the reference path joins the switch ports directly
     ref_end, att_end = (spdt_in, 1), (spdt_in, 2)
     for index, name in enumerate(tees):
+        if inductors:
+            weight = design.order[index]
+            ref_end = _series(networks, f"ind_t{weight:g}_ref", [ref_end], nodes)[0][0]
+            att_end = _series(networks, f"ind_t{weight:g}_att", [att_end], nodes)[0][0]
         tee = _copy(_pick(networks, name, "pass"), name)
         nodes.append([att_end, (tee, 0)])
         ref_out, att_out = ref_end, (tee, 1)
@@ -70,6 +92,8 @@ def chain(networks, design, attenuating):
             node = [(switch, 0)]
 
     # output end: 1 dB shunt bit, pad
+    if inductors:
+        node, _ = _series(networks, "ind_out", node, nodes)
     node.append((_copy(_pick(networks, "shunt_1db", shunt_state[attenuating["shunt_1db"]]), "sh1"), 0))
     if "pad_out" in design.pads:
         pad = _copy(_pick(networks, "pad_out", "pass"), "pad_out")
@@ -79,9 +103,11 @@ def chain(networks, design, attenuating):
     return Circuit(nodes).network
 
 
-def load(folder, corner, design):
+def load(folder, corner, design, inductors=False):
     """Every per-cell network of one corner that the chain uses, from the Touchstone files."""
     cells = ["spdt", "dpdt", "shunt_0p5db", "shunt_1db"] + bitcells.names(design)
+    if inductors:
+        cells += inductor_cells(design)
     found = {}
     for cell in dict.fromkeys(cells):
         for state in nport.states_of(cell):
@@ -107,6 +133,13 @@ def loss_db(network, frequency_hz):
     return -20 * np.log10(abs(_point(network, frequency_hz)[1, 0]))
 
 
+def band_worst(network):
+    """The largest loss and the smallest input and output return loss over the sweep."""
+    s = network.s
+    return (float(np.max(-20 * np.log10(abs(s[:, 1, 0])))), float(np.min(-20 * np.log10(abs(s[:, 0, 0])))),
+            float(np.min(-20 * np.log10(abs(s[:, 1, 1])))))
+
+
 def main(argv=None):
     import argparse
     import sys
@@ -116,21 +149,31 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m telstep.cascade")
     parser.add_argument("--design", default="design/ku_dsa.sized.toml")
     parser.add_argument("--touchstone", default="build/nport")
+    parser.add_argument("--inductors", action="store_true", help="add the chain with its inductor cells")
     args = parser.parse_args(argv)
     try:
         design = designfile.load(args.design)
         # the same cells without the end pads, to show what the pads buy
-        variants = [("as sized", design)] + ([("no end pads", replace(design, pads={}))] if design.pads else [])
+        variants = [("as sized", design, False)]
+        if design.pads:
+            variants.append(("no end pads", replace(design, pads={}), False))
+        if args.inductors:
+            variants.append(("with inductors", design, True))
+            if design.pads:
+                variants.append(("inductors, no end pads", replace(design, pads={}), True))
         print(f"code 0 from the S-parameters in {args.touchstone}")
-        print("| corner | chain | code 0 loss at 16 GHz (dB) | input return loss (dB) | output return loss (dB) |")
-        print("|---|---|---|---|---|")
+        print("| corner | chain | loss at 16 GHz (dB) | input / output return loss at 16 GHz (dB) "
+              "| largest loss, 12 to 16 GHz (dB) | least input / output return loss, 12 to 16 GHz (dB) |")
+        print("|---|---|---|---|---|---|")
         for corner in cornerfile.NAMES:
-            networks = load(args.touchstone, corner, design)
-            for label, variant in variants:
-                network = chain(networks, variant, reference(variant))
+            networks = load(args.touchstone, corner, design, inductors=args.inductors)
+            for label, variant, with_inductors in variants:
+                network = chain(networks, variant, reference(variant), inductors=with_inductors)
                 rl_in, rl_out = return_loss_db(network, RL_FREQUENCY_HZ)
                 loss = loss_db(network, RL_FREQUENCY_HZ)
-                print(f"| {corner} | {label} | {loss:.3f} | {rl_in:.3f} | {rl_out:.3f} |")
+                worst_loss, worst_in, worst_out = band_worst(network)
+                print(f"| {corner} | {label} | {loss:.3f} | {rl_in:.3f} / {rl_out:.3f} | {worst_loss:.3f} "
+                      f"| {worst_in:.3f} / {worst_out:.3f} |")
     except (designfile.DesignError, nport.NportError, CascadeError) as error:
         print(f"cascade: {error}", file=sys.stderr)
         return 1

@@ -22,3 +22,6 @@ RF_PORTS = {
     "shunt_0p5db": ("A",), "shunt_1db": ("A",),
     "pad_in": ("A", "Z"), "pad_out": ("A", "Z"),
 }
+INDUCTOR_CELLS = ("ind_in", "ind_out") + tuple(f"ind_t{weight}_{path}" for weight in (2, 4, 8, 16)
+                                               for path in ("ref", "att"))
+RF_PORTS.update({cell: ("A", "Z") for cell in INDUCTOR_CELLS})

@@ -76,12 +76,67 @@ def switch_figures(folder):
     return figures
 
 
-BENCHES = {"switch": switch_figures}
+# INDUCTOR BENCH
+INDUCTOR_CELLS = ("ind_in", "ind_t2_ref", "ind_t2_att", "ind_t4_ref", "ind_t4_att", "ind_t8_ref", "ind_t8_att",
+                  "ind_t16_ref", "ind_t16_att", "ind_out")
+SWEEP_POINTS = 1000
+SWEEP_HZ = (2e9, 2e12)
+
+
+def inductor_node(cell):
+    return f"{cell[len('ind_'):]}_a"
+
+
+def self_resonance_hz(freq, z):
+    """Where the cell first turns from inductive to capacitive, linear between the two points;
+    0 where it never does within the sweep, which fails any row with a floor.
+
+    The susceptance is interpolated, not the reactance, since the reactance passes a pole there."""
+    susceptance = -(1 / np.asarray(z)).imag
+    if susceptance[0] <= 0:
+        raise MeasureError(f"the cell is already capacitive at {freq[0] / 1e9:g} GHz")
+    crossing = np.flatnonzero((susceptance[:-1] > 0) & (susceptance[1:] <= 0))
+    if len(crossing) == 0:
+        return 0.0
+    k = crossing[0]
+    return freq[k] + (freq[k + 1] - freq[k]) * susceptance[k] / (susceptance[k] - susceptance[k + 1])
+
+
+def inductor_figures(folder):
+    """L and Q at 14 GHz and the self-resonance of every inductor cell, from Z into A with Z at VSS."""
+    nodes = tuple(inductor_node(cell) for cell in INDUCTOR_CELLS)
+    try:
+        centre, at_centre = ngspice.read_table(os.path.join(folder, "inductor_14g.txt"), nodes, 1)
+        freq, sweep = ngspice.read_table(os.path.join(folder, "inductor_sweep.txt"), nodes, SWEEP_POINTS)
+    except ngspice.RunError as error:
+        raise MeasureError(str(error)) from error
+    if not np.isclose(centre[0], CENTRE_HZ, rtol=GRID_RTOL, atol=0):
+        raise MeasureError(f"inductor_14g.txt is at {centre[0]:.6g} Hz, not {CENTRE_HZ:.6g} Hz")
+    if not (np.isclose(freq[0], SWEEP_HZ[0], rtol=GRID_RTOL) and np.isclose(freq[-1], SWEEP_HZ[1], rtol=GRID_RTOL)):
+        raise MeasureError(f"inductor_sweep.txt runs from {freq[0]:.6g} to {freq[-1]:.6g} Hz, expected "
+                           f"{SWEEP_HZ[0]:.6g} to {SWEEP_HZ[1]:.6g} Hz")
+    omega = 2 * math.pi * CENTRE_HZ
+    found = {}
+    for cell, node in zip(INDUCTOR_CELLS, nodes):
+        z = at_centre[node][0]
+        if not z.real > 0 or not z.imag > 0:
+            raise MeasureError(f"{cell}: Z = {z:.4g} ohm at 14 GHz is not an inductor's")
+        found[f"{cell}_l_ph"] = z.imag / omega * 1e12
+        found[f"{cell}_q"] = z.imag / z.real
+        found[f"{cell}_srf_ghz"] = self_resonance_hz(freq, sweep[node]) / 1e9
+    return found
+
+
+BENCHES = {"switch": switch_figures, "inductor": inductor_figures}
+# the inductor bench holds no device with a safe operating area, so its log has no SOA marker
+WITHOUT_SOA = {"inductor"}
 
 
 def figures(bench, folder, log):
     """Every figure of one run of a bench, with the SOA count from its ngspice log."""
     found = BENCHES[bench](folder)
+    if bench in WITHOUT_SOA:
+        return found
     if not os.path.isfile(log):
         raise MeasureError(f"missing ngspice log {log}")
     with open(log, errors="replace") as stream:

@@ -37,6 +37,11 @@ def render_cells(spec, source, design=None, design_source=None):
         texts[cell] = switch_cell(cell, width, fingers, sw.gate_length_um, source, shunt)
     for cell in ("spdt", "dpdt"):
         texts[cell] = _env.get_template(f"{cell}.spice.j2").render(source=source)
+    from telstep import inductors
+    if design is not None:
+        inductors.drifts(spec, design, source=source)
+    for cell, geometry in inductors.geometries(spec).items():
+        texts[cell] = inductors.schematic(cell, geometry, source)
     if design is not None:
         from telstep import bitcells
         for cell in bitcells.names(design):

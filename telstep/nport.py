@@ -7,7 +7,7 @@ import numpy as np
 import skrf
 
 from telstep import corners as cornerfile, ngspice
-from telstep.devices import RF_PORTS
+from telstep.devices import INDUCTOR_CELLS, RF_PORTS
 
 BAND = "sp lin 17 12g 16g"
 POINTS = 17
@@ -142,18 +142,27 @@ def _with_isolboxes(cell, text, gds):
         raise NportError(f"{cell}: {error}") from error
 
 
-def extract(cells, netlists, folder, root="runs/nport", corner_names=cornerfile.NAMES, workers=None, gds=None):
+def extract(cells, netlists, folder, root="runs/nport", corner_names=cornerfile.NAMES, workers=None, gds=None,
+            inductors=None):
     """Every state of every cell at every corner, one ngspice process for each cell and corner.
-    Given the folder of the drawn cells, each netlist gets its isolbox junctions back first."""
+    Given the folder of the drawn cells, each netlist gets its isolbox junctions back first.
+    Inductor cells are read from their own extractions in `inductors`, with the model library."""
+    from telstep.inductors import LIBRARY
+
     corners = cornerfile.load()
     jobs, keys = [], []
     for cell in cells:
-        path = os.path.join(netlists, f"{cell}.spice")
+        own = cell in INDUCTOR_CELLS
+        if own and inductors is None:
+            raise NportError(f"{cell}: no folder of the inductor cells' own extractions was given")
+        path = os.path.join(inductors if own else netlists, f"{cell}.spice")
         try:
             with open(path) as stream:
                 text = stream.read()
         except OSError as error:
             raise NportError(f"can't read the netlist {path}: {error}") from error
+        if own:
+            text = f".include {LIBRARY}\n{text}"
         if gds is not None:
             text = _with_isolboxes(cell, text, gds)
         for corner_name in corner_names:
@@ -174,11 +183,14 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--out", default="build/nport")
     parser.add_argument("--junctions", metavar="GDS", help="add the isolbox junctions recorded in this folder")
+    parser.add_argument("--inductors", metavar="FOLDER", help="the inductor cells' own extractions; adds those cells")
     args = parser.parse_args(argv)
     from telstep import bitcells, design as designfile
     try:
         cells = args.cells or bitcells.cells(designfile.load(args.design))
-        written = extract(cells, args.netlists, args.out, gds=args.junctions)
+        if args.inductors and not args.cells:
+            cells = cells + list(INDUCTOR_CELLS)
+        written = extract(cells, args.netlists, args.out, gds=args.junctions, inductors=args.inductors)
     except (NportError, ngspice.RunError, designfile.DesignError) as error:
         print(f"nport: {error}", file=sys.stderr)
         return 1

@@ -68,6 +68,21 @@ class Switch:
 
 
 @dataclass(frozen=True)
+class Pair:
+    ref_ph: float
+    att_ph: float
+
+
+@dataclass(frozen=True)
+class Inductors:
+    width_um: float         # trace width of every spiral
+    phase_share: float      # of the RMS phase row, for the drift of the bits' path differences
+    rfin_ph: float
+    rfout_ph: float
+    bits: dict              # steered bit weight -> Pair
+
+
+@dataclass(frozen=True)
 class Spec:
     pdk: str
     band: Band
@@ -76,17 +91,24 @@ class Spec:
     rail: Rail
     pad: Pad
     switch: Switch
+    inductor: Inductors
 
 
 # FIELDS AND KINDS
 TOP_FIELDS = {"pdk": "str", "band": "table", "bit": "tables", "budget": "table", "rail": "table", "pad": "table",
-              "switch": "table"}
+              "switch": "table", "inductor": "table"}
 BAND_FIELDS = {"low_ghz": "float", "high_ghz": "float", "z0_ohm": "float"}
 BIT_FIELDS = {"weight_db": "float", "topology": "str"}
 BUDGET_FIELDS = {"core_area_um2": "float"}
 RAIL_FIELDS = {"vneg_target_v": "float", "pump_load_ua": "float"}
 PAD_FIELDS = {"in_db": "float", "out_db": "float"}
 PAD_MAX_DB = 1.0
+INDUCTOR_FIELDS = {"width_um": "float", "phase_share": "float", "rfin_ph": "float", "rfout_ph": "float",
+                   "t2_ph": "path", "t4_ph": "path", "t8_ph": "path", "t16_ph": "path"}
+PATH_FIELDS = {"ref": "float", "att": "float"}
+INDUCTOR_WIDTH_MIN_UM = 2.0         # the PCells' smallest w, drawn on a 0.02 um grid
+INDUCTOR_WIDTH_GRID_UM = 0.02
+INDUCTOR_MAX_PH = 1000.0
 SWITCH_FIELDS = {
     "gate_length_um": "float",
     "series_width_um": "float",
@@ -112,6 +134,12 @@ def _typed(path, key, value, kind):
         if not isinstance(value, str):
             raise SpecError(path, key, f"must be a string, not {found}")
         return value
+    if kind == "path":
+        if isinstance(value, dict):
+            return value
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SpecError(path, key, f"must be a number or a table of ref and att, not {found}")
+        return float(value)
     if kind == "table":
         if not isinstance(value, dict):
             raise SpecError(path, key, f"must be a table, not {found}")
@@ -219,6 +247,42 @@ def _switch(path, raw):
     return switch
 
 
+def _inductor(path, raw, bits):
+    fields = _table(path, "inductor", raw, INDUCTOR_FIELDS)
+    key = "inductor.width_um"
+    width = fields["width_um"]
+    steps = width / INDUCTOR_WIDTH_GRID_UM
+    if width < INDUCTOR_WIDTH_MIN_UM or abs(steps - round(steps)) > 1e-6:
+        raise SpecError(path, key, f"{width:g} um must be at least {INDUCTOR_WIDTH_MIN_UM:g} um on a "
+                                   f"{INDUCTOR_WIDTH_GRID_UM:g} um grid")
+    if not 0 < fields["phase_share"] <= 1:
+        raise SpecError(path, "inductor.phase_share", f"must be above 0 and at most 1, got {fields['phase_share']:g}")
+
+    def value(key, number):
+        if not 0 < number <= INDUCTOR_MAX_PH:
+            raise SpecError(path, key, f"must be above 0 and at most {INDUCTOR_MAX_PH:g} pH, got {number:g}")
+        return number
+
+    for name in ("rfin_ph", "rfout_ph"):
+        value(f"inductor.{name}", fields[name])
+
+    # one value takes both paths of a bit; {ref, att} sets them apart
+    paths = {}
+    for bit in bits:
+        if bit.topology != "steered_tee":
+            continue
+        name = f"t{bit.weight_db:g}_ph"
+        given = fields[name]
+        if isinstance(given, dict):
+            both = _table(path, f"inductor.{name}", given, PATH_FIELDS)
+            paths[bit.weight_db] = Pair(value(f"inductor.{name}.ref", both["ref"]),
+                                        value(f"inductor.{name}.att", both["att"]))
+        else:
+            paths[bit.weight_db] = Pair(value(f"inductor.{name}", given), given)
+    return Inductors(width_um=width, phase_share=fields["phase_share"], rfin_ph=fields["rfin_ph"],
+                     rfout_ph=fields["rfout_ph"], bits=paths)
+
+
 def load(path):
     top = _table(path, "", _read(path), TOP_FIELDS)
     if top["pdk"] != PDK:
@@ -242,7 +306,9 @@ def load(path):
             raise SpecError(path, f"pad.{name}", f"must be from 0 to {PAD_MAX_DB:g} dB, got {value:g}")
 
     switch = _switch(path, top["switch"])
-    return Spec(pdk=top["pdk"], band=band, bits=bits, budget=budget, rail=rail, pad=pad, switch=switch)
+    inductor = _inductor(path, top["inductor"], bits)
+    return Spec(pdk=top["pdk"], band=band, bits=bits, budget=budget, rail=rail, pad=pad, switch=switch,
+                inductor=inductor)
 
 
 def main(argv):

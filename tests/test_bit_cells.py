@@ -5,7 +5,7 @@ import os
 import pytest
 
 from conftest import ROOT
-from telstep import bitcells, cascade, corners, design, devices, ngspice, nport, wiring
+from telstep import bitcells, cascade, corners, design, devices, inductors, ngspice, nport, spec, wiring
 from telstep.equations import capacitor, resistor
 
 SIZED = os.path.join(ROOT, "design", "ku_dsa.sized.toml")
@@ -32,6 +32,26 @@ def junction_touchstones(extracted, tmp_path_factory):
     gds = extracted.parent.parent / "gds"
     nport.extract(CELLS, str(extracted), str(folder / "touchstone"), str(folder / "runs"), gds=str(gds))
     return folder / "touchstone"
+
+
+@pytest.fixture(scope="module")
+def own_inductors(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("inductors")
+    inductors.extract_leads(spec.load(os.path.join(ROOT, "spec", "ku_dsa.toml")), str(folder / "own"),
+                            str(folder / "work"))
+    return folder / "own"
+
+
+@pytest.fixture(scope="module")
+def inductor_touchstones(extracted, own_inductors, tmp_path_factory):
+    """The chain's cells with and without the isolbox junctions, and the inductor cells."""
+    folder = tmp_path_factory.mktemp("nport_inductors")
+    gds = extracted.parent.parent / "gds"
+    cells = CELLS + list(devices.INDUCTOR_CELLS)
+    for netlists, junctions in (("magic", None), ("junctions", str(gds))):
+        nport.extract(cells, str(extracted), str(folder / netlists), str(folder / f"runs_{netlists}"), gds=junctions,
+                      inductors=str(own_inductors))
+    return folder
 
 
 # WIRING OF EVERY RF PORT
@@ -62,6 +82,20 @@ def test_code0_return_loss(request, sized, netlists, corner):
     chain = cascade.chain(cascade.load(str(folder), corner, sized), sized, cascade.reference(sized))
     rl_in, rl_out = cascade.return_loss_db(chain, cascade.RL_FREQUENCY_HZ)
     print(f"code 0 on {netlists} netlists at {corner}, 16 GHz: return loss {rl_in:.3f} dB in, {rl_out:.3f} dB out")
+    assert min(rl_in, rl_out) >= CODE0_RL_DB, f"{rl_in:.2f} dB in, {rl_out:.2f} dB out at {corner}"
+
+
+@pytest.mark.parametrize("netlists, corner", [("magic", "ss_hot"), ("magic", "ff_cold"),
+                                              ("junctions", "ss_hot"), ("junctions", "ff_cold")])
+def test_code0_return_loss_with_inductors(inductor_touchstones, sized, netlists, corner):
+    """Code 0 with the inductor cells of the spec at RFIN, RFOUT and in both paths of every steered bit."""
+    networks = cascade.load(str(inductor_touchstones / netlists), corner, sized, inductors=True)
+    chain = cascade.chain(networks, sized, cascade.reference(sized), inductors=True)
+    rl_in, rl_out = cascade.return_loss_db(chain, cascade.RL_FREQUENCY_HZ)
+    loss, worst_in, worst_out = cascade.band_worst(chain)
+    print(f"code 0 with inductors on {netlists} netlists at {corner}: return loss at 16 GHz {rl_in:.3f} dB in, "
+          f"{rl_out:.3f} dB out; over 12 to 16 GHz loss up to {loss:.3f} dB, return loss down to {worst_in:.3f} "
+          f"and {worst_out:.3f} dB")
     assert min(rl_in, rl_out) >= CODE0_RL_DB, f"{rl_in:.2f} dB in, {rl_out:.2f} dB out at {corner}"
 
 

@@ -5,7 +5,8 @@ from conftest import ROOT
 
 README = open(f"{ROOT}/README.md").read()
 # words that the README uses for each step of the test target
-STEP_WORDS = {"pytest": "pytest", "welltie": "well-tie check", "junctions": "junction bench",
+STEP_WORDS = {"pytest": "pytest", "inductor-check": "inductor check", "welltie": "well-tie check",
+              "junctions": "junction bench",
               "nport": "per-cell S-parameters", "signoff": "signoff configuration"}
 
 
@@ -30,9 +31,9 @@ def test_main_command_installs_before_it_imports():
 
 def test_readme_names_every_step_of_the_test_target():
     row = _row("make test")
-    steps = re.findall(r"-m (pytest)|\$\(MAKE\) (\w+)", _recipe("test"))
+    steps = re.findall(r"-m (pytest)|\$\(MAKE\) ([\w-]+)", _recipe("test"))
     names = [module or target for module, target in steps]
-    assert names == ["pytest", "welltie", "junctions", "nport", "signoff"]
+    assert names == ["pytest", "inductor-check", "welltie", "junctions", "nport", "signoff"]
     assert all(STEP_WORDS[name] in row for name in names)
 
 

@@ -60,6 +60,16 @@ series_width_um = 64.0
 series_fingers = 16
 shunt_width_um = 16.0
 shunt_fingers = 4
+
+[inductor]
+width_um = 3.0
+phase_share = 0.2
+rfin_ph = 150.0
+rfout_ph = 120.0
+t2_ph = 150.0
+t4_ph = 160.0
+t8_ph = 170.0
+t16_ph = { ref = 180.0, att = 190.0 }
 """
 
 BIT_8 = 'weight_db = 8.0\ntopology = "steered_tee"\n'
@@ -488,3 +498,47 @@ def test_cli_missing_file(tmp_path):
 
 def test_cli_without_file():
     assert run_cli().returncode == 2
+
+
+# INDUCTORS
+def test_inductor_values(tmp_path):
+    found = passes(tmp_path).inductor
+    assert (found.width_um, found.phase_share, found.rfin_ph, found.rfout_ph) == (3.0, 0.2, 150.0, 120.0)
+    assert found.bits[4.0] == spec.Pair(160.0, 160.0)
+    assert found.bits[16.0] == spec.Pair(180.0, 190.0)
+
+
+def test_default_spec_gives_both_paths_of_a_bit_one_value():
+    for pair in spec.load(DEFAULT).inductor.bits.values():
+        assert pair.ref_ph == pair.att_ph
+
+
+@pytest.mark.parametrize("old, new, key, reason", [
+    ("width_um = 3.0", "width_um = 1.98", "inductor.width_um", "at least 2"),
+    ("width_um = 3.0", "width_um = 3.01", "inductor.width_um", "0.02 um grid"),
+    ("phase_share = 0.2", "phase_share = 0.0", "inductor.phase_share", "above 0 and at most 1"),
+    ("phase_share = 0.2", "phase_share = 1.01", "inductor.phase_share", "above 0 and at most 1"),
+    ("rfin_ph = 150.0", "rfin_ph = 0.0", "inductor.rfin_ph", "above 0"),
+    ("rfout_ph = 120.0", "rfout_ph = 1000.1", "inductor.rfout_ph", "at most 1000"),
+    ("t2_ph = 150.0", "t2_ph = -1.0", "inductor.t2_ph", "above 0"),
+    ("att = 190.0", "att = 0.0", "inductor.t16_ph.att", "above 0"),
+    ("t4_ph = 160.0", 't4_ph = "160"', "inductor.t4_ph", "a number or a table of ref and att"),
+    ("t8_ph = 170.0", "t8_ph = [170.0, 170.0]", "inductor.t8_ph", "a number or a table of ref and att"),
+    ("t16_ph = { ref = 180.0, att = 190.0 }", "t16_ph = { ref = 180.0 }", "inductor.t16_ph.att", "missing"),
+    ("t16_ph = { ref = 180.0, att = 190.0 }", "t16_ph = { ref = 180.0, att = 190.0, mid = 1.0 }",
+     "inductor.t16_ph.mid", "unknown key"),
+    ("rfin_ph = 150.0", "rfin_ph = 150.0\nt32_ph = 1.0", "inductor.t32_ph", "unknown key"),
+    ("rfin_ph = 150.0\n", "", "inductor.rfin_ph", "missing"),
+])
+def test_inductor_refused(tmp_path, old, new, key, reason):
+    fails(tmp_path, key, reason, (old, new))
+
+
+def test_inductor_limits_pass(tmp_path):
+    found = passes(tmp_path, ("width_um = 3.0", "width_um = 2.0"), ("phase_share = 0.2", "phase_share = 1.0"),
+                   ("rfin_ph = 150.0", "rfin_ph = 1000.0")).inductor
+    assert (found.width_um, found.phase_share, found.rfin_ph) == (2.0, 1.0, 1000.0)
+
+
+def test_missing_inductor_section(tmp_path):
+    fails(tmp_path, "inductor", "missing", text=BASE[:BASE.index("[inductor]")])

@@ -4,9 +4,10 @@ import json
 import os
 import sys
 
-from telstep import bitcells, design as designfile, spec as specfile
+from telstep import bitcells, design as designfile, inductors, spec as specfile
 from telstep.layout import kit
 from telstep.layout.composite import draw_dpdt, draw_spdt
+from telstep.layout.inductor import draw_inductor
 from telstep.layout.shuntbit import draw_pad, draw_shunt_bit
 from telstep.layout.switch import draw_switch
 from telstep.layout.tee import draw_tee
@@ -41,11 +42,17 @@ def _bit(name, design):
     return lambda layout, spec: draw_shunt_bit(layout, name, parts, _shunt(layout, spec))
 
 
+def _inductor(name, geometry):
+    return lambda layout, spec: draw_inductor(layout, name, geometry.device, geometry.w_um, geometry.s_um,
+                                              geometry.d_um, geometry.turns)
+
+
 def build(spec, out, design=None, only=None):
     """One GDS per cell, each with its own copy of the switch cells it holds."""
     os.makedirs(out, exist_ok=True)
     drawn = {}
     draws = dict(DRAW)
+    draws.update({name: _inductor(name, geometry) for name, geometry in inductors.geometries(spec).items()})
     if design is not None:
         draws.update({name: _bit(name, design) for name in bitcells.names(design)})
     unknown = set(only or ()) - set(draws)
@@ -77,7 +84,8 @@ def main(argv=None):
     try:
         spec = specfile.load(args.spec)
         design = designfile.load(args.design)
-    except (specfile.SpecError, designfile.DesignError) as error:
+        inductors.drifts(spec, design, source=args.spec)
+    except (specfile.SpecError, designfile.DesignError, inductors.PlanError) as error:
         print(error, file=sys.stderr)
         return 1
     build(spec, args.out, design, args.cells)

@@ -1,0 +1,381 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+
+from telstep import corners as cornerfile, spec as specfile
+from telstep.equations import capacitor, inductor, resistor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIBRARY = os.path.join(ROOT, "models", "inductors.lib")
+OWN = "build/inductors"
+PORTS = ("A", "Z", "VSS")
+PHASE_ROW = "rms_phase_error"
+DRIFT_CORNERS = ("ss_hot", "ff_cold")
+
+
+class PlanError(ValueError):
+    pass
+
+
+# PLACES
+def places(spec):
+    """Every inductor cell of the chain and the inductance that the spec gives it, in chain order."""
+    found = {"ind_in": spec.inductor.rfin_ph}
+    for weight, pair in sorted(spec.inductor.bits.items()):
+        found[f"ind_t{weight:g}_ref"] = pair.ref_ph
+        found[f"ind_t{weight:g}_att"] = pair.att_ph
+    found["ind_out"] = spec.inductor.rfout_ph
+    return found
+
+
+def names(spec):
+    return list(places(spec))
+
+
+def geometries(spec):
+    """The geometry of every inductor cell, picked by the equations from its value."""
+    picked = {}
+    for cell, value in places(spec).items():
+        try:
+            picked[cell] = inductor.pick(value, spec.inductor.width_um)
+        except inductor.InductorError as error:
+            raise PlanError(f"{cell}: {error}") from error
+    return picked
+
+
+# THE PCELLS' OWN ESTIMATES
+ESTIMATE_TOLERANCE = 0.15
+_SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def parse_value(text, unit):
+    """A PCell parameter such as '33.303pH' or '577.7m', in the unit's base (H or ohm)."""
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([munpf]?)" + re.escape(unit) + r"?\s*",
+                         str(text))
+    if not match:
+        raise PlanError(f"can't read {text!r} as a value in {unit or 'ohm'}")
+    return float(match.group(1)) * _SCALE[match.group(2)]
+
+
+def pcell_estimates(device):
+    """The default geometry and the inductance and resistance estimates that the kit's PCell declares."""
+    from telstep.layout import kit
+
+    kit.load_pcells()
+    import klayout.db as db
+
+    library = db.Library.library_by_name("SG13_dev")
+    declaration = library.layout().pcell_declaration(device) if library else None
+    if declaration is None:
+        raise PlanError(f"SG13_dev has no PCell {device}")
+    defaults = {parameter.name: parameter.default for parameter in declaration.get_parameters()}
+    try:
+        w, s, d = (round(parse_value(defaults[key], "") * 1e6, 4) for key in ("w", "s", "d"))
+        geometry = inductor.Geometry(device, w, s, d, int(defaults["nr_r"]))
+        return geometry, parse_value(defaults["lEstim"], "H") * 1e12, parse_value(defaults["rEstim"], "")
+    except (KeyError, TypeError, ValueError) as error:
+        raise PlanError(f"{device}: the PCell declares no readable estimate ({error})") from error
+
+
+def compare(name, model, estimate, tolerance):
+    """One figure against its reference: (name, model, reference, relative error, passed)."""
+    for label, value in (("model", model), ("reference", estimate)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise PlanError(f"{name}: the {label} figure {value!r} is not a positive number")
+    error = model / estimate - 1
+    return name, model, estimate, error, abs(error) <= tolerance
+
+
+def estimate_check(devices=tuple(inductor.DEVICES), tolerance=ESTIMATE_TOLERANCE):
+    """The model at each PCell's default geometry against the estimates that the PCell declares."""
+    rows = []
+    for device in devices:
+        geometry, l_ph, r_ohm = pcell_estimates(device)
+        rows.append(compare(f"{device} inductance (pH)", inductor.inductance_ph(geometry), l_ph, tolerance))
+        rows.append(compare(f"{device} DC resistance (ohm)", inductor.dc_resistance_ohm(geometry), r_ohm, tolerance))
+    return rows
+
+
+# GREENHOUSE'S SUM OF THE DRAWN SPIRALS
+GREENHOUSE_TOLERANCE = 0.10
+COUPLING_TOLERANCE = 0.10
+SPIRAL_SPACE_UM = 2.0               # TopMetal2 spacing (TM2.b) between the outer turns of two spirals
+
+
+def greenhouse_check(spec, gds="build/gds", tolerance=GREENHOUSE_TOLERANCE):
+    """Every drawn inductor cell's model inductance against the partial-inductance sum of its drawn path."""
+    return [greenhouse_row(cell, geometry, os.path.join(gds, f"{cell}.gds"), tolerance)
+            for cell, geometry in geometries(spec).items()]
+
+
+def greenhouse_row(cell, geometry, path, tolerance=GREENHOUSE_TOLERANCE):
+    from telstep import greenhouse
+
+    try:
+        found = greenhouse.inductance_ph(greenhouse.path(path, cell))
+    except greenhouse.GreenhouseError as error:
+        raise PlanError(str(error)) from error
+    return compare(cell, inductor.inductance_ph(geometry), found, tolerance)
+
+
+def closest_pitch_um(geometry):
+    """Centre pitch of two spirals whose outer turns sit at the TopMetal2 spacing."""
+    return inductor.evaluate(geometry)["dout"] * 1e6 + SPIRAL_SPACE_UM
+
+
+def coupling_check(geometry, work, tolerance):
+    """Mutual inductance of two cells side by side at the closest pitch: the model's against Greenhouse's."""
+    from telstep import greenhouse
+    from telstep.layout import kit
+    from telstep.layout.inductor import draw_inductor
+
+    pitch = closest_pitch_um(geometry)
+    layout = kit.new_layout()
+    top = layout.create_cell("ind_pair")
+    for index in range(2):
+        drawn = draw_inductor(layout, f"ind_pair_{index}", geometry.device, geometry.w_um, geometry.s_um,
+                              geometry.d_um, geometry.turns)
+        kit.Drawer(layout, top).place(drawn.cell, index * pitch, 0)
+    path = os.path.join(work, "ind_pair.gds")
+    layout.write(path)
+    try:
+        first, second = greenhouse.paths(path, "ind_pair")
+    except (greenhouse.GreenhouseError, ValueError) as error:
+        raise PlanError(f"two spirals at {pitch:g} um: {error}") from error
+    model = inductor.mutual_ph(geometry, geometry, pitch)
+    found = greenhouse.mutual_ph(first, second)
+    # both are negative side by side, so the comparison takes magnitudes
+    return pitch, compare(f"mutual at {pitch:.2f} um", -model, -found, tolerance)
+
+
+# PHASE DRIFT OF EACH BIT
+def phase_limit_deg(path=cornerfile.LIMITS):
+    """The max of the specification's RMS phase row, as the locked limits give it."""
+    try:
+        with open(path, "rb") as stream:
+            rows = tomllib.load(stream).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PlanError(f"can't read {path}: {error}") from error
+    found = [row for row in rows if row.get("name") == PHASE_ROW]
+    if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)):
+        raise PlanError(f"{path}: no single {PHASE_ROW} row with a max")
+    return float(found[0]["max"])
+
+
+def ratios(parts, corner, typical):
+    """How far the T's series arm and its cmim move from tt at a corner."""
+    by_name = {part.name: part for part in parts}
+    arm, cap = by_name["R1A"], by_name["C1"]
+    r = resistor.resistance_ohm(arm.kind, arm.w_um, arm.l_um, corner) / \
+        resistor.resistance_ohm(arm.kind, arm.w_um, arm.l_um, typical)
+    c = capacitor.capacitance_ff(cap.w_um, cap.l_um, corner) / capacitor.capacitance_ff(cap.w_um, cap.l_um, typical)
+    return r, c
+
+
+def drifts(spec, design, limits=cornerfile.LIMITS, source="spec"):
+    """Each steered bit's phase drift from the difference of its paths' inductance, at the extreme
+    corners, against its share of the RMS phase row. Refuses a bit that exceeds it, by name."""
+    from telstep import bitcells, design as designfile
+
+    corners = cornerfile.load(limits)
+    steered = sorted(spec.inductor.bits)
+    limit = inductor.drift_limit_deg(phase_limit_deg(limits), spec.inductor.phase_share, len(steered), len(spec.bits))
+    picked = geometries(spec)
+    table = []
+    for weight in steered:
+        name = designfile.cell_name(weight, "steered_tee")
+        delta = inductor.inductance_ph(picked[f"ind_t{weight:g}_ref"]) - \
+            inductor.inductance_ph(picked[f"ind_t{weight:g}_att"])
+        parts = bitcells.parts(design, name)
+        for corner in DRIFT_CORNERS:
+            r, c = ratios(parts, corners[corner], corners["tt"])
+            drift = inductor.phase_drift_deg(delta, r, c, design.z0_ohm)
+            table.append((weight, corner, delta, drift, limit))
+            if abs(drift) > limit:
+                raise PlanError(f"{source}: inductor.t{weight:g}_ph: the {weight:g} dB bit's paths differ by "
+                                f"{delta:.1f} pH, which drifts {drift:+.3f} deg at {corner} against its share of "
+                                f"{limit:.3f} deg")
+    return table
+
+
+# NETLISTS
+def device_line(geometry, first="A", second="Z"):
+    if geometry.device == "inductor3":
+        return f"XL1 {first} lc {second} VSS inductor3 {geometry.params()}"
+    return f"XL1 {first} {second} VSS inductor2 {geometry.params()}"
+
+
+def schematic(cell, geometry, source):
+    return (f"* {cell}: generated by telstep.netlist from {source}; do not edit\n"
+            f".subckt {cell} {' '.join(PORTS)}\n{device_line(geometry)}\n.ends {cell}\n")
+
+
+def own_extraction(cell, geometry, leads_text, lead_ohm):
+    """The kit device, which the model library expands, the leads' capacitance as Magic finds it on
+    the cell drawn without its spiral, and each lead's cuts in series between its port and the pin."""
+    capacitors = []
+    for line in leads_text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*") or line.lower().startswith((".subckt", ".ends")):
+            continue
+        fields = line.split()
+        if not fields[0].upper().startswith("C") or len(fields) != 4:
+            raise PlanError(f"{cell}: the leads' extraction holds more than capacitors: {line}")
+        try:
+            value = float(fields[3])
+        except ValueError:
+            raise PlanError(f"{cell}: can't read the capacitance in: {line}") from None
+        if not set(fields[1:3]) <= set(PORTS) or not value > 0:
+            raise PlanError(f"{cell}: the leads' extraction has a capacitor off the ports: {line}")
+        capacitors.append(f"Clead{len(capacitors)} {fields[1]} {fields[2]} {value:.6g}")
+    if not capacitors:
+        raise PlanError(f"{cell}: the leads' extraction holds no capacitance")
+    for value in lead_ohm:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise PlanError(f"{cell}: a lead's resistance of {value!r} ohm is not a positive number")
+    device = device_line(geometry, "pin_a", "pin_z")
+    leads = [f"Rlead0 A pin_a {lead_ohm[0]:.6g}", f"Rlead1 pin_z Z {lead_ohm[1]:.6g}"]
+    return (f"* {cell}: own extraction by telstep.inductors: the kit device, the leads' cuts and capacitance\n"
+            f".subckt {cell} {' '.join(PORTS)}\n{device}\n" + "\n".join(leads + capacitors) + f"\n.ends {cell}\n")
+
+
+# LEAD CUTS
+VIA_LAYERS = {"Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0),
+              "TopVia2": (133, 0)}
+
+
+def lead_resistance_ohm(layout, cell, port_box, device, below_um):
+    """Series resistance of one lead's stack: the cuts of each via level over the port and under the
+    keep-out, in parallel at the kit's typical resistance per cut, levels in series."""
+    import klayout.db as db
+
+    x0, _, x1, _ = port_box
+    window = db.DBox(x0 - 0.5, -1e6, x1 + 0.5, below_um).to_itype(layout.dbu)
+    levels = [name for name in VIA_LAYERS if device == "inductor2" or name != "TopVia2"]
+    total = 0.0
+    for name in levels:
+        region = db.Region(cell.begin_shapes_rec_overlapping(layout.layer(*VIA_LAYERS[name]), window))
+        count = (region & db.Region(window)).count()
+        if count == 0:
+            raise PlanError(f"{cell.name}: no {name} cut in the lead at x {x0:g} to {x1:g} um")
+        total += inductor.VIA_OHM[name] / count
+    return total
+
+
+def extract_leads(spec, out=OWN, work=None):
+    """Draw every inductor cell without its spiral, extract it with signoff, and write the own extraction."""
+    if work is None:
+        with tempfile.TemporaryDirectory(prefix="telstep_leads_") as scratch:
+            return extract_leads(spec, out, scratch)
+    from telstep.layout import kit
+    from telstep.layout.inductor import draw_inductor
+    from telstep.netlist import write_atomic
+
+    picked = geometries(spec)
+    gds = os.path.join(work, "gds")
+    cells = os.path.join(work, "cells")
+    os.makedirs(gds, exist_ok=True)
+    os.makedirs(cells, exist_ok=True)
+    leads, resistances = {}, {}
+    for cell, geometry in picked.items():
+        name = f"{cell}_leads"
+        layout = kit.new_layout()
+        drawn = draw_inductor(layout, name, geometry.device, geometry.w_um, geometry.s_um, geometry.d_um,
+                              geometry.turns, spiral=False)
+        layout.write(os.path.join(gds, f"{name}.gds"))
+        resistances[cell] = tuple(lead_resistance_ohm(layout, drawn.cell, drawn.ports[port][1], geometry.device,
+                                                      drawn.keepout[1]) for port in ("A", "Z"))
+        with open(os.path.join(cells, f"{name}.spice"), "w") as stream:
+            stream.write(f"* {name}\n.subckt {name} {' '.join(PORTS)}\n.ends {name}\n")
+        leads[cell] = name
+    config = os.path.join(work, "leads.toml")
+    with open(config, "w") as stream:
+        stream.write('kind = "analog"\nkit = "ihp-sg13g2"\n[library]\n'
+                     f'cells = [{", ".join(repr(name) for name in leads.values())}]\n'
+                     f'layout = "{gds}/{{cell}}.gds"\nschematic = "{cells}/{{cell}}.spice"\nparasitics = "c"\n')
+    run = subprocess.run(["signoff", "extract", config, *leads.values()], cwd=work, capture_output=True, text=True)
+    if run.returncode != 0:
+        raise PlanError(f"signoff extract of the leads failed:\n{run.stdout}{run.stderr}")
+    written = {}
+    for cell, name in leads.items():
+        path = os.path.join(work, "build", "extracted", f"{name}.spice")
+        try:
+            with open(path) as stream:
+                text = stream.read()
+        except OSError as error:
+            raise PlanError(f"{cell}: no extraction of its leads at {path}") from error
+        text = re.sub(rf"\b{re.escape(name)}\b", cell, text)
+        target = os.path.join(out, f"{cell}.spice")
+        write_atomic(target, own_extraction(cell, picked[cell], text, resistances[cell]))
+        written[cell] = target
+    return written
+
+
+def _check(spec, gds):
+    failed = False
+    print(f"model against Greenhouse's sum of each drawn spiral, within {100 * GREENHOUSE_TOLERANCE:g} %")
+    print("| cell | geometry | model (pH) | Greenhouse (pH) | error | current sheet and leads (pH) |")
+    print("|---|---|---|---|---|---|")
+    picked = geometries(spec)
+    for cell, model, found, error, passed in greenhouse_check(spec, gds):
+        values = inductor.evaluate(picked[cell])
+        sheet = (values["lsheet"] + values["lleads"]) * 1e12
+        print(f"| {cell} | {picked[cell].device} {picked[cell].params()} | {model:.2f} | {found:.2f} "
+              f"| {100 * error:+.1f} % | {sheet:.2f} |")
+        failed |= not passed
+
+    print(f"\nthe model at each PCell's defaults against the PCell's own estimates, within "
+          f"{100 * ESTIMATE_TOLERANCE:g} % (a miss here is listed on signoff/pending, not judged)")
+    print("| figure | model | PCell | error |")
+    print("|---|---|---|---|")
+    for name, model, estimate, error, passed in estimate_check():
+        print(f"| {name} | {model:.4g} | {estimate:.4g} | {100 * error:+.1f} %{'' if passed else ' (miss)'} |")
+
+    print(f"\ncoupling of two spirals side by side, within {100 * COUPLING_TOLERANCE:g} %")
+    print("| geometry | pitch (um) | model (pH) | Greenhouse (pH) | error | coupling factor |")
+    print("|---|---|---|---|---|---|")
+    with tempfile.TemporaryDirectory(prefix="telstep_pair_") as work:
+        for geometry in dict.fromkeys(picked.values()):
+            pitch, (name, model, found, error, passed) = coupling_check(geometry, work, COUPLING_TOLERANCE)
+            own = inductor.inductance_ph(geometry)
+            print(f"| {geometry.device} {geometry.params()} | {pitch:.2f} | {-model:.3f} | {-found:.3f} "
+                  f"| {100 * error:+.1f} % | {-model / own:.4f} |")
+            failed |= not passed
+    return 1 if failed else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m telstep.inductors")
+    parser.add_argument("command", choices=("list", "extract", "drift", "check"))
+    parser.add_argument("spec", nargs="?", default="spec/ku_dsa.toml")
+    parser.add_argument("--design", default="design/ku_dsa.sized.toml")
+    parser.add_argument("--out", default=OWN)
+    parser.add_argument("--gds", default="build/gds")
+    args = parser.parse_args(argv)
+    from telstep import design as designfile
+    try:
+        spec = specfile.load(args.spec)
+        if args.command == "list":
+            print(" ".join(names(spec)))
+        elif args.command == "extract":
+            for cell, path in extract_leads(spec, args.out).items():
+                print(f"wrote {path}")
+        elif args.command == "check":
+            return _check(spec, args.gds)
+        else:
+            print("| bit | corner | path difference (pH) | drift (deg) | share (deg) |")
+            print("|---|---|---|---|---|")
+            for weight, corner, delta, drift, limit in drifts(spec, designfile.load(args.design), source=args.spec):
+                print(f"| {weight:g} dB | {corner} | {delta:.2f} | {drift:+.4f} | {limit:.4f} |")
+    except (specfile.SpecError, PlanError, designfile.DesignError, inductor.InductorError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,9 @@
 
 Telstep sizes, draws and signs off a 6-bit digital step attenuator for 12 to 16 GHz (0.5 dB steps, 31.5 dB range) and the negative charge pump that biases its switches, on IHP SG13G2 with the 1.2 V devices. A TOML spec goes in. Sized SPICE netlists, KLayout layouts built from the kit's SG13_dev PCells, and the sign-off of every cell on its extracted netlist come out.
 
-The switch cells and the bit cells are built. The series and shunt switches (`sw_series`, `sw_shunt`), the SPDT and the DPDT each hold sg13_lv_nmos devices at L = 0.13 um, every one in its own isolbox, with its gate behind rhigh from the gate line, its body behind rhigh to VSS and its isolbox ring behind rhigh to VDD. The bit cells are the T networks `tpad_2db` to `tpad_16db` (an rppd T and one phase-compensation cap_cmim), the shunt bits `shunt_0p5db` and `shunt_1db` (an rppd into a `sw_shunt`) and the end pads `pad_in` and `pad_out` (rsil series arms, rppd shunt arm). Everything that is not built or not met yet is listed in `signoff/pending`.
+The switch cells, the inductor cells and the bit cells are built. The series and shunt switches (`sw_series`, `sw_shunt`), the SPDT and the DPDT each hold sg13_lv_nmos devices at L = 0.13 um, every one in its own isolbox, with its gate behind rhigh from the gate line, its body behind rhigh to VSS and its isolbox ring behind rhigh to VDD. The bit cells are the T networks `tpad_2db` to `tpad_16db` (an rppd T and one phase-compensation cap_cmim), the shunt bits `shunt_0p5db` and `shunt_1db` (an rppd into a `sw_shunt`) and the end pads `pad_in` and `pad_out` (rsil series arms, rppd shunt arm). Everything that is not built or not met yet is listed in `signoff/pending`.
+
+The inductor cells `ind_in`, `ind_out` and `ind_t2_ref` to `ind_t16_att` each hold one kit inductor2 or inductor3 PCell on TopMetal2, its leads stacked down to Metal1 ports `A` and `Z` below the keep-out, and a substrate tap on `VSS`. The spec gives the inductance of each place (RFIN, RFOUT, and one value for both paths of each T-network bit), and the equations pick the geometry with the smallest keep-out box. The kit has no inductor model, so `telstep/equations/inductor.py` holds the project's own, a pi network written to `models/inductors.lib` (`make models`), and every inductor cell is signed off on its own extraction: the kit device line and its leads' cuts and capacitance (`make inductors`). `doc/inductor_cells.md` has the model, its checks and the figures.
 
 No cell has a line from one of its ports to another, because signoff refuses a cell whose ports are shorted inside it. A T-network bit therefore holds the T alone (`TA TB VSS`), and its reference path is the connection between the switch cells at its ends. A shunt bit has one RF port, `A`, on a line that runs through the cell from edge to edge, as the `sw_shunt` bus does. An end pad of 0 dB in the spec is left out of the chain rather than drawn as a line.
 
@@ -13,9 +15,9 @@ The equation stage (`make design`) also places and sizes the compensation cmim o
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages that are missing, writes the netlists and layouts from `spec/ku_dsa.toml`, then runs `signoff run` on each configuration |
-| `make test` | installs the Python packages that are missing, runs pytest, the own well-tie check, the own junction bench, the per-cell S-parameters with the wiring and code-0 reports, and every signoff configuration |
+| `make test` | installs the Python packages that are missing, runs pytest, the inductor check, the own well-tie check, the own junction bench, the per-cell S-parameters with the wiring and code-0 reports, and every signoff configuration |
 
-Other targets: `make netlists` (writes `cells/*.spice`), `make design` (writes the sized design `design/ku_dsa.sized.toml` of the equation stage), `make switch-fit` (fits Ron and Coff of `sw_series` against width to ngspice at every corner and writes `telstep/equations/switch_fit.toml`), `make benchmark` (runs the 64 states of `dpdt` in one ngspice process and in 64, and prints the ratio of wall times), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make junctions` (extracts the switch cells, reruns the switch bench with the isolbox junctions and judges the rows), `make nport` (extracts every cell, prints the wiring capacitance on each RF port against the 3 fF budget, writes the S-parameters of every cell in each of its states at the three corners to `build/nport/`, and again with the isolbox junctions to `build/nport_junctions/`, prints code 0 of the chain assembled from each with scikit-rf, and prints the phase error of each T on its schematic and its extracted netlist), `make signoff`.
+Other targets: `make netlists` (writes `cells/*.spice`), `make design` (writes the sized design `design/ku_dsa.sized.toml` of the equation stage), `make switch-fit` (fits Ron and Coff of `sw_series` against width to ngspice at every corner and writes `telstep/equations/switch_fit.toml`), `make benchmark` (runs the 64 states of `dpdt` in one ngspice process and in 64, and prints the ratio of wall times), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make models` (writes the inductor model library `models/inductors.lib` from the equations), `make inductors` (writes each inductor cell's own extraction to `build/inductors/`), `make inductor-check` (compares every drawn spiral's model inductance with Greenhouse's sum of its drawn path, the model with the PCells' own estimates, and the model's coupling of two spirals side by side with Greenhouse's, and prints each T-network bit's phase drift from the difference of its paths' inductance), `make junctions` (extracts the switch cells, reruns the switch bench with the isolbox junctions and judges the rows), `make nport` (extracts every cell, prints the wiring capacitance on each RF port against the 3 fF budget, writes the S-parameters of every cell in each of its states at the three corners to `build/nport/`, and again with the isolbox junctions to `build/nport_junctions/`, prints code 0 of the chain assembled from each with scikit-rf, and prints the phase error of each T on its schematic and its extracted netlist; the code-0 tables also show the chain with its inductor cells), `make signoff`.
 
 ## Sign-off
 
@@ -34,8 +36,9 @@ signoff's LVS takes no isolbox in a schematic and Magic's extraction has none, s
 | folder | contents |
 |---|---|
 | `spec/` | input specs (`ku_dsa.toml` is the default) |
-| `telstep/` | the package: spec reader, `equations/` (switch fit, resistors, cmim, T-network and shunt-bit values, compensation cmim), sized-design reader, bit-cell parts, netlister and templates, layout generators, ngspice runner, per-cell S-parameters, the scikit-rf chain, the wiring check, figures and bench post scripts |
+| `telstep/` | the package: spec reader, `equations/` (switch fit, resistors, cmim, T-network and shunt-bit values, compensation cmim, inductor model), sized-design reader, bit-cell parts, inductor cells and their checks, Greenhouse's sum from a drawn layout, netlister and templates, layout generators, ngspice runner, per-cell S-parameters, the scikit-rf chain, the wiring check, figures and bench post scripts |
 | `design/` | the sized design, generated |
+| `models/` | the own inductor model library, generated |
 | `cells/` | generated netlists, one per cell |
 | `benches/` | ngspice decks for sign-off |
 | `signoff/` | configurations, locked limits, the pending list |

@@ -1,0 +1,101 @@
+# Inductor cells
+
+Ten series spiral inductors tune out the off capacitance of the switch cells in the chain: one at RFIN before `spdt_in`, one at RFOUT after `spdt_out`, and one in each path of every T-network bit, so that both states of a bit see the same inductance. Each is a cell of its own, with one kit PCell on TopMetal2, its leads stacked down to Metal1, and a substrate tap.
+
+| cell | place | ports |
+|---|---|---|
+| `ind_in` | RFIN, after the 0.5 dB bit | `A Z VSS` |
+| `ind_t2_ref` ... `ind_t16_ref` | head of each steered bit's reference path | `A Z VSS` |
+| `ind_t2_att` ... `ind_t16_att` | head of each steered bit's attenuating path, before its T | `A Z VSS` |
+| `ind_out` | RFOUT, before the 1 dB bit | `A Z VSS` |
+
+The spec gives the inductance of each place (`[inductor]` in `spec/ku_dsa.toml`): RFIN, RFOUT, and one value per T-network bit that both of its paths take. A table `{ ref = ..., att = ... }` sets the two paths apart, and the netlister and the layout generator refuse a spec whose difference drifts a bit's phase past its share (below). All ten places are 150 pH for now, in the 100 to 200 pH range of the chain study. The equations pick, for the spec's trace width (3 um) and the smallest spacing (2.1 um), the device and inner diameter with the smallest keep-out box, on the PCell's 0.02 um grid. For 150 pH that is a one-turn inductor2 with d = 61.52 um. inductor3 starts near 200 pH at w = 2 um and carries four single TopVia2 cuts in its path, so it only wins the box at narrow traces and high values.
+
+## Layout
+
+The PCell sits with its keep-out octagon (IND, PWell block and the no-fill layers, 30 um around the spiral) at the top of the cell. Its pins stand 1 um below the keep-out, and each drops into a via stack to a Metal1 pad: `A` under LA and `Z` under LB, 2.1 um apart, since the switch cells' RF ports sit on Metal1. Each stack takes two columns and three rows of TopVia2 and reaches outward from the pin, so that its Via1 to Via4 arrays hold 77 cuts a level at the 0.29 um array spacing of rule V1.b1. A short Metal1 rail with a ptap1 under the pads ties the substrate to `VSS`, outside the keep-out. The kit's LVS joins the inductor's substrate terminal to the p-well under it, so the tap is what puts that terminal on `VSS`. The centre tap LC of an inductor3 stays as the PCell draws it, labelled on TopMetal2 and joined to nothing.
+
+The 150 pH cell is 127.54 um x 135.96 um (17,340 um2 in signoff's report), of which the keep-out box takes 127.54 um x 128.54 um as the equations give it. The two distances that the core's floor plan needs come from the kit's DRC on the project's cells (`doc/review_runs/inductor_probes.md`, signoff runs of 2026-12-20):
+
+- Two spirals may sit with their keep-outs overlapping down to the pitch at which their outer turns keep TopMetal2's 2.0 um spacing (rule TM2.b): 48 um for two 40 um spirals, 79 um for two 71 um ones, and 69.52 um for the 150 pH cells. Closer, the outer turns merge, which DRC passes but which shorts the two inductors.
+- A switch cell's box may reach 0.5 um into the keep-out's box, beside it or below it. At 0.6 um its isolbox's NWell comes within 0.62 um of the PWell block (rule PWB.c).
+
+## Model
+
+The kit has no inductor model, so `telstep/equations/inductor.py` holds the project's own. It is a pi network. The series branch is L and R with the coupling C across the ports, and each port has the spiral's oxide capacitance over a substrate R in parallel with C. The same expressions are evaluated in Python and written, as ngspice `.param` lines, into `models/inductors.lib` (`make models`), one subcircuit per kit device with the kit symbol's terminals (`inductor2 LA LB SUB`, `inductor3 LA LC LB SUB`) and parameters `w s d nr_r`. signoff and every bench read it through `[spice] include`.
+
+| element | from |
+|---|---|
+| L | each turn as a closed octagon on its centreline, `mu0 p / 2 pi (ln(p / a) - 1.8675)` with `a = 0.2235 (w + t)`, the turns' coupling as the same loop with the turn pitch for `a`, the ring open between the lead centres, plus the two PCell leads as a pair of bars, `2 (L - M)` |
+| R | TopMetal2 and TopMetal1 squares of the drawn path at the sheet resistance of the process specification (section 2.13), with the current in a shell one skin depth deep at 14 GHz, and each TopVia2 cut at 1.1 ohm (section 2.14). TC1 of the metals enters through ngspice's `tc1` |
+| C across | sidewall coupling of the two leads, and TopMetal1 under TopMetal2 at 13 aF/um2 (section 2.17) |
+| oxide C | area and fringe coefficients of TopMetal2 and TopMetal1 to the substrate from the kit's Magic extraction rules. The area term, 3.233 aF/um2, is the 11.23 um of oxide that section 2.16 stacks under TopMetal2 |
+| substrate R, C | the metal's footprint widened by one oxide height each side, over the 30 um from the spiral to the tap at the keep-out's edge, at 20 ohm cm for the epitaxial layer and 50 ohm cm below it (sections 1.1 and 2.13) |
+
+The octagon's shape constant 1.8675 comes from Neumann's integral over its sides (`tests/test_inductor_model.py` reproduces it, and the square's 2.160 of Grover's closed form). The plan named the current-sheet expression of Mohan et al. for L. At the drawn geometry it gives 185.3 pH with the leads against 150.1 pH from Greenhouse's sum of the drawn path, 23 % high, and 17 to 28 % high on the kit's defaults, because a one- or two-turn spiral with an open centre is far from a current sheet. The model therefore uses the loop expressions above and prints the current sheet beside them for comparison only.
+
+At the drawn geometry (inductor2, w 3, s 2.1, d 61.52, one turn) the model gives:
+
+| figure | value |
+|---|---|
+| L | 149.97 pH (133.74 pH ring, 16.23 pH leads) |
+| R at DC / at 14 GHz | 1.004 / 1.312 ohm |
+| C across | 1.85 fF |
+| oxide C, both ports together | 19.7 fF |
+| substrate R, C under both ports | 1991 ohm, 24.5 fF |
+| Q of the spiral alone at 14 GHz, tt / 125 C / -40 C | 9.90 / 7.28 / 13.14 |
+
+## Checks of the model
+
+`make inductor-check` runs both checks of the model and the coupling check, and fails when a check that gates misses or can't run.
+
+| check | case | model | reference | result |
+|---|---|---|---|---|
+| Greenhouse's sum, within 10 % (gates) | every drawn cell, 150 pH | 149.97 pH | 150.12 pH | -0.1 %, all ten pass |
+| PCell estimate, within 15 % | inductor2 defaults, L | 38.14 pH | 33.30 pH | +14.5 % |
+| | inductor2 defaults, DC R | 0.648 ohm | 0.578 ohm | +12.2 % |
+| | inductor3 defaults, L | 197.8 pH | 221.5 pH | -10.7 % |
+| | inductor3 defaults, DC R | 6.213 ohm | 1.386 ohm | +348 %, a listed miss |
+| coupling of two cells at the closest pitch, within 10 % (gates) | 150 pH cells at 69.52 um | -9.11 pH | -9.65 pH | -5.6 %, k = 0.061 |
+| | 40 um spirals at 48 um | -4.75 pH | -5.29 pH | -10.1 %, a listed miss |
+
+Greenhouse's sum (`telstep/greenhouse.py`) reads the drawn TopMetal2 and TopMetal1 of each inductor inside its IND outline and pins from the generated GDS, finds the centreline of every piece, chains the pieces from LA to LB through the TopVia2 cuts, drops the open centre tap, and sums the partial self inductance of every straight segment and the partial mutual inductance of every pair, each segment split into four strands across its width. It shares no expression with the model.
+
+The inductor3 resistance miss is the four single TopVia2 cuts that the PCell draws at w = 2 um, 4.4 ohm at the process specification's 1.1 ohm per cut, and the TopMetal1 leads at 18 mohm/sq. The PCell's figure is close to the whole path at TopMetal2's sheet with no cuts (1.52 ohm). Greenhouse's sum backs the model's inductance for that geometry (197.8 against 207.8 pH). The coupling miss at 40 um comes from the model's closed octagons on the centreline without the leads, which read low when the outer turns are 2 um apart. Where two spirals of the core sit closer than one diameter, their mutual inductance must enter the core's netlist, which is an open item of the chain's netlist on `signoff/pending`.
+
+## Sign-off
+
+Each cell is signed off alone in `signoff/dsa.toml`. signoff extracts a cell with a kit inductor through the kit's KLayout deck, and its extraction is the project's own netlist (`build/inductors/CELL.spice`, `make inductors`). That holds the kit device line, which the model library expands, each lead's cuts as a resistor between its port and the device, and the capacitance that Magic finds on the cell drawn without its spiral. The cuts are counted on the drawn layout at the kit's typical resistance per cut (9 ohm for Via1 to Via4, 2.2 ohm for TopVia1, 1.1 ohm for TopVia2), 0.743 ohm per lead. Magic finds 3.89 fF from each lead to `VSS` and 1.15 fF between the two. signoff passed drc, lvs and pex for all ten cells (`signoff run signoff/dsa.toml`, 2026-12-20).
+
+The `inductor` bench drives 1 A of AC into `A` with `Z` at `VSS` and prints L and Q at 14 GHz and the first self-resonance of each cell, as stretch rows of `signoff/dsa.toml`. From the same run:
+
+| corner | L (pH) | Q | self-resonance (GHz) |
+|---|---|---|---|
+| tt | 152.07 | 4.66 | 116.9 |
+| ss_hot | 152.03 | 3.98 | 116.9 |
+| ff_cold | 152.09 | 5.27 | 116.9 |
+
+Q misses the project's goal of 8 at every corner. The leads' 1.49 ohm of cuts is more than the spiral's own 1.31 ohm at 14 GHz, so the cell has half the Q of its spiral. Each ohm in the 50 ohm line costs about 0.09 dB, and the reference path holds six of these cells, so the lead stacks are a design variable for the core. A larger stack trades capacitance (3.9 fF per lead now) for fewer ohms. `tests/test_inductor_bench.py` checks the bench's post script against the model's closed form for one cell, with fixed lead capacitances. It reads 151.848 pH, Q 11.370 and 126.28 GHz in ngspice and in the hand calculation.
+
+## Phase drift of a bit
+
+An inductor has no process corner, while a T's rppd and its cmim move about 10 % at ss_hot and ff_cold. A difference dL between a bit's paths puts `atan(omega dL / 2 Z0)` of phase between them, which the cmim cancels at tt. At a corner that compensation scales with the T's R and C, so `(R C / R C at tt - 1)` of it is left as error. The equations take the ratios from the kit's models of the bit's own R1 and cmim, and hold each bit to its share of the RMS phase row: 0.2 of 5 degrees (`phase_share` in the spec), split over the four steered bits drifting alike, 0.444 degrees. At 150 pH in both paths no bit drifts. The share allows each bit 58 to 60 pH of difference, set by ss_hot. `tests/test_inductor_plan.py` refuses a difference 1 % past the share by the bit's name and passes one 1 % inside, for two bits and both signs.
+
+## The chain on extracted cells
+
+`make nport` builds code 0 from the per-cell S-parameters with the inductor cells in place (extracted switch cells, kit resistors, the inductors' own extractions; the second set adds one kit isolbox per drawn isolbox). This is a design run for the core, not a gate. Figures are the worst over 12 to 16 GHz, from `make nport` on 2026-12-20.
+
+| corner | netlists | chain | reference loss (dB) | input / output return loss (dB) |
+|---|---|---|---|---|
+| tt | Magic's | without inductors | 11.075 | 8.565 / 8.457 |
+| tt | Magic's | with inductors | 10.650 | 14.053 / 14.023 |
+| ss_hot | Magic's | with inductors | 13.014 | 12.874 / 12.898 |
+| ff_cold | Magic's | with inductors | 9.622 | 14.585 / 14.534 |
+| tt | with junctions | with inductors | 11.640 | 14.569 / 14.484 |
+| ss_hot | with junctions | without inductors | 14.620 | 8.675 / 8.572 |
+| ss_hot | with junctions | with inductors | 14.124 | 13.675 / 13.607 |
+| ff_cold | with junctions | without inductors | 11.378 | 8.044 / 7.950 |
+| ff_cold | with junctions | with inductors | 10.467 | 14.739 / 14.664 |
+| ss_hot | with junctions | with inductors, no end pads | 12.999 | 12.877 / 12.807 |
+
+The inductors lift return loss from about 8 dB to 13.6 dB or more at every corner, so the 0.5 dB end pads are no longer needed for match and cost 1.1 dB of loss. Reference loss stays 3 to 4 dB over the 10 dB row at ss_hot with the first-pass switch sizes, which is the core's work.
