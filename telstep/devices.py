@@ -22,6 +22,7 @@ RF_PORTS = {
     "shunt_0p5db": ("A",), "shunt_1db": ("A",),
     "pad_in": ("A", "Z"), "pad_out": ("A", "Z"),
 }
-INDUCTOR_CELLS = ("ind_in", "ind_out") + tuple(f"ind_t{weight}_{path}" for weight in (2, 4, 8, 16)
-                                               for path in ("ref", "att"))
+# in chain order from RFIN, as the inductor bench writes them
+INDUCTOR_CELLS = ("ind_in",) + tuple(f"ind_t{weight}_{path}" for weight in (2, 4, 8, 16) for path in ("ref", "att")) \
+    + ("ind_out",)
 RF_PORTS.update({cell: ("A", "Z") for cell in INDUCTOR_CELLS})

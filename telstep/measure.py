@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from telstep import ngspice
+from telstep.devices import INDUCTOR_CELLS
 from telstep.metrics import MeasureError, loss_db, soa_violations, y_from_s
 
 # wrdata columns of benches/switch.sp, in order
@@ -77,8 +78,6 @@ def switch_figures(folder):
 
 
 # INDUCTOR BENCH
-INDUCTOR_CELLS = ("ind_in", "ind_t2_ref", "ind_t2_att", "ind_t4_ref", "ind_t4_att", "ind_t8_ref", "ind_t8_att",
-                  "ind_t16_ref", "ind_t16_att", "ind_out")
 SWEEP_POINTS = 1000
 SWEEP_HZ = (2e9, 2e12)
 

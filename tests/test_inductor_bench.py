@@ -7,12 +7,12 @@ import pytest
 from scipy.optimize import brentq
 
 from conftest import ROOT
-from telstep import inductors, measure, spec as specfile
+from telstep import devices, inductors, measure, spec as specfile
 from telstep.equations import inductor
 from telstep.metrics import MeasureError
 
 LEAD_F = {"A VSS": 3.0e-15, "A Z": 1.0e-15, "Z VSS": 3.0e-15}
-NODES = tuple(measure.inductor_node(cell) for cell in measure.INDUCTOR_CELLS)
+NODES = tuple(measure.inductor_node(cell) for cell in devices.INDUCTOR_CELLS)
 
 
 def _netlists():
@@ -64,8 +64,16 @@ def test_bench_against_the_hand_calculation(bench_run):
 
 def test_every_cell_has_three_figures(bench_run):
     figures = measure.inductor_figures(str(bench_run[0]))
-    assert len(figures) == 3 * len(measure.INDUCTOR_CELLS)
+    assert len(figures) == 3 * len(devices.INDUCTOR_CELLS)
     assert all(value > 0 for value in figures.values())
+
+
+def test_deck_writes_the_nodes_in_the_post_scripts_order():
+    deck = open(os.path.join(ROOT, "benches", "inductor.sp")).read()
+    written = [line.split()[2:] for line in deck.splitlines() if line.startswith("wrdata ")]
+    assert written == [[f"v({node})" for node in NODES]] * 2
+    for cell, node in zip(devices.INDUCTOR_CELLS, NODES):
+        assert f" {node} 0 0 {cell}\n" in deck
 
 
 # POST SCRIPT INPUTS
