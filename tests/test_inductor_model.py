@@ -13,7 +13,7 @@ TURN2 = Geometry("inductor2", 3.0, 2.1, 40.0, 1)
 TURN3 = Geometry("inductor3", 2.0, 2.1, 25.84, 2)
 
 
-# CLOSED FORMS AGAINST HAND CALCULATIONS
+# CLOSED FORMS BY HAND
 def test_current_sheet_by_hand():
     # d_out = 40 + 2 x 3 = 46 um, d_avg = 43 um, fill = 6 / 86; mu0 x 43 um x 1.07 / 2
     # x (ln(2.29 / fill) + 0.19 fill^2) = 5.40354e-11 x 0.535 x 3.49204 = 100.95 pH

@@ -75,7 +75,7 @@ The `inductor` bench drives 1 A of AC into `A` with `Z` at `VSS` and prints L an
 | ss_hot | 152.03 | 3.98 | 116.9 |
 | ff_cold | 152.09 | 5.27 | 116.9 |
 
-Q misses the project's goal of 8 at every corner. The leads' 1.49 ohm of cuts is more than the spiral's own 1.31 ohm at 14 GHz, so the cell has half the Q of its spiral. Each ohm in the 50 ohm line costs about 0.09 dB, and the reference path holds six of these cells, so the lead stacks are a design variable for the core. A larger stack trades capacitance (3.9 fF per lead now) for fewer ohms. `tests/test_inductor_bench.py` checks the bench's post script against the model's closed form for one cell, with fixed lead capacitances. It reads 151.848 pH, Q 11.370 and 126.28 GHz in ngspice and in the hand calculation.
+Q misses the project's goal of 8 at every corner. The leads' 1.49 ohm of cuts is more than the spiral's own 1.31 ohm at 14 GHz, so the cell has half the Q of its spiral. Each ohm in the 50 ohm line costs about 0.09 dB, and the reference path holds six of these cells, so the lead stacks are a design variable for the core. A larger stack trades capacitance (3.9 fF per lead now) for fewer ohms. `tests/test_inductor_bench.py` checks the bench's post script against the model's closed form for one cell, with fixed lead capacitances. It reads 151.848 pH, Q 11.370 and 126.28 GHz by ngspice and by hand.
 
 ## Phase drift of a bit
 
