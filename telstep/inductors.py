@@ -244,8 +244,11 @@ def own_extraction(cell, geometry, leads_text, lead_ohm):
 
 
 # LEAD CUTS
-VIA_LAYERS = {"Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0),
-              "TopVia2": (133, 0)}
+def _via_layers():
+    from telstep.layout import kit
+
+    return {"Via1": kit.VIA1, "Via2": kit.VIA2, "Via3": kit.VIA3, "Via4": kit.VIA4, "TopVia1": kit.TOPVIA1,
+            "TopVia2": kit.TOPVIA2}
 
 
 def lead_resistance_ohm(layout, cell, port_box, device, below_um):
@@ -253,12 +256,13 @@ def lead_resistance_ohm(layout, cell, port_box, device, below_um):
     keep-out, in parallel at the kit's typical resistance per cut, levels in series."""
     import klayout.db as db
 
+    layers = _via_layers()
     x0, _, x1, _ = port_box
     window = db.DBox(x0 - 0.5, -1e6, x1 + 0.5, below_um).to_itype(layout.dbu)
-    levels = [name for name in VIA_LAYERS if device == "inductor2" or name != "TopVia2"]
+    levels = [name for name in layers if device == "inductor2" or name != "TopVia2"]
     total = 0.0
     for name in levels:
-        region = db.Region(cell.begin_shapes_rec_overlapping(layout.layer(*VIA_LAYERS[name]), window))
+        region = db.Region(cell.begin_shapes_rec_overlapping(layout.layer(*layers[name]), window))
         count = (region & db.Region(window)).count()
         if count == 0:
             raise PlanError(f"{cell.name}: no {name} cut in the lead at x {x0:g} to {x1:g} um")

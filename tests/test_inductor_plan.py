@@ -274,6 +274,8 @@ def test_lead_resistance_of_inductor3_has_no_topvia2():
 
 def test_lead_without_a_via_level_fails():
     layout, drawn = _leads_of(GEOMETRY)
-    layout.clear_layer(layout.layer(*inductors.VIA_LAYERS["Via3"]))
+    from telstep.layout import kit
+
+    layout.clear_layer(layout.layer(*kit.VIA3))
     with pytest.raises(inductors.PlanError, match="no Via3 cut"):
         inductors.lead_resistance_ohm(layout, drawn.cell, drawn.ports["A"][1], "inductor2", drawn.keepout[1])

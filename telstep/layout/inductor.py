@@ -3,15 +3,11 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from telstep.layout import kit
-from telstep.layout.kit import METAL1, METAL2, METAL3, METAL4, VIA1, VIA1_SIZE, VIA2, VIA2_SIZE, VIA3, VIA3_SIZE, Drawer
+from telstep.layout.kit import (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2,
+                                TV1_M5, TV1_SIZE, TV1_SPACE, TV1_TM1, VIA1, VIA1_SIZE, VIA2, VIA2_SIZE, VIA3, VIA3_SIZE,
+                                VIA4, VIA4_SIZE, Drawer)
 from telstep.layout.switch import RAIL_H
 
-METAL5 = (67, 0)
-VIA4 = (66, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-TOPVIA2 = (133, 0)
-TOPMETAL2 = (134, 0)
 IND = (27, 0)
 IND_TEXT = (27, 25)
 
@@ -24,12 +20,7 @@ RAIL_GAP = 1.0              # lowest lead metal to the VSS rail
 TAP_W = 2.0
 TAP_L = 0.5
 
-# TOP VIA RULES, um
-VIA4_SIZE = 0.19
-TV1_SIZE = 0.42
-TV1_SPACE = 0.42
-TV1_M5 = 0.10
-TV1_TM1 = 0.42
+# TOPVIA2 RULES, um
 TV2_SIZE = 0.9
 TV2_SPACE = 1.06
 TV2_ENCLOSURE = 0.5         # TopMetal1 and TopMetal2 alike

@@ -15,6 +15,12 @@ VIA1 = (19, 0)
 VIA2 = (29, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
 NWELL = (31, 0)
 NBULAY = (32, 0)
 PSD = (14, 0)
@@ -33,6 +39,12 @@ VIA2_SIZE = 0.19
 VIA2_SPACE = 0.22
 VIA3_SIZE = 0.19
 VIA3_SPACE = 0.22
+VIA4_SIZE = 0.19
+VIA4_SPACE = 0.22
+TV1_SIZE = 0.42
+TV1_SPACE = 0.42
+TV1_M5 = 0.10               # Metal5 around a TopVia1
+TV1_TM1 = 0.42              # TopMetal1 around a TopVia1
 
 _loaded = False
 

@@ -1,14 +1,10 @@
 from telstep.bitcells import CellError
 from telstep.layout import kit
 from telstep.layout.composite import Composite
-from telstep.layout.kit import (METAL1, METAL2, METAL3, METAL4, VIA1, VIA1_SIZE, VIA1_SPACE, VIA2, VIA2_SIZE,
-                                VIA2_SPACE, VIA3, VIA3_SIZE, VIA3_SPACE, Drawer)
+from telstep.layout.kit import (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1, TV1_M5, TV1_SIZE, TV1_SPACE,
+                                TV1_TM1, VIA1, VIA1_SIZE, VIA1_SPACE, VIA2, VIA2_SIZE, VIA2_SPACE, VIA3, VIA3_SIZE,
+                                VIA3_SPACE, VIA4, VIA4_SIZE, VIA4_SPACE, Drawer)
 from telstep.layout.switch import BUS_W, RAIL_H
-
-METAL5 = (67, 0)
-VIA4 = (66, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
 
 # FLOOR PLAN, um
 HEAD = 0.43                 # rppd poly head beyond the body
@@ -26,14 +22,7 @@ M5_SPACE = 0.24
 RISE = (METAL2, METAL3, METAL4)     # under the cap's Via4
 STRAP_FROM = 20.0           # heads at least this long get Metal2 along their Metal1
 
-# TOP VIA RULES, um
-TV1_SIZE = 0.42
-TV1_SPACE = 0.42
-TV1_M5 = 0.10
-TV1_TM1 = 0.42
 TM1_W = 1.64
-VIA4_SIZE = 0.19
-VIA4_SPACE = 0.22
 
 PLATES = ("TA", "TB"), ("mid", "VSS")   # bridge and centre; the top plate comes first
 EXPECTED = {
