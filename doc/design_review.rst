@@ -113,7 +113,7 @@ A chain study on the first extracted switch cells showed that no series width fr
      - The plan's inductor area was wrong. 100 pH needs a 106 um x 107 um box with its keep-out and 200 pH a 137 um x 138 um box, so eight 200 pH spirals and the devices come to 166,000 um2. inductor3's centre tap must be drawn for the kit to see the device, so a model line with three terminals can't call it.
      - high
      - Fixed for the cells. The equations give each inductor's box from its value, and pick the geometry with the smallest box. The model library has ``inductor3 LA LC LB SUB`` with LC open, and the cells leave the PCell's centre tap unconnected. The kit's DRC passes spirals with overlapping keep-outs down to the pitch at which their outer turns keep 2.0 um apart, and a switch cell up to 0.5 um inside the keep-out's box, so the core can cluster its spirals. The mutual inductance of two spirals side by side is in the model and in Greenhouse's sum.
-     - LVS of each of the ten inductor cells passed in ``signoff run signoff/dsa.toml`` (2026-12-20), and of two inductor3 cells (w 2, d 25.84 and w 3, d 40) in ``doc/review_runs/inductor_cells.toml`` (``doc/review_runs/inductor_probes.md``). ``test_box_of_the_plan`` gives 106.02 um x 107.02 um for the 40 um spiral. ``make inductor-check`` holds the model's coupling of two 150 pH cells at the closest pitch to Greenhouse's within 10 % (-5.6 %, k = 0.061). The core's bounding box is held by the ``core_area`` row with the core (``dsa:spec:core_area``).
+     - LVS of each of the ten inductor cells passed in ``signoff run signoff/dsa.toml`` (2026-12-20), and of two inductor3 cells (w 2, d 25.84 and w 3, d 40) in ``doc/review_runs/inductor_cells.toml`` (``doc/review_runs/inductor_probes.md``). ``test_box_of_the_plan`` gives 106.02 um x 107.02 um for the 40 um spiral. ``make inductor-check`` holds the model's coupling of two 150 pH cells at the closest pitch to Greenhouse's within 10 % (-5.6 %, k = 0.061, CI run at aea32bc). The core's bounding box is held by the ``core_area`` row with the core (``dsa:spec:core_area``).
    * - R3
      - The reservoir rule counted switch gate charge only. The worst code change puts 0.52 to 0.64 pC into VNEG at ss_hot, and the driver wells that swing to VNEG add 0.33 pC, so an 8 pF reservoir steps 121 mV to -0.88 V.
      - high

@@ -15,7 +15,7 @@ The spec gives the inductance of each place (`[inductor]` in `spec/ku_dsa.toml`)
 
 The PCell sits with its keep-out octagon (IND, PWell block and the no-fill layers, 30 um around the spiral) at the top of the cell. Its pins stand 1 um below the keep-out, and each drops into a via stack to a Metal1 pad: `A` under LA and `Z` under LB, 2.1 um apart, since the switch cells' RF ports sit on Metal1. Each stack takes two columns and three rows of TopVia2 and reaches outward from the pin, so that its Via1 to Via4 arrays hold 77 cuts a level at the 0.29 um array spacing of rule V1.b1. A short Metal1 rail with a ptap1 under the pads ties the substrate to `VSS`, outside the keep-out. The kit's LVS joins the inductor's substrate terminal to the p-well under it, so the tap is what puts that terminal on `VSS`. The centre tap LC of an inductor3 stays as the PCell draws it, labelled on TopMetal2 and joined to nothing.
 
-The 150 pH cell is 127.54 um x 135.96 um (17,340 um2 in signoff's report), of which the keep-out box takes 127.54 um x 128.54 um as the equations give it. The two distances that the core's floor plan needs come from the kit's DRC on the project's cells (`doc/review_runs/inductor_probes.md`, signoff runs of 2026-12-20):
+The 150 pH cell is 127.54 um x 135.96 um (`make layouts`, and 17,340 um2 in signoff's report of the CI run at aea32bc), of which the keep-out box takes 127.54 um x 128.54 um as the equations give it. The two distances that the core's floor plan needs come from the kit's DRC on the project's cells (`doc/review_runs/inductor_probes.md`, signoff runs of 2026-12-20):
 
 - Two spirals may sit with their keep-outs overlapping down to the pitch at which their outer turns keep TopMetal2's 2.0 um spacing (rule TM2.b): 48 um for two 40 um spirals, 79 um for two 71 um ones, and 69.52 um for the 150 pH cells. Closer, the outer turns merge, which DRC passes but which shorts the two inductors.
 - A switch cell's box may reach 0.5 um into the keep-out's box, beside it or below it. At 0.6 um its isolbox's NWell comes within 0.62 um of the PWell block (rule PWB.c).
@@ -34,7 +34,7 @@ The kit has no inductor model, so `telstep/equations/inductor.py` holds the proj
 
 The octagon's shape constant 1.8675 comes from Neumann's integral over its sides (`tests/test_inductor_model.py` reproduces it, and the square's 2.160 of Grover's closed form). The plan named the current-sheet expression of Mohan et al. for L. At the drawn geometry it gives 185.3 pH with the leads against 150.1 pH from Greenhouse's sum of the drawn path, 23 % high, and 17 to 28 % high on the kit's defaults, because a one- or two-turn spiral with an open centre is far from a current sheet. The model therefore uses the loop expressions above and prints the current sheet beside them for comparison only.
 
-At the drawn geometry (inductor2, w 3, s 2.1, d 61.52, one turn) the model gives:
+At the drawn geometry (inductor2, w 3, s 2.1, d 61.52, one turn) the model gives, by `evaluate` and `quality` of `telstep/equations/inductor.py` at commit 5755e9b:
 
 | figure | value |
 |---|---|
@@ -47,7 +47,7 @@ At the drawn geometry (inductor2, w 3, s 2.1, d 61.52, one turn) the model gives
 
 ## Checks of the model
 
-`make inductor-check` runs both checks of the model and the coupling check, and fails when a check that gates misses or can't run.
+`make inductor-check` runs both checks of the model and the coupling check, and fails when a check that gates misses or can't run. The figures below are from its run in CI at aea32bc (2026-12-20).
 
 | check | case | model | reference | result |
 |---|---|---|---|---|
@@ -65,7 +65,7 @@ The inductor3 resistance miss is the four single TopVia2 cuts that the PCell dra
 
 ## Sign-off
 
-Each cell is signed off alone in `signoff/dsa.toml`. signoff extracts a cell with a kit inductor through the kit's KLayout deck, and its extraction is the project's own netlist (`build/inductors/CELL.spice`, `make inductors`). That holds the kit device line, which the model library expands, each lead's cuts as a resistor between its port and the device, and the capacitance that Magic finds on the cell drawn without its spiral. The cuts are counted on the drawn layout at the kit's typical resistance per cut (9 ohm for Via1 to Via4, 2.2 ohm for TopVia1, 1.1 ohm for TopVia2), 0.743 ohm per lead. Magic finds 3.89 fF from each lead to `VSS` and 1.15 fF between the two. signoff passed drc, lvs and pex for all ten cells (`signoff run signoff/dsa.toml`, 2026-12-20).
+Each cell is signed off alone in `signoff/dsa.toml`. signoff extracts a cell with a kit inductor through the kit's KLayout deck, and its extraction is the project's own netlist (`build/inductors/CELL.spice`, `make inductors`). That holds the kit device line, which the model library expands, each lead's cuts as a resistor between its port and the device, and the capacitance that Magic finds on the cell drawn without its spiral. The cuts are counted on the drawn layout at the kit's typical resistance per cut (9 ohm for Via1 to Via4, 2.2 ohm for TopVia1, 1.1 ohm for TopVia2), 0.743 ohm per lead. Magic finds 3.89 fF from each lead to `VSS` and 1.15 fF between the two. The resistances and capacitances above are from `make inductors` run locally on this commit's tree (`build/inductors/ind_in.spice`). In the CI run at aea32bc `signoff run signoff/dsa.toml` passed drc, lvs and pex for all ten cells (2026-12-20).
 
 The `inductor` bench drives 1 A of AC into `A` with `Z` at `VSS` and prints L and Q at 14 GHz and the first self-resonance of each cell, as stretch rows of `signoff/dsa.toml`. From the same run:
 
@@ -75,15 +75,15 @@ The `inductor` bench drives 1 A of AC into `A` with `Z` at `VSS` and prints L an
 | ss_hot | 152.03 | 3.98 | 116.9 |
 | ff_cold | 152.09 | 5.27 | 116.9 |
 
-Q misses the project's goal of 8 at every corner. The leads' 1.49 ohm of cuts is more than the spiral's own 1.31 ohm at 14 GHz, so the cell has half the Q of its spiral. Each ohm in the 50 ohm line costs about 0.09 dB, and the reference path holds six of these cells, so the lead stacks are a design variable for the core. A larger stack trades capacitance (3.9 fF per lead now) for fewer ohms. `tests/test_inductor_bench.py` checks the bench's post script against the model's closed form for one cell, with fixed lead capacitances. It reads 151.848 pH, Q 11.370 and 126.28 GHz by ngspice and by hand.
+Q misses the project's goal of 8 at every corner. The leads' 1.49 ohm of cuts is more than the spiral's own 1.31 ohm at 14 GHz, so the cell has half the Q of its spiral. Each ohm in the 50 ohm line costs about 0.09 dB, and the reference path holds six of these cells, so the lead stacks are a design variable for the core. A larger stack trades capacitance (3.9 fF per lead now) for fewer ohms. `tests/test_inductor_bench.py` checks the bench's post script against the model's closed form for one cell, with fixed lead capacitances. It reads 151.848 pH, Q 11.370 and 126.28 GHz by ngspice and by hand (pytest in the CI run at aea32bc).
 
 ## Phase drift of a bit
 
-An inductor has no process corner, while a T's rppd and its cmim move about 10 % at ss_hot and ff_cold. A difference dL between a bit's paths puts `atan(omega dL / 2 Z0)` of phase between them, which the cmim cancels at tt. At a corner that compensation scales with the T's R and C, so `(R C / R C at tt - 1)` of it is left as error. The equations take the ratios from the kit's models of the bit's own R1 and cmim, and hold each bit to its share of the RMS phase row: 0.2 of 5 degrees (`phase_share` in the spec), split over the four steered bits drifting alike, 0.444 degrees. At 150 pH in both paths no bit drifts. The share allows each bit 58 to 60 pH of difference, set by ss_hot. `tests/test_inductor_plan.py` refuses a difference 1 % past the share by the bit's name and passes one 1 % inside, for two bits and both signs.
+An inductor has no process corner, while a T's rppd and its cmim move about 10 % at ss_hot and ff_cold. A difference dL between a bit's paths puts `atan(omega dL / 2 Z0)` of phase between them, which the cmim cancels at tt. At a corner that compensation scales with the T's R and C, so `(R C / R C at tt - 1)` of it is left as error. The equations take the ratios from the kit's models of the bit's own R1 and cmim, and hold each bit to its share of the RMS phase row: 0.2 of 5 degrees (`phase_share` in the spec), split over the four steered bits drifting alike, 0.444 degrees. At 150 pH in both paths no bit drifts. The share allows each bit 58 to 60 pH of difference, set by ss_hot (`_largest_difference_ph` of `tests/test_inductor_plan.py`, run at commit 5755e9b). `tests/test_inductor_plan.py` refuses a difference 1 % past the share by the bit's name and passes one 1 % inside, for two bits and both signs.
 
 ## The chain on extracted cells
 
-`make nport` builds code 0 from the per-cell S-parameters with the inductor cells in place (extracted switch cells, kit resistors, the inductors' own extractions; the second set adds one kit isolbox per drawn isolbox). This is a design run for the core, not a gate. Figures are the worst over 12 to 16 GHz, from `make nport` on 2026-12-20.
+`make nport` builds code 0 from the per-cell S-parameters with the inductor cells in place (extracted switch cells, kit resistors, the inductors' own extractions; the second set adds one kit isolbox per drawn isolbox). This is a design run for the core, not a gate. Figures are the worst over 12 to 16 GHz, from `make nport` in the CI run at aea32bc (2026-12-20).
 
 | corner | netlists | chain | reference loss (dB) | input / output return loss (dB) |
 |---|---|---|---|---|

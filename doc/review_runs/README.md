@@ -1,6 +1,6 @@
 # Review runs
 
-These decks are the shortest simulations that show cases 3 and 4 of the second design review (rows C3 and C4 of `doc/design_review.rst`). Cases 1 and 2 need the core and the charge pump, which do not exist yet, so there is no deck for them.
+These decks are the shortest simulations that show cases 3 and 4 of the second design review (rows C3 and C4 of `doc/design_review.rst`). Cases 1 and 2 need the core and the charge pump, which do not exist yet, so there is no deck for them. The probes of the inductor cells (floor-plan distances and the cell with an inductor and a switch) have their own note, `inductor_probes.md`.
 
 ## Running a deck
 
