@@ -10,6 +10,7 @@ SIZED ?= design/ku_dsa.sized.toml
 all: install netlists layouts signoff
 
 netlists:
+	$(PYTHON) -m telstep.decode
 	$(PYTHON) -m telstep.netlist $(SPEC)
 
 # the sized design of the equation stage, and the switch fit that its resistor values use

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from telstep import bitcells, design as designfile
+from telstep import design as designfile
 from telstep.decode import DPDT_NAMES, label, lines
 
 CELL = "dsa_core"
@@ -98,10 +98,3 @@ def rf_nets(design):
     gates = set(lines(design)) | set(SUPPLIES)
     return sorted({net for instance in instances(design) for net in instance.pins.values()} - gates)
 
-
-def check_ports(design):
-    """Each instance names exactly the ports of its cell, in the cell's order."""
-    for instance in instances(design):
-        expected = bitcells.ports(instance.cell) if instance.cell in bitcells.cells(design) else None
-        if expected is not None and tuple(instance.pins) != tuple(expected):
-            raise CoreError(f"{instance.name}: ports {tuple(instance.pins)}, {instance.cell} has {tuple(expected)}")

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 import tempfile
 
@@ -28,8 +29,33 @@ def bit_cell(cell, ports, parts, source):
     return _env.get_template("bit.spice.j2").render(cell=cell, ports=ports, parts=parts, source=source, num=_num)
 
 
+def subckt_ports(text, cell):
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise ValueError(f"no .subckt {cell} in its netlist")
+    return match.group(1).split()
+
+
+def core_cell(design, source, texts):
+    """dsa_core from its leaf instances, each instance's nets in the port order of its rendered cell."""
+    from telstep import core
+
+    instances = []
+    for instance in core.instances(design):
+        if instance.cell not in texts:
+            raise core.CoreError(f"{instance.name}: no netlist of {instance.cell}")
+        ports = subckt_ports(texts[instance.cell], instance.cell)
+        if sorted(ports) != sorted(instance.pins):
+            raise core.CoreError(f"{instance.name}: pins {' '.join(instance.pins)}, {instance.cell} has "
+                                 f"{' '.join(ports)}")
+        instances.append({"name": instance.name, "cell": instance.cell,
+                          "nodes": [instance.pins[port] for port in ports]})
+    return _env.get_template("dsa_core.spice.j2").render(source=source, ports=core.ports(design),
+                                                         instances=instances)
+
+
 def render_cells(spec, source, design=None, design_source=None):
-    """Netlist text of every switch cell and, given a sized design, every bit cell, keyed by cell name."""
+    """Netlist text of every switch cell and, given a sized design, every bit cell and the core, keyed by cell name."""
     sw = spec.switch
     texts = {}
     for cell, shunt, width, fingers in (("sw_series", False, sw.series_width_um, sw.series_fingers),
@@ -46,6 +72,7 @@ def render_cells(spec, source, design=None, design_source=None):
         from telstep import bitcells
         for cell in bitcells.names(design):
             texts[cell] = bit_cell(cell, bitcells.ports(cell), bitcells.parts(design, cell), design_source)
+        texts["dsa_core"] = core_cell(design, design_source, texts)
     return texts
 
 

@@ -3,7 +3,7 @@ import os
 import pytest
 
 from conftest import ROOT
-from telstep import bitcells, design, devices, inductors, netlist, spec
+from telstep import bitcells, core, decode, design, devices, inductors, netlist, spec
 
 SIZED = "design/ku_dsa.sized.toml"
 
@@ -28,6 +28,8 @@ def test_generator_line_and_ports(rendered):
             ports = devices.PORTS[cell]
         elif cell in devices.INDUCTOR_CELLS:
             ports = inductors.PORTS
+        elif cell == core.CELL:
+            ports = core.ports(design.load(os.path.join(ROOT, SIZED)))
         else:
             ports = bitcells.ports(cell)
         assert lines[1].split() == [".subckt", cell, *ports]
@@ -36,7 +38,7 @@ def test_generator_line_and_ports(rendered):
 def test_every_bit_cell_pad_and_inductor_is_rendered(rendered):
     assert set(rendered) == set(devices.SWITCH_CELLS) | {"shunt_0p5db", "shunt_1db", "tpad_2db", "tpad_4db",
                                                           "tpad_8db", "tpad_16db", "pad_in", "pad_out"} \
-        | set(devices.INDUCTOR_CELLS)
+        | set(devices.INDUCTOR_CELLS) | {"dsa_core"}
 
 
 def test_tee_netlist_carries_the_equations_geometry(rendered):
@@ -47,6 +49,64 @@ def test_tee_netlist_carries_the_equations_geometry(rendered):
     for line, part in zip(lines, parts):
         assert f"w={part.w_um:g}u" in line.split() and f"l={part.l_um:g}u" in line.split()
     assert lines[3].split()[:4] == ["XC1", "TA", "TB", "cap_cmim"]
+
+
+# CORE
+
+def _instances(text):
+    """Instance name -> (cell, nets) of a composite cell's netlist."""
+    words = [line.split() for line in text.splitlines()[2:-1]]
+    return {line[0]: (line[-1], line[1:-1]) for line in words}
+
+
+def test_core_ports_are_the_decode_lines(rendered):
+    lines = decode.lines(design.load(os.path.join(ROOT, SIZED)))
+    assert rendered["dsa_core"].splitlines()[1].split() == [".subckt", "dsa_core", "RFIN", "RFOUT", "VDD", "VSS",
+                                                            *lines]
+    assert len(lines) == 22
+
+
+def test_core_instances_match_their_cells(rendered):
+    found = _instances(rendered["dsa_core"])
+    expected = core.instances(design.load(os.path.join(ROOT, SIZED)))
+    assert list(found) == [instance.name for instance in expected]
+    for instance in expected:
+        cell, nets = found[instance.name]
+        ports = netlist.subckt_ports(rendered[cell], cell)
+        assert cell == instance.cell
+        assert len(nets) == len(ports) and dict(zip(ports, nets)) == instance.pins, instance.name
+
+
+def test_every_core_rf_net_joins_two_ports(rendered):
+    sized = design.load(os.path.join(ROOT, SIZED))
+    joins = {}
+    for name, (cell, nets) in _instances(rendered["dsa_core"]).items():
+        for port, net in zip(netlist.subckt_ports(rendered[cell], cell), nets):
+            joins.setdefault(net, []).append(f"{name}.{port}")
+    for net in core.RF_PORTS:
+        joins[net].append(f"dsa_core.{net}")
+
+    # the end pads' inner nodes also carry a shunt bit
+    pads = {instance.name: instance.pins for instance in core.instances(sized)}
+    three = {pads["xpad_in"]["Z"], pads["xpad_out"]["A"]}
+    assert three == {"in_pad", "out_pad"}
+    rf = set(joins) - set(core.SUPPLIES) - set(decode.lines(sized))
+    assert rf == set(core.rf_nets(sized))
+    for net in sorted(rf):
+        assert len(joins[net]) == (3 if net in three else 2), f"{net}: {joins[net]}"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda texts: texts.pop("tpad_2db"), "xtpad_2db: no netlist of tpad_2db"),
+    (lambda texts: texts.update(tpad_2db=texts["tpad_2db"].replace("tpad_2db TA TB", "tpad_2db TA TC")),
+     "xtpad_2db: pins TA TB VSS, tpad_2db has TA TC VSS"),
+    (lambda texts: texts.update(dpdt=texts["dpdt"].replace(".subckt dpdt", ".subckt dpdt_x")), "no .subckt dpdt"),
+])
+def test_core_refuses_a_leaf_it_cannot_join(rendered, edit, message):
+    texts = dict(rendered)
+    edit(texts)
+    with pytest.raises(ValueError, match=message):
+        netlist.core_cell(design.load(os.path.join(ROOT, SIZED)), SIZED, texts)
 
 
 def test_missing_design_stops_the_netlister(tmp_path, capsys):
