@@ -5,9 +5,9 @@ import sys
 
 import numpy as np
 
-from telstep import ngspice
+from telstep import ngspice, sp64
 from telstep.devices import INDUCTOR_CELLS
-from telstep.metrics import MeasureError, loss_db, soa_violations, y_from_s
+from telstep.metrics import STATES, MeasureError, chain_figures, loss_db, soa_violations, y_from_s
 
 # wrdata columns of benches/switch.sp, in order
 SWITCH_NODES = ("c", "p0", "p1", "a", "cc", "d", "on_a", "on_z", "off_a", "off_z")
@@ -126,7 +126,52 @@ def inductor_figures(folder):
     return found
 
 
-BENCHES = {"switch": switch_figures, "inductor": inductor_figures}
+# SP64 BENCH
+# S21 exactly zero means that no signal reached RFOUT. Such a state is read at 300 dB and its level's RMS
+# phase error as 180 degrees, so the run still prints every figure and fails its rows instead of voiding.
+# metrics still refuses an exact zero in S11 or S22, whose infinite return loss would pass.
+NO_SIGNAL = 1e-15
+NO_SIGNAL_PHASE_DEG = 180.0
+WORSE = {"rms_amp_db": max, "rms_phase_deg": max, "il_ref_db": max, "rl_in_db": min, "rl_out_db": min,
+         "nonmonotonic_steps": max, "min_step_db": min}
+
+
+def read_sp64_run(folder, bench):
+    """The band and S11, S21 and S22 of every code at both off-gate levels, as (code, frequency) arrays."""
+    points = sp64.POINTS[bench]
+    band = np.linspace(12e9, 16e9, points)
+    found = {}
+    for level in sp64.LEVELS:
+        name = sp64.data_file(bench, level)
+        try:
+            freq, data = ngspice.read_table(os.path.join(folder, name), sp64.VECTORS, STATES * points)
+        except ngspice.RunError as error:
+            raise MeasureError(str(error)) from error
+        for code, grid in enumerate(freq.reshape(STATES, points)):
+            if not np.allclose(grid, band, rtol=GRID_RTOL, atol=0):
+                raise MeasureError(f"{name}: code {code} runs from {grid[0]:.6g} to {grid[-1]:.6g} Hz, expected "
+                                   f"{points} points from {band[0]:.6g} to {band[-1]:.6g} Hz")
+        found[level] = {vector: values.reshape(STATES, points) for vector, values in data.items()}
+    return band, found
+
+
+def level_figures(freq, s11, s21, s22):
+    silent = s21 == 0
+    figures = chain_figures(freq, s11, np.where(silent, NO_SIGNAL, s21), s22)
+    if silent.any():
+        figures["rms_phase_deg"] = NO_SIGNAL_PHASE_DEG
+    return figures
+
+
+def sp64_figures(folder, bench="sp64"):
+    """Chain figures of the sp64 or sp64_short bench, each the worse of the two off-gate levels."""
+    freq, raw = read_sp64_run(folder, bench)
+    per_level = [level_figures(freq, *(raw[level][vector] for vector in sp64.VECTORS)) for level in sp64.LEVELS]
+    return {name: pick(level[name] for level in per_level) for name, pick in WORSE.items()}
+
+
+BENCHES = {"switch": switch_figures, "inductor": inductor_figures,
+           "sp64": sp64_figures, "sp64_short": lambda folder: sp64_figures(folder, "sp64_short")}
 # the inductor bench holds no device with a safe operating area, so its log has no SOA marker
 WITHOUT_SOA = {"inductor"}
 
