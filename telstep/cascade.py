@@ -51,7 +51,8 @@ def chain(networks, design, attenuating, inductors=False):
 
     `networks` maps (cell, state) to a network; `attenuating` maps each bit cell to True where the
     bit attenuates. With `inductors`, the inductor cells sit after the 0.5 dB bit, before the 1 dB
-    bit and at the head of both paths of every steered bit."""
+    bit and at the head of both paths of every steered bit, except that the last bit's attenuating
+    path takes its inductor after its T."""
     tees = [designfile.cell_name(weight, "steered_tee") for weight in design.order]
     frequency = next(iter(networks.values())).frequency
     rfin = Circuit.Port(frequency, "RFIN", z0=50)
@@ -74,13 +75,18 @@ def chain(networks, design, attenuating, inductors=False):
     # steered bits, a dpdt between neighbours; the reference path joins the switch ports directly
     ref_end, att_end = (spdt_in, 1), (spdt_in, 2)
     for index, name in enumerate(tees):
+        last = index + 1 == len(tees)
+        weight = design.order[index]
         if inductors:
-            weight = design.order[index]
             ref_end = _series(networks, f"ind_t{weight:g}_ref", [ref_end], nodes)[0][0]
-            att_end = _series(networks, f"ind_t{weight:g}_att", [att_end], nodes)[0][0]
+            if not last:
+                att_end = _series(networks, f"ind_t{weight:g}_att", [att_end], nodes)[0][0]
         tee = _copy(_pick(networks, name, "pass"), name)
         nodes.append([att_end, (tee, 0)])
         ref_out, att_out = ref_end, (tee, 1)
+        # the last bit's inductor follows its T, as the core draws it
+        if inductors and last:
+            att_out = _series(networks, f"ind_t{weight:g}_att", [att_out], nodes)[0][0]
         if index + 1 < len(tees):
             state = ("b" if attenuating[name] else "a") + ("d" if attenuating[tees[index + 1]] else "c")
             switch = _copy(_pick(networks, "dpdt", state), f"dpdt_{index}")

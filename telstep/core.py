@@ -56,10 +56,16 @@ def instances(design):
         name = label(weight)
         found.append(Instance(f"xind_t{name}_ref", f"ind_t{name}_ref",
                               {"A": nets["ref_in"], "Z": nets["ref_out"], "VSS": "VSS"}))
-        found.append(Instance(f"xind_t{name}_att", f"ind_t{name}_att",
-                              {"A": nets["att_in"], "Z": nets["att_mid"], "VSS": "VSS"}))
-        found.append(Instance(f"x{tee[weight]}", tee[weight],
-                              {"TA": nets["att_mid"], "TB": nets["att_out"], "VSS": "VSS"}))
+        inductor = Instance(f"xind_t{name}_att", f"ind_t{name}_att",
+                            {"A": nets["att_in"], "Z": nets["att_mid"], "VSS": "VSS"})
+        pad = Instance(f"x{tee[weight]}", tee[weight], {"TA": nets["att_mid"], "TB": nets["att_out"], "VSS": "VSS"})
+        # The last bit's T comes first, so that spdt_out meets an inductor's pad on both throws, as spdt_in does.
+        if index + 1 == len(order):
+            inductor = Instance(inductor.name, inductor.cell, {"A": nets["att_mid"], "Z": nets["att_out"], "VSS": "VSS"})
+            pad = Instance(pad.name, pad.cell, {"TA": nets["att_in"], "TB": nets["att_mid"], "VSS": "VSS"})
+            found += [pad, inductor]
+        else:
+            found += [inductor, pad]
         if index + 1 == len(order):
             continue
         following = path_nets(order[index + 1])

@@ -4,8 +4,10 @@ import json
 import os
 import sys
 
+import klayout.db as db
+
 from telstep import bitcells, design as designfile, inductors, spec as specfile
-from telstep.layout import kit
+from telstep.layout import dsa_core, kit
 from telstep.layout.composite import draw_dpdt, draw_spdt
 from telstep.layout.inductor import draw_inductor
 from telstep.layout.shuntbit import draw_pad, draw_shunt_bit
@@ -42,9 +44,46 @@ def _bit(name, design):
     return lambda layout, spec: draw_shunt_bit(layout, name, parts, _shunt(layout, spec))
 
 
-def _inductor(name, geometry):
+def _inductor(name, geometry, plan=None):
+    leads = plan.leads[name] if plan is not None else None
     return lambda layout, spec: draw_inductor(layout, name, geometry.device, geometry.w_um, geometry.s_um,
-                                              geometry.d_um, geometry.turns)
+                                              geometry.d_um, geometry.turns, plan=leads)
+
+
+@dataclasses.dataclass
+class Core:
+    cell: object
+    width: float
+    height: float
+    isolboxes: list
+    placements: str
+
+
+def lead_plans(spec, design):
+    """The core's floor plan, from the leaves drawn in a scratch layout: where each inductor's leads end."""
+    scratch = kit.new_layout()
+    plan = dsa_core.floor_plan(spec, design, dsa_core.draw_leaves(scratch, spec, design))
+    plan.placed.clear()
+    return plan
+
+
+def _core(design):
+    def draw(layout, spec):
+        leaves = dsa_core.draw_leaves(layout, spec, design)
+        plan = dsa_core.floor_plan(spec, design, leaves)
+        cell = dsa_core.draw_core(layout, spec, design, leaves, plan,
+                                  dsa_core.draw_inductors(layout, spec, design, plan))
+        records = []
+        for name, placed in plan.placed.items():
+            drawn = leaves.get(placed.cell)
+            for iso in getattr(drawn, "isolboxes", []):
+                outer = db.DBox(*iso.box).transformed(placed.trans)
+                records.append(dataclasses.replace(
+                    iso, name=f"{name}_{iso.name}", body=f"{name}_{iso.body}", ring=f"{name}_{iso.ring}",
+                    box=tuple(kit.um(v) for v in (outer.left, outer.bottom, outer.right, outer.top))))
+        box = cell.dbbox()
+        return Core(cell, box.width(), box.height(), records, dsa_core.placements(plan))
+    return draw
 
 
 def build(spec, out, design=None, only=None):
@@ -52,9 +91,11 @@ def build(spec, out, design=None, only=None):
     os.makedirs(out, exist_ok=True)
     drawn = {}
     draws = dict(DRAW)
-    draws.update({name: _inductor(name, geometry) for name, geometry in inductors.geometries(spec).items()})
+    plan = lead_plans(spec, design) if design is not None else None
+    draws.update({name: _inductor(name, geometry, plan) for name, geometry in inductors.geometries(spec).items()})
     if design is not None:
         draws.update({name: _bit(name, design) for name in bitcells.names(design)})
+        draws["dsa_core"] = _core(design)
     unknown = set(only or ()) - set(draws)
     if unknown:
         raise SystemExit(f"telstep layout: no generator for {', '.join(sorted(unknown))}")
@@ -69,6 +110,8 @@ def build(spec, out, design=None, only=None):
         os.replace(temporary, path)
         records = [dataclasses.asdict(iso) for iso in cell.isolboxes]
         write_atomic(os.path.join(out, f"{name}.isolbox.json"), json.dumps(records, indent=1) + "\n")
+        if isinstance(cell, Core):
+            write_atomic(os.path.join(out, f"{name}.instances.json"), cell.placements)
         drawn[name] = cell
         print(f"wrote {path}  {cell.width:.2f} x {cell.height:.2f} um")
     return drawn

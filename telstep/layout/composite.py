@@ -3,13 +3,16 @@ from dataclasses import dataclass, field, replace
 import klayout.db as db
 
 from telstep.layout import kit
-from telstep.layout.kit import METAL1, METAL2, METAL3, METAL4, Drawer
+from telstep.layout.kit import (METAL1, METAL2, METAL3, METAL4, METAL5, VIA2, VIA2_SIZE, VIA3, VIA3_SIZE, VIA4,
+                                VIA4_SIZE, Drawer)
 from telstep.layout.switch import BUS_W, RAIL_H
 
 GAP = 0.0                   # switch cells keep their isolboxes 1.2 inside their edges
 TRUNK_GAP = 2.2             # right of the dpdt series column, for the two RF trunks
 TRUNK_W = 1.0
 STRAP_COLUMN = 1.4          # VSS (Metal2) and VDD (Metal3) straps at the right edge
+RISER_W = 0.5               # Metal5 gate risers of the dpdt's middle rows
+RISER_LIFT = 3.0            # rail edge to the riser's via stack on the gate stub
 
 
 @dataclass
@@ -192,7 +195,35 @@ def draw_dpdt(layout, series, shunt):
         d.port(port, METAL1, width + STRAP_COLUMN - 0.4, y_sh - 0.2, width + STRAP_COLUMN, y_sh + 0.2)
 
     _supplies(d, placed, width, [0, 2 * row_h - RAIL_H, 2 * row_h, 4 * row_h - RAIL_H])
-    names = {"xac": "GAC", "xad": "GAD", "xbc": "GBC", "xbd": "GBD",
-             "xsa": "GSA", "xsb": "GSB", "xsc": "GSC", "xsd": "GSD"}
-    _gate_ports(d, placed, names)
+    names = {"xac": "GAC", "xbd": "GBD", "xsa": "GSA", "xsb": "GSB", "xsc": "GSC", "xsd": "GSD"}
+    _gate_ports(d, [p for p in placed if p.name in names], names)
+
+    # The middle rows' gates sit on the shared middle rails, under the VDD bus, so each rises from
+    # its stub on Metal5 to the outer edge of the cell.
+    _riser(d, rows["xad"], 4 * row_h, "GAD")
+    _riser(d, rows["xbc"], 0, "GBC")
     return Composite(cell, width + STRAP_COLUMN, 4 * row_h, isolbox_records(placed))
+
+
+def _riser(d, placed, edge_y, name):
+    """Via stack on a gate stub, clear of the rail, and a Metal5 line from it to the cell edge at edge_y."""
+    metal, local = placed.switch.ports["G"]
+    port = placed.box(local)
+    stub = [box for box in d.shapes_of_cell(placed.switch.cell, METAL2) if box.overlaps(db.DBox(*local))]
+    if len(stub) != 1:
+        raise RuntimeError(f"{placed.name}: found {len(stub)} Metal2 gate stubs")
+    stub = placed.box((stub[0].left, stub[0].bottom, stub[0].right, stub[0].top))
+    rail_y = (port.bottom + port.top) / 2
+    toward = 1 if edge_y > rail_y else -1
+    y = rail_y + toward * RISER_LIFT
+    if not stub.bottom + 0.3 < y < stub.top - 0.3:
+        raise RuntimeError(f"{placed.name}: the gate stub is too short for the riser")
+    centre = (stub.left + stub.right) / 2
+    x0, x1 = min(stub.left, centre - 0.25), max(stub.right, centre + 0.25)
+    y0, y1 = y - 0.3, y + 0.3
+    for metal, via, size in ((METAL3, VIA2, VIA2_SIZE), (METAL4, VIA3, VIA3_SIZE), (METAL5, VIA4, VIA4_SIZE)):
+        d.box(metal, x0, y0, x1, y1)
+        d.via_row(via, size, 0.22, x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
+    d.box(METAL5, centre - RISER_W / 2, min(y0, edge_y), centre + RISER_W / 2, max(y1, edge_y))
+    d.port(name, METAL5, centre - RISER_W / 2, edge_y - 0.4 if toward > 0 else edge_y,
+           centre + RISER_W / 2, edge_y if toward > 0 else edge_y + 0.4)

@@ -42,6 +42,25 @@ M5_INSET = TV1_TM1 - TV1_M5
 LOWER = ((METAL2, VIA1, VIA1_SIZE), (METAL3, VIA2, VIA2_SIZE), (METAL4, VIA3, VIA3_SIZE), (METAL5, VIA4, VIA4_SIZE))
 
 
+@dataclass(frozen=True)
+class Lead:
+    """A lead from a spiral pin to its pad, in um from the keep-out's bottom centre: down on
+    TopMetal2 to jog_y, across to pad_x, down to the pad's via stack centred at (pad_x, pad_y),
+    and a Metal1 tongue (x0, y0, x1, y1) from the pad to the neighbour's port."""
+    pad_x: float
+    pad_y: float
+    jog_y: float
+    tongue: tuple = ()
+
+
+@dataclass(frozen=True)
+class LeadPlan:
+    a: Lead
+    z: Lead
+    tap_x: float            # centre of the VSS rail and substrate tap, below the keep-out
+    tap_y: float
+
+
 @dataclass
 class InductorCell:
     cell: object
@@ -53,7 +72,7 @@ class InductorCell:
     pins: dict              # PCell pin name -> box
 
 
-def draw_inductor(layout, name, device, w_um, s_um, d_um, turns, spiral=True):
+def draw_inductor(layout, name, device, w_um, s_um, d_um, turns, spiral=True, plan=None):
     """One kit spiral with its pins led straight down to Metal1 pads A (from LA) and Z (from LB), and
     a short VSS rail with a substrate tap under them. inductor3's centre tap LC stays open."""
     if device not in TURNS:
@@ -87,6 +106,9 @@ def draw_inductor(layout, name, device, w_um, s_um, d_um, turns, spiral=True):
         d.place(spiral_cell, origin_x, origin_y)
     elif spiral_cell.parent_cells() == 0:
         layout.delete_cell(spiral_cell.cell_index())
+
+    if plan is not None:
+        return _planned(d, cell, width, height, keepout, pins, pin_metal, w_um, plan)
 
     # LEADS
     ports = {}
@@ -154,3 +176,42 @@ def _lead(d, x, top, pin_metal, width):
         d.via_row(via, size, ARRAY_SPACE, pad.left + VIA_END, pad.bottom + VIA_END, pad.right - VIA_END,
                   pad.top - VIA_END)
     return (pad.left, pad.bottom, pad.right, pad.top)
+
+
+def _planned(d, cell, width, height, keepout, pins, pin_metal, w_um, plan):
+    """Leads laid out by the core's floor plan, each ending in a pad beside the port that it joins."""
+    if pin_metal != TOPMETAL2:
+        raise ValueError(f"{cell.name}: planned leads are drawn for inductor2 only")
+    centre_x, bottom = (keepout[0] + keepout[2]) / 2, keepout[1]
+    half = w_um / 2
+    width_of_stack = kit.um(max(w_um, STACK_W))
+    ports = {}
+    for port, pin, lead in (("A", "LA", plan.a), ("Z", "LB", plan.z)):
+        x0, y0, x1, _ = pins[pin]
+        pin_x = (x0 + x1) / 2
+        pad_x, pad_y, jog_y = centre_x + lead.pad_x, bottom + lead.pad_y, bottom + lead.jog_y
+        stack_top = pad_y + STACK_H / 2
+        if not stack_top + half <= jog_y <= y0 - half:
+            raise ValueError(f"{cell.name}: lead {port} jogs at {lead.jog_y:g} um, outside its pin and pad")
+        d.box(TOPMETAL2, pin_x - half, jog_y - half, pin_x + half, y0 + 0.5)
+        d.box(TOPMETAL2, min(pin_x, pad_x) - half, jog_y - half, max(pin_x, pad_x) + half, jog_y + half)
+        # the drop into the stack is as wide as the stack, so no notch opens under the jog (TM2.b)
+        d.box(TOPMETAL2, pad_x - width_of_stack / 2, stack_top - 0.5, pad_x + width_of_stack / 2, jog_y + half)
+        pad = _lead(d, kit.um(pad_x), kit.um(stack_top), pin_metal, width_of_stack)
+        if lead.tongue:
+            tx0, ty0, tx1, ty1 = lead.tongue
+            d.box(METAL1, centre_x + tx0, bottom + ty0, centre_x + tx1, bottom + ty1)
+        ports[port] = (METAL1, pad)
+
+    # SUBSTRATE TAP AND VSS RAIL
+    rail_x, rail_y = centre_x + plan.tap_x, bottom + plan.tap_y
+    tap_cell = kit.pcell(d.layout, "ptap1", w=_size(TAP_W), l=_size(TAP_L))
+    d.place(tap_cell, kit.um(rail_x - TAP_W / 2), kit.um(rail_y - TAP_L / 2))
+    rail = d.box(METAL1, rail_x - TAP_W / 2 - 0.5, rail_y - RAIL_H / 2, rail_x + TAP_W / 2 + 0.5, rail_y + RAIL_H / 2)
+    ports["VSS"] = (METAL1, (rail.left, rail.bottom, rail.right, rail.top))
+
+    for port, (metal, box) in ports.items():
+        d.port(port, metal, *box)
+    bbox = cell.dbbox()
+    return InductorCell(cell=cell, width=bbox.width(), height=bbox.height(), isolboxes=[], ports=ports,
+                        keepout=keepout, pins=pins)

@@ -115,6 +115,11 @@ class Drawer:
         return sorted((p.bbox().to_dtype(self.layout.dbu).transformed(trans) for p in region.each()),
                       key=lambda b: (round(b.left, 3), round(b.bottom, 3)))
 
+    def shapes_of_cell(self, child, spec):
+        """Merged shapes of one layer of a child cell, in its own um."""
+        region = db.Region(child.begin_shapes_rec(self.layer(spec)))
+        return [p.bbox().to_dtype(self.layout.dbu) for p in region.merged().each()]
+
     def via_row(self, via, size, space, x0, y0, x1, y1):
         """Fill a box with as many vias as fit, centred, leaving out any that would crowd a via
         already in the cell or its children (lines in a composite overlap the buses of its cells)."""
