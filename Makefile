@@ -5,7 +5,7 @@ CONFIGS := dsa cpump dsa_top
 SIZED ?= design/ku_dsa.sized.toml
 
 .PHONY: all install design switch-fit models benchmark netlists layouts extract inductors inductor-check junctions nport \
-	welltie signoff test clean
+	welltie stitched core-junctions connectivity signoff test clean
 
 all: install netlists layouts signoff
 
@@ -28,10 +28,11 @@ models:
 inductors: netlists layouts
 	$(PYTHON) -m telstep.inductors extract $(SPEC)
 
-# every drawn spiral against the model by Greenhouse's sum, and each bit's phase drift
+# every drawn spiral against the model by Greenhouse's sum, each bit's phase drift, and the leads' share of it
 inductor-check: layouts
 	$(PYTHON) -m telstep.inductors check $(SPEC)
 	$(PYTHON) -m telstep.inductors drift $(SPEC)
+	$(PYTHON) -m telstep.inductors leads $(SPEC)
 
 benchmark:
 	$(PYTHON) -m telstep.benchmark
@@ -59,8 +60,21 @@ nport: extract inductors
 junctions: extract
 	$(PYTHON) -m telstep.junctions
 
+# the core's netlist stitched from its leaves' extractions, and the same with isolbox junctions and the
+# leads' inductance, which signoff's netlist can't hold
+stitched: extract inductors
+	$(PYTHON) -m telstep.stitch
+
+# sp64 at every corner on both stitched netlists; a binding row that misses fails unless it is pending
+core-junctions: stitched
+	$(PYTHON) -m telstep.stitch --run
+
+# the core's drawn joints against its schematic, and nothing else on an RF net
+connectivity: layouts
+	$(PYTHON) -m telstep.connectivity
+
 # every configuration runs; one that ends in FAIL or ERROR fails the target
-signoff: netlists layouts inductors
+signoff: netlists layouts inductors stitched
 	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 welltie: layouts
@@ -75,6 +89,8 @@ test: install
 	$(MAKE) inductor-check
 	$(MAKE) welltie
 	$(MAKE) junctions
+	$(MAKE) connectivity
+	$(MAKE) core-junctions
 	$(MAKE) nport
 	$(MAKE) signoff
 

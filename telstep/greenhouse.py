@@ -29,6 +29,12 @@ Z_UM = {
 }
 Z_UM[TOPVIA2] = (Z_UM[TOPMETAL1] + Z_UM[TOPMETAL2]) / 2
 
+# Metal1 of the lead pads is 0.42 um thick, its bottom 5.39 um below that of TopMetal1 (the kit's
+# BEOL 2.5D Viewer for KLayout).
+METAL1 = "Metal1"
+METAL1_THICKNESS_UM = 0.42
+Z_UM[METAL1] = -5.39 + METAL1_THICKNESS_UM / 2
+
 # CENTRELINE
 # Each piece is shrunk to a sliver 2 * SLIVER_UM wide; its corners closer than 4 * SLIVER_UM
 # are taken for one node of the centreline.

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -176,23 +177,31 @@ def ratios(parts, corner, typical):
     return r, c
 
 
-def drifts(spec, design, limits=cornerfile.LIMITS, source="spec"):
-    """Each steered bit's phase drift from the difference of its paths' inductance, at the extreme
-    corners, against its share of the RMS phase row. Refuses a bit that exceeds it, by name."""
+def budgets(spec, design, limits=cornerfile.LIMITS):
+    """One bit's share of the RMS phase row, and for each steered bit the (corner, r, c) of its T at
+    the extreme corners."""
     from telstep import bitcells, design as designfile
 
     corners = cornerfile.load(limits)
     steered = sorted(spec.inductor.bits)
     limit = inductor.drift_limit_deg(phase_limit_deg(limits), spec.inductor.phase_share, len(steered), len(spec.bits))
+    found = {}
+    for weight in steered:
+        parts = bitcells.parts(design, designfile.cell_name(weight, "steered_tee"))
+        found[weight] = [(corner, *ratios(parts, corners[corner], corners["tt"])) for corner in DRIFT_CORNERS]
+    return limit, found
+
+
+def drifts(spec, design, limits=cornerfile.LIMITS, source="spec"):
+    """Each steered bit's phase drift from the difference of its paths' inductance, at the extreme
+    corners, against its share of the RMS phase row. Refuses a bit that exceeds it, by name."""
+    limit, budget = budgets(spec, design, limits)
     picked = geometries(spec)
     table = []
-    for weight in steered:
-        name = designfile.cell_name(weight, "steered_tee")
+    for weight, corners in budget.items():
         delta = inductor.inductance_ph(picked[f"ind_t{weight:g}_ref"]) - \
             inductor.inductance_ph(picked[f"ind_t{weight:g}_att"])
-        parts = bitcells.parts(design, name)
-        for corner in DRIFT_CORNERS:
-            r, c = ratios(parts, corners[corner], corners["tt"])
+        for corner, r, c in corners:
             drift = inductor.phase_drift_deg(delta, r, c, design.z0_ohm)
             table.append((weight, corner, delta, drift, limit))
             if abs(drift) > limit:
@@ -200,6 +209,165 @@ def drifts(spec, design, limits=cornerfile.LIMITS, source="spec"):
                                 f"{delta:.1f} pH, which drifts {drift:+.3f} deg at {corner} against its share of "
                                 f"{limit:.3f} deg")
     return table
+
+
+# SERIES INDUCTANCE OF THE LEADS
+CEILING_PH = 1e6                    # bisection bound of a bit's allowance, near 90 degrees of path phase
+
+
+def lead_segments(lead, frame, top, width_um):
+    """One planned lead along the current from the neighbour's port to the spiral: the Metal1 tongue up to
+    the pad's centre, the via stack there as one bar from Metal1 to TopMetal2, then TopMetal2 from the pad
+    to the jog, across and up to the pin's foot at top. frame is the keep-out's bottom centre in the cell."""
+    from telstep import greenhouse
+    from telstep.layout.inductor import STACK_H, STACK_W
+
+    centre_x, bottom = frame
+    pad = (centre_x + lead.pad_x, bottom + lead.pad_y)
+    jog_y = bottom + lead.jog_y
+    stack = max(width_um, STACK_W)
+    thickness = greenhouse.THICKNESS_UM[greenhouse.TOPMETAL2]
+    height = greenhouse.Z_UM[greenhouse.TOPMETAL2]
+    segments = []
+
+    # tongue
+    if lead.tongue:
+        x0, y0, x1, y1 = lead.tongue
+        x0, x1, y0, y1 = centre_x + x0, centre_x + x1, bottom + y0, bottom + y1
+        if x1 - x0 >= y1 - y0:
+            ends, foot, width = [(x0, (y0 + y1) / 2), (x1, (y0 + y1) / 2)], (pad[0], (y0 + y1) / 2), y1 - y0
+        else:
+            ends, foot, width = [((x0 + x1) / 2, y0), ((x0 + x1) / 2, y1)], ((x0 + x1) / 2, pad[1]), x1 - x0
+        outer = max(ends, key=lambda end: math.dist(end, foot))
+        segments.append(greenhouse.Segment(outer, foot, width, greenhouse.METAL1_THICKNESS_UM, greenhouse.METAL1,
+                                           greenhouse.Z_UM[greenhouse.METAL1]))
+
+    # via stack
+    low = greenhouse.Z_UM[greenhouse.METAL1]
+    segments.append(greenhouse.Segment(pad, pad, stack, STACK_H, "via stack", (low + height) / 2, height - low))
+
+    # TopMetal2
+    corners = [pad, (pad[0], jog_y), (top[0], jog_y), tuple(top)]
+    widths = [stack, width_um, width_um]
+    if not pad[1] < jog_y < top[1]:
+        raise PlanError(f"the lead jogs at {jog_y:g} um, outside its pad at {pad[1]:g} um and pin at {top[1]:g} um")
+    for start, end, width in zip(corners, corners[1:], widths):
+        if math.dist(start, end) > 1e-6:
+            segments.append(greenhouse.Segment(start, end, width, thickness, greenhouse.TOPMETAL2, height))
+    return segments
+
+
+def reversed_segments(segments):
+    from telstep import greenhouse
+
+    return [greenhouse.Segment(segment.end, segment.start, segment.width_um, segment.thickness_um, segment.layer,
+                               segment.z_um, -segment.rise_um if segment.rise_um else 0.0)
+            for segment in reversed(segments)]
+
+
+def lead_split_ph(spiral, lead_a, lead_z):
+    """Greenhouse's sum of the spiral alone, and the extra of each lead, so that the sum of the whole
+    path from pad A to pad Z is their total."""
+    from telstep import greenhouse
+
+    alone = greenhouse.inductance_ph(spiral)
+    own_a, own_z = greenhouse.inductance_ph(lead_a), greenhouse.inductance_ph(lead_z)
+    whole = greenhouse.inductance_ph(lead_a + spiral + lead_z)
+    # The mutuals of the leads with each other and with the spiral go half to each lead, since the
+    # netlist and the bit's difference only use the sum.
+    shared = (whole - alone - own_a - own_z) / 2
+    return alone, own_a + shared, own_z + shared
+
+
+def _drawn_leads(gds_path, cell, segments):
+    """Every lead segment runs on drawn metal of its layer, so that a cell drawn to another plan is refused."""
+    import klayout.db as db
+
+    from telstep import greenhouse
+    from telstep.layout import kit
+
+    layout = db.Layout()
+    layout.read(gds_path)
+    top = layout.cell(cell)
+    metals = {}
+    for name, spec in ((greenhouse.TOPMETAL2, kit.TOPMETAL2), (greenhouse.METAL1, kit.METAL1)):
+        metals[name] = db.Region(top.begin_shapes_rec(layout.layer(*spec))).merged()
+    for segment in segments:
+        layers = [segment.layer] if segment.layer in metals else list(metals)
+        for fraction in (0.25, 0.5, 0.75):
+            x = segment.start[0] + fraction * (segment.end[0] - segment.start[0])
+            y = segment.start[1] + fraction * (segment.end[1] - segment.start[1])
+            spot = db.DBox(x - 0.01, y - 0.01, x + 0.01, y + 0.01).to_itype(layout.dbu)
+            for layer in layers:
+                if (metals[layer] & db.Region(spot)).area() < spot.area():
+                    raise PlanError(f"{gds_path}: cell {cell} has no {layer} at ({x:g}, {y:g}) um, where its "
+                                    f"planned lead runs")
+
+
+def lead_inductance_ph(gds_path, cell, plan, geometry):
+    """Greenhouse's sum of the drawn spiral, and the extra series inductance of lead A and of lead Z as
+    the core's floor plan draws them, in pH."""
+    import klayout.db as db
+
+    from telstep import greenhouse
+
+    if geometry.device != "inductor2":
+        raise PlanError(f"{cell}: planned leads are drawn for inductor2 only, not {geometry.device}")
+    try:
+        spiral = greenhouse.path(gds_path, cell)
+    except greenhouse.GreenhouseError as error:
+        raise PlanError(str(error)) from error
+    layout = db.Layout()
+    layout.read(gds_path)
+    keepout = db.Region(layout.cell(cell).begin_shapes_rec(layout.layer(*greenhouse.IND))).bbox().to_dtype(layout.dbu)
+    frame = (keepout.center().x, keepout.bottom)
+
+    try:
+        lead_a = lead_segments(plan.a, frame, spiral[0].start, geometry.w_um)
+        lead_z = reversed_segments(lead_segments(plan.z, frame, spiral[-1].end, geometry.w_um))
+    except PlanError as error:
+        raise PlanError(f"{gds_path}: cell {cell}: {error}") from None
+    _drawn_leads(gds_path, cell, lead_a + lead_z)
+    return lead_split_ph(spiral, lead_a, lead_z)
+
+
+def allowance_ph(corners, limit_deg, z0_ohm):
+    """The largest difference of a bit's paths whose drift stays within the share at each of its
+    (corner, r, c), by bisection on inductor.phase_drift_deg."""
+    def within(delta):
+        return all(abs(inductor.phase_drift_deg(delta, r, c, z0_ohm)) <= limit_deg for _, r, c in corners)
+
+    if within(CEILING_PH):
+        return math.inf
+    low, high = 0.0, CEILING_PH
+    for _ in range(80):
+        middle = (low + high) / 2
+        low, high = (middle, high) if within(middle) else (low, middle)
+    return low
+
+
+def lead_bits(spec, design, totals, limits=cornerfile.LIMITS):
+    """Each steered bit: (weight, reference total, attenuating total, difference, allowance, passed),
+    from the totals of its two cells in pH."""
+    limit, budget = budgets(spec, design, limits)
+    rows = []
+    for weight, corners in budget.items():
+        pair = [f"ind_t{weight:g}_{path}" for path in ("ref", "att")]
+        missing = [cell for cell in pair if cell not in totals]
+        if missing:
+            raise PlanError(f"the {weight:g} dB bit has no total for {', '.join(missing)}")
+        reference, attenuating = (totals[cell] for cell in pair)
+        difference = reference - attenuating
+        allowed = allowance_ph(corners, limit, design.z0_ohm)
+        rows.append((weight, reference, attenuating, difference, allowed, abs(difference) <= allowed))
+    return rows
+
+
+def worst_bit(rows):
+    """The bit whose difference takes the largest part of its allowance."""
+    if not rows:
+        raise PlanError("no steered bit to judge")
+    return max(rows, key=lambda row: abs(row[3]) / row[4])
 
 
 # NETLISTS
@@ -243,6 +411,38 @@ def own_extraction(cell, geometry, leads_text, lead_ohm):
             f".subckt {cell} {' '.join(PORTS)}\n{device}\n" + "\n".join(leads + capacitors) + f"\n.ends {cell}\n")
 
 
+def own_extraction_with_leads(text, l_a_ph, l_z_ph):
+    """The own extraction for the project's own runs: each lead's inductance in series between its port
+    and its cuts. signoff refuses an inductor element in an own extraction, so its copy holds none."""
+    for value in (l_a_ph, l_z_ph):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 or not math.isfinite(value):
+            raise PlanError(f"a lead's inductance of {value!r} pH is not a positive number")
+    lines = text.splitlines()
+    found = [line.split()[1] for line in lines if line.lower().startswith(".subckt ") and len(line.split()) > 1]
+    if len(found) != 1:
+        raise PlanError(f"the own extraction holds {len(found)} subcircuits, not one")
+    cell = found[0]
+    terminals = {"Rlead0": ("A", "pin_a"), "Rlead1": ("pin_z", "Z")}
+    leads = dict(terminals)
+    result = [f"* {cell}: own extraction by telstep.inductors with the leads' inductance, for own runs only"]
+    for line in lines[1:] if lines and lines[0].startswith("*") else lines:
+        fields = line.split()
+        if fields and fields[0] in terminals:
+            if fields[0] not in leads or len(fields) != 4 or tuple(fields[1:3]) != terminals[fields[0]]:
+                raise PlanError(f"{cell}: unexpected lead in the own extraction: {line}")
+            name, value = fields[0], fields[3]
+            if name == "Rlead0":
+                result += [f"Llead0 A lead_a {l_a_ph:.6g}p", f"Rlead0 lead_a pin_a {value}"]
+            else:
+                result += [f"Rlead1 pin_z lead_z {value}", f"Llead1 lead_z Z {l_z_ph:.6g}p"]
+            del leads[name]
+        else:
+            result.append(line)
+    if leads:
+        raise PlanError(f"{cell}: the own extraction has no {' or '.join(leads)}")
+    return "\n".join(result) + "\n"
+
+
 # LEAD CUTS
 def _via_layers():
     from telstep.layout import kit
@@ -270,26 +470,39 @@ def lead_resistance_ohm(layout, cell, port_box, device, below_um):
     return total
 
 
-def extract_leads(spec, out=OWN, work=None):
-    """Draw every inductor cell without its spiral, extract it with signoff, and write the own extraction."""
+def extract_leads(spec, out=OWN, work=None, design_path="design/ku_dsa.sized.toml"):
+    """Draw every inductor cell without its spiral, extract it with signoff, and write the own extraction,
+    and beside it under with_leads/ the same with the leads' inductance for the project's own runs."""
     if work is None:
         with tempfile.TemporaryDirectory(prefix="telstep_leads_") as scratch:
-            return extract_leads(spec, out, scratch)
+            return extract_leads(spec, out, scratch, design_path)
     from telstep.layout import kit
     from telstep.layout.inductor import draw_inductor
     from telstep.netlist import write_atomic
 
+    from telstep import design as designfile
+    from telstep.layout.__main__ import lead_plans
+
+    # the leads run where the core's floor plan puts each cell's pads
+    plans = lead_plans(spec, designfile.load(design_path))
     picked = geometries(spec)
     gds = os.path.join(work, "gds")
     cells = os.path.join(work, "cells")
     os.makedirs(gds, exist_ok=True)
     os.makedirs(cells, exist_ok=True)
-    leads, resistances = {}, {}
+    leads, resistances, inductances = {}, {}, {}
     for cell, geometry in picked.items():
+        whole = kit.new_layout()
+        draw_inductor(whole, cell, geometry.device, geometry.w_um, geometry.s_um, geometry.d_um, geometry.turns,
+                      plan=plans.leads[cell])
+        whole.write(os.path.join(gds, f"{cell}.gds"))
+        inductances[cell] = lead_inductance_ph(os.path.join(gds, f"{cell}.gds"), cell, plans.leads[cell],
+                                               geometry)[1:]
         name = f"{cell}_leads"
         layout = kit.new_layout()
         drawn = draw_inductor(layout, name, geometry.device, geometry.w_um, geometry.s_um, geometry.d_um,
-                              geometry.turns, spiral=False)
+                              geometry.turns, spiral=False,
+                              plan=plans.leads[cell])
         layout.write(os.path.join(gds, f"{name}.gds"))
         resistances[cell] = tuple(lead_resistance_ohm(layout, drawn.cell, drawn.ports[port][1], geometry.device,
                                                       drawn.keepout[1]) for port in ("A", "Z"))
@@ -314,7 +527,10 @@ def extract_leads(spec, out=OWN, work=None):
             raise PlanError(f"{cell}: no extraction of its leads at {path}") from error
         text = re.sub(rf"\b{re.escape(name)}\b", cell, text)
         target = os.path.join(out, f"{cell}.spice")
-        write_atomic(target, own_extraction(cell, picked[cell], text, resistances[cell]))
+        extraction = own_extraction(cell, picked[cell], text, resistances[cell])
+        write_atomic(target, extraction)
+        write_atomic(os.path.join(out, "with_leads", f"{cell}.spice"),
+                     own_extraction_with_leads(extraction, *inductances[cell]))
         written[cell] = target
     return written
 
@@ -352,9 +568,36 @@ def _check(spec, gds):
     return 1 if failed else 0
 
 
+def _leads(spec, design, gds):
+    from telstep.layout.__main__ import lead_plans
+
+    plans = lead_plans(spec, design).leads
+    print("series inductance of each drawn cell by Greenhouse's sum, the leads' mutuals split evenly between them")
+    print("| cell | spiral (pH) | lead A (pH) | lead Z (pH) | total (pH) |")
+    print("|---|---|---|---|---|")
+    totals = {}
+    for cell, geometry in geometries(spec).items():
+        if cell not in plans:
+            raise PlanError(f"{cell}: the core's floor plan gives it no leads")
+        spiral, a, z = lead_inductance_ph(os.path.join(gds, f"{cell}.gds"), cell, plans[cell], geometry)
+        totals[cell] = spiral + a + z
+        print(f"| {cell} | {spiral:.2f} | {a:.2f} | {z:.2f} | {totals[cell]:.2f} |")
+
+    print("\nreference minus attenuating path of each steered bit, against the difference that its drift share allows")
+    print("| bit | reference (pH) | attenuating (pH) | difference (pH) | allowed (pH) | |")
+    print("|---|---|---|---|---|---|")
+    rows = lead_bits(spec, design, totals)
+    for weight, reference, attenuating, difference, allowed, passed in rows:
+        print(f"| {weight:g} dB | {reference:.2f} | {attenuating:.2f} | {difference:+.2f} | {allowed:.2f} "
+              f"| {'pass' if passed else 'FAIL'} |")
+    weight, _, _, difference, allowed, _ = worst_bit(rows)
+    print(f"\nworst: the {weight:g} dB bit, {abs(difference):.2f} pH of {allowed:.2f} pH")
+    return 0 if all(row[5] for row in rows) else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m telstep.inductors")
-    parser.add_argument("command", choices=("list", "extract", "drift", "check"))
+    parser.add_argument("command", choices=("list", "extract", "drift", "check", "leads"))
     parser.add_argument("spec", nargs="?", default="spec/ku_dsa.toml")
     parser.add_argument("--design", default="design/ku_dsa.sized.toml")
     parser.add_argument("--out", default=OWN)
@@ -370,6 +613,8 @@ def main(argv=None):
                 print(f"wrote {path}")
         elif args.command == "check":
             return _check(spec, args.gds)
+        elif args.command == "leads":
+            return _leads(spec, designfile.load(args.design), args.gds)
         else:
             print("| bit | corner | path difference (pH) | drift (deg) | share (deg) |")
             print("|---|---|---|---|---|")

@@ -115,8 +115,8 @@ def _toml(path):
         raise JunctionError(f"can't read {path}: {error}") from error
 
 
-def configuration(path):
-    """Corners and switch-bench rows of a signoff configuration and the files it includes."""
+def configuration(path, bench=BENCH):
+    """Corners and one bench's rows of a signoff configuration and the files it includes."""
     files = [_toml(path)]
     include = files[0].get("include", [])
     for name in [include] if isinstance(include, str) else include:
@@ -128,9 +128,9 @@ def configuration(path):
     if not corners:
         raise JunctionError(f"{path}: no corners")
     rows = [row for data in files for row in data.get("spec", [])
-            if isinstance(row, dict) and str(row.get("figure", "")).startswith(BENCH + ".")]
+            if isinstance(row, dict) and str(row.get("figure", "")).startswith(bench + ".")]
     if not rows:
-        raise JunctionError(f"{path}: no row on the {BENCH} bench")
+        raise JunctionError(f"{path}: no row on the {bench} bench")
 
     # a row that this run can't judge as signoff would (mismatch samples, sweeps) stops it
     for row in rows:

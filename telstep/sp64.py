@@ -55,7 +55,8 @@ def deck(design, design_path, bench):
             text.append(f"* code {code}")
             text += [f"alter v{gate.lower()} dc = {'$on' if levels[gate] else '$off'}"
                      for gate in gates if previous is None or levels[gate] != previous[gate]]
-            text += [sweep, f"wrdata {data_file(bench, level)} {' '.join(VECTORS)}"]
+            # each sp keeps every node of the extracted core in a new plot, about 45 MB, so it goes at once
+            text += [sweep, f"wrdata {data_file(bench, level)} {' '.join(VECTORS)}", "destroy all"]
             if previous is None:
                 text.append("set appendwrite")
             previous = levels
