@@ -43,12 +43,12 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - The optimiser may reorder the steered bits while a hand-written decoder keeps the default order. With the order 16-8-2-4, code 4 gives 8 dB.
      - medium
      - One decode table generated from the sized design, read by the netlister, the benches, XSPICE and Verilog.
-     - For all 24 orders, the selected paths add up to 0.5 dB x code (core step, ``dsa:*``).
+     - ``tests/test_decode.py`` traces the signal through ``dsa_core``'s port map and the switch states of ``design/ku_dsa.decode.tsv`` for all 24 orders and 64 codes, and the selected paths add up to 0.5 dB x code, with one series switch on in every dpdt (2026-12-20).
    * - 7
      - Wiring that belongs to no cell fails the 2 degree cascade row. 2 fF per path end at the top level moves S21 by 2.65 degrees at ss_hot.
      - high
      - The cells of ``dsa_core`` abut at their ports, and the chain has no RF shapes of its own.
-     - A layout test of ``dsa_core`` and the ``cascade`` bench (core step, ``dsa:*``, ``telstep:invariant:cascade``).
+     - ``tests/test_core_layout.py``: one Metal1 box of the core's own on RFIN fails ``python3 -m telstep.connectivity``, which finds no core shape on an RF net of the built core (2026-12-20). The ``cascade`` bench comes with the cascade step (``telstep:invariant:cascade``).
    * - 8
      - A 16 dB bit at 15.45 dB passes RMS amplitude error (0.39 dB) but makes the step from 31 to 32 negative and fails ``monotonic_attenuation``, with no margin left for Monte Carlo.
      - medium
@@ -63,7 +63,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - The RF benches drove off gates at -0.9 V only, yet a deeper rail is not always kinder. With bodies at VNEG, phase error rose from 5.05 to 5.25 degrees at tt at -1.14 V.
      - medium
      - The RF benches run both -0.9 V and the corner's deepest rail and report the worse.
-     - ``sp64`` at both gate levels at every corner (core step, ``dsa:*``).
+     - ``sp64`` runs every code at -0.9 V and at the corner's deepest rail and prints the worse figure, and ``tests/test_sp64.py`` picks the worse level in both orders. At tt the two levels gave 2.396 and 2.307 degrees of RMS phase error on the schematic core (2026-12-20). ``make core-junctions`` runs it on the extracted core at every corner (``doc/dsa_core.md``).
    * - 11
      - OpenVAF's ``absdelay`` crashes ngspice's AC analysis, so a Verilog-A model built on delays cannot be compared in ``sp``.
      - low
@@ -108,12 +108,12 @@ A chain study on the first extracted switch cells showed that no series width fr
      - A spiral has no process corner, but the T's rppd moves +11.7 % at ss_hot and -10.4 % at ff_cold and its cmim about 10 %. A T whose cmim was fitted at tt against 150 pH in the reference path alone drifts to 3.1 degrees of RMS phase error at ss_hot, and 260 pH to 5.1 degrees.
      - high
      - Fixed. Inductors sit at RFIN and RFOUT, which every state shares, and in pairs inside each T-network bit, one per path. The spec gives one value that both paths of a bit take. A spec that sets the paths apart is refused with the bit's name when the difference drifts the bit's phase at ss_hot or ff_cold past its share of the RMS phase row (0.2 of it, over four bits drifting alike, 0.444 degrees), with the drift computed from the kit's models of that bit's own R1 and cmim.
-     - ``tests/test_inductor_plan.py``: a difference 1 % past the share is refused by name and one 1 % inside passes, for the 2 and 16 dB bits in both senses, the bit past its share is named whichever bit comes first, and ``python3 -m telstep.netlist`` stops on such a spec. ``tests/test_inductor_model.py`` checks the drift formula by hand (150 pH, 1.117 x 1.10 gives 1.719 degrees). ``make inductor-check`` prints every bit's drift, 0 at 150 pH in both paths (2026-12-20). ``sp64`` at three corners comes with the core (``dsa:spec:rms_phase_error``).
+     - ``tests/test_inductor_plan.py``: a difference 1 % past the share is refused by name and one 1 % inside passes, for the 2 and 16 dB bits in both senses, the bit past its share is named whichever bit comes first, and ``python3 -m telstep.netlist`` stops on such a spec. ``tests/test_inductor_model.py`` checks the drift formula by hand (150 pH, 1.117 x 1.10 gives 1.719 degrees). ``make inductor-check`` prints every bit's drift, 0 at 150 pH in both paths (2026-12-20). On the extracted core with the isolbox junctions and the leads' inductance, ``sp64`` reads 2.83, 3.00 and 2.58 degrees at tt, ss_hot and ff_cold (``make core-junctions`` at c088a2b, ``doc/dsa_core.md``).
    * - R2
      - The plan's inductor area was wrong. 100 pH needs a 106 um x 107 um box with its keep-out and 200 pH a 137 um x 138 um box, so eight 200 pH spirals and the devices come to 166,000 um2. inductor3's centre tap must be drawn for the kit to see the device, so a model line with three terminals can't call it.
      - high
      - Fixed for the cells. The equations give each inductor's box from its value, and pick the geometry with the smallest box. The model library has ``inductor3 LA LC LB SUB`` with LC open, and the cells leave the PCell's centre tap unconnected. The kit's DRC passes spirals with overlapping keep-outs down to the pitch at which their outer turns keep 2.0 um apart, and a switch cell up to 0.5 um inside the keep-out's box, so the core can cluster its spirals. The mutual inductance of two spirals side by side is in the model and in Greenhouse's sum.
-     - LVS of each of the ten inductor cells passed in ``signoff run signoff/dsa.toml`` (2026-12-20), and of two inductor3 cells (w 2, d 25.84 and w 3, d 40) in ``doc/review_runs/inductor_cells.toml`` (``doc/review_runs/inductor_probes.md``). ``test_box_of_the_plan`` gives 106.02 um x 107.02 um for the 40 um spiral. ``make inductor-check`` holds the model's coupling of two 150 pH cells at the closest pitch to Greenhouse's within 10 % (-5.6 %, k = 0.061, CI run at aea32bc). The core's bounding box is held by the ``core_area`` row with the core (``dsa:spec:core_area``).
+     - LVS of each of the ten inductor cells passed in ``signoff run signoff/dsa.toml`` (2026-12-20), and of two inductor3 cells (w 2, d 25.84 and w 3, d 40) in ``doc/review_runs/inductor_cells.toml`` (``doc/review_runs/inductor_probes.md``). ``test_box_of_the_plan`` gives 106.02 um x 107.02 um for the 40 um spiral. ``make inductor-check`` holds the model's coupling of two 150 pH cells at the closest pitch to Greenhouse's within 10 % (-5.6 %, k = 0.061, CI run at aea32bc). The core's bounding box is 127,129 um2 with ten 145 pH spirals (``dsa_core.area_um2`` in ``signoff run signoff/dsa.toml``, 2026-12-20). Five 150 pH spirals in a row fail the kit's GFil.i, whose merged no-fill region may not reach 400 um, so the spec's inductors went down to 145 pH (``doc/dsa_core.md``).
    * - R3
      - The reservoir rule counted switch gate charge only. The worst code change puts 0.52 to 0.64 pC into VNEG at ss_hot, and the driver wells that swing to VNEG add 0.33 pC, so an 8 pF reservoir steps 121 mV to -0.88 V.
      - high

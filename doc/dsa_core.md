@@ -1,0 +1,71 @@
+# The attenuator core
+
+`dsa_core` holds the chain of the plan from RFIN to RFOUT: `pad_in`, `shunt_0p5db`, `ind_in`, `spdt_in`, the four steered bits in the sized design's order (16, 2, 8, 4 dB from RFIN) with a `dpdt` between neighbours, `spdt_out`, `ind_out`, `shunt_1db` and `pad_out`. Each steered bit has one inductor cell in its reference path and one in its attenuating path, in series with its T. The last bit's attenuating path takes its T first and its inductor second, so that `spdt_out` meets an inductor's pad on both throws, as `spdt_in` does.
+
+## Floor plan
+
+The switch cells and bit cells sit in one band. Above it is a row of five spirals (`ind_in` and the four reference paths), and below it a row of five (the four attenuating paths and `ind_out`), flipped so that every keep-out faces away from the band. Neighbours in a row sit at 67.72 um, where their outer turns are 2 um apart (TM2.b) and their keep-outs overlap. No switch or bit cell enters a keep-out, and the band stays 0.3 um clear of them (PWB.f).
+
+- Each inductor's two leads leave its pins on TopMetal2, jog sideways at 2.5 um and 7.5 um below the keep-out (the lead on the side of the jog turns first, so they never cross), and drop into a via stack to Metal1 beside the port that they join. A Metal1 tongue of about 1.6 um reaches from the pad to the neighbour's port, so that the stack keeps 1 um from a switch cell and 1.2 um from a T, whose TopMetal1 comes within 0.58 um of its edge.
+- At `spdt_in` and `spdt_out` the throws are only 5.4 um apart, so the attenuating path's pad sits at P1 and the reference path's pad 7.85 um above it, its tongue at P0.
+- `ind_in` lands on the top of the 0.5 dB bit's A line, where `pad_in` also abuts it, and `ind_out` likewise on the 1 dB bit.
+- Each inductor cell's substrate tap sits in the band edge under its keep-out, in the widest stretch that no cell or riser needs. A tap inside a keep-out fails PWB.f and LU.a (probe of 2026-12-20).
+- The core draws gate lines, VDD and VSS only. They run on Metal3 tracks under the keep-outs' margins, 0.8 um apart, with a Metal2 riser from each pin (Metal4 for the composites' VDD straps, Metal5 for the dpdt's two middle gates). Lines with pins on both edges (T16A, T16R, T4A, T4R and VSS) meet on Metal4 left of `pad_in`. Every line leaves the core at its left edge.
+- The dpdt's middle rows share their rails under its VDD bus, so their gates (GAD and GBC) rise on Metal5 to the cell's top and bottom edges inside the dpdt.
+
+| port | metal | place |
+|---|---|---|
+| RFIN | Metal1 | `pad_in` A, left end of the band |
+| RFOUT | Metal1 | `pad_out` Z, right end of the band |
+| VDD, VSS | Metal3 | left edge, lower channel |
+| S0P5, S1, TnR, TnA, DxAC to DxBD | Metal3 | left edge, the channel that holds the line's pins (lower where both do) |
+
+The lines and their level at each code are in `design/ku_dsa.decode.tsv`, which `python3 -m telstep.decode` writes from the sized design.
+
+The core measures 396.62 um x 320.53 um, 127,129 um2 against the 150,000 um2 row. Its area is set by the spirals. The spec first asked for 150 pH everywhere. Five such spirals in a row span 405.6 um, and the kit's DRC fails a merged no-fill region whose bounding box reaches 400 um (GFil.i). The spec now asks for 145 pH (d = 59.72 um), whose row spans 396.6 um.
+
+## Checks
+
+signoff's DRC passes the whole core. signoff extracts the core with the kit's KLayout deck, since it holds inductors, and then refuses the isolboxes that this deck reports, so its LVS item stays open under a `tool:` row. The own check `python3 -m telstep.connectivity` stands in. It extracts the core's metal from Metal1 to TopMetal2 with the spirals removed, and compares the leaf ports that each drawn net joins with the schematic (`cells/dsa_core.spice`). It also fails any shape of the core's own that touches an RF net. Every leaf passes signoff's DRC, LVS and extraction alone. `tests/test_core_layout.py` builds the core from a copy of the repository with each of two planted faults (two gate lines swapped at `spdt_out`, and the 16 dB T moved 0.5 um off `dpdt_a`) and checks that the own check names them.
+
+The netlist that signoff simulates is `build/stitched/dsa_core.spice`, the leaves' extractions joined as the schematic joins them (`make stitched`). signoff accepts it as the core's extraction. It lacks three things that the layout has:
+
+- the isolbox junctions of every switch, which signoff's extraction can't hold against a schematic without isolboxes,
+- the leads' inductance, because signoff takes no inductor element in an own extraction,
+- the mutual inductance of neighbouring spirals (8.7 pH at this pitch by the model).
+
+The own run (`make core-junctions`) adds the first two. It runs the same `sp64` deck at every corner on `build/stitched/dsa_core_junctions.spice` and holds its figures to the same rows. The third stays open on the pending list.
+
+The leads' inductance comes from Greenhouse's sum of each cell's drawn path from pad A to pad Z, less the spiral alone (`python3 -m telstep.inductors leads`). The two paths of every bit differ by 4.5 pH at most, against about 58 pH that its share of the phase budget allows.
+
+| cell | spiral (pH) | lead A (pH) | lead Z (pH) |
+|---|---|---|---|
+| ind_in | 145.19 | 13.73 | 13.83 |
+| ind_t16_ref / ind_t16_att | 145.19 | 32.54 / 21.33 | 10.23 / 16.92 |
+| ind_t2_ref / ind_t2_att | 145.19 | 22.37 / 14.56 | 9.91 / 17.84 |
+| ind_t8_ref / ind_t8_att | 145.19 | 18.34 / 14.97 | 11.65 / 18.32 |
+| ind_t4_ref / ind_t4_att | 145.19 | 19.54 / 14.75 | 22.82 / 25.42 |
+| ind_out | 145.19 | 12.87 | 15.92 |
+
+## First figures
+
+These are the first recorded attempt at the binding rows with inductors. The sizes are the spec's (series 64 um, shunt 16 um, every bit at its weight with no trim, 145 pH at all ten places), and no optimiser has run. The figures come from `python3 -m telstep.stitch --run` (`make core-junctions`) at commit c088a2b, 2026-12-20. The first number of each pair is the netlist with isolbox junctions and lead inductance, and the second is signoff's stitched netlist.
+
+| figure | row | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| RMS amplitude error (dB) | 0.5 max | 0.932 / 1.029 | 1.072 / 1.284 | 0.914 / 0.974 |
+| RMS phase error (deg) | 5 max | 2.833 / 2.332 | 3.004 / 3.087 | 2.576 / 2.145 |
+| reference insertion loss (dB) | 10 max | 11.42 / 10.95 | 13.91 / 13.36 | 10.26 / 9.90 |
+| input return loss (dB) | 8 min | 13.95 / 12.41 | 13.03 / 11.51 | 14.35 / 12.98 |
+| output return loss (dB) | 8 min | 14.19 / 13.00 | 12.72 / 11.62 | 14.65 / 13.82 |
+| non-monotonic steps | 0 max | 16 / 17 | 0 / 0 | 20 / 34 |
+| smallest step (dB) | | -0.156 / -0.168 | 0.023 / 0.005 | -0.303 / -0.302 |
+| SOA warnings | 0 max | 0 / 0 | 0 / 0 | 0 / 0 |
+
+Return loss, phase error and device voltages pass at every corner. Reference loss misses at every corner on the netlist with junctions, by 3.9 dB at ss_hot, and the amplitude error and the monotonic steps miss because every bit is still sized for 50 ohm ports. The schematic core (no extraction) reads 7.88 dB of reference loss at ss_hot, so extraction, the junctions and the leads cost about 6 dB there. The optimiser's equation and scipy stages take these rows next, with the per-bit trim, the inductance of each place, the switch widths and the end pads as variables.
+
+signoff's own run of the same rows (`signoff run signoff/dsa.toml`, 2026-12-20) gave the stitched figures above, and its 40 fixed-seed rppd mismatch samples of `sp64_short` at tt read 0.944 to 1.137 dB of RMS amplitude error and 2 to 8 non-monotonic steps each, while every sample met the RMS phase row.
+
+The 8 dB bit's doubled R2 is the first planted fault (`doc/review_runs/fault_8db_r2.md`). By hand it adds 1.50 dB of RMS amplitude error. signoff counts it as caught only once the clean core passes that row.
+
+One `sp64` run (64 codes at both off levels, 17 points) takes about 60 s of one core on the stitched core, against 7 s on the schematic core. Each `sp` recomputes the operating point, which is most of that time. The deck destroys each analysis after writing it, since every plot of the extracted core holds about 45 MB.
