@@ -83,16 +83,19 @@ welltie: layouts
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
+# each step of the test target, with its wall time
+timed = start=$$(date +%s); $(2); status=$$?; echo "wall time of $(1): $$(($$(date +%s) - start)) s"; exit $$status
+
 # pytest comes first, so that it compares the committed netlists before they are rewritten
 test: install
-	$(PYTHON) -m pytest -q -rP
-	$(MAKE) inductor-check
-	$(MAKE) welltie
-	$(MAKE) junctions
-	$(MAKE) connectivity
-	$(MAKE) core-junctions
-	$(MAKE) nport
-	$(MAKE) signoff
+	@$(call timed,pytest,$(PYTHON) -m pytest -q -rP)
+	@$(call timed,inductor-check,$(MAKE) inductor-check)
+	@$(call timed,welltie,$(MAKE) welltie)
+	@$(call timed,junctions,$(MAKE) junctions)
+	@$(call timed,connectivity,$(MAKE) connectivity)
+	@$(call timed,core-junctions,$(MAKE) core-junctions)
+	@$(call timed,nport,$(MAKE) nport)
+	@$(call timed,signoff,$(MAKE) signoff)
 
 clean:
 	rm -rf build runs

@@ -164,10 +164,14 @@ def level_figures(freq, s11, s21, s22):
 
 
 def sp64_figures(folder, bench="sp64"):
-    """Chain figures of the sp64 or sp64_short bench, each the worse of the two off-gate levels."""
+    """Chain figures of the sp64 or sp64_short bench, each the worse of the two off-gate levels, then each
+    level's own under the level's name (rms_amp_db_mid, rms_amp_db_deep)."""
     freq, raw = read_sp64_run(folder, bench)
     per_level = [level_figures(freq, *(raw[level][vector] for vector in sp64.VECTORS)) for level in sp64.LEVELS]
-    return {name: pick(level[name] for level in per_level) for name, pick in WORSE.items()}
+    found = {name: pick(level[name] for level in per_level) for name, pick in WORSE.items()}
+    for level, figures in zip(sp64.LEVELS, per_level):
+        found.update({f"{name}_{level}": figures[name] for name in WORSE})
+    return found
 
 
 BENCHES = {"switch": switch_figures, "inductor": inductor_figures,

@@ -114,6 +114,8 @@ def test_worse_level_either_order(tmp_path, figure, level):
     spoilt = {level: _spoilt("sp64", figure, True), _other(level): _spoilt("sp64", figure, False)}
     figures = _figures(tmp_path, "sp64", spoilt["mid"], spoilt["deep"])
     assert figures[figure] == pytest.approx(WORSE_VALUES[figure], rel=1e-9)
+    assert figures[f"{figure}_{level}"] == pytest.approx(WORSE_VALUES[figure], rel=1e-9)
+    assert figures[f"{figure}_{_other(level)}"] != pytest.approx(WORSE_VALUES[figure], rel=1e-6)
 
 
 # SPECIFICATION LIMITS
@@ -175,9 +177,11 @@ def test_zero_s21_is_printed_and_fails(tmp_path, capsys, code):
     _save(tmp_path, "sp64", {"mid": _chain("sp64"), "deep": deep})
     assert measure.main(["sp64", "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert sorted(printed) == sorted([*measure.WORSE, "soa_violations"])
+    per_level = [f"{name}_{level}" for level in ("mid", "deep") for name in measure.WORSE]
+    assert sorted(printed) == sorted([*measure.WORSE, *per_level, "soa_violations"])
     figures = {name: float(value) for name, value in printed.items()}
-    assert figures["rms_phase_deg"] == 180
+    assert figures["rms_phase_deg"] == 180 == figures["rms_phase_deg_deep"]
+    assert figures["rms_phase_deg_mid"] == pytest.approx(0, abs=1e-9)
     assert figures["rms_amp_db"] > ROWS["rms_amp_db"]["max"]
     assert figures["nonmonotonic_steps"] >= 1
     assert figures["il_ref_db"] == (pytest.approx(300) if code == 0 else pytest.approx(0, abs=1e-5))
