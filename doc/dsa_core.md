@@ -49,7 +49,7 @@ The leads' inductance comes from Greenhouse's sum of each cell's drawn path from
 
 ## First figures
 
-These are the first recorded attempt at the binding rows with inductors. The sizes are the spec's (series 64 um, shunt 16 um, every bit at its weight with no trim, 145 pH at all ten places), and no optimiser has run. The figures come from `python3 -m telstep.stitch --run` (`make core-junctions`) at commit c088a2b, 2026-12-20. The first number of each pair is the netlist with isolbox junctions and lead inductance, and the second is signoff's stitched netlist.
+These are the first recorded attempt at the binding rows with inductors. The sizes are the spec's (series 64 um, shunt 16 um, every bit at its weight with no trim, 145 pH at all ten places), and no optimiser has run. The figures come from `python3 -m telstep.stitch --run` (`make core-junctions`) at commit c088a2b, 2026-12-20, and again at 0e11f50, which also prints each level and gave the same worse-level figures. The first number of each pair is the netlist with isolbox junctions and lead inductance, and the second is signoff's stitched netlist.
 
 | figure | row | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -61,6 +61,20 @@ These are the first recorded attempt at the binding rows with inductors. The siz
 | non-monotonic steps | 0 max | 16 / 17 | 0 / 0 | 20 / 34 |
 | smallest step (dB) | | -0.156 / -0.168 | 0.023 / 0.005 | -0.303 / -0.302 |
 | SOA warnings | 0 max | 0 / 0 | 0 / 0 | 0 / 0 |
+
+Each figure above is the worse of the two off levels. The levels apart, on the netlist with junctions and lead inductance (same run):
+
+| figure | tt, -0.9 V / -vdd | ss_hot, -0.9 V / -vdd | ff_cold, -0.9 V / -vdd |
+|---|---|---|---|
+| RMS amplitude error (dB) | 0.932 / 0.906 | 1.072 / 1.053 | 0.914 / 0.883 |
+| RMS phase error (deg) | 2.833 / 2.803 | 3.004 / 2.986 | 2.576 / 2.531 |
+| reference insertion loss (dB) | 11.42 / 11.37 | 13.91 / 13.87 | 10.26 / 10.19 |
+| input return loss (dB) | 13.96 / 13.95 | 13.04 / 13.03 | 14.36 / 14.35 |
+| output return loss (dB) | 14.19 / 14.19 | 12.73 / 12.72 | 14.65 / 14.70 |
+| non-monotonic steps | 15 / 16 | 0 / 0 | 20 / 20 |
+| smallest step (dB) | -0.152 / -0.156 | 0.026 / 0.023 | -0.298 / -0.303 |
+
+The gates at -0.9 V cost a little more loss and error than at the corner's deepest rail, and the deeper rail gives the smaller steps.
 
 Return loss, phase error and device voltages pass at every corner. Reference loss misses at every corner on the netlist with junctions, by 3.9 dB at ss_hot, and the amplitude error and the monotonic steps miss because every bit is still sized for 50 ohm ports. The schematic core (no extraction) reads 7.88 dB of reference loss at ss_hot, so extraction, the junctions and the leads cost about 6 dB there. The optimiser's equation and scipy stages take these rows next, with the per-bit trim, the inductance of each place, the switch widths and the end pads as variables.
 
