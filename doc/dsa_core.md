@@ -34,6 +34,8 @@ The netlist that signoff simulates is `build/stitched/dsa_core.spice`, the leave
 - the leads' inductance, because signoff takes no inductor element in an own extraction,
 - the mutual inductance of neighbouring spirals (8.7 pH at this pitch by the model).
 
+Magic's extraction of the whole flattened core, which signoff runs to compare, holds 1062 fF of capacitance against 868 fF in the stitched netlist (`build/signoff/dsa/cells/dsa_core/flat.spice`, 2026-12-20). The difference holds the core's gate tracks, the spirals' own capacitance, which the model carries in its own way, and the coupling between cells, such as a lead's TopMetal2 over a dpdt or over `shunt_1db`. We have not yet split it by net, so the part that loads the RF nets is not known.
+
 The own run (`make core-junctions`) adds the first two. It runs the same `sp64` deck at every corner on `build/stitched/dsa_core_junctions.spice` and holds its figures to the same rows. The third stays open on the pending list.
 
 The leads' inductance comes from Greenhouse's sum of each cell's drawn path from pad A to pad Z, less the spiral alone (`python3 -m telstep.inductors leads`). The two paths of every bit differ by 4.5 pH at most, against about 58 pH that its share of the phase budget allows.
