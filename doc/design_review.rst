@@ -48,7 +48,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - Wiring that belongs to no cell fails the 2 degree cascade row. 2 fF per path end at the top level moves S21 by 2.65 degrees at ss_hot.
      - high
      - The cells of ``dsa_core`` abut at their ports, and the chain has no RF shapes of its own.
-     - ``tests/test_core_layout.py``: one Metal1 box of the core's own on RFIN fails ``python3 -m telstep.connectivity``, which finds no core shape on an RF net of the built core (2026-12-20). The ``cascade`` bench comes with the cascade step (``telstep:invariant:cascade``).
+     - ``tests/test_core_layout.py``: one Metal1 box of the core's own on RFIN fails ``python3 -m telstep.connectivity``, which finds no core shape on an RF net of the built core (2026-12-20). The ``cascade`` bench cascades the core's cells with scikit-rf along its port map for all 64 codes at both off levels and agrees with the whole core's ``sp64`` run within 3.6e-6 dB and 4.3e-6 degrees at every corner (``signoff run signoff/dsa.toml``, 2026-12-20). Both sides are built from the same leaf extractions, so the agreement checks the port map, the decode table and the per-cell runs. Coupling between cells is in neither and stays open (``telstep:netlist:chain:coupling``).
    * - 8
      - A 16 dB bit at 15.45 dB passes RMS amplitude error (0.39 dB) but makes the step from 31 to 32 negative and fails ``monotonic_attenuation``, with no margin left for Monte Carlo.
      - medium

@@ -1,9 +1,12 @@
 from dataclasses import replace
 
+import os
+
 import numpy as np
 from skrf.circuit import Circuit
 
-from telstep import bitcells, design as designfile, nport
+from telstep import bitcells, core, design as designfile, measure, ngspice, nport
+from telstep.devices import RF_PORTS
 
 
 RL_FREQUENCY_HZ = 16e9
@@ -109,6 +112,145 @@ def chain(networks, design, attenuating, inductors=False):
     return Circuit(nodes).network
 
 
+# THE CORE ALONG ITS PORT MAP
+
+def instance_state(instance, levels):
+    """The state of one leaf from the levels of the gate lines on its ports."""
+    gates = [port for port, net in instance.pins.items() if net in levels]
+    states = nport.states_of(instance.cell)
+    if not gates:
+        return next(iter(states))
+    on = {port for port in gates if levels[instance.pins[port]]}
+    found = [state for state, ports in states.items() if set(ports) == on]
+    if len(found) != 1:
+        raise CascadeError(f"{instance.name}: lines on at {', '.join(sorted(on)) or 'none'} give no state of "
+                           f"{instance.cell}")
+    return found[0]
+
+
+def connect(instances, networks, rf_ports=("RFIN", "RFOUT")):
+    """Two-port from the first RF port to the second, scikit-rf joining every net that the instances share.
+
+    `networks` maps an instance name to its network, whose ports follow the RF ports of its cell."""
+    frequency = next(iter(networks.values())).frequency
+    nets = {}
+    for instance in instances:
+        network = _copy(networks[instance.name], instance.name)
+        for index, port in enumerate(RF_PORTS[instance.cell]):
+            nets.setdefault(instance.pins[port], []).append((network, index))
+    missing = [port for port in rf_ports if port not in nets]
+    if missing:
+        raise CascadeError(f"no instance sits on {', '.join(missing)}")
+    for port in rf_ports:
+        nets[port].insert(0, (Circuit.Port(frequency, port, z0=50), 0))
+    open_nets = [net for net, members in nets.items() if len(members) < 2]
+    if open_nets:
+        raise CascadeError(f"nets with one port only: {', '.join(sorted(open_nets))}")
+    ordered = [nets[port] for port in rf_ports] + [members for net, members in nets.items() if net not in rf_ports]
+    return Circuit(ordered).network
+
+
+def core_network(networks, design, levels, suffix=""):
+    """dsa_core in one state: every leaf in the state that the gate levels give, from per-cell networks
+    keyed (cell, state + suffix), the suffix naming the off-gate level."""
+    instances = core.instances(design)
+    picked = {}
+    for instance in instances:
+        state = instance_state(instance, levels)
+        key = (instance.cell, state if nport.states_of(instance.cell) is nport.PASSIVE else state + suffix)
+        picked[instance.name] = _pick(networks, *key)
+    return connect(instances, picked)
+
+
+def errors(cascaded, simulated):
+    """Largest magnitude error in dB and phase error in degrees of S21, over every array element."""
+    cascaded, simulated = np.asarray(cascaded), np.asarray(simulated)
+    if cascaded.shape != simulated.shape:
+        raise CascadeError(f"cascade {cascaded.shape} and chain {simulated.shape} differ in shape")
+    if not (np.all(np.isfinite(cascaded)) and np.all(np.isfinite(simulated))):
+        raise CascadeError("an S21 is not finite")
+    if np.any(cascaded == 0) or np.any(simulated == 0):
+        raise CascadeError("an S21 is zero, so its magnitude error has no value in dB")
+    magnitude = np.abs(20 * np.log10(np.abs(cascaded)) - 20 * np.log10(np.abs(simulated)))
+    phase = np.abs(np.degrees(np.angle(cascaded / simulated)))
+    return float(np.max(magnitude)), float(np.max(phase))
+
+
+# THE CASCADE BENCH: EVERY LEAF IN EVERY STATE, THEN THE WHOLE CORE
+
+LEVELS = {"": "mid", "_deep": "deep"}      # state suffix -> off level of the sp64 deck
+DECODE = "design/ku_dsa.decode.tsv"
+CHAIN_DECK = "benches/sp64.sp"
+
+
+def cell_touchstones(netlist_text, header_text, corner, design, folder, workers=2):
+    """Touchstone files of every leaf of the core in every state, at -0.9 V and at -vdd, from one ngspice
+    process per cell on the given models and netlist."""
+    levels = {"": nport.OFF_V, "_deep": -float(corner["vdd"])}
+    cells = core.leaf_cells(design)
+    jobs = [nport.job(cell, netlist_text, corner, levels=levels, header=header_text) for cell in cells]
+    written = []
+    for cell, result in zip(cells, ngspice.run_jobs(jobs, os.path.join(folder, "runs"), workers)):
+        for state, network in nport.networks(result, cell).items():
+            path = nport.touchstone_path(os.path.join(folder, "touchstone"), corner["name"], cell, state)
+            nport.write(network, path)
+            written.append(path)
+    return written
+
+
+def load_core(folder, corner_name, design):
+    """Every leaf network of the core that the bench wrote, keyed (cell, state + level suffix)."""
+    found = {}
+    for cell in core.leaf_cells(design):
+        states = nport.states_of(cell)
+        names = list(states) if states is nport.PASSIVE else [state + suffix for suffix in LEVELS for state in states]
+        for state in names:
+            path = nport.touchstone_path(os.path.join(folder, "touchstone"), corner_name, cell, state)
+            found[(cell, state)] = nport.read(path, len(RF_PORTS[cell]))
+    return found
+
+
+def chain_run(netlist_text, header_text, folder, deck=CHAIN_DECK):
+    """The sp64 deck on the whole core: the band and S11, S21, S22 of every code at both levels."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "cells.spice"), "w") as stream:
+        stream.write(netlist_text)
+    ngspice.run(folder, header_text.rstrip() + "\n.include cells.spice\n" + ngspice.bench_body(deck))
+    return measure.read_sp64_run(folder, "sp64")
+
+
+def compare(networks, design, table, freq, raw):
+    """Worst S21 errors of the cascade against the whole core, over codes, frequencies and both levels."""
+    if tuple(table.order) != tuple(design.order):
+        raise CascadeError(f"{table.path} decodes the order {table.order}, the design has {design.order}")
+    worst = (0.0, 0.0)
+    for suffix, level in LEVELS.items():
+        cascaded = []
+        for code, levels in enumerate(table.levels):
+            network = core_network(networks, design, levels, suffix)
+            if not np.allclose(network.f, freq, rtol=1e-8, atol=0):
+                raise CascadeError("the cells' Touchstone files and the chain run are on different frequency grids")
+            cascaded.append(network.s[:, 1, 0])
+        found = errors(np.array(cascaded), raw[level]["s_2_1"])
+        worst = (max(worst[0], found[0]), max(worst[1], found[1]))
+    return worst
+
+
+def bench(netlist_path, header_path, corner, folder, design_path="design/ku_dsa.sized.toml", decode_path=DECODE):
+    from telstep import decode
+
+    design = designfile.load(design_path)
+    table = decode.read(decode_path)
+    with open(netlist_path) as stream:
+        netlist_text = stream.read()
+    with open(header_path) as stream:
+        header_text = stream.read()
+    cell_touchstones(netlist_text, header_text, corner, design, folder)
+    networks = load_core(folder, corner["name"], design)
+    freq, raw = chain_run(netlist_text, header_text, os.path.join(folder, "chain"))
+    return compare(networks, design, table, freq, raw)
+
+
 def load(folder, corner, design, inductors=False):
     """Every per-cell network of one corner that the chain uses, from the Touchstone files."""
     cells = ["spdt", "dpdt", "shunt_0p5db", "shunt_1db"] + bitcells.names(design)
@@ -156,7 +298,17 @@ def main(argv=None):
     parser.add_argument("--design", default="design/ku_dsa.sized.toml")
     parser.add_argument("--touchstone", default="build/nport")
     parser.add_argument("--inductors", action="store_true", help="add the chain with its inductor cells")
+    parser.add_argument("--bench", action="store_true",
+                        help="the cascade bench: the core's cells cascaded against the whole core, on signoff's "
+                             "models and netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) or the ones given")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
+    if args.bench:
+        return _bench_main(args)
     try:
         design = designfile.load(args.design)
         # the same cells without the end pads, to show what the pads buy
@@ -183,6 +335,29 @@ def main(argv=None):
     except (designfile.DesignError, nport.NportError, CascadeError) as error:
         print(f"cascade: {error}", file=sys.stderr)
         return 1
+    return 0
+
+
+def _bench_main(args):
+    import sys
+
+    from telstep import decode
+    from telstep.metrics import MeasureError
+
+    given = {"netlist": args.netlist, "header": args.header, "corner": args.corner, "vdd": args.vdd, "dir": args.dir}
+    missing = [name for name, value in given.items() if not value]
+    if missing:
+        print(f"cascade: no {', '.join(missing)} (options or $SIGNOFF_ variables)", file=sys.stderr)
+        return 2
+    try:
+        corner = {"name": args.corner, "vdd": float(args.vdd)}
+        worst_db, worst_deg = bench(args.netlist, args.header, corner, args.dir, args.design)
+    except (CascadeError, nport.NportError, ngspice.RunError, MeasureError, designfile.DesignError,
+            decode.DecodeError, OSError, ValueError) as error:
+        print(f"cascade: {error}", file=sys.stderr)
+        return 1
+    print(f"max_err_db = {worst_db:.6g}")
+    print(f"max_err_deg = {worst_deg:.6g}")
     return 0
 
 

@@ -171,7 +171,18 @@ def sp64_figures(folder, bench="sp64"):
     found = {name: pick(level[name] for level in per_level) for name, pick in WORSE.items()}
     for level, figures in zip(sp64.LEVELS, per_level):
         found.update({f"{name}_{level}": figures[name] for name in WORSE})
+    found["bit0p5_db"] = half_db_step(freq, raw[sp64.LEVELS[0]]["s_2_1"])
     return found
+
+
+def half_db_step(freq, s21):
+    """Code 1 less code 0 at 14 GHz: the 0.5 dB bit's own step, whose spread tells Monte Carlo samples apart."""
+    column = np.flatnonzero(np.isclose(freq, CENTRE_HZ, rtol=GRID_RTOL, atol=0))
+    if len(column) != 1:
+        raise MeasureError("14 GHz is not a point of the sweep")
+    at = np.where(s21[:2, column[0]] == 0, NO_SIGNAL, s21[:2, column[0]])
+    step = loss_db(at[1]) - loss_db(at[0])
+    return float(step)
 
 
 BENCHES = {"switch": switch_figures, "inductor": inductor_figures,

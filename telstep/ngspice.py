@@ -94,6 +94,7 @@ class Job:
     analysis: str           # for example "sp lin 17 12g 16g"
     vectors: tuple          # written for every state, for example ("s_1_1", "s_2_1")
     points: int             # rows that the analysis gives
+    header: str = ""        # models and conditions in place of the corner's own, such as signoff's
 
 
 @dataclass
@@ -125,7 +126,7 @@ def _check(job):
 def deck(job):
     """One deck: the corner's models once, then every state by alter, with no reset between."""
     _check(job)
-    lines = [f"* {job.name} at {job.corner['name']}: {len(job.states)} states", header(job.corner).rstrip(),
+    lines = [f"* {job.name} at {job.corner['name']}: {len(job.states)} states", (job.header or header(job.corner)).rstrip(),
              job.circuit.rstrip(), ".control", "set num_threads=1", "optran 1 10 10 0 0 0"]
     for state in job.states:
         for source, volts in state.sources.items():

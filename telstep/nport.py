@@ -67,20 +67,29 @@ def circuit(cell, netlist_text, rf=None):
     return "\n".join(lines) + "\n", gates
 
 
-def job(cell, netlist_text, corner, name=None, rf=None):
+def job(cell, netlist_text, corner, name=None, rf=None, levels=None, header=""):
+    """Every state of a cell in one process. `levels` maps a suffix of the state names to an off-gate
+    voltage; by default every state runs once with its off gates at -0.9 V, unsuffixed."""
     rf = rf or RF_PORTS.get(cell, ())
     text, gates = circuit(cell, netlist_text, rf)
+    levels = levels or {"": OFF_V}
     states = []
-    for state, on in states_of(cell).items():
-        unknown = set(on) - set(gates)
-        if unknown:
-            raise NportError(f"{cell}: state {state} drives {', '.join(sorted(unknown))}, not gate lines of the cell")
-        states.append(ngspice.State(state, {f"vg_{gate.lower()}": corner["vdd"] if gate in on else OFF_V
-                                            for gate in gates}))
+    for suffix, off in levels.items():
+        for state, on in states_of(cell).items():
+            unknown = set(on) - set(gates)
+            if unknown:
+                raise NportError(f"{cell}: state {state} drives {', '.join(sorted(unknown))}, "
+                                 f"not gate lines of the cell")
+            states.append(ngspice.State(state + suffix, {f"vg_{gate.lower()}": corner["vdd"] if gate in on else off
+                                                         for gate in gates}))
+            if not gates:
+                break
+        if not gates:
+            break
     count = max(2, len(rf))
     vectors = tuple(f"s_{i}_{j}" for i in range(1, count + 1) for j in range(1, count + 1))
     return ngspice.Job(name=name or cell, corner=corner, circuit=text, states=tuple(states), analysis=BAND,
-                       vectors=vectors, points=POINTS)
+                       vectors=vectors, points=POINTS, header=header)
 
 
 def networks(result, cell, count=None):

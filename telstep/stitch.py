@@ -5,6 +5,8 @@ import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
+import numpy as np
+
 from telstep import core, design as designfile, isolbox, junctions, measure, ngspice, nport
 from telstep.devices import INDUCTOR_CELLS
 from telstep.metrics import MeasureError
@@ -68,17 +70,54 @@ def stitch(design, extracted="build/extracted", own="build/inductors", cells="ce
 
 # OWN RUN OF THE SP64 DECK
 
+def _header(corner):
+    return ngspice.header(corner) + f".include {os.path.abspath(MODELS)}\n"
+
+
 def _run(arguments):
     netlist_path, corner, folder, deck = arguments
+    bench = os.path.splitext(os.path.basename(deck))[0]
     os.makedirs(folder, exist_ok=True)
     with open(netlist_path) as stream:
         netlist = stream.read()
     with open(os.path.join(folder, "cells.spice"), "w") as stream:
         stream.write(netlist)
-    text = (ngspice.header(corner) + f".include {os.path.abspath(MODELS)}\n.include cells.spice\n"
-            + ngspice.bench_body(deck))
-    log = ngspice.run(folder, text)
-    return measure.figures(BENCH, folder, log)
+    log = ngspice.run(folder, _header(corner) + ".include cells.spice\n" + ngspice.bench_body(deck))
+    return measure.figures(bench, folder, log)
+
+
+def _cascade(arguments):
+    """The cascade bench on the netlist with junctions and leads, against its own sp64 run."""
+    netlist_path, corner, folder, chain_folder, design_path = arguments
+    from telstep import cascade, decode
+
+    design = designfile.load(design_path)
+    with open(netlist_path) as stream:
+        netlist = stream.read()
+    cascade.cell_touchstones(netlist, _header(corner), corner, design, folder, workers=1)
+    networks = cascade.load_core(folder, corner["name"], design)
+    freq, raw = measure.read_sp64_run(chain_folder, BENCH)
+    worst_db, worst_deg = cascade.compare(networks, design, decode.read(cascade.DECODE), freq, raw)
+    return {"max_err_db": worst_db, "max_err_deg": worst_deg}
+
+
+AGREE_DB = 1e-3
+AGREE_DEG = 1e-2
+
+
+def short_agrees(long_folder, short_folder):
+    """Largest difference at 14 GHz, over codes and both levels, between sp64 and sp64_short on one
+    netlist and corner without mismatch; the same circuit must give the same S21."""
+    freq, long = measure.read_sp64_run(long_folder, "sp64")
+    short_freq, short = measure.read_sp64_run(short_folder, "sp64_short")
+    columns = [int(np.flatnonzero(np.isclose(grid, measure.CENTRE_HZ, rtol=1e-9, atol=0))[0])
+               for grid in (freq, short_freq)]
+    worst_db = worst_deg = 0.0
+    for level in long:
+        a, b = long[level]["s_2_1"][:, columns[0]], short[level]["s_2_1"][:, columns[1]]
+        worst_db = max(worst_db, float(np.max(np.abs(20 * np.log10(np.abs(a / b))))))
+        worst_deg = max(worst_deg, float(np.max(np.abs(np.degrees(np.angle(a / b))))))
+    return worst_db, worst_deg
 
 
 def pending_rows(path=PENDING, config="dsa"):
@@ -132,17 +171,25 @@ def main(argv=None):
             return 0
 
         corners, rows = junctions.configuration(args.config, BENCH)
+        rows += junctions.configuration(args.config, "cascade")[1]
         jobs = [(path, corner, os.path.join(args.runs, name, label), f"benches/{BENCH}.sp")
                 for name, corner in corners.items()
                 for label, path in (("plain", plain), ("junctions", joined))]
-        with ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
-            found = list(pool.map(_run, jobs))
+        short = (plain, corners["tt"], os.path.join(args.runs, "tt", "short"), "benches/sp64_short.sp")
+        with ProcessPoolExecutor(max_workers=min(len(jobs) + 1, os.cpu_count() or 1)) as pool:
+            found = list(pool.map(_run, jobs + [short]))
+            cascades = list(pool.map(_cascade, [(joined, corner, os.path.join(args.runs, name, "cascade"),
+                                                 os.path.join(args.runs, name, "junctions"), args.design)
+                                                for name, corner in corners.items()]))
         results = {label: {} for label in ("plain", "junctions")}
         for (path, corner, folder, deck), figures in zip(jobs, found):
             results[os.path.basename(folder)][corner["name"]] = figures
+        for name, figures in zip(corners, cascades):
+            results["junctions"][name].update(figures)
+        agree_db, agree_deg = short_agrees(os.path.join(args.runs, "tt", "plain"), short[2])
         lines, failed = judge(rows, results["junctions"], pending_rows())
     except (StitchError, designfile.DesignError, junctions.JunctionError, ngspice.RunError, MeasureError,
-            OSError) as error:
+            nport.NportError, OSError, ValueError) as error:
         print(f"stitch: {error}", file=sys.stderr)
         return 1
 
@@ -150,7 +197,13 @@ def main(argv=None):
     print("|---|---|---|---|")
     for name in corners:
         for figure, value in results["junctions"][name].items():
-            print(f"| {name} | {figure} | {results['plain'][name][figure]:.4g} | {value:.4g} |")
+            plain_value = results["plain"][name].get(figure)
+            shown = "-" if plain_value is None else f"{plain_value:.4g}"
+            print(f"| {name} | {figure} | {shown} | {value:.4g} |")
+    print(f"\nsp64_short against sp64 at 14 GHz, tt, no mismatch, stitched netlist: {agree_db:.3g} dB and "
+          f"{agree_deg:.3g} deg at most (limits {AGREE_DB:g} dB and {AGREE_DEG:g} deg)")
+    if agree_db > AGREE_DB or agree_deg > AGREE_DEG:
+        failed.append("sp64_short against sp64 at 14 GHz")
     print(f"\nrows of {args.config} on the netlist with junctions and lead inductance:")
     print("\n".join(lines))
     if failed:

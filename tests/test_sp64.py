@@ -178,7 +178,7 @@ def test_zero_s21_is_printed_and_fails(tmp_path, capsys, code):
     assert measure.main(["sp64", "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     per_level = [f"{name}_{level}" for level in ("mid", "deep") for name in measure.WORSE]
-    assert sorted(printed) == sorted([*measure.WORSE, *per_level, "soa_violations"])
+    assert sorted(printed) == sorted([*measure.WORSE, *per_level, "bit0p5_db", "soa_violations"])
     figures = {name: float(value) for name, value in printed.items()}
     assert figures["rms_phase_deg"] == 180 == figures["rms_phase_deg_deep"]
     assert figures["rms_phase_deg_mid"] == pytest.approx(0, abs=1e-9)
@@ -320,3 +320,23 @@ def test_stand_in_core_through_ngspice(stand_in_run):
     assert stand_in_run["rl_out_db"] > 60
     assert stand_in_run["nonmonotonic_steps"] == 0
     assert stand_in_run["soa_violations"] == 0
+
+
+# THE 0.5 DB BIT'S OWN STEP
+@pytest.mark.parametrize("bench", ["sp64", "sp64_short"])
+def test_half_db_step_of_an_ideal_chain(tmp_path, bench):
+    figures = _figures(tmp_path, bench, _chain(bench), _chain(bench))
+    assert figures["bit0p5_db"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_half_db_step_by_hand():
+    freq = np.linspace(12e9, 16e9, 5)
+    s21 = np.ones((64, 5), complex)
+    s21[1, 2] = 10 ** (-0.43 / 20)
+    s21[1, 0] = 10 ** (-0.9 / 20)
+    assert measure.half_db_step(freq, s21) == pytest.approx(0.43, abs=1e-12)
+
+
+def test_half_db_step_without_14_ghz_fails():
+    with pytest.raises(MeasureError, match="14 GHz"):
+        measure.half_db_step(np.linspace(12.1e9, 16.1e9, 5), np.ones((64, 5), complex))

@@ -1,6 +1,7 @@
 import os
 import shutil
 
+import numpy as np
 import pytest
 
 from telstep import core, design as designfile, stitch
@@ -104,3 +105,46 @@ def test_pending_rows_read_only_this_configuration(tmp_path):
     path.write_text("# comment\ndsa:spec:rms_amplitude_error   1.28 dB at ss_hot\n"
                     "cpump:spec:pump_output   not built\ndsa:drc:dsa_core  x\n")
     assert stitch.pending_rows(str(path)) == {"rms_amplitude_error": "1.28 dB at ss_hot"}
+
+
+# SP64_SHORT AGAINST SP64 AT 14 GHZ
+def _runs(tmp_path, db=0.0, deg=0.0, level="deep"):
+    from test_sp64 import _chain, _save
+
+    long, short = tmp_path / "long", tmp_path / "short"
+    long.mkdir()
+    short.mkdir()
+    _save(str(long), "sp64", {"mid": _chain("sp64"), "deep": _chain("sp64")})
+    off = _chain("sp64_short")
+    off["s_2_1"][:, 2] *= 10 ** (db / 20) * np.exp(1j * np.radians(deg))
+    _save(str(short), "sp64_short", {level: off, ("mid" if level == "deep" else "deep"): _chain("sp64_short")})
+    return str(long), str(short)
+
+
+def test_same_circuit_agrees(tmp_path):
+    assert stitch.short_agrees(*_runs(tmp_path)) == pytest.approx((0.0, 0.0), abs=1e-12)
+
+
+@pytest.mark.parametrize("level", ["mid", "deep"])
+def test_difference_just_past_the_limits_is_reported(tmp_path, level):
+    worst_db, worst_deg = stitch.short_agrees(*_runs(tmp_path, 1.01 * stitch.AGREE_DB, -1.01 * stitch.AGREE_DEG,
+                                                     level))
+    assert worst_db == pytest.approx(1.01 * stitch.AGREE_DB, rel=1e-6)
+    assert worst_deg == pytest.approx(1.01 * stitch.AGREE_DEG, rel=1e-6)
+
+
+def test_difference_off_14_ghz_is_not_counted(tmp_path):
+    long, short = _runs(tmp_path)
+    from test_sp64 import _chain, _save
+
+    off = _chain("sp64_short")
+    off["s_2_1"][:, 0] *= 2
+    _save(short, "sp64_short", {"mid": off, "deep": off})
+    assert stitch.short_agrees(long, short) == pytest.approx((0.0, 0.0), abs=1e-12)
+
+
+def test_missing_short_run_fails(tmp_path):
+    long, short = _runs(tmp_path)
+    os.remove(os.path.join(short, "sp64_short_mid.txt"))
+    with pytest.raises(stitch.MeasureError, match="sp64_short_mid"):
+        stitch.short_agrees(long, short)

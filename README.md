@@ -6,7 +6,7 @@ The switch cells, the inductor cells and the bit cells are built. The series and
 
 The inductor cells `ind_in`, `ind_out` and `ind_t2_ref` to `ind_t16_att` each hold one kit inductor2 or inductor3 PCell on TopMetal2, its leads stacked down to Metal1 ports `A` and `Z` below the keep-out, and a substrate tap on `VSS`. The spec gives the inductance of each place (RFIN, RFOUT, and one value for both paths of each T-network bit), and the equations pick the geometry with the smallest keep-out box. The kit has no inductor model, so `telstep/equations/inductor.py` holds the project's own, a pi network written to `models/inductors.lib` (`make models`), and every inductor cell is signed off on its own extraction: the kit device line and its leads' cuts and capacitance (`make inductors`). `doc/inductor_cells.md` has the model, its checks and the figures.
 
-The attenuator core `dsa_core` is built from these cells. Its switch cells and bit cells sit in one band from RFIN to RFOUT, between a row of five spirals above (the reference paths and `ind_in`) and a row of five below (the attenuating paths and `ind_out`), at the closest pitch that the kit's rules allow. Each inductor's leads run from its spiral to pads beside the ports that it joins, the cells abut at their RF ports, and the core draws only the gate lines, VDD and VSS, on Metal3 tracks under the keep-outs out to its left edge. The 22 gate lines follow one decode table generated from the sized design's bit order (`design/ku_dsa.decode.tsv`), which the netlister and the `sp64` benches read. `doc/dsa_core.md` has the floor plan and the first figures.
+The attenuator core `dsa_core` is built from these cells. Its switch cells and bit cells sit in one band from RFIN to RFOUT, between a row of five spirals above (the reference paths and `ind_in`) and a row of five below (the attenuating paths and `ind_out`), at the closest pitch that the kit's rules allow. Each inductor's leads run from its spiral to pads beside the ports that it joins, the cells abut at their RF ports, and the core draws only the gate lines, VDD and VSS, on Metal3 tracks under the keep-outs out to its left edge. The 22 gate lines follow one decode table generated from the sized design's bit order (`design/ku_dsa.decode.tsv`), which the netlister and the `sp64` benches read. The `cascade` bench (`python3 -m telstep.cascade --bench`) runs every leaf of the core in each of its states at both off levels, cascades them with scikit-rf along the core's port map for all 64 codes, and compares S21 with the whole core's `sp64` run. `doc/dsa_core.md` has the floor plan and the first figures.
 
 No cell has a line from one of its ports to another, because signoff refuses a cell whose ports are shorted inside it. A T-network bit therefore holds the T alone (`TA TB VSS`), and its reference path is the connection between the switch cells at its ends. A shunt bit has one RF port, `A`, on a line that runs through the cell from edge to edge, as the `sw_shunt` bus does. An end pad of 0 dB in the spec is left out of the chain rather than drawn as a line.
 
@@ -19,7 +19,7 @@ The equation stage (`make design`) also places and sizes the compensation cmim o
 | `make` | installs the Python packages that are missing, writes the netlists and layouts from `spec/ku_dsa.toml`, then runs `signoff run` on each configuration |
 | `make test` | installs the Python packages that are missing, runs pytest, the inductor check, the own well-tie check, the own junction bench, the core's connectivity check, the core's own run with isolbox junctions and lead inductance, the per-cell S-parameters with the wiring and code-0 reports, and every signoff configuration |
 
-Other targets: `make netlists` (writes `cells/*.spice`), `make design` (writes the sized design `design/ku_dsa.sized.toml` of the equation stage), `make switch-fit` (fits Ron and Coff of `sw_series` against width to ngspice at every corner and writes `telstep/equations/switch_fit.toml`), `make benchmark` (runs the 64 states of `dpdt` in one ngspice process and in 64, and prints the ratio of wall times), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make models` (writes the inductor model library `models/inductors.lib` from the equations), `make inductors` (writes each inductor cell's own extraction to `build/inductors/`), `make inductor-check` (compares every drawn spiral's model inductance with Greenhouse's sum of its drawn path, the model with the PCells' own estimates, and the model's coupling of two spirals side by side with Greenhouse's, and prints each T-network bit's phase drift from the difference of its paths' inductance), `make junctions` (extracts the switch cells, reruns the switch bench with the isolbox junctions and judges the rows), `make nport` (extracts every cell, prints the wiring capacitance on each RF port against the 3 fF budget, writes the S-parameters of every cell in each of its states at the three corners to `build/nport/`, and again with the isolbox junctions to `build/nport_junctions/`, prints code 0 of the chain assembled from each with scikit-rf, and prints the phase error of each T on its schematic and its extracted netlist; the code-0 tables also show the chain with its inductor cells), `make connectivity` (the core's own connectivity check: its drawn joints against its schematic, and no core shape on an RF net), `make stitched` (the core's netlist stitched from its leaves' extractions to `build/stitched/`, and again with isolbox junctions and the leads' inductance), `make core-junctions` (runs `sp64` at every corner on both stitched netlists and holds the second to the rows), `make signoff`.
+Other targets: `make netlists` (writes `cells/*.spice`), `make design` (writes the sized design `design/ku_dsa.sized.toml` of the equation stage), `make switch-fit` (fits Ron and Coff of `sw_series` against width to ngspice at every corner and writes `telstep/equations/switch_fit.toml`), `make benchmark` (runs the 64 states of `dpdt` in one ngspice process and in 64, and prints the ratio of wall times), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make models` (writes the inductor model library `models/inductors.lib` from the equations), `make inductors` (writes each inductor cell's own extraction to `build/inductors/`), `make inductor-check` (compares every drawn spiral's model inductance with Greenhouse's sum of its drawn path, the model with the PCells' own estimates, and the model's coupling of two spirals side by side with Greenhouse's, and prints each T-network bit's phase drift from the difference of its paths' inductance), `make junctions` (extracts the switch cells, reruns the switch bench with the isolbox junctions and judges the rows), `make nport` (extracts every cell, prints the wiring capacitance on each RF port against the 3 fF budget, writes the S-parameters of every cell in each of its states at the three corners to `build/nport/`, and again with the isolbox junctions to `build/nport_junctions/`, prints code 0 of the chain assembled from each with scikit-rf, and prints the phase error of each T on its schematic and its extracted netlist; the code-0 tables also show the chain with its inductor cells), `make connectivity` (the core's own connectivity check: its drawn joints against its schematic, and no core shape on an RF net), `make stitched` (the core's netlist stitched from its leaves' extractions to `build/stitched/`, and again with isolbox junctions and the leads' inductance), `make core-junctions` (runs `sp64` at every corner on both stitched netlists, the cascade on the second, and `sp64_short` at tt against `sp64` at 14 GHz, and holds the figures with junctions and lead inductance to the rows), `make signoff`.
 
 ## Sign-off
 

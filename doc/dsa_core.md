@@ -82,6 +82,19 @@ Return loss, phase error and device voltages pass at every corner. Reference los
 
 signoff's own run of the same rows (`signoff run signoff/dsa.toml`, 2026-12-20) gave the stitched figures above, and its 40 fixed-seed rppd mismatch samples of `sp64_short` at tt read 0.944 to 1.137 dB of RMS amplitude error and 2 to 8 non-monotonic steps each, while every sample met the RMS phase row.
 
+## Cascade and Monte Carlo
+
+The `cascade` bench writes the Touchstone files of every leaf in each of its states at both off levels, one ngspice process per cell, into its run folder under `build/`. It connects them with scikit-rf along the core's port map for each of the 64 codes of `design/ku_dsa.decode.tsv`, and compares S21 with the whole core's `sp64` run on the same netlist and models. Both sides come from the same leaf extractions, so the comparison checks the port map, the decode table and the per-cell runs rather than any coupling between cells, which neither holds.
+
+| run | corner | largest magnitude error (dB) | largest phase error (deg) |
+|---|---|---|---|
+| `signoff run signoff/dsa.toml`, stitched netlist, 2026-12-20 | worst of tt, ss_hot, ff_cold | 3.6e-6 | 4.3e-6 |
+| `make core-junctions`, with junctions and lead inductance, 2026-12-20 | tt / ss_hot / ff_cold | 1.5e-6 / 5.0e-7 / 3.5e-6 | 1.9e-6 / 1.1e-6 / 2.4e-6 |
+
+The Monte Carlo draws 40 fixed-seed mismatch samples of `sp64_short` at tt in signoff. The samples differ. The 0.5 dB bit's own step at 14 GHz (`bit0p5_db`, off gates at -0.9 V) spreads from 0.355 to 0.389 dB over them, against 0.381 dB on the same netlist at tt without mismatch (0.367 dB with junctions and lead inductance). `make core-junctions` also runs `sp64_short` at tt without mismatch and finds it equal to `sp64` at 14 GHz within 1e-15 dB over every code and both levels.
+
+Each sample took about 40 s of one core, so the 40 samples take about 27 minutes of CPU against the plan's budget of 12 minutes, and 262 s of wall time in a full `signoff run`. One cascade run takes about 65 s per corner, most of it the whole core's `sp64`.
+
 The 8 dB bit's doubled R2 is the first planted fault (`doc/review_runs/fault_8db_r2.md`). By hand it adds 1.50 dB of RMS amplitude error. signoff counts it as caught only once the clean core passes that row.
 
 One `sp64` run (64 codes at both off levels, 17 points) takes about 60 s of one core on the stitched core, against 7 s on the schematic core. Each `sp` recomputes the operating point, which is most of that time. The deck destroys each analysis after writing it, since every plot of the extracted core holds about 45 MB.
