@@ -9,6 +9,7 @@ import numpy as np
 from telstep import corners as cornerfile, netlist, ngspice, spec as specfile
 
 DATA = os.path.join(os.path.dirname(os.path.abspath(__file__)), "switch_fit.toml")
+EXTRACTED = os.path.join(os.path.dirname(os.path.abspath(__file__)), "switch_extracted.toml")
 FIT_WIDTHS_UM = (16.0, 32.0, 64.0, 128.0)
 FINGER_WIDTH_UM = 4.0
 OFF_V = -0.9

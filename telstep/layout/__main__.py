@@ -16,9 +16,13 @@ from telstep.layout.tee import draw_tee
 from telstep.netlist import write_atomic
 
 
-def _series(layout, spec):
+def draw_series(layout, spec, name="sw_series"):
     sw = spec.switch
-    return draw_switch(layout, "sw_series", sw.series_width_um, sw.series_fingers, sw.gate_length_um, shunt=False)
+    return draw_switch(layout, name, sw.series_width_um, sw.series_fingers, sw.gate_length_um, shunt=False)
+
+
+def _series(layout, spec):
+    return draw_series(layout, spec)
 
 
 def _shunt(layout, spec):

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from telstep import core, inductors
+from telstep.devices import RF_PORTS
 from telstep.decode import label
 from telstep.layout import kit
 from telstep.layout.composite import draw_dpdt, draw_spdt
@@ -279,13 +280,22 @@ def plan_tap(name, centre_x, row, band, plan):
     foot, top = band
     y = top - TAP_INSET if row == "top" else foot + TAP_INSET
     half = 63.0
-    # Every cell drops risers from its foot to the lower channel, and an spdt also lifts its upper gates
-    # through the band to the upper one, so those stretches are taken whatever their height.
+    # A cell's risers leave from its gate and supply pins straight to the channel of their side, so beside
+    # a cell that the tap's row misses only those pins are taken; a VSS rail on Metal1 takes the whole cell.
     taken = []
+    middle = sum(band) / 2
     for placed in plan.placed.values():
         box = placed.bbox()
-        if row == "bottom" or placed.cell == "spdt" or box.bottom - 1.0 < y < box.top + 1.0:
+        if box.bottom - 1.0 < y < box.top + 1.0:
             taken.append((box.left - 2.0, box.right + 2.0))
+            continue
+        for port in pins_of(placed.drawn):
+            if port in RF_PORTS.get(placed.cell, ()):
+                continue
+            metal, pin = placed.pin(port)
+            if (pin.center().y < middle) != (row == "bottom"):
+                continue
+            taken.append((box.left - 2.0, box.right + 2.0) if metal == METAL1 else (pin.left - 2.0, pin.right + 2.0))
     taken.sort()
     best, cursor = None, centre_x - half
     for start, end in taken + [(centre_x + half, centre_x + half)]:

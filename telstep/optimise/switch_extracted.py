@@ -1,0 +1,203 @@
+import argparse
+import dataclasses
+import math
+import os
+import subprocess
+import sys
+import tempfile
+
+import numpy as np
+
+from telstep import corners as cornerfile, netlist, ngspice, spec as specfile
+from telstep.equations import switch
+
+GENERATOR = "python3 -m telstep.optimise.switch_extracted"
+FIT_WIDTHS_UM = (32.0, 64.0)
+CHECK_WIDTH_UM = 48.0
+TOLERANCE = 0.10
+OFF_V = -0.9
+FREQ_HZ = 14e9
+FIGURES = ("ron", "coff", "port_a", "port_z")
+
+
+class ExtractionError(RuntimeError):
+    pass
+
+
+def cell_name(width_um):
+    return f"swfit_{width_um:g}".replace(".", "p")
+
+
+# DRAW AND EXTRACT
+
+def extract(spec, widths, work):
+    """sw_series at each width, drawn as the spec draws it with the same finger width, extracted by signoff."""
+    from telstep.layout import kit
+    from telstep.layout.__main__ import draw_series
+
+    finger_um = spec.switch.series_width_um / spec.switch.series_fingers
+    gds, cells = os.path.join(work, "gds"), os.path.join(work, "cells")
+    os.makedirs(gds, exist_ok=True)
+    os.makedirs(cells, exist_ok=True)
+    for width in widths:
+        fingers = round(width / finger_um)
+        if not math.isclose(fingers * finger_um, width, rel_tol=1e-9):
+            raise ExtractionError(f"{width:g} um is not a whole number of {finger_um:g} um fingers")
+        sized = dataclasses.replace(spec, switch=dataclasses.replace(spec.switch, series_width_um=width,
+                                                                     series_fingers=fingers))
+        layout = kit.new_layout()
+        draw_series(layout, sized, cell_name(width))
+        layout.write(os.path.join(gds, f"{cell_name(width)}.gds"))
+        with open(os.path.join(cells, f"{cell_name(width)}.spice"), "w") as stream:
+            stream.write(netlist.switch_cell(cell_name(width), width, fingers, spec.switch.gate_length_um, "fit"))
+    config = os.path.join(work, "fit.toml")
+    with open(config, "w") as stream:
+        stream.write('kind = "analog"\nkit = "ihp-sg13g2"\n[library]\n'
+                     f'cells = [{", ".join(repr(cell_name(width)) for width in widths)}]\n'
+                     f'layout = "{gds}/{{cell}}.gds"\nschematic = "{cells}/{{cell}}.spice"\nparasitics = "rc"\n')
+    run = subprocess.run(["signoff", "extract", config, *(cell_name(width) for width in widths)], cwd=work,
+                         capture_output=True, text=True)
+    if run.returncode != 0:
+        raise ExtractionError(f"signoff extract failed:\n{run.stdout}{run.stderr}")
+    found = {}
+    for width in widths:
+        path = os.path.join(work, "build", "extracted", f"{cell_name(width)}.spice")
+        try:
+            with open(path) as stream:
+                found[width] = stream.read()
+        except OSError as error:
+            raise ExtractionError(f"no extraction of {cell_name(width)} at {path}") from error
+    return found
+
+
+# SMALL SIGNAL AT 14 GHZ
+
+def _circuit(width, text):
+    lines = [text.rstrip()]
+    for port, (state, gate) in zip((1, 3), (("on", "{vdd}"), ("off", OFF_V))):
+        lines += [f"X{state} {state}_a {state}_z g{state} vdd 0 {cell_name(width)}",
+                  f"V{state}a {state}_a 0 dc 0 ac 1 portnum {port} z0 50",
+                  f"V{state}z {state}_z 0 dc 0 ac 1 portnum {port + 1} z0 50",
+                  f"VG{state} g{state} 0 {gate}"]
+    lines.append("VDD vdd 0 {vdd}")
+    return "\n".join(lines) + "\n"
+
+
+VECTORS = tuple(f"s_{j}_{k}" for first in (1, 3) for j in (first, first + 1) for k in (first, first + 1))
+
+
+def _y(data, first):
+    second = first + 1
+    s = np.array([[data[f"s_{first}_{first}"][0], data[f"s_{first}_{second}"][0]],
+                  [data[f"s_{second}_{first}"][0], data[f"s_{second}_{second}"][0]]])
+    unit = np.eye(2)
+    return (unit - s) @ np.linalg.inv(unit + s) / 50.0
+
+
+def figures_of(y_on, y_off, omega):
+    """Ron from the on switch, and from the off switch its Coff and the capacitance from each port to ground."""
+    return {"ron": float((-1 / y_on[1, 0]).real),
+            "coff": float((-y_off[1, 0]).imag / omega * 1e15),
+            "port_a": float((y_off[0, 0] + y_off[1, 0]).imag / omega * 1e15),
+            "port_z": float((y_off[1, 1] + y_off[0, 1]).imag / omega * 1e15)}
+
+
+def measure(extracted, corners, root, workers=None):
+    points = [(corner, width) for corner in corners for width in extracted]
+    jobs = [ngspice.Job(name=cell_name(width), corner=corner, circuit=_circuit(width, extracted[width]),
+                        states=(ngspice.State("bias"),), analysis=f"sp lin 1 {FREQ_HZ:g} {FREQ_HZ:g}",
+                        vectors=VECTORS, points=1)
+            for corner, width in points]
+    found = {corner["name"]: {} for corner in corners}
+    for (corner, width), result in zip(points, ngspice.run_jobs(jobs, root, workers)):
+        data = result.data["bias"]
+        found[corner["name"]][width] = figures_of(_y(data, 1), _y(data, 3), 2 * math.pi * result.freq[0])
+    return found
+
+
+# FIT
+
+def fit(measured, widths=FIT_WIDTHS_UM):
+    """Ron = ron_ohm_um / W + ron_ohm, and Coff and each port's capacitance = per_um W + a width-free part,
+    the buses; through two widths exactly."""
+    first, second = widths
+    if first == second:
+        raise switch.FitError("the fit needs two different widths")
+    found = {}
+    for corner, points in measured.items():
+        missing = [width for width in widths if width not in points]
+        if missing:
+            raise switch.FitError(f"{corner}: no extraction at {', '.join(f'{w:g}' for w in missing)} um")
+        a, b = points[first], points[second]
+        values = {}
+        conductance = (a["ron"] - b["ron"]) / (1 / first - 1 / second)
+        values["ron_ohm_um"], values["ron_ohm"] = conductance, a["ron"] - conductance / first
+        for figure, key in (("coff", "coff"), ("port_a", "port_a"), ("port_z", "port_z")):
+            slope = (a[figure] - b[figure]) / (first - second)
+            values[f"{key}_ff_per_um"], values[f"{key}_ff"] = slope, a[figure] - slope * first
+        found[corner] = values
+    return found
+
+
+def errors(coefficients, measured, width):
+    """Relative error of each fitted figure at a width that the fit did not use; the worst first."""
+    rows = []
+    for corner, points in measured.items():
+        values = coefficients[corner]
+        estimates = {"ron": values["ron_ohm_um"] / width + values["ron_ohm"]}
+        for figure in ("coff", "port_a", "port_z"):
+            estimates[figure] = values[f"{figure}_ff_per_um"] * width + values[f"{figure}_ff"]
+        for figure in FIGURES:
+            simulated = points[width][figure]
+            if not (math.isfinite(simulated) and simulated > 0):
+                raise switch.FitError(f"{corner}, {width:g} um: extracted {figure} {simulated!r} is not positive")
+            rows.append((abs(estimates[figure] - simulated) / simulated, corner, figure, estimates[figure],
+                         simulated))
+    return sorted(rows, key=lambda row: -row[0])
+
+
+def render(coefficients, worst, source):
+    lines = [f"# generated by {GENERATOR} from {source}; do not edit",
+             f"# sw_series as drawn and extracted by signoff at {' and '.join(f'{w:g}' for w in FIT_WIDTHS_UM)} um, "
+             f"Y of ngspice's sp at {FREQ_HZ / 1e9:g} GHz, off gate at {OFF_V} V; the _ff terms are the buses",
+             f"# checked at {CHECK_WIDTH_UM:g} um: worst error {100 * worst[0]:.2f} % ({worst[2]} at {worst[1]})"]
+    for corner, values in coefficients.items():
+        lines.append(f"\n[{corner}]")
+        lines += [f"{name} = {value:.6g}" for name, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("spec", nargs="?", default="spec/ku_dsa.toml")
+    parser.add_argument("--out", default=switch.EXTRACTED)
+    parser.add_argument("--root", default="runs/switch_extracted")
+    args = parser.parse_args(argv)
+    try:
+        spec = specfile.load(args.spec)
+        corners = list(cornerfile.load().values())
+        with tempfile.TemporaryDirectory(prefix="telstep_swfit_") as work:
+            extracted = extract(spec, FIT_WIDTHS_UM + (CHECK_WIDTH_UM,), work)
+        measured = measure(extracted, corners, args.root)
+        coefficients = fit(measured)
+        rows = errors(coefficients, measured, CHECK_WIDTH_UM)
+    except (specfile.SpecError, cornerfile.CornerError, ngspice.RunError, switch.FitError, ExtractionError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    for corner, points in measured.items():
+        for width, figures in sorted(points.items()):
+            print(f"{corner:8} {width:5g} um  Ron {figures['ron']:7.3f} ohm  Coff {figures['coff']:6.2f} fF  "
+                  f"A {figures['port_a']:6.2f} fF  Z {figures['port_z']:6.2f} fF")
+    worst = rows[0]
+    print(f"worst error of the fit at {CHECK_WIDTH_UM:g} um: {100 * worst[0]:.2f} % ({worst[2]} at {worst[1]}, "
+          f"fit {worst[3]:.4g}, extracted {worst[4]:.4g})")
+    if worst[0] > TOLERANCE:
+        print(f"the fit misses the {CHECK_WIDTH_UM:g} um extraction by more than {100 * TOLERANCE:g} %", file=sys.stderr)
+        return 1
+    netlist.write_atomic(args.out, render(coefficients, worst, args.spec))
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
