@@ -21,6 +21,9 @@ def check(record, source):
     if (not isinstance(box, list) or len(box) != 4 or not all(_number(v) for v in box)
             or not (box[0] < box[2] and box[1] < box[3])):
         raise RecordError(f"{source}: isolbox {record['name']} has a garbled box {box!r}")
+    block = record.get("pwell_block_um", 0.0)
+    if not (_number(block) and block >= 0):
+        raise RecordError(f"{source}: isolbox {record['name']} has a garbled pwell_block_um {block!r}")
     sides = (record.get("l_um"), record.get("w_um"))
     if not all(_number(v) and v > 0 for v in sides):
         raise RecordError(f"{source}: isolbox {record['name']} has a garbled l_um or w_um {sides!r}")

@@ -64,8 +64,9 @@ def add_isolboxes(netlist_text, records):
             if len(inside) != 1:
                 raise JunctionError(f"{record['name']}: {len(inside)} extracted wells inside {record['box']}, expected 1")
             ring = inside[0]
+        block = record.get("pwell_block_um", 0.0)
         added.append(f"X{record['name']} {body} {ring} {record['substrate']} isolbox "
-                     f"l={record['l_um']:g}u w={record['w_um']:g}u")
+                     f"l={record['l_um']:g}u w={record['w_um']:g}u" + (f" xd={block:g}u" if block else ""))
         nodesets.append(f".nodeset v({ring})={{vdd}} v({body})=0")
     ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(ends) != 1:

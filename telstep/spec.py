@@ -18,6 +18,8 @@ FINGER_GRID_NM = 10
 FINGER_MIN_NM = 300
 LENGTH_GRID_NM = 5
 LENGTH_MIN_NM = 130             # sg13_lv_nmos
+BUS_GRID_NM = 10
+BUS_WIDTH_MIN_NM = 800          # the composites' RF lines, which land on the buses
 
 
 class SpecError(ValueError):
@@ -65,6 +67,9 @@ class Switch:
     series_fingers: int
     shunt_width_um: float
     shunt_fingers: int
+    bus_width_um: float     # A and Z buses of both switch cells
+    pwell_block_um: float   # PWell:block ring around each isolbox, 0 for none
+    compact_isolbox: bool   # buses reach into the ring, Z bus over the gate bar
 
 
 @dataclass(frozen=True)
@@ -115,7 +120,12 @@ SWITCH_FIELDS = {
     "series_fingers": "int",
     "shunt_width_um": "float",
     "shunt_fingers": "int",
+    "bus_width_um": "float",
+    "pwell_block_um": "float",
+    "compact_isolbox": "bool",
 }
+# the generator draws the ring out to the cell edge, so that abutted neighbours' rings merge
+PWELL_BLOCK_UM = 1.2
 
 
 def _typed(path, key, value, kind):
@@ -129,6 +139,10 @@ def _typed(path, key, value, kind):
     if kind == "int":
         if isinstance(value, bool) or not isinstance(value, int):
             raise SpecError(path, key, f"must be an integer, not {found}")
+        return value
+    if kind == "bool":
+        if not isinstance(value, bool):
+            raise SpecError(path, key, f"must be true or false, not {found}")
         return value
     if kind == "str":
         if not isinstance(value, str):
@@ -224,6 +238,14 @@ def _finger(path, key, width_um, fingers):
         raise SpecError(path, key, f"{described} is below {FINGER_MIN_NM / 1000.0:g} um")
 
 
+def _bus(path, key, value_um, minimum_nm):
+    steps = value_um * 1000.0 / BUS_GRID_NM
+    if abs(steps - round(steps)) > 1e-6:
+        raise SpecError(path, key, f"{value_um:g} um is off the {BUS_GRID_NM} nm grid")
+    if round(steps) * BUS_GRID_NM < minimum_nm:
+        raise SpecError(path, key, f"{value_um:g} um is below {minimum_nm / 1000.0:g} um")
+
+
 def _gate_length(path, length_um):
     key = "switch.gate_length_um"
     _positive(path, key, length_um)
@@ -244,6 +266,9 @@ def _switch(path, raw):
         if fingers < 1:
             raise SpecError(path, f"switch.{side}_fingers", f"must be at least 1, got {fingers}")
         _finger(path, f"switch.{side}_width_um", width, fingers)
+    _bus(path, "switch.bus_width_um", switch.bus_width_um, BUS_WIDTH_MIN_NM)
+    if switch.pwell_block_um not in (0.0, PWELL_BLOCK_UM):
+        raise SpecError(path, "switch.pwell_block_um", f"must be 0 or {PWELL_BLOCK_UM:g}, got {switch.pwell_block_um:g}")
     return switch
 
 

@@ -67,8 +67,17 @@ def test_sides_off_the_box_fail(sides):
         add_isolboxes(NETLIST, [record])
 
 
+def test_pwell_block_becomes_the_model_width():
+    record = _record("x1", [1.0, 0.0, 14.28, 8.7], "x1_ring")
+    record["pwell_block_um"] = 1.2
+    _, added = add_isolboxes(NETLIST, [record])
+    assert added == ["Xx1_iso x1_body x1_ring VSS isolbox l=13.28u w=8.7u xd=1.2u"]
+
+
 @pytest.mark.parametrize("key, value", [("l_um", None), ("w_um", "8.7"), ("l_um", float("nan")), ("w_um", -8.7),
-                                        ("box", [1.0, 0.0, 14.28]), ("box", [14.28, 0.0, 1.0, 8.7])])
+                                        ("box", [1.0, 0.0, 14.28]), ("box", [14.28, 0.0, 1.0, 8.7]),
+                                        ("pwell_block_um", -0.005), ("pwell_block_um", "1.2"),
+                                        ("pwell_block_um", True)])
 def test_garbled_record_fails(key, value):
     record = _record("x1", [1.0, 0.0, 14.28, 8.7], "x1_ring")
     record[key] = value
@@ -192,3 +201,10 @@ def test_command_passes_inside_the_rows(monkeypatch, capsys):
     _fake_run(monkeypatch, {"tt": {"spdt_il_db": 1.5}})
     assert junctions.main(["--config", os.path.join(JUNCTION_CASES, "rows.toml")]) == 0
     assert "missed stretch spdt_loss_goal at tt" in capsys.readouterr().out
+
+
+def test_well_named_at_a_whole_number_corner():
+    """Magic drops the fraction of a whole-number corner, so a well at (1.6, 18) is well_1_6_18_dw."""
+    records = [_record("x0", [1.0, 17.5, 14.28, 26.2], "x0_ring")]
+    text, added = add_isolboxes(NETLIST.replace("well_1_20_16_80_dw", "well_1_6_18_dw"), records)
+    assert added == ["Xx0_iso x0_body well_1_6_18_dw VSS isolbox l=13.28u w=8.7u"]

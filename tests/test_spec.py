@@ -60,6 +60,9 @@ series_width_um = 64.0
 series_fingers = 16
 shunt_width_um = 16.0
 shunt_fingers = 4
+bus_width_um = 1.2
+pwell_block_um = 0.0
+compact_isolbox = false
 
 [inductor]
 width_um = 3.0
@@ -125,6 +128,7 @@ def test_default_spec_values():
     assert switch.gate_length_um == 0.13
     assert (switch.series_width_um, switch.series_fingers) == (64.0, 16)
     assert (switch.shunt_width_um, switch.shunt_fingers) == (16.0, 4)
+    assert switch.bus_width_um == 1.6
 
 
 def test_spec_is_frozen():
@@ -172,6 +176,9 @@ def test_unknown_key(tmp_path, old, new, key):
     ("series_fingers = 16\n", "switch.series_fingers"),
     ("shunt_width_um = 16.0\n", "switch.shunt_width_um"),
     ("shunt_fingers = 4\n", "switch.shunt_fingers"),
+    ("bus_width_um = 1.2\n", "switch.bus_width_um"),
+    ("pwell_block_um = 0.0\n", "switch.pwell_block_um"),
+    ("compact_isolbox = false\n", "switch.compact_isolbox"),
 ])
 def test_missing_key(tmp_path, line, key):
     replacement = 'weight_db = 2.0\n' if key == "bit[2].topology" else ""
@@ -187,7 +194,7 @@ def test_missing_bit_weight(tmp_path):
     ("[budget]\ncore_area_um2 = 150000.0\n", "budget"),
     ("[rail]\nvneg_target_v = -1.0\npump_load_ua = 1.0\n", "rail"),
     ("[pad]\nin_db = 0.5\nout_db = 0.5\n", "pad"),
-    ("[switch]\ngate_length_um = 0.13\nseries_width_um = 64.0\nseries_fingers = 16\nshunt_width_um = 16.0\nshunt_fingers = 4\n", "switch"),
+    ("[switch]\ngate_length_um = 0.13\nseries_width_um = 64.0\nseries_fingers = 16\nshunt_width_um = 16.0\nshunt_fingers = 4\nbus_width_um = 1.2\npwell_block_um = 0.0\ncompact_isolbox = false\n", "switch"),
 ])
 def test_missing_section(tmp_path, section, key):
     fails(tmp_path, key, "missing", (section, ""))
@@ -207,6 +214,8 @@ def test_missing_all_bits(tmp_path):
     ("weight_db = 4.0", "weight_db = false", "bit[3].weight_db", "must be a number, not bool"),
     ("series_fingers = 16", "series_fingers = 16.0", "switch.series_fingers", "must be an integer, not float"),
     ("shunt_fingers = 4", "shunt_fingers = true", "switch.shunt_fingers", "must be an integer, not bool"),
+    ("compact_isolbox = false", "compact_isolbox = 0", "switch.compact_isolbox", "must be true or false, not int"),
+    ("pwell_block_um = 0.0", "pwell_block_um = false", "switch.pwell_block_um", "must be a number, not bool"),
     ('pdk = "ihp-sg13g2"', "pdk = 13", "pdk", "must be a string, not int"),
     ('weight_db = 1.0\ntopology = "switched_shunt"', "weight_db = 1.0\ntopology = 1", "bit[1].topology", "must be a string, not int"),
     ("[band]\nlow_ghz = 12.0\nhigh_ghz = 16.0\nz0_ohm = 50.0\n", "", "band", "must be a table, not float"),
@@ -406,6 +415,17 @@ def test_fingers_below_one(tmp_path, old, key, value):
     fails(tmp_path, key, "must be at least 1", (old, old.split(" = ")[0] + f" = {value}"))
 
 
+@pytest.mark.parametrize("value", [0.005, 0.62, 1.195, 1.205, -1.2])
+def test_pwell_block_off_its_two_values_fails(tmp_path, value):
+    fails(tmp_path, "switch.pwell_block_um", "must be 0 or 1.2", ("pwell_block_um = 0.0", f"pwell_block_um = {value}"))
+
+
+def test_pwell_block_and_compact_isolbox_pass(tmp_path):
+    switch = passes(tmp_path, ("pwell_block_um = 0.0", "pwell_block_um = 1.2"),
+                    ("compact_isolbox = false", "compact_isolbox = true")).switch
+    assert (switch.pwell_block_um, switch.compact_isolbox) == (1.2, True)
+
+
 def test_one_finger_passes(tmp_path):
     switch = passes(tmp_path, ("series_fingers = 16", "series_fingers = 1"), ("shunt_fingers = 4", "shunt_fingers = 1")).switch
     assert (switch.series_fingers, switch.shunt_fingers) == (1, 1)
@@ -435,6 +455,24 @@ def test_finger_width_below_minimum(tmp_path, old, new, key):
 def test_finger_width_at_minimum_passes(tmp_path):
     switch = passes(tmp_path, ("series_width_um = 64.0", "series_width_um = 4.8"), ("shunt_width_um = 16.0", "shunt_width_um = 1.2")).switch
     assert (switch.series_width_um, switch.shunt_width_um) == (4.8, 1.2)
+
+
+
+@pytest.mark.parametrize("value", ["1.205", "1.211"])
+def test_bus_width_off_grid(tmp_path, value):
+    fails(tmp_path, "switch.bus_width_um", "is off the 10 nm grid", ("bus_width_um = 1.2", f"bus_width_um = {value}"))
+
+
+def test_bus_width_below_minimum(tmp_path):
+    fails(tmp_path, "switch.bus_width_um", "0.79 um is below 0.8 um", ("bus_width_um = 1.2", "bus_width_um = 0.79"))
+
+
+def test_bus_width_at_minimum_passes(tmp_path):
+    assert passes(tmp_path, ("bus_width_um = 1.2", "bus_width_um = 0.8")).switch.bus_width_um == 0.8
+
+
+def test_bus_width_not_a_number(tmp_path):
+    fails(tmp_path, "switch.bus_width_um", "must be a number, not str", ("bus_width_um = 1.2", 'bus_width_um = "wide"'))
 
 
 # FILE

@@ -254,7 +254,7 @@ def _strap(folder, cell, *ends):
                  id="ring_to_gate_port"),
     pytest.param("sw_series", [("ring", "iso"), ("port", "A")], ["ring iso: shares its net with port A"],
                  id="ring_to_rf_port"),
-    pytest.param("sw_series", [("ring", "iso"), ("gate", "iso")], ["ring iso: holds gate poly at (3.730, 7.640)"],
+    pytest.param("sw_series", [("ring", "iso"), ("gate", "iso")], ["ring iso: holds gate poly at (3.730, 8.440)"],
                  id="ring_to_gate"),
     pytest.param("sw_series", [("body", "iso"), ("port", "VDD")], ["body iso: shares its net with port VDD"],
                  id="body_to_vdd"),
@@ -277,9 +277,9 @@ def test_ring_strapped_to_unrecorded_body_fails(built, tmp_path):
     _copy(built, "spdt", tmp_path)
     _strap(tmp_path, "spdt", ("ring", "x1_iso"), ("body", "x0_iso"))
     _records(tmp_path, "spdt", lambda records: records[1:])
-    assert _failures(check_cell(tmp_path, "spdt")) == ["drawn isolbox at (1.200, 16.800) matches no record",
+    assert _failures(check_cell(tmp_path, "spdt")) == ["drawn isolbox at (1.200, 18.400) matches no record",
                                                        "4 isolboxes drawn, 3 records",
-                                                       "ring x1_iso: holds another well at (2.250, 17.850)"]
+                                                       "ring x1_iso: holds another well at (2.250, 19.450)"]
 
 
 # INPUTS
@@ -327,22 +327,22 @@ def test_record_one_grid_step_off_fails(built, tmp_path):
         return records
     _records(tmp_path, "spdt", shift)
     assert _failures(check_cell(tmp_path, "spdt")) == [
-        "isolbox x0_iso: box [1.205, 16.8, 14.485, 25.5] matches no drawn isolbox",
-        "drawn isolbox at (1.200, 16.800) matches no record"]
+        "isolbox x0_iso: box [1.205, 18.4, 14.485, 28.7] matches no drawn isolbox",
+        "drawn isolbox at (1.200, 18.400) matches no record"]
 
 
 def test_extra_record_fails(built, tmp_path):
     _copy(built, "spdt", tmp_path)
     _records(tmp_path, "spdt", lambda records: records + [dict(records[0], name="x9_iso")])
     failures = _failures(check_cell(tmp_path, "spdt"))
-    assert failures == ["isolbox x9_iso: box [1.2, 16.8, 14.48, 25.5] matches no drawn isolbox",
+    assert failures == ["isolbox x9_iso: box [1.2, 18.4, 14.48, 28.7] matches no drawn isolbox",
                         "4 isolboxes drawn, 5 records"]
 
 
 def test_missing_record_fails(built, tmp_path):
     _copy(built, "spdt", tmp_path)
     _records(tmp_path, "spdt", lambda records: records[1:])
-    assert _failures(check_cell(tmp_path, "spdt")) == ["drawn isolbox at (1.200, 16.800) matches no record",
+    assert _failures(check_cell(tmp_path, "spdt")) == ["drawn isolbox at (1.200, 18.400) matches no record",
                                                        "4 isolboxes drawn, 3 records"]
 
 

@@ -18,7 +18,8 @@ from telstep.netlist import write_atomic
 
 def draw_series(layout, spec, name="sw_series"):
     sw = spec.switch
-    return draw_switch(layout, name, sw.series_width_um, sw.series_fingers, sw.gate_length_um, shunt=False)
+    return draw_switch(layout, name, sw.series_width_um, sw.series_fingers, sw.gate_length_um, shunt=False,
+                       bus_width=sw.bus_width_um, pwell_block=sw.pwell_block_um, compact=sw.compact_isolbox)
 
 
 def _series(layout, spec):
@@ -27,7 +28,8 @@ def _series(layout, spec):
 
 def _shunt(layout, spec):
     sw = spec.switch
-    return draw_switch(layout, "sw_shunt", sw.shunt_width_um, sw.shunt_fingers, sw.gate_length_um, shunt=True)
+    return draw_switch(layout, "sw_shunt", sw.shunt_width_um, sw.shunt_fingers, sw.gate_length_um, shunt=True,
+                       bus_width=sw.bus_width_um, pwell_block=sw.pwell_block_um, compact=sw.compact_isolbox)
 
 
 DRAW = {

@@ -90,8 +90,10 @@ def draw_leaves(layout, spec, design):
     from telstep import bitcells
 
     sw = spec.switch
-    series = draw_switch(layout, "sw_series", sw.series_width_um, sw.series_fingers, sw.gate_length_um, shunt=False)
-    shunt = draw_switch(layout, "sw_shunt", sw.shunt_width_um, sw.shunt_fingers, sw.gate_length_um, shunt=True)
+    series = draw_switch(layout, "sw_series", sw.series_width_um, sw.series_fingers, sw.gate_length_um, shunt=False,
+                         bus_width=sw.bus_width_um, pwell_block=sw.pwell_block_um, compact=sw.compact_isolbox)
+    shunt = draw_switch(layout, "sw_shunt", sw.shunt_width_um, sw.shunt_fingers, sw.gate_length_um, shunt=True,
+                         bus_width=sw.bus_width_um, pwell_block=sw.pwell_block_um, compact=sw.compact_isolbox)
     drawn = {"sw_series": series, "sw_shunt": shunt, "spdt": draw_spdt(layout, series, shunt),
              "dpdt": draw_dpdt(layout, series, shunt)}
     for name in bitcells.names(design):

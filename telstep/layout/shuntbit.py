@@ -82,7 +82,7 @@ def draw_shunt_bit(layout, name, parts, shunt):
 
     # R1 stands on the switch's A bus, right of the isolbox
     device = Device(d, r1)
-    bus_y1 = shunt.rf_y["A"] + BUS_W / 2
+    bus_y1 = shunt.rf_y["A"] + shunt.bus_width / 2
     res_x = kit.um(shunt.width - RES_TO_EDGE - r1.w_um)
     res_y = kit.um(bus_y1 - device.heads[0].top)
     bottom, top = device.place(d, res_x, res_y)
@@ -102,7 +102,7 @@ def draw_shunt_bit(layout, name, parts, shunt):
     # The stub stays inside the switch's width, so the A line is no longer than the switch.
     tap_l = 0.5
     tap_x = kit.um(shunt.width - EDGE - BUS_W)
-    tap_y = kit.um(shunt.rf_y["A"] - BUS_W / 2 - TAP_TO_BUS - tap_l)
+    tap_y = kit.um(shunt.rf_y["A"] - shunt.bus_width / 2 - TAP_TO_BUS - tap_l)
     _substrate_tap(d, tap_x, tap_y, BUS_W, tap_l)
     d.box(METAL1, tap_x, shunt.rf_y["Z"], tap_x + BUS_W, tap_y + tap_l)
     d.port("VSS", METAL1, 0, 0, width, RAIL_H)

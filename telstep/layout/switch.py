@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from telstep import devices
 from telstep.layout import kit
-from telstep.layout.kit import CONT, GATPOLY, METAL1, METAL2, Drawer
+from telstep.layout.kit import CONT, GATPOLY, METAL1, METAL2, VIA1_SIZE, VIA1_SPACE, Drawer
 
 # FLOOR PLAN, um
 RING_TO_ACTIV = 0.62        # nBuLay sits 0.4 inside the ring, and nmosi.b wants Activ 1.24 inside nBuLay
@@ -13,7 +13,7 @@ MARGIN = 1.20               # cell edge to the isolbox: neighbours' isolboxes st
 EDGE = 0.30                 # cell edge to the bias resistors
 RES_GAP = 0.60              # isolbox to resistor rows, and between rows
 RAIL_H = 0.60
-BUS_W = 0.80                # RF buses: Metal1 and Metal2, 0.8 um wide
+BUS_W = 0.80                # RF lines of the composites, and the switch buses' narrowest
 STUB_END = 0.25             # G and VDD stubs stop short of the edge, so a mirrored neighbour can't touch them
 
 
@@ -27,6 +27,7 @@ class Isolbox:
     l_um: float
     w_um: float
     box: tuple              # outer NWell edge in the cell, um
+    pwell_block_um: float = 0.0     # PWell:block ring outside the NWell, the model's xd
 
 
 @dataclass
@@ -37,9 +38,10 @@ class SwitchCell:
     isolboxes: list
     ports: dict             # port name -> (metal, box)
     rf_y: dict              # RF bus centre heights
+    bus_width: float = BUS_W
 
 
-def draw_switch(layout, name, width, fingers, length, shunt):
+def draw_switch(layout, name, width, fingers, length, shunt, bus_width=BUS_W, pwell_block=0.0, compact=False):
     """sw_series (A to Z) or sw_shunt (A to VSS): one nmos in an isolbox, biased through rhigh."""
     finger = width / fingers          # on the PCell's grid: the spec reader refuses other sizes
     cell = layout.create_cell(name)
@@ -56,9 +58,19 @@ def draw_switch(layout, name, width, fingers, length, shunt):
     # FLOOR PLAN, inside the ring: body tap, gate contact, transistor
     tap_x = RING_TO_ACTIV
     nx = tap_x + BODY_TAP_W + 0.86
-    ny = 0.60 + BUS_W + 0.05
+    ny = 0.60 + bus_width + 0.05
     inner_w = nx + activ_w + RING_TO_ACTIV
-    inner_h = ny + finger + 0.30 + BUS_W + 0.05
+    inner_h = ny + finger + 0.30 + bus_width + 0.05
+    zbus_drop, bar_drop = 0.60, GATE_BAR_DROP
+    if compact:
+        # The Z bus moves up over the gate bar, both buses reach 0.18 short of the ring's contact patches,
+        # and the tap moves 0.2 closer, so the isolbox and its junctions are smaller.
+        zbus_drop, bar_drop = 0.20, GATE_BAR_DROP + 0.25
+        patch_clear = RING_WIDTH / 2 - 0.16 - 0.19
+        nx = tap_x + BODY_TAP_W + 0.66
+        ny = zbus_drop + bus_width - patch_clear
+        inner_w = nx + activ_w + RING_TO_ACTIV
+        inner_h = ny + finger + 0.30 + bus_width - patch_clear
     box_l = kit.um(inner_w + 2 * RING_WIDTH)
     box_w = kit.um(inner_h + 2 * RING_WIDTH)
 
@@ -75,7 +87,13 @@ def draw_switch(layout, name, width, fingers, length, shunt):
     cell_w = max(ix + inner_w + RING_WIDTH + MARGIN, ring_x + 0.15 + (1.3 if shunt else 0) + EDGE)
     cell_h = iy + inner_h + RING_WIDTH + MARGIN
 
-    iso = kit.pcell(layout, "isolbox", l=f"{box_l:g}u", w=f"{box_w:g}u", cont_ring="nil")
+    # A PWell:block ring lowers the nBuLay to substrate sidewall capacitance, the largest term of the
+    # junctions' load on the RF nodes. It runs out to the cell edge, so abutted neighbours' rings merge
+    # (a gap between them would break NW.b1).
+    if pwell_block and abs(pwell_block - MARGIN) > 1e-9:
+        raise ValueError(f"{name}: a PWell:block ring must reach the cell edge, {MARGIN:g} um, not {pwell_block:g}")
+    iso = kit.pcell(layout, "isolbox", l=f"{box_l:g}u", w=f"{box_w:g}u", cont_ring="nil",
+                    pwell_w=f"{pwell_block:g}u")
     d.place(iso, ix, iy)
 
     # TRANSISTOR
@@ -88,7 +106,7 @@ def draw_switch(layout, name, width, fingers, length, shunt):
 
     # The gate bar is contacted at its left end only, so the source strips can cross it on Metal1.
     # Its resistance does not matter behind the gate's rhigh of 14.5 kOhm or more.
-    bar_y0, bar_y1 = ty - GATE_BAR_DROP - 0.30, ty - GATE_BAR_DROP
+    bar_y0, bar_y1 = ty - bar_drop - 0.30, ty - bar_drop
     for g in gates:
         d.box(GATPOLY, g.left, bar_y1 - 0.01, g.right, g.bottom + 0.01)
     pad_x0 = tx - 0.62
@@ -99,15 +117,15 @@ def draw_switch(layout, name, width, fingers, length, shunt):
 
     # drains up to the A bus, sources down to the Z bus, all on Metal1
     drains, sources = strips[0::2], strips[1::2]
-    abus_y0, abus_y1 = ty + finger + 0.30, ty + finger + 0.30 + BUS_W
+    abus_y0, abus_y1 = ty + finger + 0.30, ty + finger + 0.30 + bus_width
     for s in drains:
         d.box(METAL1, s.left, s.top - 0.01, s.right, abus_y0 + 0.05)
     # a shunt's A bus runs through to both edges, so the RF line passes over it
     abus_x1 = cell_w if shunt else drains[-1].right
-    d.strapped(0, abus_y0, abus_x1, abus_y1)
+    _bus(d, 0, abus_y0, abus_x1, abus_y1)
     ports["A"] = (METAL1, (0, abus_y0, 0.5, abus_y1))
 
-    zbus_y0, zbus_y1 = ty - 0.60 - BUS_W, ty - 0.60
+    zbus_y0, zbus_y1 = ty - zbus_drop - bus_width, ty - zbus_drop
     for s in sources:
         d.box(METAL1, s.left, zbus_y1 - 0.05, s.right, s.bottom + 0.01)
 
@@ -170,20 +188,30 @@ def draw_switch(layout, name, width, fingers, length, shunt):
     if shunt:
         # Z bus to the VSS rail on Metal2, outside the ring drop
         zx = cell_w - EDGE - BUS_W
-        d.strapped(sources[0].left, zbus_y0, zx + BUS_W, zbus_y1)
+        _bus(d, sources[0].left, zbus_y0, zx + BUS_W, zbus_y1)
         d.box(METAL2, zx, 0, zx + BUS_W, zbus_y1)
         d.via1(zx + 0.06, 0.05, zx + BUS_W - 0.06, RAIL_H - 0.05)
     else:
-        d.strapped(sources[0].left, zbus_y0, cell_w, zbus_y1)
+        _bus(d, sources[0].left, zbus_y0, cell_w, zbus_y1)
         ports["Z"] = (METAL1, (cell_w - 0.5, zbus_y0, cell_w, zbus_y1))
 
     for port, (metal, box) in ports.items():
         d.port(port, metal, *box)
 
     outer = (kit.um(ix - RING_WIDTH), kit.um(iy - RING_WIDTH), kit.um(ix - RING_WIDTH + box_l), kit.um(iy - RING_WIDTH + box_w))
-    record = Isolbox(name="iso", body="body", ring="ring", substrate="VSS", l_um=box_l, w_um=box_w, box=outer)
+    record = Isolbox(name="iso", body="body", ring="ring", substrate="VSS", l_um=box_l, w_um=box_w, box=outer,
+                     pwell_block_um=pwell_block)
     return SwitchCell(cell=cell, width=cell_w, height=cell_h, isolboxes=[record], ports=ports,
-                      rf_y={"A": (abus_y0 + abus_y1) / 2, "Z": (zbus_y0 + zbus_y1) / 2})
+                      rf_y={"A": (abus_y0 + abus_y1) / 2, "Z": (zbus_y0 + zbus_y1) / 2}, bus_width=bus_width)
+
+
+def _bus(d, x0, y0, x1, y1):
+    """A strapped RF bus whose Via1 rows stay at three, since V1.b1 widens the spacing of larger arrays."""
+    d.box(METAL1, x0, y0, x1, y1)
+    d.box(METAL2, x0, y0, x1, y1)
+    rows_h = min(y1 - y0 - 0.12, 3 * VIA1_SIZE + 2 * VIA1_SPACE + 0.1)
+    middle = (y0 + y1) / 2
+    d.via1(x0 + 0.06, middle - rows_h / 2, x1 - 0.06, middle + rows_h / 2)
 
 
 def _ring_sites(x0, y0, x1, y1, pitch):

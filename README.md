@@ -2,7 +2,7 @@
 
 Telstep sizes, draws and signs off a 6-bit digital step attenuator for 12 to 16 GHz (0.5 dB steps, 31.5 dB range) and the negative charge pump that biases its switches, on IHP SG13G2 with the 1.2 V devices. A TOML spec goes in. Sized SPICE netlists, KLayout layouts built from the kit's SG13_dev PCells, and the sign-off of every cell on its extracted netlist come out.
 
-The switch cells, the inductor cells and the bit cells are built. The series and shunt switches (`sw_series`, `sw_shunt`), the SPDT and the DPDT each hold sg13_lv_nmos devices at L = 0.13 um, every one in its own isolbox, with its gate behind rhigh from the gate line, its body behind rhigh to VSS and its isolbox ring behind rhigh to VDD. The bit cells are the T networks `tpad_2db` to `tpad_16db` (an rppd T and one phase-compensation cap_cmim), the shunt bits `shunt_0p5db` and `shunt_1db` (an rppd into a `sw_shunt`) and the end pads `pad_in` and `pad_out` (rsil series arms, rppd shunt arm). Everything that is not built or not met yet is listed in `signoff/pending`.
+The switch cells, the inductor cells and the bit cells are built. The series and shunt switches (`sw_series`, `sw_shunt`), the SPDT and the DPDT each hold sg13_lv_nmos devices at L = 0.13 um, every one in its own isolbox, with its gate behind rhigh from the gate line, its body behind rhigh to VSS and its isolbox ring behind rhigh to VDD. The bit cells are the T networks `tpad_2db` to `tpad_16db` (an rppd T and one phase-compensation cap_cmim), the shunt bits `shunt_0p5db` and `shunt_1db` (an rppd into a `sw_shunt`) and the end pads `pad_in` and `pad_out` (rsil series arms, rppd shunt arm). Their buses are 1.6 um wide, which `doc/switch_variants.md` chose among the layout variants that it measures. Everything that is not built or not met yet is listed in `signoff/pending`.
 
 The inductor cells `ind_in`, `ind_out` and `ind_t2_ref` to `ind_t16_att` each hold one kit inductor2 or inductor3 PCell on TopMetal2, its leads stacked down to Metal1 ports `A` and `Z` below the keep-out, and a substrate tap on `VSS`. The spec gives the inductance of each place (RFIN, RFOUT, and one value for both paths of each T-network bit), and the equations pick the geometry with the smallest keep-out box. The kit has no inductor model, so `telstep/equations/inductor.py` holds the project's own, a pi network written to `models/inductors.lib` (`make models`), and every inductor cell is signed off on its own extraction: the kit device line and its leads' cuts and capacitance (`make inductors`). `doc/inductor_cells.md` has the model, its checks and the figures.
 
