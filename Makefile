@@ -15,10 +15,10 @@ netlists:
 
 # the sized design of the equation stage, and the switch fit that its resistor values use
 design:
-	$(PYTHON) -m telstep.design $(SPEC)
+	$(PYTHON) -m telstep.optimise.equations $(SPEC)
 
 switch-fit:
-	$(PYTHON) -m telstep.equations.switch $(SPEC)
+	$(PYTHON) -m telstep.optimise.switch_fit $(SPEC)
 
 # the inductor model library, from the equations
 models:
@@ -55,7 +55,7 @@ nport: extract inductors
 	$(PYTHON) -m telstep.cascade --inductors
 	$(PYTHON) -m telstep.nport --junctions build/gds --out build/nport_junctions --inductors build/inductors
 	$(PYTHON) -m telstep.cascade --touchstone build/nport_junctions --inductors
-	$(PYTHON) -m telstep.equations.compensation
+	$(PYTHON) -m telstep.optimise.compensation
 
 junctions: extract
 	$(PYTHON) -m telstep.junctions

@@ -115,7 +115,8 @@ def main(argv=None):
     import argparse
     import sys
 
-    from telstep import design as designfile, netlist
+    from telstep import design as designfile
+    from telstep.files import write_atomic
 
     parser = argparse.ArgumentParser(prog=GENERATOR)
     parser.add_argument("--design", default="design/ku_dsa.sized.toml")
@@ -126,7 +127,7 @@ def main(argv=None):
     except (designfile.DesignError, DecodeError) as error:
         print(error, file=sys.stderr)
         return 1
-    netlist.write_atomic(args.out, text)
+    write_atomic(args.out, text)
     print(f"wrote {args.out}")
     return 0
 

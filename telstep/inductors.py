@@ -9,6 +9,7 @@ import tomllib
 
 from telstep import corners as cornerfile, spec as specfile
 from telstep.equations import capacitor, inductor, resistor
+from telstep.spirals import PlanError, closest_pitch_um, geometries, names, places
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIBRARY = os.path.join(ROOT, "models", "inductors.lib")
@@ -16,36 +17,6 @@ OWN = "build/inductors"
 PORTS = ("A", "Z", "VSS")
 PHASE_ROW = "rms_phase_error"
 DRIFT_CORNERS = ("ss_hot", "ff_cold")
-
-
-class PlanError(ValueError):
-    pass
-
-
-# PLACES
-def places(spec):
-    """Every inductor cell of the chain and the inductance that the spec gives it, in chain order."""
-    found = {"ind_in": spec.inductor.rfin_ph}
-    for weight, pair in sorted(spec.inductor.bits.items()):
-        found[f"ind_t{weight:g}_ref"] = pair.ref_ph
-        found[f"ind_t{weight:g}_att"] = pair.att_ph
-    found["ind_out"] = spec.inductor.rfout_ph
-    return found
-
-
-def names(spec):
-    return list(places(spec))
-
-
-def geometries(spec):
-    """The geometry of every inductor cell, picked by the equations from its value."""
-    picked = {}
-    for cell, value in places(spec).items():
-        try:
-            picked[cell] = inductor.pick(value, spec.inductor.width_um)
-        except inductor.InductorError as error:
-            raise PlanError(f"{cell}: {error}") from error
-    return picked
 
 
 # THE PCELLS' OWN ESTIMATES
@@ -104,7 +75,6 @@ def estimate_check(devices=tuple(inductor.DEVICES), tolerance=ESTIMATE_TOLERANCE
 # GREENHOUSE'S SUM OF THE DRAWN SPIRALS
 GREENHOUSE_TOLERANCE = 0.10
 COUPLING_TOLERANCE = 0.10
-SPIRAL_SPACE_UM = 2.0               # TopMetal2 spacing (TM2.b) between the outer turns of two spirals
 
 
 def greenhouse_check(spec, gds="build/gds", tolerance=GREENHOUSE_TOLERANCE):
@@ -121,11 +91,6 @@ def greenhouse_row(cell, geometry, path, tolerance=GREENHOUSE_TOLERANCE):
     except greenhouse.GreenhouseError as error:
         raise PlanError(str(error)) from error
     return compare(cell, inductor.inductance_ph(geometry), found, tolerance)
-
-
-def closest_pitch_um(geometry):
-    """Centre pitch of two spirals whose outer turns sit at the TopMetal2 spacing."""
-    return inductor.evaluate(geometry)["dout"] * 1e6 + SPIRAL_SPACE_UM
 
 
 def coupling_check(geometry, work, tolerance):
@@ -478,10 +443,10 @@ def extract_leads(spec, out=OWN, work=None, design_path="design/ku_dsa.sized.tom
             return extract_leads(spec, out, scratch, design_path)
     from telstep.layout import kit
     from telstep.layout.inductor import draw_inductor
-    from telstep.netlist import write_atomic
+    from telstep.files import write_atomic
 
     from telstep import design as designfile
-    from telstep.layout.__main__ import lead_plans
+    from telstep.layout.dsa_core import lead_plans
 
     # the leads run where the core's floor plan puts each cell's pads
     plans = lead_plans(spec, designfile.load(design_path))
@@ -569,7 +534,7 @@ def _check(spec, gds):
 
 
 def _leads(spec, design, gds):
-    from telstep.layout.__main__ import lead_plans
+    from telstep.layout.dsa_core import lead_plans
 
     plans = lead_plans(spec, design).leads
     print("series inductance of each drawn cell by Greenhouse's sum, the leads' mutuals split evenly between them")

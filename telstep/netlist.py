@@ -2,11 +2,11 @@ import argparse
 import os
 import re
 import sys
-import tempfile
 
 import jinja2
 
-from telstep import devices, spec as specfile
+from telstep import bitcells, core, design as designfile, devices, inductors, spec as specfile
+from telstep.files import write_atomic
 
 _env = jinja2.Environment(loader=jinja2.PackageLoader("telstep", "templates"),
                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
@@ -38,8 +38,6 @@ def subckt_ports(text, cell):
 
 def core_cell(design, source, texts):
     """dsa_core from its leaf instances, each instance's nets in the port order of its rendered cell."""
-    from telstep import core
-
     instances = []
     for instance in core.instances(design):
         if instance.cell not in texts:
@@ -63,31 +61,15 @@ def render_cells(spec, source, design=None, design_source=None):
         texts[cell] = switch_cell(cell, width, fingers, sw.gate_length_um, source, shunt)
     for cell in ("spdt", "dpdt"):
         texts[cell] = _env.get_template(f"{cell}.spice.j2").render(source=source)
-    from telstep import inductors
     if design is not None:
         inductors.drifts(spec, design, source=source)
     for cell, geometry in inductors.geometries(spec).items():
         texts[cell] = inductors.schematic(cell, geometry, source)
     if design is not None:
-        from telstep import bitcells
         for cell in bitcells.names(design):
             texts[cell] = bit_cell(cell, bitcells.ports(cell), bitcells.parts(design, cell), design_source)
         texts["dsa_core"] = core_cell(design, design_source, texts)
     return texts
-
-
-def write_atomic(path, text):
-    """Write through a temporary name, so an interrupted run leaves the old file whole."""
-    folder = os.path.dirname(path) or "."
-    os.makedirs(folder, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".tmp_")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
 
 
 def main(argv=None):
@@ -96,7 +78,6 @@ def main(argv=None):
     parser.add_argument("--design", default="design/ku_dsa.sized.toml")
     parser.add_argument("--out", default="cells")
     args = parser.parse_args(argv)
-    from telstep import bitcells, design as designfile
     try:
         spec = specfile.load(args.spec)
         design = designfile.load(args.design)

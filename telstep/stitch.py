@@ -10,7 +10,7 @@ import numpy as np
 from telstep import core, design as designfile, isolbox, junctions, measure, ngspice, nport
 from telstep.devices import INDUCTOR_CELLS
 from telstep.metrics import MeasureError
-from telstep.netlist import write_atomic
+from telstep.files import write_atomic
 
 BENCH = "sp64"
 PENDING = "signoff/pending"

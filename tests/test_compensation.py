@@ -7,7 +7,8 @@ import pytest
 
 from conftest import ROOT
 from telstep import corners, design
-from telstep.equations import capacitor, compensation, switch
+from telstep.equations import capacitor, compensation as closed, switch
+from telstep.optimise import compensation
 
 SIZED = os.path.join(ROOT, "design", "ku_dsa.sized.toml")
 TT = corners.load()["tt"]
@@ -52,6 +53,13 @@ def test_no_crossing_within_the_trials_fails(sized, monkeypatch):
     monkeypatch.setattr(compensation, "phase_errors", _fake(-1.0, 0.001))
     with pytest.raises(compensation.CompensationError, match="no cmim up to 320 fF"):
         compensation.solve(sized, "tpad_8db")
+
+
+def test_crossing_on_a_trial_and_no_crossing():
+    assert closed.zero_crossing_ff([(0.0, -2.0), (10.0, 0.0), (20.0, 1.0)]) == pytest.approx(10.0)
+    assert closed.zero_crossing_ff([(0.0, 2.0), (10.0, -2.0), (20.0, 2.0)]) == pytest.approx(5.0)
+    assert closed.zero_crossing_ff([(0.0, -2.0), (10.0, -1.0)]) is None
+    assert closed.position(-0.01) == "bridge" and closed.position(0.01) == "centre"
 
 
 def test_shunt_bit_takes_no_cmim(sized):

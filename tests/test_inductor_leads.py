@@ -221,7 +221,7 @@ def test_command_without_layouts_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def drawn_totals(tmp_path_factory):
-    from telstep.layout.__main__ import lead_plans
+    from telstep.layout.dsa_core import lead_plans
 
     spec, design = _budget()
     folder = tmp_path_factory.mktemp("leads")

@@ -13,7 +13,7 @@ from telstep.layout.inductor import draw_inductor
 from telstep.layout.shuntbit import draw_pad, draw_shunt_bit
 from telstep.layout.switch import draw_switch
 from telstep.layout.tee import draw_tee
-from telstep.netlist import write_atomic
+from telstep.files import write_atomic
 
 
 def draw_series(layout, spec, name="sw_series"):
@@ -65,14 +65,6 @@ class Core:
     placements: str
 
 
-def lead_plans(spec, design):
-    """The core's floor plan, from the leaves drawn in a scratch layout: where each inductor's leads end."""
-    scratch = kit.new_layout()
-    plan = dsa_core.floor_plan(spec, design, dsa_core.draw_leaves(scratch, spec, design))
-    plan.placed.clear()
-    return plan
-
-
 def _core(design):
     def draw(layout, spec):
         leaves = dsa_core.draw_leaves(layout, spec, design)
@@ -97,7 +89,7 @@ def build(spec, out, design=None, only=None):
     os.makedirs(out, exist_ok=True)
     drawn = {}
     draws = dict(DRAW)
-    plan = lead_plans(spec, design) if design is not None else None
+    plan = dsa_core.lead_plans(spec, design) if design is not None else None
     draws.update({name: _inductor(name, geometry, plan) for name, geometry in inductors.geometries(spec).items()})
     if design is not None:
         draws.update({name: _bit(name, design) for name in bitcells.names(design)})

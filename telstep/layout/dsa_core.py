@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from telstep import core, inductors
+from telstep import core, spirals
 from telstep.devices import RF_PORTS
 from telstep.decode import label
 from telstep.layout import kit
@@ -232,8 +232,8 @@ def floor_plan(spec, design, drawn):
     # SPIRAL GRID: two rows on one pitch, shifted so that the longest jog is least
     rows = {"top": ["xind_in"] + [f"xind_t{label(weight)}_ref" for weight in order],
             "bottom": [f"xind_t{label(weight)}_att" for weight in order] + ["xind_out"]}
-    geometry = inductors.geometries(spec)
-    pitch = max(inductors.closest_pitch_um(each) for each in geometry.values())
+    geometry = spirals.geometries(spec)
+    pitch = max(spirals.closest_pitch_um(each) for each in geometry.values())
     offsets = []
     for row, names in rows.items():
         for k, name in enumerate(names):
@@ -317,7 +317,7 @@ def draw_inductors(layout, spec, design, plan):
     for instance in core.instances(design):
         if instance.name not in plan.spirals:
             continue
-        geometry = inductors.geometries(spec)[instance.cell]
+        geometry = spirals.geometries(spec)[instance.cell]
         found[instance.cell] = draw_inductor(layout, instance.cell, geometry.device, geometry.w_um, geometry.s_um,
                                              geometry.d_um, geometry.turns, plan=plan.leads[instance.cell])
     return found
@@ -483,3 +483,11 @@ def placements(plan):
 def area_um2(cell):
     box = cell.dbbox()
     return box.width() * box.height()
+
+
+def lead_plans(spec, design):
+    """The core's floor plan, from the leaves drawn in a scratch layout: where each inductor's leads end."""
+    scratch = kit.new_layout()
+    plan = floor_plan(spec, design, draw_leaves(scratch, spec, design))
+    plan.placed.clear()
+    return plan

@@ -10,6 +10,7 @@ import numpy as np
 
 from telstep import corners as cornerfile, netlist, ngspice, spec as specfile
 from telstep.equations import switch
+from telstep.files import write_atomic
 
 GENERATOR = "python3 -m telstep.optimise.switch_extracted"
 FIT_WIDTHS_UM = (32.0, 64.0)
@@ -194,7 +195,7 @@ def main(argv=None):
     if worst[0] > TOLERANCE:
         print(f"the fit misses the {CHECK_WIDTH_UM:g} um extraction by more than {100 * TOLERANCE:g} %", file=sys.stderr)
         return 1
-    netlist.write_atomic(args.out, render(coefficients, worst, args.spec))
+    write_atomic(args.out, render(coefficients, worst, args.spec))
     print(f"wrote {args.out}")
     return 0
 

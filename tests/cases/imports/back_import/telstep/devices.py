@@ -1,0 +1,1 @@
+SWITCH_CELLS = ("sw_series",)

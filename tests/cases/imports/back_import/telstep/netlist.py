@@ -1,0 +1,2 @@
+def width(cell, cells, switch):
+    return cell, cells, switch

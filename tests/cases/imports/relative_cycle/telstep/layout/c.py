@@ -1,0 +1,7 @@
+thing = 1
+
+
+def draw():
+    from ..layout import a
+
+    return a

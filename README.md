@@ -10,7 +10,7 @@ The attenuator core `dsa_core` is built from these cells. Its switch cells and b
 
 No cell has a line from one of its ports to another, because signoff refuses a cell whose ports are shorted inside it. A T-network bit therefore holds the T alone (`TA TB VSS`), and its reference path is the connection between the switch cells at its ends. A shunt bit has one RF port, `A`, on a line that runs through the cell from edge to edge, as the `sw_shunt` bus does. An end pad of 0 dB in the spec is left out of the chain rather than drawn as a line.
 
-The equation stage (`make design`) also places and sizes the compensation cmim of each T-network bit. It runs the schematic bit between its switch cells in ngspice at 14 GHz, puts the cmim across the series arms where the attenuating path lags and from the centre node to VSS where it leads, and interpolates its value to zero phase error at tt. Resistor widths follow from the values, as the narrowest width on a 0.5 um grid whose length reaches the PCell minimum. The resistor values of every bit follow from its target attenuation, Z0 and the on resistance of its switches, which `telstep/equations/switch_fit.toml` gives as a fit of ngspice runs at four widths and the three corners. The sized design (`design/ku_dsa.sized.toml`) holds targets and correction factors only, and every netlist and estimate computes the values again when it uses them. A sized design that carries a resistor value is refused with the name of its cell. The ngspice runner writes one deck per corner and candidate, which loads the corner's models once and runs every state by altering the DC gate sources, and a pool of worker processes shares the cores.
+The equation stage (`make design`, which runs `python3 -m telstep.optimise.equations`) also places and sizes the compensation cmim of each T-network bit. It runs the schematic bit between its switch cells in ngspice at 14 GHz, puts the cmim across the series arms where the attenuating path lags and from the centre node to VSS where it leads, and interpolates its value to zero phase error at tt. Resistor widths follow from the values, as the narrowest width on a 0.5 um grid whose length reaches the PCell minimum. The resistor values of every bit follow from its target attenuation, Z0 and the on resistance of its switches, which `telstep/equations/switch_fit.toml` gives as a fit of ngspice runs at four widths and the three corners. The sized design (`design/ku_dsa.sized.toml`) holds targets and correction factors only, and every netlist and estimate computes the values again when it uses them. A sized design that carries a resistor value is refused with the name of its cell. The ngspice runner writes one deck per corner and candidate, which loads the corner's models once and runs every state by altering the DC gate sources, and a pool of worker processes shares the cores.
 
 ## Commands
 
@@ -19,7 +19,7 @@ The equation stage (`make design`) also places and sizes the compensation cmim o
 | `make` | installs the Python packages that are missing, writes the netlists and layouts from `spec/ku_dsa.toml`, then runs `signoff run` on each configuration |
 | `make test` | installs the Python packages that are missing, runs pytest, the inductor check, the own well-tie check, the own junction bench, the core's connectivity check, the core's own run with isolbox junctions and lead inductance, the per-cell S-parameters with the wiring and code-0 reports, and every signoff configuration |
 
-Other targets: `make netlists` (writes `cells/*.spice`), `make design` (writes the sized design `design/ku_dsa.sized.toml` of the equation stage), `make switch-fit` (fits Ron and Coff of `sw_series` against width to ngspice at every corner and writes `telstep/equations/switch_fit.toml`), `make benchmark` (runs the 64 states of `dpdt` in one ngspice process and in 64, and prints the ratio of wall times), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make models` (writes the inductor model library `models/inductors.lib` from the equations), `make inductors` (writes each inductor cell's own extraction to `build/inductors/`), `make inductor-check` (compares every drawn spiral's model inductance with Greenhouse's sum of its drawn path, the model with the PCells' own estimates, and the model's coupling of two spirals side by side with Greenhouse's, and prints each T-network bit's phase drift from the difference of its paths' inductance), `make junctions` (extracts the switch cells, reruns the switch bench with the isolbox junctions and judges the rows), `make nport` (extracts every cell, prints the wiring capacitance on each RF port against the 3 fF budget, writes the S-parameters of every cell in each of its states at the three corners to `build/nport/`, and again with the isolbox junctions to `build/nport_junctions/`, prints code 0 of the chain assembled from each with scikit-rf, and prints the phase error of each T on its schematic and its extracted netlist; the code-0 tables also show the chain with its inductor cells), `make connectivity` (the core's own connectivity check: its drawn joints against its schematic, and no core shape on an RF net), `make stitched` (the core's netlist stitched from its leaves' extractions to `build/stitched/`, and again with isolbox junctions and the leads' inductance), `make core-junctions` (runs `sp64` at every corner on both stitched netlists, the cascade on the second, and `sp64_short` at tt against `sp64` at 14 GHz, and holds the figures with junctions and lead inductance to the rows), `make signoff`.
+Other targets: `make netlists` (writes `cells/*.spice`), `make design` (writes the sized design `design/ku_dsa.sized.toml` of the equation stage), `make switch-fit` (`python3 -m telstep.optimise.switch_fit` fits Ron and Coff of `sw_series` against width to ngspice at every corner and writes `telstep/equations/switch_fit.toml`), `make benchmark` (runs the 64 states of `dpdt` in one ngspice process and in 64, and prints the ratio of wall times), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make models` (writes the inductor model library `models/inductors.lib` from the equations), `make inductors` (writes each inductor cell's own extraction to `build/inductors/`), `make inductor-check` (compares every drawn spiral's model inductance with Greenhouse's sum of its drawn path, the model with the PCells' own estimates, and the model's coupling of two spirals side by side with Greenhouse's, and prints each T-network bit's phase drift from the difference of its paths' inductance), `make junctions` (extracts the switch cells, reruns the switch bench with the isolbox junctions and judges the rows), `make nport` (extracts every cell, prints the wiring capacitance on each RF port against the 3 fF budget, writes the S-parameters of every cell in each of its states at the three corners to `build/nport/`, and again with the isolbox junctions to `build/nport_junctions/`, prints code 0 of the chain assembled from each with scikit-rf, and prints the phase error of each T on its schematic and its extracted netlist; the code-0 tables also show the chain with its inductor cells), `make connectivity` (the core's own connectivity check: its drawn joints against its schematic, and no core shape on an RF net), `make stitched` (the core's netlist stitched from its leaves' extractions to `build/stitched/`, and again with isolbox junctions and the leads' inductance), `make core-junctions` (runs `sp64` at every corner on both stitched netlists, the cascade on the second, and `sp64_short` at tt against `sp64` at 14 GHz, and holds the figures with junctions and lead inductance to the rows), `make signoff`.
 
 ## Sign-off
 
@@ -38,7 +38,7 @@ signoff's LVS takes no isolbox in a schematic and Magic's extraction has none, s
 | folder | contents |
 |---|---|
 | `spec/` | input specs (`ku_dsa.toml` is the default) |
-| `telstep/` | the package: spec reader, `equations/` (switch fit, resistors, cmim, T-network and shunt-bit values, compensation cmim, inductor model), sized-design reader, bit-cell parts, inductor cells and their checks, Greenhouse's sum from a drawn layout, netlister and templates, layout generators, ngspice runner, per-cell S-parameters, the scikit-rf chain, the wiring check, figures and bench post scripts |
+| `telstep/` | the package: spec reader, `equations/` (closed forms and fitted data only: switch fit, resistors, cmim, T-network and shunt-bit values, compensation cmim, inductor model), `optimise/` (the equation stage and every fit that runs ngspice: the switch fits and the compensation runs), sized-design reader, bit-cell parts, inductor cells and their checks, Greenhouse's sum from a drawn layout, netlister and templates, layout generators, ngspice runner, per-cell S-parameters, the scikit-rf chain, the wiring check, figures and bench post scripts |
 | `design/` | the sized design, generated |
 | `models/` | the own inductor model library, generated |
 | `cells/` | generated netlists, one per cell |
