@@ -11,12 +11,12 @@ import numpy as np
 from telstep import corners as cornerfile, netlist, ngspice, spec as specfile
 from telstep.equations import switch
 from telstep.files import write_atomic
+from telstep.optimise.switch_fit import OFF_V, VECTORS, on_and_off, y_matrix
 
 GENERATOR = "python3 -m telstep.optimise.switch_extracted"
 FIT_WIDTHS_UM = (32.0, 64.0)
 CHECK_WIDTH_UM = 48.0
 TOLERANCE = 0.10
-OFF_V = -0.9
 FREQ_HZ = 14e9
 FIGURES = ("ron", "coff", "port_a", "port_z")
 
@@ -73,28 +73,6 @@ def extract(spec, widths, work):
 
 # SMALL SIGNAL AT 14 GHZ
 
-def _circuit(width, text):
-    lines = [text.rstrip()]
-    for port, (state, gate) in zip((1, 3), (("on", "{vdd}"), ("off", OFF_V))):
-        lines += [f"X{state} {state}_a {state}_z g{state} vdd 0 {cell_name(width)}",
-                  f"V{state}a {state}_a 0 dc 0 ac 1 portnum {port} z0 50",
-                  f"V{state}z {state}_z 0 dc 0 ac 1 portnum {port + 1} z0 50",
-                  f"VG{state} g{state} 0 {gate}"]
-    lines.append("VDD vdd 0 {vdd}")
-    return "\n".join(lines) + "\n"
-
-
-VECTORS = tuple(f"s_{j}_{k}" for first in (1, 3) for j in (first, first + 1) for k in (first, first + 1))
-
-
-def _y(data, first):
-    second = first + 1
-    s = np.array([[data[f"s_{first}_{first}"][0], data[f"s_{first}_{second}"][0]],
-                  [data[f"s_{second}_{first}"][0], data[f"s_{second}_{second}"][0]]])
-    unit = np.eye(2)
-    return (unit - s) @ np.linalg.inv(unit + s) / 50.0
-
-
 def figures_of(y_on, y_off, omega):
     """Ron from the on switch, and from the off switch its Coff and the capacitance from each port to ground."""
     return {"ron": float((-1 / y_on[1, 0]).real),
@@ -105,14 +83,14 @@ def figures_of(y_on, y_off, omega):
 
 def measure(extracted, corners, root, workers=None):
     points = [(corner, width) for corner in corners for width in extracted]
-    jobs = [ngspice.Job(name=cell_name(width), corner=corner, circuit=_circuit(width, extracted[width]),
+    jobs = [ngspice.Job(name=cell_name(width), corner=corner, circuit=on_and_off(extracted[width], cell_name(width)),
                         states=(ngspice.State("bias"),), analysis=f"sp lin 1 {FREQ_HZ:g} {FREQ_HZ:g}",
                         vectors=VECTORS, points=1)
             for corner, width in points]
     found = {corner["name"]: {} for corner in corners}
     for (corner, width), result in zip(points, ngspice.run_jobs(jobs, root, workers)):
         data = result.data["bias"]
-        found[corner["name"]][width] = figures_of(_y(data, 1), _y(data, 3), 2 * math.pi * result.freq[0])
+        found[corner["name"]][width] = figures_of(y_matrix(data, 1), y_matrix(data, 3), 2 * math.pi * result.freq[0])
     return found
 
 

@@ -17,12 +17,11 @@ GENERATOR = "python3 -m telstep.optimise.switch_fit"
 
 # NGSPICE SMALL-SIGNAL AT THE OPERATING POINT
 
-def _circuit(width_um, length_um, source):
-    """An on and an off sw_series of one width, each between two 50 ohm ports of its own."""
-    fingers = max(1, round(width_um / FINGER_WIDTH_UM))
-    lines = [netlist.switch_cell("sw_fit", width_um, fingers, length_um, source).rstrip()]
+def on_and_off(cell_text, cell):
+    """An on and an off copy of one switch cell, each between two 50 ohm ports of its own."""
+    lines = [cell_text.rstrip()]
     for port, (state, gate) in zip((1, 3), (("on", "{vdd}"), ("off", OFF_V))):
-        lines += [f"X{state} {state}_a {state}_z g{state} vdd 0 sw_fit",
+        lines += [f"X{state} {state}_a {state}_z g{state} vdd 0 {cell}",
                   f"V{state}a {state}_a 0 dc 0 ac 1 portnum {port} z0 50",
                   f"V{state}z {state}_z 0 dc 0 ac 1 portnum {port + 1} z0 50",
                   f"VG{state} g{state} 0 {gate}"]
@@ -30,16 +29,21 @@ def _circuit(width_um, length_um, source):
     return "\n".join(lines) + "\n"
 
 
+def _circuit(width_um, length_um, source):
+    fingers = max(1, round(width_um / FINGER_WIDTH_UM))
+    return on_and_off(netlist.switch_cell("sw_fit", width_um, fingers, length_um, source), "sw_fit")
+
+
 VECTORS = tuple(f"s_{j}_{k}" for first in (1, 3) for j in (first, first + 1) for k in (first, first + 1))
 
 
-def _y21(data, first):
+def y_matrix(data, first):
+    """Two-port Y of the ports numbered first and first + 1, at the single point of the run."""
     second = first + 1
     s = np.array([[data[f"s_{first}_{first}"][0], data[f"s_{first}_{second}"][0]],
                   [data[f"s_{second}_{first}"][0], data[f"s_{second}_{second}"][0]]])
     unit = np.eye(2)
-    y = (unit - s) @ np.linalg.inv(unit + s) / 50.0
-    return y[1, 0]
+    return (unit - s) @ np.linalg.inv(unit + s) / 50.0
 
 
 def measure(widths, corners, root, length_um=0.13, source="cells/sw_series.spice", workers=None):
@@ -54,7 +58,7 @@ def measure(widths, corners, root, length_um=0.13, source="cells/sw_series.spice
     for (corner, _, width), result in zip(points, ngspice.run_jobs(jobs, root, workers)):
         data = result.data["bias"]
         omega = 2 * math.pi * result.freq[0]
-        y_on, y_off = _y21(data, 1), _y21(data, 3)
+        y_on, y_off = y_matrix(data, 1)[1, 0], y_matrix(data, 3)[1, 0]
         measured[corner["name"]][width] = ((-1 / y_on).real, (-y_off).imag / omega * 1e15)
     return measured
 
