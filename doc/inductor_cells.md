@@ -1,15 +1,15 @@
 # Inductor cells
 
-Ten series spiral inductors tune out the off capacitance of the switch cells in the chain: one at RFIN before `spdt_in`, one at RFOUT after `spdt_out`, and one in each path of every T-network bit, so that both states of a bit see the same inductance. Each is a cell of its own, with one kit PCell on TopMetal2, its leads stacked down to Metal1, and a substrate tap.
+Ten series spiral inductors tune out the off capacitance of the switch cells in the chain: one at RFIN before `spdt_in`, one at RFOUT after `spdt_out`, and one in each path of every T-network bit, so that both states of a bit see the same inductance. Each is a cell of its own, with one kit PCell on TopMetal2, its leads run on TopMetal2 to pads beside the ports that they join in the core (stacked down to Metal1), and a substrate tap in the band edge.
 
 | cell | place | ports |
 |---|---|---|
 | `ind_in` | RFIN, after the 0.5 dB bit | `A Z VSS` |
 | `ind_t2_ref` ... `ind_t16_ref` | head of each steered bit's reference path | `A Z VSS` |
-| `ind_t2_att` ... `ind_t16_att` | head of each steered bit's attenuating path, before its T | `A Z VSS` |
+| `ind_t2_att` ... `ind_t16_att` | each steered bit's attenuating path: before its T, after it in the last bit | `A Z VSS` |
 | `ind_out` | RFOUT, before the 1 dB bit | `A Z VSS` |
 
-The spec gives the inductance of each place (`[inductor]` in `spec/ku_dsa.toml`): RFIN, RFOUT, and one value per T-network bit that both of its paths take. A table `{ ref = ..., att = ... }` sets the two paths apart, and the netlister and the layout generator refuse a spec whose difference drifts a bit's phase past its share (below). All ten places are 150 pH for now, in the 100 to 200 pH range of the chain study. The equations pick, for the spec's trace width (3 um) and the smallest spacing (2.1 um), the device and inner diameter with the smallest keep-out box, on the PCell's 0.02 um grid. For 150 pH that is a one-turn inductor2 with d = 61.52 um. inductor3 starts near 200 pH at w = 2 um and carries four single TopVia2 cuts in its path, so it only wins the box at narrow traces and high values.
+The spec gives the inductance of each place (`[inductor]` in `spec/ku_dsa.toml`): RFIN, RFOUT, and one value per T-network bit that both of its paths take. A table `{ ref = ..., att = ... }` sets the two paths apart, and the netlister and the layout generator refuse a spec whose difference drifts a bit's phase past its share (below). All ten places were 150 pH when the figures of this note were taken, in the 100 to 200 pH range of the chain study. The core then needed 145 pH (d = 59.72 um), because five 150 pH spirals in a row break the kit's 400 um limit on one merged no-fill region (`doc/dsa_core.md`). The equations pick, for the spec's trace width (3 um) and the smallest spacing (2.1 um), the device and inner diameter with the smallest keep-out box, on the PCell's 0.02 um grid. For 150 pH that is a one-turn inductor2 with d = 61.52 um. inductor3 starts near 200 pH at w = 2 um and carries four single TopVia2 cuts in its path, so it only wins the box at narrow traces and high values.
 
 ## Layout
 
