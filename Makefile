@@ -4,7 +4,7 @@ PACKAGES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(ope
 CONFIGS := dsa cpump dsa_top
 SIZED ?= design/ku_dsa.sized.toml
 
-.PHONY: all install design switch-fit models benchmark netlists layouts extract inductors inductor-check junctions nport \
+.PHONY: all install design switch-fit switch-extracted models benchmark netlists layouts extract inductors inductor-check junctions nport \
 	welltie stitched core-junctions connectivity signoff test clean
 
 all: install netlists layouts signoff
@@ -16,6 +16,10 @@ netlists:
 # the sized design of the equation stage, and the switch fit that its resistor values use
 design:
 	$(PYTHON) -m telstep.optimise.equations $(SPEC)
+
+# Ron, Coff and each port's capacitance of the drawn and extracted sw_series, checked against the switch bench
+switch-extracted: extract
+	$(PYTHON) -m telstep.optimise.switch_extracted $(SPEC)
 
 switch-fit:
 	$(PYTHON) -m telstep.optimise.switch_fit $(SPEC)

@@ -1,12 +1,10 @@
-import os
 import tomllib
 
 import pytest
 
-from conftest import ROOT
-from telstep import corners, spec
+from telstep import corners
 from telstep.equations import switch
-from telstep.optimise import switch_extracted as extracted
+from telstep.optimise import switch_extracted
 
 
 def _points(widths, ron=(640.0, 2.0), coff=(0.45, 0.3), port=(0.008, 1.3)):
@@ -15,8 +13,8 @@ def _points(widths, ron=(640.0, 2.0), coff=(0.45, 0.3), port=(0.008, 1.3)):
             for width in widths}
 
 
-def test_fit_through_two_widths_by_hand():
-    values = extracted.fit({"tt": _points((32.0, 64.0))})["tt"]
+def test_fit_through_three_widths_by_hand():
+    values = switch_extracted.fit({"tt": _points((32.0, 48.0, 96.0))})["tt"]
     assert values["ron_ohm_um"] == pytest.approx(640.0, rel=1e-12)
     assert values["ron_ohm"] == pytest.approx(2.0, rel=1e-12)
     assert values["coff_ff_per_um"] == pytest.approx(0.45, rel=1e-12)
@@ -25,55 +23,64 @@ def test_fit_through_two_widths_by_hand():
     assert values["port_z_ff"] == pytest.approx(1.0, rel=1e-12)
 
 
-def test_third_width_on_the_law_has_no_error():
-    points = _points((32.0, 48.0, 64.0))
-    rows = extracted.errors(extracted.fit({"tt": points}), {"tt": points}, 48.0)
-    assert rows[0][0] == pytest.approx(0.0, abs=1e-12)
+def test_width_on_the_law_has_no_error():
+    points = _points((32.0, 48.0, 64.0, 96.0))
+    rows = switch_extracted.errors(switch_extracted.fit({"tt": points}), {"tt": points}, 64.0)
+    assert rows[0][0] == pytest.approx(0.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("factor", [1 / (1 - 0.101), 1 / (1 + 0.101)])
-def test_third_width_just_past_ten_percent_is_the_worst(factor):
-    points = _points((32.0, 48.0, 64.0))
-    points[48.0]["coff"] *= factor
-    rows = extracted.errors(extracted.fit({"tt": points}), {"tt": points}, 48.0)
+@pytest.mark.parametrize("factor", [1 / (1 - 0.051), 1 / (1 + 0.051)])
+def test_check_width_just_past_five_percent_is_the_worst(factor):
+    points = _points((32.0, 48.0, 64.0, 96.0))
+    coefficients = switch_extracted.fit({"tt": points})
+    points[64.0]["coff"] *= factor
+    rows = switch_extracted.errors(coefficients, {"tt": points}, 64.0, ("ron", "coff"))
     assert rows[0][2] == "coff"
-    assert rows[0][0] == pytest.approx(0.101, rel=1e-9) and rows[0][0] > extracted.TOLERANCE
+    assert rows[0][0] == pytest.approx(0.051, rel=1e-9) and rows[0][0] > switch_extracted.TOLERANCE
 
 
 @pytest.mark.parametrize("first, second", [("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")])
 def test_worst_of_unequal_errors_in_both_orders(first, second):
-    measured = {}
-    for corner, factor in ((first, 1.05), (second, 1.02)):
-        points = _points((32.0, 48.0, 64.0))
-        points[48.0]["ron"] *= factor
+    measured, coefficients = {}, {}
+    for corner, factor in ((first, 1.04), (second, 1.02)):
+        points = _points((32.0, 48.0, 64.0, 96.0))
+        coefficients[corner] = switch_extracted.fit({corner: points})[corner]
+        points[64.0]["ron"] *= factor
         measured[corner] = points
-    rows = extracted.errors(extracted.fit(measured), measured, 48.0)
+    rows = switch_extracted.errors(coefficients, measured, 64.0)
     assert rows[0][1] == first and rows[0][2] == "ron"
 
 
 def test_same_width_twice_and_a_missing_width_fail():
     with pytest.raises(switch.FitError, match="two different widths"):
-        extracted.fit({"tt": _points((32.0,))}, widths=(32.0, 32.0))
-    with pytest.raises(switch.FitError, match="64 um"):
-        extracted.fit({"tt": _points((32.0,))})
+        switch_extracted.fit({"tt": _points((32.0,))}, widths=(32.0, 32.0))
+    with pytest.raises(switch.FitError, match="96 um"):
+        switch_extracted.fit({"tt": _points((32.0, 48.0))})
 
 
 def test_extracted_figure_that_is_not_positive_fails():
-    points = _points((32.0, 48.0, 64.0))
-    coefficients = extracted.fit({"tt": points})
-    points[48.0]["port_z"] = float("nan")
+    points = _points((32.0, 48.0, 64.0, 96.0))
+    coefficients = switch_extracted.fit({"tt": points})
+    points[64.0]["port_z"] = float("nan")
     with pytest.raises(switch.FitError, match="port_z"):
-        extracted.errors(coefficients, {"tt": points}, 48.0)
+        switch_extracted.errors(coefficients, {"tt": points}, 64.0)
 
 
-# THE COMMITTED FIT AGAINST A FRESH EXTRACTION OF THE THIRD WIDTH
-def test_committed_fit_holds_at_the_third_width(tmp_path):
+def test_junction_share_is_the_difference():
+    bare = {"tt": _points((32.0, 48.0))}
+    joined = {"tt": _points((32.0, 48.0), coff=(0.40, 0.1), port=(0.009, 1.5))}
+    share = switch_extracted.junction_share(bare, joined)["tt"][48.0]
+    assert share["coff"] == pytest.approx((0.40 - 0.45) * 48 + (0.1 - 0.3), rel=1e-12)
+    assert share["port_a"] == pytest.approx(0.001 * 48 + 0.2, rel=1e-12)
+
+
+# THE COMMITTED FIT AGAINST THE SWITCH BENCH ON SIGNOFF'S EXTRACTION
+def test_committed_fit_holds_at_the_bench_width(extracted, tmp_path):
     with open(switch.EXTRACTED, "rb") as stream:
-        coefficients = tomllib.load(stream)
-    sized = spec.load(os.path.join(ROOT, "spec", "ku_dsa.toml"))
-    netlists = extracted.extract(sized, (extracted.CHECK_WIDTH_UM,), str(tmp_path / "work"))
-    measured = extracted.measure(netlists, list(corners.load().values()), str(tmp_path / "runs"))
-    rows = extracted.errors(coefficients, measured, extracted.CHECK_WIDTH_UM)
-    worst = rows[0]
-    print(f"worst: {100 * worst[0]:.2f} % ({worst[2]} at {worst[1]}, fit {worst[3]:.4g}, extracted {worst[4]:.4g})")
-    assert worst[0] <= extracted.TOLERANCE
+        committed = tomllib.load(stream)
+    coefficients = {corner: {name: value for name, value in values.items() if not name.startswith("junction_")}
+                    for corner, values in committed.items()}
+    reference = switch_extracted.bench_figures(str(extracted), list(corners.load().values()), str(tmp_path))
+    worst = switch_extracted.errors(coefficients, reference, switch_extracted.CHECK_WIDTH_UM, ("ron", "coff"))[0]
+    print(f"worst: {100 * worst[0]:.2f} % ({worst[2]} at {worst[1]}, fit {worst[3]:.4g}, bench {worst[4]:.4g})")
+    assert worst[0] <= switch_extracted.TOLERANCE

@@ -14,9 +14,9 @@ from telstep.files import write_atomic
 from telstep.optimise.switch_fit import OFF_V, VECTORS, on_and_off, y_matrix
 
 GENERATOR = "python3 -m telstep.optimise.switch_extracted"
-FIT_WIDTHS_UM = (32.0, 64.0)
-CHECK_WIDTH_UM = 48.0
-TOLERANCE = 0.10
+FIT_WIDTHS_UM = (32.0, 48.0, 96.0)
+CHECK_WIDTH_UM = 64.0           # the design's series switch, which the switch bench measures
+TOLERANCE = 0.05
 FREQ_HZ = 14e9
 FIGURES = ("ron", "coff", "port_a", "port_z")
 
@@ -32,7 +32,8 @@ def cell_name(width_um):
 # DRAW AND EXTRACT
 
 def extract(spec, widths, work):
-    """sw_series at each width, drawn as the spec draws it with the same finger width, extracted by signoff."""
+    """sw_series at each width, drawn as the spec draws it with the same finger width, extracted by signoff:
+    width -> (netlist, isolbox records of the drawn cell)."""
     from telstep.layout import kit
     from telstep.layout.__main__ import draw_series
 
@@ -40,6 +41,7 @@ def extract(spec, widths, work):
     gds, cells = os.path.join(work, "gds"), os.path.join(work, "cells")
     os.makedirs(gds, exist_ok=True)
     os.makedirs(cells, exist_ok=True)
+    records = {}
     for width in widths:
         fingers = round(width / finger_um)
         if not math.isclose(fingers * finger_um, width, rel_tol=1e-9):
@@ -47,7 +49,8 @@ def extract(spec, widths, work):
         sized = dataclasses.replace(spec, switch=dataclasses.replace(spec.switch, series_width_um=width,
                                                                      series_fingers=fingers))
         layout = kit.new_layout()
-        draw_series(layout, sized, cell_name(width))
+        drawn = draw_series(layout, sized, cell_name(width))
+        records[width] = [dict(dataclasses.asdict(iso), box=list(iso.box)) for iso in drawn.isolboxes]
         layout.write(os.path.join(gds, f"{cell_name(width)}.gds"))
         with open(os.path.join(cells, f"{cell_name(width)}.spice"), "w") as stream:
             stream.write(netlist.switch_cell(cell_name(width), width, fingers, spec.switch.gate_length_um, "fit"))
@@ -65,7 +68,7 @@ def extract(spec, widths, work):
         path = os.path.join(work, "build", "extracted", f"{cell_name(width)}.spice")
         try:
             with open(path) as stream:
-                found[width] = stream.read()
+                found[width] = (stream.read(), records[width])
         except OSError as error:
             raise ExtractionError(f"no extraction of {cell_name(width)} at {path}") from error
     return found
@@ -81,9 +84,15 @@ def figures_of(y_on, y_off, omega):
             "port_z": float((y_off[1, 1] + y_off[0, 1]).imag / omega * 1e15)}
 
 
-def measure(extracted, corners, root, workers=None):
-    points = [(corner, width) for corner in corners for width in extracted]
-    jobs = [ngspice.Job(name=cell_name(width), corner=corner, circuit=on_and_off(extracted[width], cell_name(width)),
+def measure(extracted, corners, root, workers=None, with_junctions=False):
+    """Figures of every width at every corner; with the junctions, one kit isolbox per drawn isolbox."""
+    from telstep import junctions
+
+    texts = {}
+    for width, (text, records) in extracted.items():
+        texts[width] = junctions.add_isolboxes(text, records)[0] if with_junctions else text
+    points = [(corner, width) for corner in corners for width in texts]
+    jobs = [ngspice.Job(name=cell_name(width), corner=corner, circuit=on_and_off(texts[width], cell_name(width)),
                         states=(ngspice.State("bias"),), analysis=f"sp lin 1 {FREQ_HZ:g} {FREQ_HZ:g}",
                         vectors=VECTORS, points=1)
             for corner, width in points]
@@ -98,51 +107,79 @@ def measure(extracted, corners, root, workers=None):
 
 def fit(measured, widths=FIT_WIDTHS_UM):
     """Ron = ron_ohm_um / W + ron_ohm, and Coff and each port's capacitance = per_um W + a width-free part,
-    the buses; through two widths exactly."""
-    first, second = widths
-    if first == second:
-        raise switch.FitError("the fit needs two different widths")
+    the buses; least squares over the widths."""
+    widths = tuple(widths)
+    if len(set(widths)) < 2:
+        raise switch.FitError("the fit needs two different widths at least")
     found = {}
     for corner, points in measured.items():
         missing = [width for width in widths if width not in points]
         if missing:
             raise switch.FitError(f"{corner}: no extraction at {', '.join(f'{w:g}' for w in missing)} um")
-        a, b = points[first], points[second]
+        w = np.array(widths)
         values = {}
-        conductance = (a["ron"] - b["ron"]) / (1 / first - 1 / second)
-        values["ron_ohm_um"], values["ron_ohm"] = conductance, a["ron"] - conductance / first
-        for figure, key in (("coff", "coff"), ("port_a", "port_a"), ("port_z", "port_z")):
-            slope = (a[figure] - b[figure]) / (first - second)
-            values[f"{key}_ff_per_um"], values[f"{key}_ff"] = slope, a[figure] - slope * first
-        found[corner] = values
+        ron = np.array([points[width]["ron"] for width in widths])
+        (values["ron_ohm_um"], values["ron_ohm"]), *_ = np.linalg.lstsq(np.stack([1 / w, np.ones_like(w)], 1), ron,
+                                                                        rcond=None)
+        for figure in ("coff", "port_a", "port_z"):
+            c = np.array([points[width][figure] for width in widths])
+            (values[f"{figure}_ff_per_um"], values[f"{figure}_ff"]), *_ = np.linalg.lstsq(
+                np.stack([w, np.ones_like(w)], 1), c, rcond=None)
+        found[corner] = {name: float(value) for name, value in values.items()}
     return found
 
 
-def errors(coefficients, measured, width):
-    """Relative error of each fitted figure at a width that the fit did not use; the worst first."""
+def junction_share(bare, joined):
+    """What the isolbox junctions add to each capacitance, per width, as its own measured figure."""
+    return {corner: {width: {figure: joined[corner][width][figure] - points[width][figure]
+                             for figure in ("coff", "port_a", "port_z")} | {"ron": points[width]["ron"]}
+                     for width in points}
+            for corner, points in bare.items()}
+
+
+def estimate(values, figure, width):
+    if figure == "ron":
+        return values["ron_ohm_um"] / width + values["ron_ohm"]
+    return values[f"{figure}_ff_per_um"] * width + values[f"{figure}_ff"]
+
+
+def errors(coefficients, measured, width, figures=FIGURES):
+    """Relative error of each fitted figure against a width that the fit did not use; the worst first."""
     rows = []
     for corner, points in measured.items():
-        values = coefficients[corner]
-        estimates = {"ron": values["ron_ohm_um"] / width + values["ron_ohm"]}
-        for figure in ("coff", "port_a", "port_z"):
-            estimates[figure] = values[f"{figure}_ff_per_um"] * width + values[f"{figure}_ff"]
-        for figure in FIGURES:
+        for figure in figures:
             simulated = points[width][figure]
             if not (math.isfinite(simulated) and simulated > 0):
-                raise switch.FitError(f"{corner}, {width:g} um: extracted {figure} {simulated!r} is not positive")
-            rows.append((abs(estimates[figure] - simulated) / simulated, corner, figure, estimates[figure],
-                         simulated))
+                raise switch.FitError(f"{corner}, {width:g} um: {figure} {simulated!r} is not a positive number")
+            fitted = estimate(coefficients[corner], figure, width)
+            rows.append((abs(fitted - simulated) / simulated, corner, figure, fitted, simulated))
     return sorted(rows, key=lambda row: -row[0])
 
 
-def render(coefficients, worst, source):
+def bench_figures(netlists, corners, root):
+    """Ron and Coff of the 64 um sw_series from the switch bench, as signoff runs it, on the extracted cells."""
+    from telstep import junctions
+
+    found = {}
+    for corner in corners:
+        figures = junctions.bench(netlists, corner, os.path.join(root, "bench", corner["name"]))
+        found[corner["name"]] = {CHECK_WIDTH_UM: {"ron": figures["series_ron_ohm"], "coff": figures["series_coff_ff"]}}
+    return found
+
+
+def render(coefficients, junction, worst, source):
+    widths = ", ".join(f"{w:g}" for w in FIT_WIDTHS_UM)
     lines = [f"# generated by {GENERATOR} from {source}; do not edit",
-             f"# sw_series as drawn and extracted by signoff at {' and '.join(f'{w:g}' for w in FIT_WIDTHS_UM)} um, "
-             f"Y of ngspice's sp at {FREQ_HZ / 1e9:g} GHz, off gate at {OFF_V} V; the _ff terms are the buses",
-             f"# checked at {CHECK_WIDTH_UM:g} um: worst error {100 * worst[0]:.2f} % ({worst[2]} at {worst[1]})"]
+             f"# sw_series as drawn and extracted by signoff at {widths} um, Y of ngspice's sp at "
+             f"{FREQ_HZ / 1e9:g} GHz, off gate at {OFF_V} V; the width-free _ff terms are the buses, and the",
+             "# junction_ terms what one kit isolbox per drawn isolbox adds",
+             f"# against the switch bench at {CHECK_WIDTH_UM:g} um: worst error {100 * worst[0]:.2f} % "
+             f"({worst[2]} at {worst[1]})"]
     for corner, values in coefficients.items():
         lines.append(f"\n[{corner}]")
         lines += [f"{name} = {value:.6g}" for name, value in values.items()]
+        lines += [f"junction_{name} = {value:.6g}" for name, value in junction[corner].items()
+                  if not name.startswith("ron")]
     return "\n".join(lines) + "\n"
 
 
@@ -151,29 +188,37 @@ def main(argv=None):
     parser.add_argument("spec", nargs="?", default="spec/ku_dsa.toml")
     parser.add_argument("--out", default=switch.EXTRACTED)
     parser.add_argument("--root", default="runs/switch_extracted")
+    parser.add_argument("--netlists", default="build/extracted", help="the switch cells as signoff extracted them")
     args = parser.parse_args(argv)
+    from telstep import junctions
+    from telstep.metrics import MeasureError
+
     try:
         spec = specfile.load(args.spec)
         corners = list(cornerfile.load().values())
         with tempfile.TemporaryDirectory(prefix="telstep_swfit_") as work:
-            extracted = extract(spec, FIT_WIDTHS_UM + (CHECK_WIDTH_UM,), work)
-        measured = measure(extracted, corners, args.root)
-        coefficients = fit(measured)
-        rows = errors(coefficients, measured, CHECK_WIDTH_UM)
-    except (specfile.SpecError, cornerfile.CornerError, ngspice.RunError, switch.FitError, ExtractionError) as error:
+            extracted = extract(spec, FIT_WIDTHS_UM, work)
+        bare = measure(extracted, corners, os.path.join(args.root, "bare"))
+        joined = measure(extracted, corners, os.path.join(args.root, "junctions"), with_junctions=True)
+        coefficients = fit(bare)
+        junction = fit(junction_share(bare, joined))
+        rows = errors(coefficients, bench_figures(args.netlists, corners, args.root), CHECK_WIDTH_UM, ("ron", "coff"))
+    except (specfile.SpecError, cornerfile.CornerError, ngspice.RunError, switch.FitError, ExtractionError,
+            junctions.JunctionError, MeasureError, OSError) as error:
         print(error, file=sys.stderr)
         return 1
-    for corner, points in measured.items():
+    for corner, points in bare.items():
         for width, figures in sorted(points.items()):
-            print(f"{corner:8} {width:5g} um  Ron {figures['ron']:7.3f} ohm  Coff {figures['coff']:6.2f} fF  "
-                  f"A {figures['port_a']:6.2f} fF  Z {figures['port_z']:6.2f} fF")
+            added = joined[corner][width]["coff"] - figures["coff"]
+            print(f"{corner:8} {width:5g} um  Ron {figures['ron']:7.3f} ohm  Coff {figures['coff']:6.2f} fF "
+                  f"(junctions {added:+.2f})  A {figures['port_a']:6.2f} fF  Z {figures['port_z']:6.2f} fF")
     worst = rows[0]
-    print(f"worst error of the fit at {CHECK_WIDTH_UM:g} um: {100 * worst[0]:.2f} % ({worst[2]} at {worst[1]}, "
-          f"fit {worst[3]:.4g}, extracted {worst[4]:.4g})")
+    print(f"worst error of the fit against the switch bench at {CHECK_WIDTH_UM:g} um: {100 * worst[0]:.2f} % "
+          f"({worst[2]} at {worst[1]}, fit {worst[3]:.4g}, bench {worst[4]:.4g})")
     if worst[0] > TOLERANCE:
-        print(f"the fit misses the {CHECK_WIDTH_UM:g} um extraction by more than {100 * TOLERANCE:g} %", file=sys.stderr)
+        print(f"the fit misses the switch bench by more than {100 * TOLERANCE:g} %", file=sys.stderr)
         return 1
-    write_atomic(args.out, render(coefficients, worst, args.spec))
+    write_atomic(args.out, render(coefficients, junction, worst, args.spec))
     print(f"wrote {args.out}")
     return 0
 

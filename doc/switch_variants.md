@@ -44,4 +44,4 @@ Eight series fingers give the lowest Ron x Coff, but the dpdt's rows get taller 
 
 ## Fit for the equations
 
-`python3 -m telstep.optimise.switch_extracted` draws sw_series at 32, 48 and 64 um with the chosen layout and 4 um fingers, extracts each with signoff, and fits Ron = a / W + b and Coff and each port's capacitance to ground = c W + d through 32 and 64 um at every corner. The width-free terms are the buses. It writes `telstep/equations/switch_extracted.toml` and fails if the fit misses the 48 um extraction by more than 10 %. On the chosen layout the worst error at 48 um is 0.87 % (the A port's capacitance at tt), and `tests/test_switch_extracted.py` repeats that extraction against the committed fit. The equation stage does not use this fit yet.
+`python3 -m telstep.optimise.switch_extracted` (`make switch-extracted`) draws sw_series at 32, 48 and 96 um with the chosen layout and 4 um fingers, extracts each with signoff, and fits Ron = a / W + b and Coff and each port's capacitance to ground = c W + d by least squares at every corner. The width-free terms are the buses. The same runs with one kit isolbox per drawn isolbox give the junctions' share of each capacitance as its own terms. The command compares the fit at 64 um, which it does not use, with the switch bench on signoff's extraction of the design's cells, fails beyond 5 %, and writes `telstep/equations/switch_extracted.toml`. On the chosen layout the worst error is 0.63 % (Ron at ff_cold, 2026-12-20), and `tests/test_switch_extracted.py` repeats the comparison on a fresh extraction. The equation stage does not size from this fit yet.
