@@ -1,5 +1,6 @@
 import argparse
 import math
+import math
 import os
 import re
 import sys
@@ -148,6 +149,44 @@ def judge(rows, results, pending):
     return lines, failed
 
 
+# PHASE DRIFT OF EACH STEERED BIT WITH ITS INDUCTOR PAIR
+
+DRIFT_KEY = "telstep:optimiser:equations:phase_drift"
+
+
+def bit_phase_deg(folder, weight):
+    """Phase of the code that sets one bit alone against code 0 at 14 GHz, each off level."""
+    freq, raw = measure.read_sp64_run(folder, BENCH)
+    column = np.flatnonzero(np.isclose(freq, measure.CENTRE_HZ, rtol=1e-9, atol=0))
+    if len(column) != 1:
+        raise MeasureError(f"{folder}: 14 GHz is not a point of the sweep")
+    code = 1 << int(round(math.log2(weight / 0.5)))
+    return {level: float(np.degrees(np.angle(s["s_2_1"][code, column[0]] / s["s_2_1"][0, column[0]])))
+            for level, s in raw.items()}
+
+
+def drifts(folders, weights, limit):
+    """Each bit's phase error at every corner less its error at tt, the worse level, against one bit's share
+    of the phase row; rows of (weight, corner, drift, passed)."""
+    if "tt" not in folders:
+        raise MeasureError("no run at tt, so the corners' drifts have nothing to start from")
+    rows = []
+    for weight in weights:
+        typical = bit_phase_deg(folders["tt"], weight)
+        for corner, folder in folders.items():
+            if corner == "tt":
+                continue
+            found = bit_phase_deg(folder, weight)
+            drift = max((found[level] - typical[level] for level in found), key=abs)
+            rows.append((weight, corner, drift, abs(drift) <= limit))
+    return rows
+
+
+def pending_keys(path=PENDING):
+    with open(path) as stream:
+        return {line.split()[0] for line in stream if line.strip() and not line.startswith("#")}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m telstep.stitch")
     parser.add_argument("--design", default="design/ku_dsa.sized.toml")
@@ -188,6 +227,12 @@ def main(argv=None):
             results["junctions"][name].update(figures)
         agree_db, agree_deg = short_agrees(os.path.join(args.runs, "tt", "plain"), short[2])
         lines, failed = judge(rows, results["junctions"], pending_rows())
+        from telstep import inductors, spec as specfile
+
+        spec = specfile.load(design.spec)
+        limit, _ = inductors.budgets(spec, design)
+        drift_rows = drifts({name: os.path.join(args.runs, name, "junctions") for name in corners},
+                            design.order, limit)
     except (StitchError, designfile.DesignError, junctions.JunctionError, ngspice.RunError, MeasureError,
             nport.NportError, OSError, ValueError) as error:
         print(f"stitch: {error}", file=sys.stderr)
@@ -204,6 +249,14 @@ def main(argv=None):
           f"{agree_deg:.3g} deg at most (limits {AGREE_DB:g} dB and {AGREE_DEG:g} deg)")
     if agree_db > AGREE_DB or agree_deg > AGREE_DEG:
         failed.append("sp64_short against sp64 at 14 GHz")
+    print(f"\neach steered bit's phase drift at 14 GHz from tt, with its inductor pair, junctions and leads, "
+          f"against one bit's share of the phase row ({limit:.3f} deg):")
+    print("| bit (dB) | corner | drift (deg) | result |")
+    print("|---|---|---|---|")
+    for weight, corner, drift, passed in drift_rows:
+        print(f"| {weight:g} | {corner} | {drift:+.3f} | {'pass' if passed else 'past its share'} |")
+    if not all(passed for *_, passed in drift_rows) and DRIFT_KEY not in pending_keys():
+        failed.append("phase drift of a steered bit")
     print(f"\nrows of {args.config} on the netlist with junctions and lead inductance:")
     print("\n".join(lines))
     if failed:

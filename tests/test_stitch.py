@@ -148,3 +148,41 @@ def test_missing_short_run_fails(tmp_path):
     os.remove(os.path.join(short, "sp64_short_mid.txt"))
     with pytest.raises(stitch.MeasureError, match="sp64_short_mid"):
         stitch.short_agrees(long, short)
+
+
+# PHASE DRIFT OF A STEERED BIT
+def _corner_run(folder, bit_deg, level_deg=0.0):
+    """A chain whose 8 dB bit alone (code 16) reads bit_deg at 14 GHz off -0.9 V, and level_deg more at -vdd."""
+    from test_sp64 import _chain, _save
+
+    os.makedirs(folder)
+    levels = {}
+    for level, extra in (("mid", 0.0), ("deep", level_deg)):
+        chain = _chain("sp64")
+        chain["s_2_1"][16, 8] *= np.exp(1j * np.radians(bit_deg + extra))
+        levels[level] = chain
+    _save(folder, "sp64", levels)
+    return folder
+
+
+@pytest.mark.parametrize("past", [False, True])
+def test_drift_just_inside_and_just_past_the_share(tmp_path, past):
+    limit = 0.444
+    drift = limit + (0.001 if past else -0.001)
+    folders = {"tt": _corner_run(str(tmp_path / "tt"), 1.0), "ss_hot": _corner_run(str(tmp_path / "ss"), 1.0 + drift)}
+    (weight, corner, found, passed), = stitch.drifts(folders, (8.0,), limit)
+    assert (weight, corner) == (8.0, "ss_hot")
+    assert found == pytest.approx(drift, abs=1e-9)
+    assert passed is not past
+
+
+@pytest.mark.parametrize("deep", [0.3, -0.3])
+def test_drift_takes_the_worse_level_in_both_orders(tmp_path, deep):
+    folders = {"tt": _corner_run(str(tmp_path / "tt"), 0.0), "ff_cold": _corner_run(str(tmp_path / "ff"), 0.1, deep)}
+    (_, _, found, _), = stitch.drifts(folders, (8.0,), 1.0)
+    assert found == pytest.approx(0.1 + deep, abs=1e-9)
+
+
+def test_drift_without_tt_fails(tmp_path):
+    with pytest.raises(stitch.MeasureError, match="no run at tt"):
+        stitch.drifts({"ss_hot": _corner_run(str(tmp_path / "ss"), 0.0)}, (8.0,), 1.0)
