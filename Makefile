@@ -4,7 +4,7 @@ PACKAGES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(ope
 CONFIGS := dsa cpump dsa_top
 SIZED ?= design/ku_dsa.sized.toml
 
-.PHONY: all install design switch-fit switch-extracted models benchmark netlists layouts extract inductors inductor-check junctions nport \
+.PHONY: all install size design switch-fit switch-extracted models benchmark netlists layouts extract inductors inductor-check junctions nport \
 	welltie stitched core-junctions connectivity signoff test clean
 
 all: install netlists layouts signoff
@@ -12,6 +12,10 @@ all: install netlists layouts signoff
 netlists:
 	$(PYTHON) -m telstep.decode
 	$(PYTHON) -m telstep.netlist $(SPEC)
+
+# the optimiser's stages that are built, the sized design and its estimates against their limits
+size:
+	$(PYTHON) -m telstep.cli size $(SPEC)
 
 # the sized design of the equation stage, and the switch fit that its resistor values use
 design:
