@@ -12,7 +12,7 @@ from telstep.metrics import MeasureError
 BENCH = "switch"
 BENCH_CELLS = ("sw_series", "spdt", "dpdt")
 ROW_KEYS = {"name", "figure", "min", "max", "unit", "cell", "stretch", "about", "corners", "reason"}
-_WELL = re.compile(r"^well_(\d+)_(\d+)_(\d+)_(\d+)_dw$")
+_WELL = re.compile(r"^well_(\d+(?:_\d+){1,3})_dw$")
 
 
 class JunctionError(RuntimeError):
@@ -33,12 +33,20 @@ def _nets(lines):
     return nets
 
 
-def _well_point(name):
-    """Magic names an unlabelled well after one of its corners: well_X_XX_Y_YY_dw, in um."""
+def _well_points(name):
+    """Every corner, in um, that a well name of Magic's can stand for: well_X_XX_Y_YY_dw, where a
+    whole-number coordinate drops its fraction, so well_1_6_18_dw may be (1.6, 18) or (1, 6.18)."""
     match = _WELL.match(name)
     if not match:
-        return None
-    return float(f"{match[1]}.{match[2]}"), float(f"{match[3]}.{match[4]}")
+        return []
+    parts = match[1].split("_")
+    found = []
+    # two coordinates, each one number or a whole and a fraction
+    for split in range(1, len(parts)):
+        x, y = parts[:split], parts[split:]
+        if len(x) <= 2 and len(y) <= 2:
+            found.append((float(".".join(x)), float(".".join(y))))
+    return found
 
 
 def add_isolboxes(netlist_text, records):
@@ -50,7 +58,7 @@ def add_isolboxes(netlist_text, records):
             raise JunctionError(str(error)) from error
     lines = netlist_text.splitlines()
     nets = _nets(lines)
-    wells = {name: _well_point(name) for name in nets if _well_point(name)}
+    wells = {name: _well_points(name) for name in nets if _well_points(name)}
     added, nodesets = [], []
     for record in records:
         body = record["body"] if record["body"] in nets else None
@@ -60,7 +68,8 @@ def add_isolboxes(netlist_text, records):
             ring = record["ring"]
         else:
             x0, y0, x1, y1 = record["box"]
-            inside = [name for name, (x, y) in wells.items() if x0 - 0.1 <= x <= x1 + 0.1 and y0 - 0.1 <= y <= y1 + 0.1]
+            inside = [name for name, points in wells.items()
+                      if any(x0 - 0.1 <= x <= x1 + 0.1 and y0 - 0.1 <= y <= y1 + 0.1 for x, y in points)]
             if len(inside) != 1:
                 raise JunctionError(f"{record['name']}: {len(inside)} extracted wells inside {record['box']}, expected 1")
             ring = inside[0]

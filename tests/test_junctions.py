@@ -208,3 +208,11 @@ def test_well_named_at_a_whole_number_corner():
     records = [_record("x0", [1.0, 17.5, 14.28, 26.2], "x0_ring")]
     text, added = add_isolboxes(NETLIST.replace("well_1_20_16_80_dw", "well_1_6_18_dw"), records)
     assert added == ["Xx0_iso x0_body well_1_6_18_dw VSS isolbox l=13.28u w=8.7u"]
+
+
+def test_well_names_read_every_way():
+    assert junctions._well_points("well_1_20_16_80_dw") == [(1.2, 16.8)]
+    assert sorted(junctions._well_points("well_1_6_18_dw")) == [(1.0, 6.18), (1.6, 18.0)]
+    assert junctions._well_points("well_12_18_dw") == [(12.0, 18.0)]
+    assert junctions._well_points("well_1_2_3_4_5_dw") == []
+    assert junctions._well_points("x1_ring") == []
