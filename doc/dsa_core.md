@@ -82,6 +82,19 @@ Return loss, phase error and device voltages pass at every corner. Reference los
 
 signoff's own run of the same rows (`signoff run signoff/dsa.toml`, 2026-12-20) gave the stitched figures above, and its 40 fixed-seed rppd mismatch samples of `sp64_short` at tt read 0.944 to 1.137 dB of RMS amplitude error and 2 to 8 non-monotonic steps each, while every sample met the RMS phase row.
 
+After the switch cells' buses were widened from 0.8 um to 1.6 um (`doc/switch_variants.md`), the same run (`make core-junctions`, 2026-12-20) gave, with junctions and lead inductance / on signoff's stitched netlist:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| RMS amplitude error (dB) | 0.976 / 1.065 | 1.091 / 1.303 | 0.958 / 1.010 |
+| RMS phase error (deg) | 2.971 / 2.374 | 3.138 / 3.049 | 2.696 / 2.203 |
+| reference insertion loss (dB) | 10.89 / 10.43 | 13.44 / 12.90 | 9.70 / 9.35 |
+| input return loss (dB) | 14.34 / 12.73 | 13.33 / 11.82 | 14.69 / 13.31 |
+| output return loss (dB) | 14.57 / 13.37 | 13.08 / 11.93 | 14.34 / 14.06 |
+| non-monotonic steps | 13 / 17 | 0 / 0 | 17 / 17 |
+
+The wider buses take about 0.5 dB off the reference loss at every corner and leave the other rows where they were.
+
 ## Cascade and Monte Carlo
 
 The `cascade` bench writes the Touchstone files of every leaf in each of its states at both off levels, one ngspice process per cell, into its run folder under `build/`. It connects them with scikit-rf along the core's port map for each of the 64 codes of `design/ku_dsa.decode.tsv`, and compares S21 with the whole core's `sp64` run on the same netlist and models. Both sides come from the same leaf extractions, so the comparison checks the port map, the decode table and the per-cell runs rather than any coupling between cells, which neither holds.
