@@ -28,7 +28,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - Return loss of 8 dB has under 1 dB of room without inductors. Schematic chains reach 8.0 to 8.5 dB at the worst corner, and 10 fF of wiring per path end brings 7.4 dB at ff_cold.
      - high
      - Return loss is a constraint from the equation stage on. 3 fF of wiring per RF node, narrow lines with no mesh under them, shunt widths per cell, optional end pads (see C3). The own spiral-inductor model comes forward after three recorded attempts.
-     - ``signoff run signoff/dsa.toml`` prints each cell's whole wiring (``CELL.wiring_fF``). The own per-port check ``python3 -m telstep.wiring`` (``make nport``, 2026-12-20) counts what loads each RF port and finds that the spdt and dpdt add 0.10 fF at spdt C, 0.87 fF at P0 and P1, 0.14 and 0.15 fF at dpdt A and B, and 4.78 and 5.18 fF at dpdt C and D, whose trunks cross the crossing rows. The switch cells' own buses load 2.8 to 3.2 fF per series terminal and 4.6 fF per shunt. The 2 and 4 dB T networks miss the budget too (8.06 and 9.88 fF, 3.19 and 3.82 fF), while the 8 and 16 dB bits, the shunt bits and the pads meet it. ``test_code0_return_loss`` assembles code 0 from the extracted cells' S-parameters with scikit-rf and reads 8.752 and 8.663 dB at ss_hot and 8.404 and 8.302 dB at ff_cold at 16 GHz with the 0.5 dB pads, and 7.448 dB at ff_cold without them. With the isolbox junctions (``test_code0_return_loss[junctions-ff_cold]``) ff_cold falls to 8.044 and 7.950 dB, 0.35 dB short (``doc/bit_cells.md``, ``make nport`` 2026-12-20). The failing ports and the ff_cold junction case are listed misses. With the inductor cells of the spec in place (150 pH at RFIN, RFOUT and in both paths of each steered bit), ``test_code0_return_loss_with_inductors`` reads 16.91 and 16.88 dB at ss_hot and 17.74 dB at ff_cold at 16 GHz with the junctions, and 12.8 dB or more over 12 to 16 GHz at every corner (``doc/inductor_cells.md``, ``make nport`` 2026-12-20). ``sp64`` comes with the core step.
+     - ``signoff run signoff/dsa.toml`` prints each cell's whole wiring (``CELL.wiring_fF``). The own per-port check ``python3 -m telstep.wiring`` (``make nport``, 2026-12-20) counts what loads each RF port and finds that the spdt and dpdt add 0.10 fF at spdt C, 0.87 fF at P0 and P1, 0.14 and 0.15 fF at dpdt A and B, and 4.78 and 5.18 fF at dpdt C and D, whose trunks cross the crossing rows. The switch cells' own buses load 2.8 to 3.2 fF per series terminal and 4.6 fF per shunt. The 2 and 4 dB T networks miss the budget too (8.06 and 9.88 fF, 3.19 and 3.82 fF), while the 8 and 16 dB bits, the shunt bits and the pads meet it. ``test_code0_return_loss`` assembles code 0 from the extracted cells' S-parameters with scikit-rf and reads 8.752 and 8.663 dB at ss_hot and 8.404 and 8.302 dB at ff_cold at 16 GHz with the 0.5 dB pads, and 7.448 dB at ff_cold without them. With the isolbox junctions (``test_code0_return_loss[junctions-ff_cold]``) ff_cold falls to 8.044 and 7.950 dB, 0.35 dB short (``doc/bit_cells.md``, ``make nport`` 2026-12-20). The failing ports and the ff_cold junction case are listed misses. With the inductor cells of the spec in place (150 pH at RFIN, RFOUT and in both paths of each steered bit), ``test_code0_return_loss_with_inductors`` reads 16.91 and 16.88 dB at ss_hot and 17.74 dB at ff_cold at 16 GHz with the junctions, and 12.8 dB or more over 12 to 16 GHz at every corner (``doc/inductor_cells.md``, ``make nport`` 2026-12-20). On the whole extracted core, ``sp64`` reads 13.03 dB or more at every corner and in all 64 states with the junctions and the leads' inductance (``make core-junctions`` at c088a2b, ``doc/dsa_core.md``), and 13.08 dB or more with 1.6 um switch buses (the CI run at 14ab144).
    * - 4
      - A co-simulation with a 14 GHz tone takes about 3 h per corner, and comparing with the ideal A(0) + 0.5 dB x code flags 17 codes of a chain whose RMS error passes.
      - high
@@ -48,7 +48,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - Wiring that belongs to no cell fails the 2 degree cascade row. 2 fF per path end at the top level moves S21 by 2.65 degrees at ss_hot.
      - high
      - The cells of ``dsa_core`` abut at their ports, and the chain has no RF shapes of its own.
-     - ``tests/test_core_layout.py``: one Metal1 box of the core's own on RFIN fails ``python3 -m telstep.connectivity``, which finds no core shape on an RF net of the built core (2026-12-20). The ``cascade`` bench cascades the core's cells with scikit-rf along its port map for all 64 codes at both off levels and agrees with the whole core's ``sp64`` run within 3.6e-6 dB and 4.3e-6 degrees at every corner (``signoff run signoff/dsa.toml``, 2026-12-20). Both sides are built from the same leaf extractions, so the agreement checks the port map, the decode table and the per-cell runs. Coupling between cells is in neither and stays open (``telstep:netlist:chain:coupling``).
+     - ``tests/test_core_layout.py``: one Metal1 box of the core's own on RFIN fails ``python3 -m telstep.connectivity``, which finds no core shape on an RF net of the built core (2026-12-20). The ``cascade`` bench cascades the core's cells with scikit-rf along its port map for all 64 codes at both off levels and agrees with the whole core's ``sp64`` run within 3.6e-6 dB and 4.3e-6 degrees at every corner (``signoff run signoff/dsa.toml`` at 01bd3ce, 2026-12-20). Both sides are built from the same leaf extractions, so the agreement checks the port map, the decode table and the per-cell runs. Coupling between cells is in neither and stays open (``telstep:netlist:chain:coupling``).
    * - 8
      - A 16 dB bit at 15.45 dB passes RMS amplitude error (0.39 dB) but makes the step from 31 to 32 negative and fails ``monotonic_attenuation``, with no margin left for Monte Carlo.
      - medium
@@ -63,7 +63,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - The RF benches drove off gates at -0.9 V only, yet a deeper rail is not always kinder. With bodies at VNEG, phase error rose from 5.05 to 5.25 degrees at tt at -1.14 V.
      - medium
      - The RF benches run both -0.9 V and the corner's deepest rail and report the worse.
-     - ``sp64`` runs every code at -0.9 V and at the corner's deepest rail and prints the worse figure, and ``tests/test_sp64.py`` picks the worse level in both orders. At tt the two levels gave 2.396 and 2.307 degrees of RMS phase error on the schematic core (2026-12-20). ``make core-junctions`` runs it on the extracted core at every corner (``doc/dsa_core.md``).
+     - ``sp64`` runs every code at -0.9 V and at the corner's deepest rail and prints the worse figure, and ``tests/test_sp64.py`` picks the worse level in both orders. At tt the two levels gave 2.396 and 2.307 degrees of RMS phase error on the schematic core (a run of the deck at 891d035, 2026-12-20). ``make core-junctions`` runs it on the extracted core at every corner (``doc/dsa_core.md``).
    * - 11
      - OpenVAF's ``absdelay`` crashes ngspice's AC analysis, so a Verilog-A model built on delays cannot be compared in ``sp``.
      - low
@@ -108,7 +108,7 @@ A chain study on the first extracted switch cells showed that no series width fr
      - A spiral has no process corner, but the T's rppd moves +11.7 % at ss_hot and -10.4 % at ff_cold and its cmim about 10 %. A T whose cmim was fitted at tt against 150 pH in the reference path alone drifts to 3.1 degrees of RMS phase error at ss_hot, and 260 pH to 5.1 degrees.
      - high
      - Fixed. Inductors sit at RFIN and RFOUT, which every state shares, and in pairs inside each T-network bit, one per path. The spec gives one value that both paths of a bit take. A spec that sets the paths apart is refused with the bit's name when the difference drifts the bit's phase at ss_hot or ff_cold past its share of the RMS phase row (0.2 of it, over four bits drifting alike, 0.444 degrees), with the drift computed from the kit's models of that bit's own R1 and cmim.
-     - ``tests/test_inductor_plan.py``: a difference 1 % past the share is refused by name and one 1 % inside passes, for the 2 and 16 dB bits in both senses, the bit past its share is named whichever bit comes first, and ``python3 -m telstep.netlist`` stops on such a spec. ``tests/test_inductor_model.py`` checks the drift formula by hand (150 pH, 1.117 x 1.10 gives 1.719 degrees). ``make inductor-check`` prints every bit's drift, 0 at 150 pH in both paths (2026-12-20). On the extracted core with the isolbox junctions and the leads' inductance, ``sp64`` reads 2.83, 3.00 and 2.58 degrees at tt, ss_hot and ff_cold (``make core-junctions`` at c088a2b, ``doc/dsa_core.md``). The same run now holds each steered bit's own phase drift from tt, with its inductor pair, to its share (0.444 degrees): with 1.6 um switch buses the 16 dB bit drifts +0.797 degrees at ss_hot and the 8 dB bit +0.552 degrees at ff_cold, the others within 0.16 degrees (2026-12-20), so the cmim refit on the extracted bit at the worst corner is still open (``telstep:optimiser:equations:phase_drift``).
+     - ``tests/test_inductor_plan.py``: a difference 1 % past the share is refused by name and one 1 % inside passes, for the 2 and 16 dB bits in both senses, the bit past its share is named whichever bit comes first, and ``python3 -m telstep.netlist`` stops on such a spec. ``tests/test_inductor_model.py`` checks the drift formula by hand (150 pH, 1.117 x 1.10 gives 1.719 degrees). ``make inductor-check`` prints every bit's drift, 0 at 150 pH in both paths (2026-12-20). On the extracted core with the isolbox junctions and the leads' inductance, ``sp64`` reads 2.83, 3.00 and 2.58 degrees at tt, ss_hot and ff_cold (``make core-junctions`` at c088a2b, ``doc/dsa_core.md``). The same run now holds each steered bit's own phase drift from tt, with its inductor pair, to its share (0.444 degrees): with 1.6 um switch buses the 16 dB bit drifts +0.797 degrees at ss_hot and the 8 dB bit +0.552 degrees at ff_cold, the others within 0.16 degrees (the CI run at 14ab144, 2026-12-20), so the cmim refit on the extracted bit at the worst corner is still open (``telstep:optimiser:equations:phase_drift``).
    * - R2
      - The plan's inductor area was wrong. 100 pH needs a 106 um x 107 um box with its keep-out and 200 pH a 137 um x 138 um box, so eight 200 pH spirals and the devices come to 166,000 um2. inductor3's centre tap must be drawn for the kit to see the device, so a model line with three terminals can't call it.
      - high

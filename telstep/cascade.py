@@ -5,8 +5,8 @@ import os
 import numpy as np
 from skrf.circuit import Circuit
 
-from telstep import bitcells, core, design as designfile, measure, ngspice, nport
-from telstep.devices import RF_PORTS
+from telstep import bitcells, core, decode, design as designfile, measure, ngspice, nport
+from telstep.devices import INDUCTOR_CELLS, RF_PORTS
 
 
 RL_FREQUENCY_HZ = 16e9
@@ -34,28 +34,15 @@ def _pick(networks, cell, state):
         raise CascadeError(f"no S-parameters of {cell} in state {state}") from None
 
 
-def inductor_cells(design):
-    """The inductor cells of the chain: at RFIN and RFOUT, and one in each path of every steered bit."""
-    cells = ["ind_in", "ind_out"]
-    for weight in design.order:
-        cells += [f"ind_t{weight:g}_ref", f"ind_t{weight:g}_att"]
-    return cells
-
-
-def _series(networks, cell, node, nodes):
-    """Join a two-port cell's A to `node`; its Z is the new node."""
-    network = _copy(_pick(networks, cell, "pass"), cell)
-    nodes.append(node + [(network, 0)])
-    return [(network, 1)], network
-
-
 def chain(networks, design, attenuating, inductors=False):
     """The chain from RFIN to RFOUT, connected with scikit-rf from per-cell networks of one corner.
 
     `networks` maps (cell, state) to a network; `attenuating` maps each bit cell to True where the
-    bit attenuates. With `inductors`, the inductor cells sit after the 0.5 dB bit, before the 1 dB
-    bit and at the head of both paths of every steered bit, except that the last bit's attenuating
-    path takes its inductor after its T."""
+    bit attenuates. With `inductors`, the chain is dsa_core itself, joined along its port map."""
+    if inductors:
+        code = sum(1 << decode.WEIGHTS.index(cell.target_db) for name, cell in design.cells.items()
+                   if attenuating[name])
+        return core_network(networks, design, decode.line_levels(design, code))
     tees = [designfile.cell_name(weight, "steered_tee") for weight in design.order]
     frequency = next(iter(networks.values())).frequency
     rfin = Circuit.Port(frequency, "RFIN", z0=50)
@@ -70,26 +57,15 @@ def chain(networks, design, attenuating, inductors=False):
         nodes.append(node + [(pad, 0)])
         node = [(pad, 1)]
     node.append((_copy(_pick(networks, "shunt_0p5db", shunt_state[attenuating["shunt_0p5db"]]), "sh0p5"), 0))
-    if inductors:
-        node, _ = _series(networks, "ind_in", node, nodes)
     spdt_in = _copy(_pick(networks, "spdt", "p1" if attenuating[tees[0]] else "p0"), "spdt_in")
     nodes.append(node + [(spdt_in, 0)])
 
     # steered bits, a dpdt between neighbours; the reference path joins the switch ports directly
     ref_end, att_end = (spdt_in, 1), (spdt_in, 2)
     for index, name in enumerate(tees):
-        last = index + 1 == len(tees)
-        weight = design.order[index]
-        if inductors:
-            ref_end = _series(networks, f"ind_t{weight:g}_ref", [ref_end], nodes)[0][0]
-            if not last:
-                att_end = _series(networks, f"ind_t{weight:g}_att", [att_end], nodes)[0][0]
         tee = _copy(_pick(networks, name, "pass"), name)
         nodes.append([att_end, (tee, 0)])
         ref_out, att_out = ref_end, (tee, 1)
-        # the last bit's inductor follows its T, as the core draws it
-        if inductors and last:
-            att_out = _series(networks, f"ind_t{weight:g}_att", [att_out], nodes)[0][0]
         if index + 1 < len(tees):
             state = ("b" if attenuating[name] else "a") + ("d" if attenuating[tees[index + 1]] else "c")
             switch = _copy(_pick(networks, "dpdt", state), f"dpdt_{index}")
@@ -101,8 +77,6 @@ def chain(networks, design, attenuating, inductors=False):
             node = [(switch, 0)]
 
     # output end: 1 dB shunt bit, pad
-    if inductors:
-        node, _ = _series(networks, "ind_out", node, nodes)
     node.append((_copy(_pick(networks, "shunt_1db", shunt_state[attenuating["shunt_1db"]]), "sh1"), 0))
     if "pad_out" in design.pads:
         pad = _copy(_pick(networks, "pad_out", "pass"), "pad_out")
@@ -237,8 +211,6 @@ def compare(networks, design, table, freq, raw):
 
 
 def bench(netlist_path, header_path, corner, folder, design_path="design/ku_dsa.sized.toml", decode_path=DECODE):
-    from telstep import decode
-
     design = designfile.load(design_path)
     table = decode.read(decode_path)
     with open(netlist_path) as stream:
@@ -255,7 +227,7 @@ def load(folder, corner, design, inductors=False):
     """Every per-cell network of one corner that the chain uses, from the Touchstone files."""
     cells = ["spdt", "dpdt", "shunt_0p5db", "shunt_1db"] + bitcells.names(design)
     if inductors:
-        cells += inductor_cells(design)
+        cells += list(INDUCTOR_CELLS)
     found = {}
     for cell in dict.fromkeys(cells):
         for state in nport.states_of(cell):
@@ -341,7 +313,6 @@ def main(argv=None):
 def _bench_main(args):
     import sys
 
-    from telstep import decode
     from telstep.metrics import MeasureError
 
     given = {"netlist": args.netlist, "header": args.header, "corner": args.corner, "vdd": args.vdd, "dir": args.dir}

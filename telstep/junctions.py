@@ -157,7 +157,13 @@ def configuration(path, bench=BENCH):
 
 def judge(rows, results):
     """Lines for every row at every corner of the joined run, and whether a binding row missed."""
-    lines, missed = [], False
+    lines, missed = judged(rows, results)
+    return lines, bool(missed)
+
+
+def judged(rows, results):
+    """Lines for every row at every corner, and each binding row that missed, as (name, corner)."""
+    lines, missed = [], []
     for row in rows:
         figure = row["figure"].split(".", 1)[1]
         for corner, figures in results.items():
@@ -172,7 +178,8 @@ def judge(rows, results):
             kind = "stretch" if row.get("stretch") else "binding"
             verdict = "pass" if ok else ("missed" if kind == "stretch" else "FAIL")
             lines.append(f"{verdict:6} {kind} {row['name']} at {corner}: {figure} = {value:.4g} ({bound})")
-            missed |= not ok and kind == "binding"
+            if not ok and kind == "binding":
+                missed.append((row["name"], corner))
     return lines, missed
 
 

@@ -175,12 +175,18 @@ def sp64_figures(folder, bench="sp64"):
     return found
 
 
-def half_db_step(freq, s21):
-    """Code 1 less code 0 at 14 GHz: the 0.5 dB bit's own step, whose spread tells Monte Carlo samples apart."""
+def centre_column(freq):
+    """Index of 14 GHz in a sweep; a sweep without it can't give a figure there."""
     column = np.flatnonzero(np.isclose(freq, CENTRE_HZ, rtol=GRID_RTOL, atol=0))
     if len(column) != 1:
         raise MeasureError("14 GHz is not a point of the sweep")
-    at = np.where(s21[:2, column[0]] == 0, NO_SIGNAL, s21[:2, column[0]])
+    return int(column[0])
+
+
+def half_db_step(freq, s21):
+    """Code 1 less code 0 at 14 GHz: the 0.5 dB bit's own step, whose spread tells Monte Carlo samples apart."""
+    column = centre_column(freq)
+    at = np.where(s21[:2, column] == 0, NO_SIGNAL, s21[:2, column])
     step = loss_db(at[1]) - loss_db(at[0])
     return float(step)
 

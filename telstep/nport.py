@@ -72,7 +72,8 @@ def job(cell, netlist_text, corner, name=None, rf=None, levels=None, header=""):
     voltage; by default every state runs once with its off gates at -0.9 V, unsuffixed."""
     rf = rf or RF_PORTS.get(cell, ())
     text, gates = circuit(cell, netlist_text, rf)
-    levels = levels or {"": OFF_V}
+    # a cell without gates has no off level to vary, so it runs once, unsuffixed
+    levels = levels if levels and gates else {"": OFF_V}
     states = []
     for suffix, off in levels.items():
         for state, on in states_of(cell).items():
@@ -82,10 +83,6 @@ def job(cell, netlist_text, corner, name=None, rf=None, levels=None, header=""):
                                  f"not gate lines of the cell")
             states.append(ngspice.State(state + suffix, {f"vg_{gate.lower()}": corner["vdd"] if gate in on else off
                                                          for gate in gates}))
-            if not gates:
-                break
-        if not gates:
-            break
     count = max(2, len(rf))
     vectors = tuple(f"s_{i}_{j}" for i in range(1, count + 1) for j in range(1, count + 1))
     return ngspice.Job(name=name or cell, corner=corner, circuit=text, states=tuple(states), analysis=BAND,

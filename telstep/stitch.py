@@ -1,6 +1,4 @@
 import argparse
-import math
-import math
 import os
 import re
 import sys
@@ -8,10 +6,11 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from telstep import core, design as designfile, isolbox, junctions, measure, ngspice, nport
+from telstep import (cascade, core, decode, design as designfile, inductors, isolbox, junctions, measure, ngspice, nport,
+                     spec as specfile)
 from telstep.devices import INDUCTOR_CELLS
-from telstep.metrics import MeasureError
 from telstep.files import write_atomic
+from telstep.metrics import MeasureError
 
 BENCH = "sp64"
 PENDING = "signoff/pending"
@@ -90,8 +89,6 @@ def _run(arguments):
 def _cascade(arguments):
     """The cascade bench on the netlist with junctions and leads, against its own sp64 run."""
     netlist_path, corner, folder, chain_folder, design_path = arguments
-    from telstep import cascade, decode
-
     design = designfile.load(design_path)
     with open(netlist_path) as stream:
         netlist = stream.read()
@@ -111,8 +108,7 @@ def short_agrees(long_folder, short_folder):
     netlist and corner without mismatch; the same circuit must give the same S21."""
     freq, long = measure.read_sp64_run(long_folder, "sp64")
     short_freq, short = measure.read_sp64_run(short_folder, "sp64_short")
-    columns = [int(np.flatnonzero(np.isclose(grid, measure.CENTRE_HZ, rtol=1e-9, atol=0))[0])
-               for grid in (freq, short_freq)]
+    columns = [measure.centre_column(grid) for grid in (freq, short_freq)]
     worst_db = worst_deg = 0.0
     for level in long:
         a, b = long[level]["s_2_1"][:, columns[0]], short[level]["s_2_1"][:, columns[1]]
@@ -121,32 +117,23 @@ def short_agrees(long_folder, short_folder):
     return worst_db, worst_deg
 
 
+def pending_keys(path=PENDING):
+    """Every key of the pending list, with its reason."""
+    with open(path) as stream:
+        return dict(line.rstrip("\n").partition(" ")[::2] for line in stream
+                    if line.strip() and not line.startswith("#"))
+
+
 def pending_rows(path=PENDING, config="dsa"):
     """Rows of the sign-off's pending list for this configuration's spec: row name -> reason."""
-    found = {}
-    with open(path) as stream:
-        for line in stream:
-            key, _, reason = line.rstrip("\n").partition(" ")
-            prefix = f"{config}:spec:"
-            if key.startswith(prefix):
-                found[key[len(prefix):]] = reason.strip()
-    return found
+    prefix = f"{config}:spec:"
+    return {key[len(prefix):]: reason.strip() for key, reason in pending_keys(path).items() if key.startswith(prefix)}
 
 
 def judge(rows, results, pending):
     """Lines for every row at every corner, and the binding rows that missed while not pending."""
-    lines, _ = junctions.judge(rows, results)
-    failed = []
-    for row in rows:
-        if row.get("stretch"):
-            continue
-        figure = row["figure"].split(".", 1)[1]
-        for corner, figures in results.items():
-            value = figures[figure]
-            ok = math.isfinite(value) and row.get("min", -math.inf) <= value <= row.get("max", math.inf)
-            if not ok and row["name"] not in pending:
-                failed.append(f"{row['name']} at {corner}")
-    return lines, failed
+    lines, missed = junctions.judged(rows, results)
+    return lines, [f"{name} at {corner}" for name, corner in missed if name not in pending]
 
 
 # PHASE DRIFT OF EACH STEERED BIT WITH ITS INDUCTOR PAIR
@@ -157,11 +144,9 @@ DRIFT_KEY = "telstep:optimiser:equations:phase_drift"
 def bit_phase_deg(folder, weight):
     """Phase of the code that sets one bit alone against code 0 at 14 GHz, each off level."""
     freq, raw = measure.read_sp64_run(folder, BENCH)
-    column = np.flatnonzero(np.isclose(freq, measure.CENTRE_HZ, rtol=1e-9, atol=0))
-    if len(column) != 1:
-        raise MeasureError(f"{folder}: 14 GHz is not a point of the sweep")
-    code = 1 << int(round(math.log2(weight / 0.5)))
-    return {level: float(np.degrees(np.angle(s["s_2_1"][code, column[0]] / s["s_2_1"][0, column[0]])))
+    column = measure.centre_column(freq)
+    code = 1 << decode.WEIGHTS.index(weight)
+    return {level: float(np.degrees(np.angle(s["s_2_1"][code, column] / s["s_2_1"][0, column])))
             for level, s in raw.items()}
 
 
@@ -180,11 +165,6 @@ def drifts(folders, weights, limit):
             drift = max((found[level] - typical[level] for level in found), key=abs)
             rows.append((weight, corner, drift, abs(drift) <= limit))
     return rows
-
-
-def pending_keys(path=PENDING):
-    with open(path) as stream:
-        return {line.split()[0] for line in stream if line.strip() and not line.startswith("#")}
 
 
 def main(argv=None):
@@ -227,8 +207,6 @@ def main(argv=None):
             results["junctions"][name].update(figures)
         agree_db, agree_deg = short_agrees(os.path.join(args.runs, "tt", "plain"), short[2])
         lines, failed = judge(rows, results["junctions"], pending_rows())
-        from telstep import inductors, spec as specfile
-
         spec = specfile.load(design.spec)
         limit, _ = inductors.budgets(spec, design)
         drift_rows = drifts({name: os.path.join(args.runs, name, "junctions") for name in corners},

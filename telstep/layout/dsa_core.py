@@ -415,9 +415,7 @@ def draw_core(layout, spec, design, drawn, plan, drawn_inductors):
         d.port(net, METAL3, left_edge, y - TRACK_W / 2, left_edge + 0.4, y + TRACK_W / 2)
     for net, (name, port) in _rf_ports(instances).items():
         metal, box = plan.placed[name].pin(port)
-        d.box((metal[0], kit.PIN_DATATYPE), box.left, box.bottom, box.right, box.top)
-        text = db.DText(net, db.DTrans(db.DVector(kit.um(box.center().x), kit.um(box.center().y))))
-        cell.shapes(layout.layer(metal[0], kit.LABEL_DATATYPE)).insert(text)
+        d.port(net, metal, box.left, box.bottom, box.right, box.top, drawn=False)
     return cell
 
 

@@ -162,9 +162,11 @@ class Drawer:
         self.box(METAL2, x0, y0, x1, y1)
         self.via1(min(x0, x1) + 0.06, min(y0, y1) + 0.06, max(x0, x1) - 0.06, max(y0, y1) - 0.06)
 
-    def port(self, name, metal, x0, y0, x1, y1):
-        """Pin shape and label of a port on a metal of the top cell."""
-        self.box(metal, x0, y0, x1, y1)
+    def port(self, name, metal, x0, y0, x1, y1, drawn=True):
+        """Pin shape and label of a port on a metal of the top cell; with drawn=False the metal under it
+        belongs to a subcell."""
+        if drawn:
+            self.box(metal, x0, y0, x1, y1)
         self.box((metal[0], PIN_DATATYPE), x0, y0, x1, y1)
         text = db.DText(name, db.DTrans(db.DVector(um((x0 + x1) / 2), um((y0 + y1) / 2))))
         self.cell.shapes(self.layer((metal[0], LABEL_DATATYPE))).insert(text)

@@ -80,9 +80,9 @@ The gates at -0.9 V cost a little more loss and error than at the corner's deepe
 
 Return loss, phase error and device voltages pass at every corner. Reference loss misses at every corner on the netlist with junctions, by 3.9 dB at ss_hot, and the amplitude error and the monotonic steps miss because every bit is still sized for 50 ohm ports. The schematic core (no extraction) reads 7.88 dB of reference loss at ss_hot, so extraction, the junctions and the leads cost about 6 dB there. The optimiser's equation and scipy stages take these rows next, with the per-bit trim, the inductance of each place, the switch widths and the end pads as variables.
 
-signoff's own run of the same rows (`signoff run signoff/dsa.toml`, 2026-12-20) gave the stitched figures above, and its 40 fixed-seed rppd mismatch samples of `sp64_short` at tt read 0.944 to 1.137 dB of RMS amplitude error and 2 to 8 non-monotonic steps each, while every sample met the RMS phase row.
+signoff's own run of the same rows (`signoff run signoff/dsa.toml` at c088a2b, 2026-12-20) gave the stitched figures above, and its 40 fixed-seed rppd mismatch samples of `sp64_short` at tt read 0.944 to 1.137 dB of RMS amplitude error and 2 to 8 non-monotonic steps each, while every sample met the RMS phase row.
 
-After the switch cells' buses were widened from 0.8 um to 1.6 um (`doc/switch_variants.md`), the same run (`make core-junctions`, 2026-12-20) gave, with junctions and lead inductance / on signoff's stitched netlist:
+After the switch cells' buses were widened from 0.8 um to 1.6 um (`doc/switch_variants.md`), the same run (`make core-junctions` at 120f90d, 2026-12-20, and again in the CI run at 14ab144) gave, with junctions and lead inductance / on signoff's stitched netlist:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -101,10 +101,10 @@ The `cascade` bench writes the Touchstone files of every leaf in each of its sta
 
 | run | corner | largest magnitude error (dB) | largest phase error (deg) |
 |---|---|---|---|
-| `signoff run signoff/dsa.toml`, stitched netlist, 2026-12-20 | worst of tt, ss_hot, ff_cold | 3.6e-6 | 4.3e-6 |
-| `make core-junctions`, with junctions and lead inductance, 2026-12-20 | tt / ss_hot / ff_cold | 1.5e-6 / 5.0e-7 / 3.5e-6 | 1.9e-6 / 1.1e-6 / 2.4e-6 |
+| `signoff run signoff/dsa.toml` at 01bd3ce, stitched netlist, 2026-12-20 | worst of tt, ss_hot, ff_cold | 3.6e-6 | 4.3e-6 |
+| `make core-junctions` at 01bd3ce, with junctions and lead inductance, 2026-12-20 | tt / ss_hot / ff_cold | 1.5e-6 / 5.0e-7 / 3.5e-6 | 1.9e-6 / 1.1e-6 / 2.4e-6 |
 
-The Monte Carlo draws 40 fixed-seed mismatch samples of `sp64_short` at tt in signoff. The samples differ. The 0.5 dB bit's own step at 14 GHz (`bit0p5_db`, off gates at -0.9 V) spreads from 0.355 to 0.389 dB over them, against 0.381 dB on the same netlist at tt without mismatch (0.367 dB with junctions and lead inductance). `make core-junctions` also runs `sp64_short` at tt without mismatch and finds it equal to `sp64` at 14 GHz within 1e-15 dB over every code and both levels.
+The Monte Carlo draws 40 fixed-seed mismatch samples of `sp64_short` at tt in signoff (`signoff run signoff/dsa.toml` at 01bd3ce, 2026-12-20). The samples differ. The 0.5 dB bit's own step at 14 GHz (`bit0p5_db`, off gates at -0.9 V) spreads from 0.355 to 0.389 dB over them, against 0.381 dB on the same netlist at tt without mismatch (0.367 dB with junctions and lead inductance). `make core-junctions` also runs `sp64_short` at tt without mismatch and finds it equal to `sp64` at 14 GHz within 1e-15 dB over every code and both levels.
 
 Each sample took about 40 s of one core, so the 40 samples take about 27 minutes of CPU against the plan's budget of 12 minutes, and 262 s of wall time in a full `signoff run`. One cascade run takes about 65 s per corner, most of it the whole core's `sp64`.
 

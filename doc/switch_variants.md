@@ -9,11 +9,11 @@ Reference loss at ss_hot is the binding row of the core, and the series switch s
 | DPDT pass at tt, without / with junctions (dB) | 1.708 / 1.871 | 1.569 / 1.743 | |
 | loss that the junctions add to the DPDT pass at tt (dB) | 0.163 | 0.174 | 0.08 |
 
-Neither target is reached. The rest of this note shows why.
+The 0.8 um column is `make junctions` on a copy of the repository at 01bd3ce, and the 1.6 um column `make junctions` at 120f90d, again in the CI run at 14ab144 (2026-12-20). Neither target is reached. The rest of this note shows why.
 
 ## Variants
 
-All figures are on Magic's netlist unless marked, with the worse of the two off levels, and come from runs of 2026-12-20 on copies of the repository (the finger and bus variants by `make junctions`, the rfnmos and isolbox variants by the same extraction and `python3 -m telstep.junctions` on the four switch cells alone). The SOA warning count was 0 in every run.
+All figures are on Magic's netlist unless marked, with the worse of the two off levels, and come from runs of 2026-12-20 on copies of the repository at 01bd3ce (the finger and bus variants by `make junctions`, the rfnmos and isolbox variants by the same extraction and `python3 -m telstep.junctions` on the four switch cells alone). The SOA warning count was 0 in every run.
 
 | variant | Ron (ohm), tt / ss_hot / ff_cold | Coff (fF) | Ron x Coff (fs) | DPDT pass at tt, without / with junctions (dB) | sw_series (um) |
 |---|---|---|---|---|---|
@@ -44,4 +44,4 @@ Eight series fingers give the lowest Ron x Coff, but the dpdt's rows get taller 
 
 ## Fit for the equations
 
-`python3 -m telstep.optimise.switch_extracted` (`make switch-extracted`) draws sw_series at 32, 48 and 96 um with the chosen layout and 4 um fingers, extracts each with signoff, and fits Ron = a / W + b and Coff and each port's capacitance to ground = c W + d by least squares at every corner. The width-free terms are the buses. The same runs with one kit isolbox per drawn isolbox give the junctions' share of each capacitance as its own terms. The command compares the fit at 64 um, which it does not use, with the switch bench on signoff's extraction of the design's cells, fails beyond 5 %, and writes `telstep/equations/switch_extracted.toml`. On the chosen layout the worst error is 0.63 % (Ron at ff_cold, 2026-12-20), and `tests/test_switch_extracted.py` repeats the comparison on a fresh extraction. The equation stage does not size from this fit yet.
+`python3 -m telstep.optimise.switch_extracted` (`make switch-extracted`) draws sw_series at 32, 48 and 96 um with the chosen layout and 4 um fingers, extracts each with signoff, and fits Ron = a / W + b and Coff and each port's capacitance to ground = c W + d by least squares at every corner. The width-free terms are the buses. The same runs with one kit isolbox per drawn isolbox give the junctions' share of each capacitance as its own terms. The command compares the fit at 64 um, which it does not use, with the switch bench on signoff's extraction of the design's cells, fails beyond 5 %, and writes `telstep/equations/switch_extracted.toml`. On the chosen layout the worst error is 0.63 % (Ron at ff_cold, `make switch-extracted` at db7f9a3, 2026-12-20), and `tests/test_switch_extracted.py` repeats the comparison on a fresh extraction. The equation stage does not size from this fit yet.

@@ -20,7 +20,7 @@ The faulty bit reads 2.105 dB short. Of the 63 codes that the RMS amplitude erro
 
 ## Simulation
 
-We ran `tpad_8db` in ngspice-45 as `python3 -m telstep.netlist` renders it in a clean copy of the repository and in a copy with the patch applied. Each deck loads the kit models of tt as `telstep.ngspice` does and runs `sp` at 14 GHz between 50 ohm ports on one thread. An ideal resistor of Ron sits between each port and the cell in place of the on series switch. The decks and logs are in `runs/fault_8db_r2/clean/tt` and `runs/fault_8db_r2/planted/tt`, which are not committed. The bit's attenuation below is the path's loss less the reference path's 1.561 dB.
+We ran `tpad_8db` in ngspice-45 as `python3 -m telstep.netlist` renders it in a clean copy of the repository and in a copy with the patch applied. Each deck loads the kit models of tt as `telstep.ngspice` does and runs `sp` at 14 GHz between 50 ohm ports on one thread. An ideal resistor of Ron sits between each port and the cell in place of the on series switch. The decks and logs of that run (2026-12-20, on copies of the working tree before c088a2b) are in `runs/fault_8db_r2/clean/tt` and `runs/fault_8db_r2/planted/tt`, which are not committed, and `tests/test_fault_8db.py` repeats the run in every CI run (last at 14ab144). The bit's attenuation below is the path's loss less the reference path's 1.561 dB.
 
 | shunt arm | R2 drawn (um) | R2 by the kit model (ohm) | attenuating path (dB) | 8 dB bit (dB) |
 |---|---|---|---|---|
