@@ -84,3 +84,27 @@ def test_committed_fit_holds_at_the_bench_width(extracted, tmp_path):
     worst = switch_extracted.errors(coefficients, reference, switch_extracted.CHECK_WIDTH_UM, ("ron", "coff"))[0]
     print(f"worst: {100 * worst[0]:.2f} % ({worst[2]} at {worst[1]}, fit {worst[3]:.4g}, bench {worst[4]:.4g})")
     assert worst[0] <= switch_extracted.TOLERANCE
+
+
+# THE FIT AS THE EQUATION STAGE READS IT
+def test_extracted_fit_at_64_um_by_hand():
+    fit = switch.load_extracted()["tt"]
+    found = switch.extracted(64.0, "tt", switch.load_extracted(), junctions=False)
+    assert found["ron"] == pytest.approx(fit["ron_ohm_um"] / 64 + fit["ron_ohm"])
+    assert found["coff"] == pytest.approx(fit["coff_ff_per_um"] * 64 + fit["coff_ff"])
+    joined = switch.extracted(64.0, "tt", switch.load_extracted(), junctions=True)
+    assert joined["port_a"] - found["port_a"] == pytest.approx(fit["junction_port_a_ff_per_um"] * 64
+                                                               + fit["junction_port_a_ff"])
+
+
+def test_extracted_fit_refuses_what_it_can_not_read(tmp_path):
+    with pytest.raises(switch.FitError, match="can't read the extracted switch fit"):
+        switch.load_extracted(str(tmp_path / "none.toml"))
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(open(switch.EXTRACTED).read().replace("coff_ff_per_um", "coff_per_um", 1))
+    with pytest.raises(switch.FitError, match=r"\[tt\] must hold exactly"):
+        switch.load_extracted(str(garbled))
+    with pytest.raises(switch.FitError, match="no corner nokit_corner"):
+        switch.extracted(64.0, "nokit_corner", switch.load_extracted())
+    with pytest.raises(switch.FitError, match="positive number"):
+        switch.extracted(-64.0, "tt", switch.load_extracted())

@@ -1,0 +1,120 @@
+import numpy as np
+
+GROUND = "0"
+
+
+class NodalError(ValueError):
+    pass
+
+
+class Network:
+    """Nodal admittances of a linear network over a set of frequencies, ground named "0"."""
+
+    def __init__(self, freq_hz):
+        self.freq_hz = np.atleast_1d(np.asarray(freq_hz, dtype=float))
+        if self.freq_hz.ndim != 1 or not np.all(self.freq_hz > 0):
+            raise NodalError("frequencies must be positive")
+        self.omega = 2 * np.pi * self.freq_hz
+        self.nodes = {}
+        self.entries = []
+        self.blocks = []
+
+    def _index(self, name):
+        if name == GROUND:
+            return None
+        return self.nodes.setdefault(name, len(self.nodes))
+
+    def admittance(self, a, b, y):
+        y = np.broadcast_to(np.asarray(y, dtype=complex), self.freq_hz.shape)
+        if not np.all(np.isfinite(y)):
+            raise NodalError(f"admittance between {a} and {b} is not finite")
+        self.entries.append((self._index(a), self._index(b), y))
+
+    def block(self, nodes, conductance, capacitance):
+        """An n-port measured to ground, Y = G + j omega C, stamped between the named nodes."""
+        conductance, capacitance = np.asarray(conductance, float), np.asarray(capacitance, float)
+        if conductance.shape != (len(nodes), len(nodes)) or capacitance.shape != conductance.shape:
+            raise NodalError(f"a block on {len(nodes)} nodes needs {len(nodes)} x {len(nodes)} matrices")
+        if not (np.all(np.isfinite(conductance)) and np.all(np.isfinite(capacitance))):
+            raise NodalError(f"a block on {', '.join(nodes)} is not finite")
+        indices = [self._index(name) for name in nodes]
+        y = conductance[None] + 1j * self.omega[:, None, None] * capacitance[None]
+        self.blocks.append((indices, y))
+
+    def resistor(self, a, b, ohm):
+        if not ohm > 0:
+            raise NodalError(f"resistor {a}-{b}: {ohm!r} ohm is not positive")
+        self.admittance(a, b, 1 / ohm)
+
+    def capacitor(self, a, b, farad):
+        if farad < 0:
+            raise NodalError(f"capacitor {a}-{b}: {farad!r} F is negative")
+        self.admittance(a, b, 1j * self.omega * farad)
+
+    def series_rl(self, a, b, ohm, henry):
+        self.admittance(a, b, 1 / (ohm + 1j * self.omega * henry))
+
+    def branch(self):
+        """A network that starts from this one's elements as they stand, sharing their matrix once built, so
+        that the elements that change between states can be added to a fresh branch each time."""
+        if not hasattr(self, "_frozen"):
+            self._frozen = self.matrix()
+        found = Network(self.freq_hz)
+        found.nodes = dict(self.nodes)
+        found._base = self._frozen
+        return found
+
+    def matrix(self):
+        size = len(self.nodes)
+        y = np.zeros((len(self.freq_hz), size, size), dtype=complex)
+        base = getattr(self, "_base", None)
+        if base is not None:
+            y[:, :base.shape[1], :base.shape[2]] = base
+        for a, b, value in self.entries:
+            if a is not None:
+                y[:, a, a] += value
+            if b is not None:
+                y[:, b, b] += value
+            if a is not None and b is not None:
+                y[:, a, b] -= value
+                y[:, b, a] -= value
+        for indices, value in self.blocks:
+            for row, i in enumerate(indices):
+                for column, j in enumerate(indices):
+                    if i is not None and j is not None:
+                        y[:, i, j] += value[:, row, column]
+        return y
+
+    def two_port(self, first, second, z0_ohm=50.0):
+        """S11, S21 and S22 between two nodes, each port a z0 source or load to ground."""
+        for name in (first, second):
+            if name not in self.nodes:
+                raise NodalError(f"no element touches port node {name}")
+        p, q = self.nodes[first], self.nodes[second]
+        y = self.matrix()
+        y[:, p, p] += 1 / z0_ohm
+        y[:, q, q] += 1 / z0_ohm
+        drive = np.zeros((len(self.freq_hz), len(self.nodes), 2), dtype=complex)
+        # a 2 V source behind z0 at each port in turn, so the node voltage is the wave ratio directly
+        drive[:, p, 0] = 2 / z0_ohm
+        drive[:, q, 1] = 2 / z0_ohm
+        try:
+            v = np.linalg.solve(y, drive)
+        except np.linalg.LinAlgError as error:
+            raise NodalError(f"the network is singular: {error}") from error
+        return v[:, p, 0] - 1, v[:, q, 0], v[:, q, 1] - 1
+
+    def n_port(self, ports, z0_ohm=50.0):
+        """S matrix between the named nodes, every other node eliminated, as (frequency, port, port)."""
+        for name in ports:
+            if name not in self.nodes:
+                raise NodalError(f"no element touches port node {name}")
+        keep = [self.nodes[name] for name in ports]
+        inner = [index for index in range(len(self.nodes)) if index not in keep]
+        y = self.matrix()
+        reduced = y[:, keep][:, :, keep]
+        if inner:
+            coupling = y[:, keep][:, :, inner]
+            reduced = reduced - coupling @ np.linalg.solve(y[:, inner][:, :, inner], y[:, inner][:, :, keep])
+        unit = np.eye(len(ports)) / z0_ohm
+        return np.linalg.solve(unit + reduced, unit - reduced)
