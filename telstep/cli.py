@@ -1,21 +1,25 @@
 import argparse
-import math
 import os
 import sys
 import time
+import tomllib
 from dataclasses import dataclass
 
-from telstep import bitcells, corners as cornerfile, design as designfile, inductors, ngspice, spec as specfile
-from telstep.equations import inductor, network, resistor, switch
+import numpy as np
+
+from telstep import bitcells, corners as cornerfile, design as designfile, inductors, metrics, ngspice, \
+    spec as specfile
+from telstep.equations import inductor, measured, nodal, switch
 from telstep.files import write_atomic
-from telstep.optimise import compensation, equations
+from telstep.optimise import compensation, equations, loaded
 
 GENERATOR = "telstep size"
-TOLERANCE_DB = 0.25         # half a step, on each bit's attenuation
 UNBUILT = ("scipy", "optuna")
 PASSED = {"netlist": "telstep.netlist", "layout": "telstep.layout.__main__"}
 ERRORS = (specfile.SpecError, designfile.DesignError, compensation.CompensationError, ngspice.RunError,
-          inductors.PlanError, inductor.InductorError, switch.FitError, bitcells.CellError, cornerfile.CornerError)
+          inductors.PlanError, inductor.InductorError, switch.FitError, bitcells.CellError, cornerfile.CornerError,
+          measured.CellDataError, loaded.LoadedError, nodal.NodalError, equations.ExtractionError,
+          metrics.MeasureError)
 
 
 @dataclass(frozen=True)
@@ -29,21 +33,11 @@ class Row:
 
 # ESTIMATES OF THE EQUATIONS
 
-def attenuation_db(design, name, corner_name):
-    """A bit's loss with its resistors as drawn at the sizing corner, moved to corner_name by the kit's
-    resistor model, and the fitted switch Ron there."""
-    # design.attenuation_estimate_db solves the resistors again at the corner it is given, which
-    # returns the weight exactly, so only the tt column could use it
-    corner = cornerfile.load()[corner_name]
-    drawn = {part.name: resistor.resistance_ohm(part.kind, part.w_um, part.l_um, corner)
-             for part in bitcells.parts(design, name) if part.kind in resistor.KINDS}
-    z0 = design.z0_ohm
-    if design.cells[name].topology == "steered_tee":
-        ron = switch.ron_ohm(design.series_width_um, corner_name)
-        attenuating = network.tee_s21(drawn["R1A"] + ron, drawn["R2"], z0)
-        return 20 * math.log10(z0 / (z0 + ron) / attenuating)
-    branch = drawn["R1"] + switch.ron_ohm(design.shunt_width_um, corner_name)
-    return 20 * math.log10(1 + z0 / (2 * branch))
+# the chain rows of the specification by their figure, and the optimiser's guard on the smallest step
+CHAIN_ROWS = {"rms_amp_db": "rms_amplitude_error", "rms_phase_deg": "rms_phase_error",
+              "il_ref_db": "reference_insertion_loss", "rl_in_db": "input_return_loss",
+              "rl_out_db": "output_return_loss", "nonmonotonic_steps": "monotonic_attenuation"}
+MIN_STEP_GUARD_DB = 0.1
 
 
 def worst(values):
@@ -51,10 +45,37 @@ def worst(values):
     return max(values, key=abs)
 
 
-def attenuation_row(name, weight_db, estimates, tolerance=TOLERANCE_DB):
-    error = worst([value - weight_db for value in estimates.values()])
-    return Row(f"{name} attenuation (dB)", estimates, f"{weight_db:g} +- {tolerance:g}", error,
-               abs(error) <= tolerance)
+def limits(path=cornerfile.LIMITS):
+    """(min, max) of each chain row of the locked limits, by figure."""
+    try:
+        with open(path, "rb") as stream:
+            rows = {row.get("name"): row for row in tomllib.load(stream).get("spec", [])}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise cornerfile.CornerError(f"can't read {path}: {error}") from error
+    found = {}
+    for figure, name in CHAIN_ROWS.items():
+        row = rows.get(name)
+        if row is None or not ({"min", "max"} & set(row)):
+            raise cornerfile.CornerError(f"{path}: no {name} row with a min or max")
+        found[figure] = (row.get("min"), row.get("max"))
+    found["min_step_db"] = (MIN_STEP_GUARD_DB, None)
+    return found
+
+
+def chain_row(figure, values, bounds):
+    """The worse corner against the row's bound; values are per corner."""
+    low, high = bounds
+    if high is not None:
+        error = max(values.values()) - high
+        return Row(f"chain {figure}", values, f"<= {high:g}", error, error <= 0)
+    error = min(values.values()) - low
+    return Row(f"chain {figure}", values, f">= {low:g}", error, error >= 0)
+
+
+def step_row(name, steps, errors):
+    """A bit's own step at 14 GHz per corner, and its worst departure from its weight over the band, the
+    corners and both netlists. The trims fit every code, not each bit alone, so no limit applies."""
+    return Row(f"{name} own step in the chain (dB)", steps, "none", worst(errors))
 
 
 def drift_rows(table):
@@ -69,17 +90,41 @@ def drift_rows(table):
     return rows
 
 
-def rows(spec, design, tolerance=TOLERANCE_DB):
+def rows(spec, design, report=None):
+    corners = cornerfile.load()
+    data = report.data if report is not None else measured.load()
+    models = [loaded.Model(spec, data, junctions=True), loaded.Model(spec, data, junctions=False)]
     found = []
-    for bit in spec.bits:
-        name = designfile.cell_name(bit.weight_db, bit.topology)
-        estimates = {corner: attenuation_db(design, name, corner) for corner in cornerfile.NAMES}
-        found.append(attenuation_row(name, bit.weight_db, estimates, tolerance))
+
+    # each bit in the loaded chain
+    errors = loaded.bit_errors(design, models, {name: corners[name] for name in cornerfile.NAMES})
+    column = int(np.argmin(np.abs(loaded.BAND_HZ - loaded.CENTRE_HZ)))
+    for index, weight in enumerate(loaded.WEIGHTS):
+        name = loaded.bit_cell(design, weight)
+        steps = {corner: weight + errors[(True, corner)][index, column] for corner in cornerfile.NAMES}
+        found.append(step_row(name, steps, [float(value[index].flat[np.argmax(np.abs(value[index]))])
+                                            for value in errors.values()]))
+
+    # the chain, worse of the two netlists at each corner
+    bounds = limits()
+    figures = {}
+    for corner in cornerfile.NAMES:
+        per_model = [metrics.chain_figures(loaded.BAND_HZ, *loaded.sweep(design, chain_model, corners[corner]))
+                     for chain_model in models]
+        for figure, (low, high) in bounds.items():
+            pick = max if high is not None else min
+            figures.setdefault(figure, {})[corner] = pick(values[figure] for values in per_model)
+    found += [chain_row(figure, figures[figure], bounds[figure]) for figure in bounds]
+
+    # switch cells and compensation
+    fitted = switch.load_extracted()
     width = design.series_width_um
-    found.append(Row(f"sw_series {width:g} um Ron (ohm)",
-                     {corner: switch.ron_ohm(width, corner) for corner in cornerfile.NAMES}, "none"))
-    found.append(Row(f"sw_series {width:g} um Coff (fF)",
-                     {corner: switch.coff_ff(width, corner) for corner in cornerfile.NAMES}, "none"))
+    values = {corner: switch.extracted(width, corner, fitted) for corner in cornerfile.NAMES}
+    found.append(Row(f"sw_series {width:g} um Ron (ohm)", {c: v["ron"] for c, v in values.items()}, "none"))
+    found.append(Row(f"sw_series {width:g} um Coff (fF)", {c: v["coff"] for c, v in values.items()}, "none"))
+    if report is not None:
+        for name, (position, c_ff, _, _, checked) in report.compensation.items():
+            found.append(Row(f"{name} extracted bit phase, {c_ff:g} fF {position} (deg)", checked, "none"))
     return found + drift_rows(inductors.drifts(spec, design, source=design.spec))
 
 
@@ -96,30 +141,30 @@ def table(found):
 
 # STAGES
 
-def _stage(name, runs, seconds):
-    print(f"stage {name}: done, {runs} ngspice runs, {seconds:.1f} s wall", flush=True)
-
-
 def size(args):
     spec = specfile.load(args.spec)
 
     print("stage equations: started", flush=True)
     start = time.monotonic()
-    text, _ = equations.size(spec, args.spec, os.path.join(args.root, "equations"), args.workers, GENERATOR)
-    tees = sum(bit.topology == "steered_tee" for bit in spec.bits)
-    # the compensation solve runs the bare T, then every trial cmim
-    _stage("equations", tees * (1 + len(compensation.TRIAL_FF)), time.monotonic() - start)
+    text, report = equations.size(spec, args.spec, os.path.join(args.root, "equations"), args.workers, GENERATOR,
+                                  progress=lambda line: print(line, flush=True))
+    print(f"stage equations: done, {report.ngspice_runs} ngspice runs, {time.monotonic() - start:.1f} s wall",
+          flush=True)
     for name in UNBUILT:
         print(f"stage {name}: not built, no run", flush=True)
 
     write_atomic(args.out, text)
     print(f"wrote {args.out}")
-    found = rows(spec, designfile.load(args.out))
+    found = rows(spec, designfile.load(args.out), report)
     print()
     print(table(found))
     print()
-    print(f"Every figure is an estimate of the equations, not a simulation: resistive bits between {spec.band.z0_ohm:g} "
-          f"ohm ports, resistors as drawn at tt, Ron and Coff from the schematic switch fit.")
+    print("Every chain figure is an estimate of the equations' model, not a simulation of the core: the switch "
+          "cells as extracted and measured at 14 GHz, the bit cells and pads from the kit's resistor and cmim "
+          "equations, with what each T's extraction added to them and the other cells' port wiring as measured "
+          "on the cells last drawn, the inductors from the own model with their leads. "
+          "Each corner takes the worse of the netlist with the isolbox junctions and the leads' inductance "
+          "and the one without.")
     return 0
 
 

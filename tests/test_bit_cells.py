@@ -109,13 +109,16 @@ def test_tee_16db_at_12ghz_in_closed_form(sized, tmp_path):
     s21, s11 = network.s[0, 1, 0], network.s[0, 0, 0]
     assert network.f[0] == 12e9
 
-    # the T as a pi (star to delta), with the cmim across the series arms
+    # the T as a pi (star to delta), with the cmim across the series arms or beside R2
     parts = {part.name: part for part in bitcells.parts(sized, "tpad_16db")}
     r1 = resistor.resistance_ohm("rppd", parts["R1A"].w_um, parts["R1A"].l_um, tt)
     r2 = resistor.resistance_ohm("rppd", parts["R2"].w_um, parts["R2"].l_um, tt)
     farad = capacitor.capacitance_ff(parts["C1"].w_um, parts["C1"].l_um, tt) * 1e-15
-    star = r1 * r1 + 2 * r1 * r2
-    across = r2 / star + 2j * math.pi * 12e9 * farad
+    cap = 2j * math.pi * 12e9 * farad
+    bridge = tuple(parts["C1"].nodes) == ("TA", "TB")
+    arm = r2 if bridge else 1 / (1 / r2 + cap)
+    star = r1 * r1 + 2 * r1 * arm
+    across = arm / star + (cap if bridge else 0)
     shunt = r1 / star
     y0 = 1 / 50
     denominator = (y0 + across + shunt) ** 2 - across ** 2

@@ -45,7 +45,8 @@ def test_tee_resistors_hold_the_equations_values(sized, name):
         drawn = resistor.resistance_ohm(part.kind, part.w_um, part.l_um, TT)
         # one 5 nm length step is under 1 % of every value here
         assert drawn == pytest.approx(values[key], rel=0.01), part_name
-    assert parts["C1"].kind == "cap_cmim" and parts["C1"].nodes == ("TA", "TB")
+    plates = {"bridge": ("TA", "TB"), "centre": ("mid", "VSS")}[sized.cells[name].comp_position]
+    assert parts["C1"].kind == "cap_cmim" and parts["C1"].nodes == plates
 
 
 def test_centre_position_puts_the_cmim_from_mid_to_vss(sized):

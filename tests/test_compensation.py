@@ -131,3 +131,83 @@ def test_given_netlist_runs_the_same_bench(sized, tmp_path):
 def test_report_without_extracted_netlists_fails(tmp_path, capsys):
     assert compensation.main(["--design", SIZED, "--extracted", str(tmp_path), "--runs", str(tmp_path / "runs")]) == 1
     assert "can't read the extracted netlist" in capsys.readouterr().err
+
+
+# WORST CORNER ON THE EXTRACTED BIT
+@pytest.mark.parametrize("names", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_minimax_lies_between_the_corners_in_either_order(names):
+    grid = (0.0, 10.0, 20.0, 30.0)
+    lines = {"tt": lambda c: -2.0 + 0.1 * c, "ss_hot": lambda c: -1.0 + 0.1 * c}
+    curves = {name: [(c, lines[name](c)) for c in grid] for name in names}
+    c_ff, error, corner = closed.minimax_ff(curves)
+    assert c_ff == pytest.approx(15.0, abs=0.05)
+    assert abs(error) == pytest.approx(0.5, abs=0.01)
+
+
+def test_minimax_keeps_to_the_smallest_cmim():
+    grid = (0.0, 10.0, 20.0)
+    curves = {"tt": [(c, -0.5 + 0.1 * c) for c in grid], "ff_cold": [(c, -0.4 + 0.1 * c) for c in grid]}
+    c_ff, error, corner = closed.minimax_ff(curves, lowest=10.0)
+    assert c_ff == pytest.approx(10.0) and corner == "ff_cold" and error == pytest.approx(0.6)
+
+
+def test_minimax_needs_one_grid():
+    with pytest.raises(ValueError, match="same two or more"):
+        closed.minimax_ff({"tt": [(0.0, 1.0), (10.0, 0.0)], "ss_hot": [(0.0, 1.0), (20.0, 0.0)]})
+    with pytest.raises(ValueError, match="same two or more"):
+        closed.minimax_ff({"tt": [(0.0, 1.0)]})
+
+
+EXTRACTED_T = """* tpad_x, extracted by Magic
+.subckt tpad_x TA TB VSS
+X0 TA__label0xt1 TB__label1xt0 cap_cmim l=1.145u w=1.145u
+X1 TA__label0xt0 mid VSS rppd l=0.51u w=8u b=0 postsim=1
+X2 mid TB__label1xt1 VSS rppd l=0.51u w=8u b=0 postsim=1
+X3 mid VSS VSS rppd l=0.6u w=4u b=0 postsim=1
+.ends tpad_x
+"""
+
+
+def test_cmim_is_resized_moved_or_taken_out():
+    side = capacitor.side_um(50.0, TT)
+    bridge = compensation.with_cmim(EXTRACTED_T, "tpad_x", "bridge", 50.0, TT)
+    assert f"X0 TA TB cap_cmim l={side:g}u w={side:g}u" in bridge
+    assert "X0 mid VSS cap_cmim" in compensation.with_cmim(EXTRACTED_T, "tpad_x", "centre", 50.0, TT)
+    bare = compensation.with_cmim(EXTRACTED_T, "tpad_x", "bridge", 0.0, TT)
+    assert "cap_cmim" not in bare and bare.count("rppd") == 3
+
+
+def test_cmim_edit_refuses_a_cell_it_can_not_read():
+    with pytest.raises(compensation.CompensationError, match="2 cmims"):
+        compensation.with_cmim(EXTRACTED_T.replace("X1 ", "X9 TA TB cap_cmim l=1u w=1u\nX1 "), "tpad_x", "bridge",
+                               5.0, TT)
+    with pytest.raises(compensation.CompensationError, match="0 cmims"):
+        compensation.with_cmim(EXTRACTED_T.replace("cap_cmim", "cap_nokit"), "tpad_x", "bridge", 5.0, TT)
+    with pytest.raises(compensation.CompensationError, match="no node mid"):
+        compensation.with_cmim(EXTRACTED_T.replace(" mid ", " centre "), "tpad_x", "centre", 5.0, TT)
+
+
+def _fake_extracted(curves):
+    def errors(design_, name, cell_text, switches, trials, root, workers=None, inductors=None):
+        return {(position, c_ff, corner): (curves[position][corner](c_ff), 8.0)
+                for position, c_ff in trials for corner in ("tt", "ss_hot", "ff_cold")}
+    return errors
+
+
+@pytest.mark.parametrize("first, second", [("bridge", "centre"), ("centre", "bridge")])
+def test_position_with_the_smaller_worst_corner_wins(sized, monkeypatch, first, second):
+    # the bare bit leads at one corner and lags at another, so its sign picks no position
+    good = {"tt": lambda c: -0.3 + 0.02 * c, "ss_hot": lambda c: 0.3 + 0.01 * c, "ff_cold": lambda c: -0.4 + 0.02 * c}
+    poor = {"tt": lambda c: -0.3 - 0.1 * c, "ss_hot": lambda c: 0.3 + 0.2 * c, "ff_cold": lambda c: -0.4 - 0.1 * c}
+    monkeypatch.setattr(compensation, "extracted_phase_errors", _fake_extracted({first: good, second: poor}))
+    position, c_ff, bare, (worst, corner), runs = compensation.solve_extracted(sized, "tpad_8db", "", ("", ""))
+    assert position == first
+    assert bare == {"tt": -0.3, "ss_hot": 0.3, "ff_cold": -0.4}
+    assert abs(worst) < 0.4
+
+
+def test_worst_at_the_largest_trial_fails(sized, monkeypatch):
+    slow = {corner: (lambda c: -5.0 + 0.001 * c) for corner in ("tt", "ss_hot", "ff_cold")}
+    monkeypatch.setattr(compensation, "extracted_phase_errors", _fake_extracted({"bridge": slow, "centre": slow}))
+    with pytest.raises(compensation.CompensationError, match="largest trial, 1280 fF"):
+        compensation.solve_extracted(sized, "tpad_8db", "", ("", ""))

@@ -89,7 +89,10 @@ def build(spec, out, design=None, only=None):
     os.makedirs(out, exist_ok=True)
     drawn = {}
     draws = dict(DRAW)
-    plan = dsa_core.lead_plans(spec, design) if design is not None else None
+    spiral_cells = set(inductors.geometries(spec))
+    # the leads follow the core's floor plan, which only a drawing of an inductor cell needs
+    wanted = spiral_cells & set(only) if only else spiral_cells
+    plan = dsa_core.lead_plans(spec, design) if design is not None and wanted else None
     draws.update({name: _inductor(name, geometry, plan) for name, geometry in inductors.geometries(spec).items()})
     if design is not None:
         draws.update({name: _bit(name, design) for name in bitcells.names(design)})
