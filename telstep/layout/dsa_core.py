@@ -16,7 +16,7 @@ from telstep.layout.tee import draw_tee
 
 # FLOOR PLAN, um
 PAD_CLEAR = 1.0             # a pad's via stack to a switch cell or shunt bit
-TEE_CLEAR = 1.2             # a pad's via stack to a T, whose TopMetal1 comes within 0.58 of its edge
+TEE_CLEAR = 1.35            # a pad's via stack to a T, whose TopMetal1 comes within 0.33 um of its edge (TM1.b)
 PAD_SPACE = 2.0             # between the TopMetal2 of two pads (TM2.b)
 PAD_M1_INSET = 0.32         # the stack's Metal1 inside its TopMetal1
 TONGUE_H = 0.8

@@ -23,6 +23,7 @@ RISE = (METAL2, METAL3, METAL4)     # under the cap's Via4
 STRAP_FROM = 20.0           # heads at least this long get Metal2 along their Metal1
 
 TM1_W = 1.64
+CMIM_TM1_INSET = 0.295      # the cmim PCell's TopMetal1 inside its MIM
 
 PLATES = ("TA", "TB"), ("mid", "VSS")   # bridge and centre; the top plate comes first
 EXPECTED = {
@@ -102,12 +103,17 @@ def _stack(d, x0, y0, x1, y1, top_x=None):
     return cy - span / 2 - TV1_TM1, cy + span / 2 + TV1_TM1
 
 
-def _top_plate(d, top_x, tv_y0, strap_x1, mim_cy):
-    """One TopVia1 on a Metal5 pad, and TopMetal1 from it down to the cap's middle and across."""
+def _top_plate(d, top_x, tv_y0, tv_y1, strap_x1, mim_cy):
+    """A column of TopVia1 on a Metal5 pad from tv_y0 up to tv_y1, and TopMetal1 from it down to the cap's
+    middle and across."""
     h = TV1_SIZE / 2
-    d.box(METAL5, top_x - h - TV1_M5, tv_y0 - TV1_M5, top_x + h + TV1_M5, tv_y0 + TV1_SIZE + TV1_M5)
-    d.box(TOPVIA1, top_x - h, tv_y0, top_x + h, tv_y0 + TV1_SIZE)
-    x0, top = top_x - h - TV1_TM1, tv_y0 + TV1_SIZE + TV1_TM1
+    count = max(1, int((tv_y1 - tv_y0 - TV1_SIZE) / (TV1_SIZE + TV1_SPACE) + 1e-9) + 1)
+    span = count * TV1_SIZE + (count - 1) * TV1_SPACE
+    d.box(METAL5, top_x - h - TV1_M5, tv_y0 - TV1_M5, top_x + h + TV1_M5, tv_y0 + span + TV1_M5)
+    for k in range(count):
+        bottom = tv_y0 + k * (TV1_SIZE + TV1_SPACE)
+        d.box(TOPVIA1, top_x - h, bottom, top_x + h, bottom + TV1_SIZE)
+    x0, top = top_x - h - TV1_TM1, tv_y0 + span + TV1_TM1
     d.box(TOPMETAL1, x0, min(tv_y0 - TV1_TM1, mim_cy - TM1_W / 2), x0 + TM1_W, max(top, mim_cy + TM1_W / 2))
     d.box(TOPMETAL1, x0, mim_cy - TM1_W / 2, strap_x1, mim_cy + TM1_W / 2)
     return top
@@ -166,14 +172,20 @@ def draw_tee(layout, name, parts):
         d.place(cap_cell, mim_x0, mim_y0)
         d.box(METAL5, plate_x0, plate_y0, tb_x1, plate_y1)
         _strap(d, tb_x0, tb_x1, plate_y0, plate_y1, tb_x0 + HEAD_METAL, tb_x1, RISE)
-        _strap(d, ta_x0, ta_x1, plate_y1 + M5_SPACE, plate_y1 + M5_SPACE + pad_h, ta_x0, xa - HEAD_METAL, RISE)
-        d.via_row(VIA4, VIA4_SIZE, VIA4_SPACE, tb_x0 + HEAD_METAL + 0.01, plate_y0 + 0.06, tb_x1 - 0.01, plate_y1 - 0.06)
-        d.via_row(VIA4, VIA4_SIZE, VIA4_SPACE, ta_x0 + 0.01, plate_y1 + M5_SPACE + 0.06, xa - HEAD_METAL - 0.01,
-                  plate_y1 + M5_SPACE + pad_h - 0.06)
+        # The top plate's pad takes the whole TA head above the plate, since one cut per level put about
+        # 46 ohm in series with a large bridge cap.
+        pad_y0 = plate_y1 + M5_SPACE
+        pad_y1 = kit.um(max(pad_y0 + pad_h, t_y1 - 0.06))
+        _strap(d, ta_x0, ta_x1, pad_y0, pad_y1, ta_x0, xa - HEAD_METAL, RISE)
         top_x = kit.um(max(ta_x0 + HEAD / 2, TV1_TM1 + TV1_SIZE / 2))
-        strap_x1 = mim_x0 + cap_w / 2 if cap_l + 0.12 >= TM1_W else mim_x0 + cap_w + 0.06
+        d.box(METAL5, top_x - TV1_SIZE / 2 - TV1_M5, pad_y0, top_x + TV1_SIZE / 2 + TV1_M5, pad_y1)
+        d.via_row(VIA4, VIA4_SIZE, VIA4_SPACE, tb_x0 + HEAD_METAL + 0.01, plate_y0 + 0.06, tb_x1 - 0.01, plate_y1 - 0.06)
+        d.via_row(VIA4, VIA4_SIZE, VIA4_SPACE, ta_x0 + 0.01, pad_y0 + 0.06, xa - HEAD_METAL - 0.01, pad_y1 - 0.06)
+        # the PCell's own TopMetal1 over the MIM is 2 x 0.295 um narrower than the MIM, and below TM1.a
+        # it must be covered whole
+        strap_x1 = mim_x0 + cap_w / 2 if cap_l - 2 * CMIM_TM1_INSET >= TM1_W else mim_x0 + cap_w + 0.06
         mim_cy = mim_y0 + cap_l / 2
-        height = max(height, _top_plate(d, top_x, plate_y1 + M5_SPACE + TV1_M5, strap_x1, mim_cy))
+        height = max(height, _top_plate(d, top_x, pad_y0 + TV1_M5, pad_y1 - TV1_M5, strap_x1, mim_cy))
     else:
         # right of the T at its foot; the TB line passes above it to the edge
         plate_x0 = kit.um(tb_x1 + BUS_W + CAP_GAP)
