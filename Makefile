@@ -4,7 +4,7 @@ PACKAGES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(ope
 CONFIGS := dsa cpump dsa_top
 SIZED ?= design/ku_dsa.sized.toml
 
-.PHONY: all install size design switch-fit switch-extracted models benchmark netlists layouts extract inductors inductor-check junctions nport \
+.PHONY: all install size design cell-data chain-model switch-fit switch-extracted models benchmark netlists layouts extract inductors inductor-check junctions nport \
 	welltie stitched core-junctions connectivity signoff test clean
 
 all: install netlists layouts signoff
@@ -17,9 +17,14 @@ netlists:
 size:
 	$(PYTHON) -m telstep.cli size $(SPEC)
 
-# the sized design of the equation stage, and the switch fit that its resistor values use
+# the sized design of the equation stage alone
 design:
 	$(PYTHON) -m telstep.optimise.equations $(SPEC)
+
+# the switch cells as measured, each T's extraction against its parts, the other bit cells' port wiring and
+# the inductor leads, which the equation stage's chain model reads; from the cells drawn for the sized design
+cell-data: extract inductors
+	$(PYTHON) -m telstep.optimise.cell_data $(SPEC)
 
 # Ron, Coff and each port's capacitance of the drawn and extracted sw_series, checked against the switch bench
 switch-extracted: extract
@@ -77,6 +82,11 @@ stitched: extract inductors
 core-junctions: stitched
 	$(PYTHON) -m telstep.stitch --run
 
+# the equation stage's chain model against the core's own sp64 runs at 14 GHz
+chain-model:
+	@test -d runs/stitched || { echo "chain-model: no runs/stitched, run make core-junctions first"; exit 1; }
+	$(PYTHON) -m telstep.optimise.chain_check runs/stitched
+
 # the core's drawn joints against its schematic, and nothing else on an RF net
 connectivity: layouts
 	$(PYTHON) -m telstep.connectivity
@@ -102,6 +112,7 @@ test: install
 	@$(call timed,junctions,$(MAKE) junctions)
 	@$(call timed,connectivity,$(MAKE) connectivity)
 	@$(call timed,core-junctions,$(MAKE) core-junctions)
+	@$(call timed,chain-model,$(MAKE) chain-model)
 	@$(call timed,nport,$(MAKE) nport)
 	@$(call timed,signoff,$(MAKE) signoff)
 

@@ -7,7 +7,7 @@ README = open(f"{ROOT}/README.md").read()
 # words that the README uses for each step of the test target
 STEP_WORDS = {"pytest": "pytest", "inductor-check": "inductor check", "welltie": "well-tie check",
               "junctions": "junction bench", "connectivity": "connectivity check",
-              "core-junctions": "core's own run",
+              "core-junctions": "core's own run", "chain-model": "chain model's check",
               "nport": "per-cell S-parameters", "signoff": "signoff configuration"}
 
 
@@ -34,8 +34,8 @@ def test_readme_names_every_step_of_the_test_target():
     row = _row("make test")
     steps = re.findall(r"-m (pytest)|\$\(MAKE\) ([\w-]+)", _recipe("test"))
     names = [module or target for module, target in steps]
-    assert names == ["pytest", "inductor-check", "welltie", "junctions", "connectivity", "core-junctions", "nport",
-                     "signoff"]
+    assert names == ["pytest", "inductor-check", "welltie", "junctions", "connectivity", "core-junctions",
+                     "chain-model", "nport", "signoff"]
     assert all(STEP_WORDS[name] in row for name in names)
 
 

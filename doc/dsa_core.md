@@ -95,6 +95,32 @@ After the switch cells' buses were widened from 0.8 um to 1.6 um (`doc/switch_va
 
 The wider buses take about 0.5 dB off the reference loss at every corner and leave the other rows where they were.
 
+## Second attempt: the equation stage
+
+The second recorded attempt keeps the spec's sizes and inductors and takes the trims and cmims of the equation stage (`doc/equation_stage.md`), which fits them on a model of the chain built from the extracted cells. The T generator now reaches the bridge cmim's top plate through the whole TA head, since one cut per level had put about 46 ohm in series with the 2 dB bit's cmim.
+
+| figure | row | first attempt, tt / ss_hot / ff_cold | equation stage, tt / ss_hot / ff_cold |
+|---|---|---|---|
+| RMS amplitude error (dB) | 0.5 max | 0.976 / 1.091 / 0.958 | 0.427 / 0.412 / 0.416 |
+| the same, stitched netlist | 0.5 max | 1.065 / 1.303 / 1.010 | 0.342 / 0.433 / 0.363 |
+| RMS phase error (deg) | 5 max | 2.971 / 3.138 / 2.696 | 2.615 / 2.481 / 2.456 |
+| the same, stitched netlist | 5 max | 2.374 / 3.049 / 2.203 | 2.232 / 2.059 / 2.302 |
+| reference insertion loss (dB) | 10 max | 10.89 / 13.44 / 9.70 | 10.87 / 13.41 / 9.68 |
+| the same, stitched netlist | 10 max | 10.43 / 12.90 / 9.35 | 10.45 / 12.91 / 9.37 |
+| input return loss (dB) | 8 min | 14.34 / 13.33 / 14.69 | 14.60 / 13.32 / 14.95 |
+| output return loss (dB) | 8 min | 14.57 / 13.08 / 14.34 | 14.69 / 13.19 / 14.28 |
+| non-monotonic steps | 0 max | 13 / 0 / 17 | 0 / 0 / 0 |
+| the same, stitched netlist | 0 max | 17 / 0 / 17 | 0 / 0 / 0 |
+| smallest step (dB) | | | 0.257 / 0.254 / 0.135 |
+
+The first attempt's figures are those of the 1.6 um switch buses above (`make core-junctions` at 120f90d and in the CI run at 14ab144). The second attempt's come from `make core-junctions` on the committed design of this note, 2026-12-20. Rows without "stitched" are on the netlist with the isolbox junctions and the leads' inductance, and the return loss of the stitched netlist reads 11.84 dB or more. Every figure is the worse of the two off levels.
+
+RMS amplitude error, RMS phase error, return loss and the monotonic steps now pass at every corner on both netlists. Reference loss does not move, since no trim or cmim touches the reference path. It misses by 0.87 dB at tt and 3.41 dB at ss_hot, and passes at ff_cold. Its levers are the ones the equation stage leaves alone: the series width (the dpdt's crossing paths add up to 6.7 ohm to the lone switch's 11.4 ohm at tt), the inductors' Q and the 0.5 dB end pads, which return loss, at 11.8 dB or more, could spare. These belong to the scipy and optuna stages.
+
+The own run also holds each steered bit's phase drift from tt to its share of the phase row (0.444 degrees). The 8 dB bit drifts +0.466 degrees at ff_cold, and the other bits stay within 0.383 degrees (same run).
+
+signoff's run of the same design (`signoff run signoff/dsa.toml`, 2026-12-20) passes RMS amplitude error, RMS phase error, return loss and the monotonic row at every corner on the stitched netlist, and holds reference loss open at 12.91 dB at ss_hot. Its 40 fixed-seed mismatch samples of `sp64_short` at tt read 0.301 to 0.474 dB of RMS amplitude error, 2.24 to 2.39 degrees of RMS phase error and no non-monotonic step. The 0.5 dB bit's own step spreads from 0.297 to 0.349 dB over them, short of the 0.4 dB that the stretch row asks, since the trims fit every code rather than each bit alone. The planted fault (the 8 dB bit's R2 doubled) is now caught, at 1.669 dB of RMS amplitude error at tt.
+
 ## Cascade and Monte Carlo
 
 The `cascade` bench writes the Touchstone files of every leaf in each of its states at both off levels, one ngspice process per cell, into its run folder under `build/`. It connects them with scikit-rf along the core's port map for each of the 64 codes of `design/ku_dsa.decode.tsv`, and compares S21 with the whole core's `sp64` run on the same netlist and models. Both sides come from the same leaf extractions, so the comparison checks the port map, the decode table and the per-cell runs rather than any coupling between cells, which neither holds.

@@ -1,0 +1,55 @@
+# The equation stage
+
+The equation stage is the first stage of the optimiser (`telstep size`). It keeps the spec's switch widths, inductor values, bit order and end pads, and sets what the equations can set on the extracted cells: a trim on each bit's attenuation target and each T's compensation cmim with its position. The R1 and R2 of every T and the R of every shunt bit are still recomputed from the target plus trim wherever they are used.
+
+## Chain model
+
+The stage judges a design on a nodal model of the whole core (`telstep/equations/nodal.py`, assembled in `telstep/optimise/loaded.py`). It solves all 64 codes over 17 points at one corner in about 0.35 s, so a round of trims at three corners and two netlists takes about 2 s. The model holds:
+
+| part | model | data |
+|---|---|---|
+| `spdt`, `dpdt`, the shunt bits' `sw_shunt` | G and C between the RF ports in each state, from `sp` of the extracted cell at 14 GHz with the off gates at -0.9 V, with and without the isolbox junctions | `block` in `telstep/equations/cell_data.toml` |
+| T cells | rppd and cmim from the kit's equations at the corner, plus what the extraction adds to them (Y of the extracted cell less Y of its parts at 14 GHz) | `correction` |
+| shunt bits, end pads | rppd and rsil from the kit's equations, and the wiring on each RF port | `port` |
+| inductor cells | the own pi model at the corner's temperature, and each lead's cuts, inductance and capacitance from the own extraction | `lead` |
+
+`make cell-data` writes the data file from the cells drawn for the sized design. It is committed with its generator, and the committed design is what `telstep size` writes from it (the T cells in it were drawn for the design before). The stage measures each T again on its own drawing once the cmims are chosen, and its last round of trims uses those. The junction netlist takes the switch cells with their junctions and the leads' inductance, as `make core-junctions` does. The other netlist takes neither, as signoff's stitched netlist does. Each corner is judged on the worse of the two.
+
+The measured switch cells matter. At tt the dpdt's on paths read 13.50 ohm (AC), 18.05 ohm (AD), 15.68 ohm (BC) and 13.48 ohm (BD), against 11.41 ohm for the lone 64 um `sw_series` from the extracted fit, because the crossing paths run through longer buses (`cell_data.toml`, bare, tt). The lone `sw_shunt` reads 48.7 ohm on, against 41.9 ohm that the series fit gives at 16 um.
+
+## Trims
+
+A trim moves its bit's own step about one for one. The stage fits the six trims to the errors of all 63 codes, at 17 points, three corners and both netlists at once. A least-squares fit with Lawson's reweighting moves the fit toward the worst case, and SLSQP then minimises the worst case's RMS amplitude error with every step from one code to the next held at 0.1 dB or more, the optimiser's guard for Monte Carlo. Each round sweeps the model again. The kept round is the one with the least worst-case error among those that hold the guard. In the run that wrote the committed design the model's worst-case RMS amplitude error fell from 1.397 dB without trims to 0.403 dB, and ended at 0.432 dB with a smallest step of 0.104 dB once the refitted cmims were in.
+
+## Compensation
+
+Each T's cmim is refitted on its extracted cell between the extracted `sw_series` and `sw_shunt`, with its own inductor pair in the two paths, at all three corners. The value whose worst corner is smallest wins. A first pick comes from one drawing whose cmim each trial resizes in the netlist, at both positions from 2.5 fF to 1280 fF, since a bit whose bare phase error changes sign between the corners gives no position by its sign (the 16 dB bit reads -0.487, +0.067 and -0.535 degrees bare at tt, ss_hot and ff_cold). The stage then draws and extracts the T once for each trial around that pick, since a large cmim brings its own plate and wiring, and picks again on those drawings, widening the trials while the best lies at one end. The pick is drawn once more and run, and the stage prints those phases in its table.
+
+| T | cmim | first pick on one drawing | worst corner on the drawn trials (deg) | bare, tt / ss_hot / ff_cold (deg) |
+|---|---|---|---|---|
+| `tpad_2db` | 375.6 fF bridge | 751.2 fF | -2.638 at ss_hot | -3.150 / -3.342 / -3.014 |
+| `tpad_4db` | 79.6 fF bridge | | -0.253 at ff_cold | -1.695 / -1.679 / -1.621 |
+| `tpad_8db` | 5.473 fF bridge | | -0.219 at ff_cold | -0.917 / -0.697 / -0.887 |
+| `tpad_16db` | 2.15 fF centre | | -0.901 at ff_cold | -0.487 / +0.067 / -0.535 |
+
+The 2 dB bit can't be brought to zero by its cmim. Its series arms are 13.7 ohm, so the cap must be large, and a larger cap adds its own lag through its plate and wiring. The resized netlist pointed at 751.2 fF, while on the drawn trials the worst corner is least at 375.6 fF, still -2.6 degrees. Its first layout also reached the cmim's top plate through one cut per metal level, about 46 ohm in series with the cap in the extraction (Magic's wiring resistors between TA and the plate), and the chain model's first check missed the bit's phase step by 3 degrees. The pad now takes the whole TA head above the plate, which brings that path to about 5 ohm. An inductor pair that gives the reference path more inductance than the attenuating path would lead the bit instead, within the drift share that the inductor check allows.
+
+The other cells' figures above come from the `telstep size` run that wrote the committed design. The first picks of the 4, 8 and 16 dB bits were not printed in that run.
+
+## Checks
+
+`make chain-model` compares the model with the core's own `sp64` runs at 14 GHz (`runs/stitched`, written by `make core-junctions`) and fails on any figure past its limit:
+
+| figure | limit | worst difference, junction netlist | worst difference, stitched netlist |
+|---|---|---|---|
+| code 0 loss (dB) | 0.3 | 0.136 | 0.142 |
+| each bit's own step (dB) | 0.1 | 0.013 | 0.015 |
+| each bit's own phase step (deg) | 1 | 0.101 | 0.107 |
+
+The check takes each T as drawn for the design under test, as the stage does after its cmim refit, and the committed cell data for the rest. These figures come from `make chain-model` on the runs of the committed design (`make core-junctions`, 2026-12-20).
+
+Unit tests hold the nodal solver to hand calculations and to an ngspice run of a small ladder, the trim fits to synthetic code errors (independent offsets come back exactly, the worst case pulls the fit whichever case comes first, a round that breaks the guard loses), and the cmim pick to synthetic phase curves in both corner orders. `tests/test_cli.py` runs `telstep size` whole and gets the committed file byte for byte, and holds each T's drawn pick, run once more, within 0.15 degrees of the phase that the fit expected at its worst corner.
+
+## What it does not do
+
+The stage does not choose switch widths, inductor values, the bit order or the end pads. Reference loss is the row that these would move (see the core note). The guard holds on the model, and Monte Carlo is not part of the stage.
