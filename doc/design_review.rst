@@ -108,7 +108,7 @@ A chain study on the first extracted switch cells showed that no series width fr
      - A spiral has no process corner, but the T's rppd moves +11.7 % at ss_hot and -10.4 % at ff_cold and its cmim about 10 %. A T whose cmim was fitted at tt against 150 pH in the reference path alone drifts to 3.1 degrees of RMS phase error at ss_hot, and 260 pH to 5.1 degrees.
      - high
      - Fixed. Inductors sit at RFIN and RFOUT, which every state shares, and in pairs inside each T-network bit, one per path. The spec gives one value that both paths of a bit take. A spec that sets the paths apart is refused with the bit's name when the difference drifts the bit's phase at ss_hot or ff_cold past its share of the RMS phase row (0.2 of it, over four bits drifting alike, 0.444 degrees), with the drift computed from the kit's models of that bit's own R1 and cmim.
-     - ``tests/test_inductor_plan.py``: a difference 1 % past the share is refused by name and one 1 % inside passes, for the 2 and 16 dB bits in both senses, the bit past its share is named whichever bit comes first, and ``python3 -m telstep.netlist`` stops on such a spec. ``tests/test_inductor_model.py`` checks the drift formula by hand (150 pH, 1.117 x 1.10 gives 1.719 degrees). ``make inductor-check`` prints every bit's drift, 0 at 150 pH in both paths (2026-12-20). On the extracted core with the isolbox junctions and the leads' inductance, ``sp64`` reads 2.83, 3.00 and 2.58 degrees at tt, ss_hot and ff_cold (``make core-junctions`` at c088a2b, ``doc/dsa_core.md``). The same run holds each steered bit's own phase drift from tt, with its inductor pair, to its share (0.444 degrees). With the cmims fitted on the schematic bit at tt the 16 dB bit drifted +0.797 degrees at ss_hot and the 8 dB bit +0.552 degrees at ff_cold (the CI run at 14ab144, 2026-12-20). The equation stage now refits each cmim on the drawn and extracted bit between extracted switch cells, with its inductor pair, at the worst of the three corners (``telstep size``, ``doc/equation_stage.md``). The run for this row is ``make core-junctions`` on that design (2026-12-20, ``doc/dsa_core.md``): the 8 dB bit drifts +0.466 degrees at ff_cold and the others stay within 0.383 degrees, and RMS phase error reads 2.62, 2.48 and 2.46 degrees at tt, ss_hot and ff_cold with junctions and leads. The 8 dB bit stays open (``telstep:optimiser:equations:phase_drift``).
+     - ``tests/test_inductor_plan.py``: a difference 1 % past the share is refused by name and one 1 % inside passes, for the 2 and 16 dB bits in both senses, the bit past its share is named whichever bit comes first, and ``python3 -m telstep.netlist`` stops on such a spec. ``tests/test_inductor_model.py`` checks the drift formula by hand (150 pH, 1.117 x 1.10 gives 1.719 degrees). ``make inductor-check`` prints every bit's drift, 0 at 150 pH in both paths (2026-12-20). On the extracted core with the isolbox junctions and the leads' inductance, ``sp64`` reads 2.83, 3.00 and 2.58 degrees at tt, ss_hot and ff_cold (``make core-junctions`` at c088a2b, ``doc/dsa_core.md``). The same run holds each steered bit's own phase drift from tt, with its inductor pair, to its share (0.444 degrees). With the cmims fitted on the schematic bit at tt the 16 dB bit drifted +0.797 degrees at ss_hot and the 8 dB bit +0.552 degrees at ff_cold (the CI run at 14ab144, 2026-12-20). The equation stage now refits each cmim on the drawn and extracted bit between extracted switch cells, with its inductor pair, at the worst of the three corners (``telstep size``, ``doc/equation_stage.md``). The run for this row is ``make core-junctions`` at 58c93d8 (2026-12-20, ``doc/dsa_core.md``): the 8 dB bit drifts +0.466 degrees at ff_cold and the others stay within 0.383 degrees, and RMS phase error reads 2.62, 2.48 and 2.46 degrees at tt, ss_hot and ff_cold with junctions and leads. The 8 dB bit stays open (``telstep:optimiser:equations:phase_drift``).
    * - R2
      - The plan's inductor area was wrong. 100 pH needs a 106 um x 107 um box with its keep-out and 200 pH a 137 um x 138 um box, so eight 200 pH spirals and the devices come to 166,000 um2. inductor3's centre tap must be drawn for the kit to see the device, so a model line with three terminals can't call it.
      - high

@@ -113,13 +113,13 @@ The second recorded attempt keeps the spec's sizes and inductors and takes the t
 | the same, stitched netlist | 0 max | 17 / 0 / 17 | 0 / 0 / 0 |
 | smallest step (dB) | | | 0.257 / 0.254 / 0.135 |
 
-The first attempt's figures are those of the 1.6 um switch buses above (`make core-junctions` at 120f90d and in the CI run at 14ab144). The second attempt's come from `make core-junctions` on the committed design of this note, 2026-12-20. Rows without "stitched" are on the netlist with the isolbox junctions and the leads' inductance, and the return loss of the stitched netlist reads 11.84 dB or more. Every figure is the worse of the two off levels.
+The first attempt's figures are those of the 1.6 um switch buses above (`make core-junctions` at 120f90d and in the CI run at 14ab144). The second attempt's come from `make core-junctions` at 58c93d8, 2026-12-20. Rows without "stitched" are on the netlist with the isolbox junctions and the leads' inductance, and the return loss of the stitched netlist reads 11.84 dB or more. Every figure is the worse of the two off levels.
 
 RMS amplitude error, RMS phase error, return loss and the monotonic steps now pass at every corner on both netlists. Reference loss does not move, since no trim or cmim touches the reference path. It misses by 0.87 dB at tt and 3.41 dB at ss_hot, and passes at ff_cold. Its levers are the ones the equation stage leaves alone: the series width (the dpdt's crossing paths add up to 6.7 ohm to the lone switch's 11.4 ohm at tt), the inductors' Q and the 0.5 dB end pads, which return loss, at 11.8 dB or more, could spare. These belong to the scipy and optuna stages.
 
 The own run also holds each steered bit's phase drift from tt to its share of the phase row (0.444 degrees). The 8 dB bit drifts +0.466 degrees at ff_cold, and the other bits stay within 0.383 degrees (same run).
 
-signoff's run of the same design (`signoff run signoff/dsa.toml`, 2026-12-20) passes RMS amplitude error, RMS phase error, return loss and the monotonic row at every corner on the stitched netlist, and holds reference loss open at 12.91 dB at ss_hot. Its 40 fixed-seed mismatch samples of `sp64_short` at tt read 0.301 to 0.474 dB of RMS amplitude error, 2.24 to 2.39 degrees of RMS phase error and no non-monotonic step. The 0.5 dB bit's own step spreads from 0.297 to 0.349 dB over them, short of the 0.4 dB that the stretch row asks, since the trims fit every code rather than each bit alone. The planted fault (the 8 dB bit's R2 doubled) is now caught, at 1.669 dB of RMS amplitude error at tt.
+signoff's run of the same design (`signoff run signoff/dsa.toml` at 58c93d8, 2026-12-20) passes RMS amplitude error, RMS phase error, return loss and the monotonic row at every corner on the stitched netlist, and holds reference loss open at 12.91 dB at ss_hot. Its 40 fixed-seed mismatch samples of `sp64_short` at tt read 0.301 to 0.474 dB of RMS amplitude error, 2.24 to 2.39 degrees of RMS phase error and no non-monotonic step. The 0.5 dB bit's own step spreads from 0.297 to 0.349 dB over them, short of the 0.4 dB that the stretch row asks, since the trims fit every code rather than each bit alone. The planted fault (the 8 dB bit's R2 doubled) is now caught, at 1.669 dB of RMS amplitude error at tt.
 
 ## Cascade and Monte Carlo
 

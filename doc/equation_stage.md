@@ -19,7 +19,7 @@ The measured switch cells matter. At tt the dpdt's on paths read 13.50 ohm (AC),
 
 ## Trims
 
-A trim moves its bit's own step about one for one. The stage fits the six trims to the errors of all 63 codes, at 17 points, three corners and both netlists at once. A least-squares fit with Lawson's reweighting moves the fit toward the worst case, and SLSQP then minimises the worst case's RMS amplitude error with every step from one code to the next held at 0.1 dB or more, the optimiser's guard for Monte Carlo. Each round sweeps the model again. The kept round is the one with the least worst-case error among those that hold the guard. In the run that wrote the committed design the model's worst-case RMS amplitude error fell from 1.397 dB without trims to 0.403 dB, and ended at 0.432 dB with a smallest step of 0.104 dB once the refitted cmims were in.
+A trim moves its bit's own step about one for one. The stage fits the six trims to the errors of all 63 codes, at 17 points, three corners and both netlists at once. A least-squares fit with Lawson's reweighting moves the fit toward the worst case, and SLSQP then minimises the worst case's RMS amplitude error with every step from one code to the next held at 0.1 dB or more, the optimiser's guard for Monte Carlo. Each round sweeps the model again. The kept round is the one with the least worst-case error among those that hold the guard. In the run that wrote the design of 58c93d8 the model's worst-case RMS amplitude error fell from 1.397 dB without trims to 0.403 dB, and ended at 0.432 dB with a smallest step of 0.104 dB once the refitted cmims were in.
 
 ## Compensation
 
@@ -28,13 +28,13 @@ Each T's cmim is refitted on its extracted cell between the extracted `sw_series
 | T | cmim | first pick on one drawing | worst corner on the drawn trials (deg) | bare, tt / ss_hot / ff_cold (deg) |
 |---|---|---|---|---|
 | `tpad_2db` | 375.6 fF bridge | 751.2 fF | -2.638 at ss_hot | -3.150 / -3.342 / -3.014 |
-| `tpad_4db` | 79.6 fF bridge | | -0.253 at ff_cold | -1.695 / -1.679 / -1.621 |
-| `tpad_8db` | 5.473 fF bridge | | -0.219 at ff_cold | -0.917 / -0.697 / -0.887 |
-| `tpad_16db` | 2.15 fF centre | | -0.901 at ff_cold | -0.487 / +0.067 / -0.535 |
+| `tpad_4db` | 79.6 fF bridge | 60.6 fF | -0.253 at ff_cold | -1.695 / -1.679 / -1.621 |
+| `tpad_8db` | 5.473 fF bridge | 5.601 fF | -0.219 at ff_cold | -0.917 / -0.697 / -0.887 |
+| `tpad_16db` | 2.15 fF centre | 2.15 fF | -0.901 at ff_cold | -0.487 / +0.067 / -0.535 |
 
 The 2 dB bit can't be brought to zero by its cmim. Its series arms are 13.7 ohm, so the cap must be large, and a larger cap adds its own lag through its plate and wiring. The resized netlist pointed at 751.2 fF, while on the drawn trials the worst corner is least at 375.6 fF, still -2.6 degrees. Its first layout also reached the cmim's top plate through one cut per metal level, about 46 ohm in series with the cap in the extraction (Magic's wiring resistors between TA and the plate), and the chain model's first check missed the bit's phase step by 3 degrees. The pad now takes the whole TA head above the plate, which brings that path to about 5 ohm. An inductor pair that gives the reference path more inductance than the attenuating path would lead the bit instead, within the drift share that the inductor check allows.
 
-The other cells' figures above come from the `telstep size` run that wrote the committed design. The first picks of the 4, 8 and 16 dB bits were not printed in that run.
+The figures above come from `telstep size` at 58c93d8, run once more after that commit, which wrote the committed design byte for byte. The 16 dB bit takes the kit's smallest cmim, which leaves it worse than no cmim at ff_cold (-0.901 against -0.535 degrees), and the T generator always draws one; this is a listed miss.
 
 ## Checks
 
@@ -46,7 +46,7 @@ The other cells' figures above come from the `telstep size` run that wrote the c
 | each bit's own step (dB) | 0.1 | 0.013 | 0.015 |
 | each bit's own phase step (deg) | 1 | 0.101 | 0.107 |
 
-The check takes each T as drawn for the design under test, as the stage does after its cmim refit, and the committed cell data for the rest. These figures come from `make chain-model` on the runs of the committed design (`make core-junctions`, 2026-12-20).
+The check takes each T as drawn for the design under test, as the stage does after its cmim refit, and the committed cell data for the rest. These figures come from `make chain-model` on the runs of `make core-junctions` at 58c93d8, 2026-12-20.
 
 Unit tests hold the nodal solver to hand calculations and to an ngspice run of a small ladder, the trim fits to synthetic code errors (independent offsets come back exactly, the worst case pulls the fit whichever case comes first, a round that breaks the guard loses), and the cmim pick to synthetic phase curves in both corner orders. `tests/test_cli.py` runs `telstep size` whole and gets the committed file byte for byte, and holds each T's drawn pick, run once more, within 0.15 degrees of the phase that the fit expected at its worst corner.
 
