@@ -11,19 +11,23 @@ class FitError(ValueError):
     pass
 
 
-def load(path=DATA):
+def _read(path, keys, what):
     try:
         with open(path, "rb") as stream:
             data = tomllib.load(stream)
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise FitError(f"can't read the switch fit {path}: {error}") from error
+        raise FitError(f"can't read the {what} {path}: {error}") from error
     for corner, values in data.items():
-        if not isinstance(values, dict) or set(values) != set(KEYS):
-            raise FitError(f"{path}: [{corner}] must hold exactly {', '.join(KEYS)}")
+        if not isinstance(values, dict) or set(values) != set(keys):
+            raise FitError(f"{path}: [{corner}] must hold exactly {', '.join(keys)}")
         for name, value in values.items():
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise FitError(f"{path}: [{corner}] {name} is not a finite number")
     return data
+
+
+def load(path=DATA):
+    return _read(path, KEYS, "switch fit")
 
 
 def _coefficients(width_um, corner, path):
@@ -53,18 +57,7 @@ EXTRACTED_KEYS = ("ron_ohm_um", "ron_ohm") + tuple(f"{prefix}{figure}_{suffix}" 
 
 
 def load_extracted(path=EXTRACTED):
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise FitError(f"can't read the extracted switch fit {path}: {error}") from error
-    for corner, values in data.items():
-        if not isinstance(values, dict) or set(values) != set(EXTRACTED_KEYS):
-            raise FitError(f"{path}: [{corner}] must hold exactly {', '.join(EXTRACTED_KEYS)}")
-        for name, value in values.items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise FitError(f"{path}: [{corner}] {name} is not a finite number")
-    return data
+    return _read(path, EXTRACTED_KEYS, "extracted switch fit")
 
 
 def extracted(width_um, corner, data, junctions=True):

@@ -3,7 +3,6 @@ import contextlib
 import copy
 import io
 import os
-import subprocess
 import sys
 from dataclasses import dataclass
 
@@ -11,7 +10,8 @@ from telstep import bitcells, corners as cornerfile, design as designfile, induc
 from telstep.equations import capacitor
 from telstep.equations.compensation import minimax_ff
 from telstep.files import write_atomic
-from telstep.optimise import cell_data, compensation, loaded
+from telstep.optimise import cell_data, compensation, extraction, loaded
+from telstep.optimise.extraction import ExtractionError
 
 GENERATOR = "python3 -m telstep.optimise.equations"
 DEFAULT_ORDER = (16.0, 2.0, 8.0, 4.0)       # steered bits from RFIN
@@ -20,10 +20,6 @@ SECOND_ROUNDS = 3           # trims once the cmims are refitted
 DRAWN_AROUND = (0.35, 0.5, 0.7, 0.85, 1.0, 1.15, 1.3, 1.6)     # drawn cmims about the first pick
 WIDENINGS = 3               # drawn trials added past an end that holds the least worst error
 SWITCHES = ("sw_series", "sw_shunt")
-
-
-class ExtractionError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -94,27 +90,7 @@ def extract_cells(spec, source, design, cells, work):
         write_atomic(os.path.join(schematics, f"{cell}.spice"), texts[cell])
     with contextlib.redirect_stdout(io.StringIO()):
         build(spec, gds, design, cells)
-    return _extract(cells, work, gds, schematics)
-
-
-def _extract(cells, work, gds, schematics):
-    config = os.path.join(work, "cells.toml")
-    with open(config, "w") as stream:
-        stream.write('kind = "analog"\nkit = "ihp-sg13g2"\n[library]\n'
-                     f'cells = [{", ".join(repr(cell) for cell in cells)}]\n'
-                     f'layout = "{gds}/{{cell}}.gds"\nschematic = "{schematics}/{{cell}}.spice"\nparasitics = "rc"\n')
-    run = subprocess.run(["signoff", "extract", config, *cells], cwd=work, capture_output=True, text=True)
-    if run.returncode != 0:
-        raise ExtractionError(f"signoff extract failed:\n{run.stdout}{run.stderr}")
-    found = {}
-    for cell in cells:
-        path = os.path.join(work, "build", "extracted", f"{cell}.spice")
-        try:
-            with open(path) as stream:
-                found[cell] = stream.read()
-        except OSError as error:
-            raise ExtractionError(f"no extraction of {cell} at {path}") from error
-    return found
+    return extraction.extract(cells, work, gds, schematics)
 
 
 def extract_trials(spec, source, design, name, position, values, work):
@@ -137,7 +113,7 @@ def extract_trials(spec, source, design, name, position, values, work):
         write_atomic(os.path.join(schematics, f"{cell}.spice"),
                      netlist.bit_cell(cell, bitcells.ports(name), parts, source))
         cells[cell] = (position, c_ff)
-    texts = _extract(list(cells), work, gds, schematics)
+    texts = extraction.extract(list(cells), work, gds, schematics)
     return {cells[cell]: compensation.renamed(text, cell, name) for cell, text in texts.items()}
 
 

@@ -2,7 +2,6 @@ import argparse
 import dataclasses
 import math
 import os
-import subprocess
 import sys
 import tempfile
 
@@ -11,6 +10,8 @@ import numpy as np
 from telstep import corners as cornerfile, netlist, ngspice, spec as specfile
 from telstep.equations import switch
 from telstep.files import write_atomic
+from telstep.optimise import extraction
+from telstep.optimise.extraction import ExtractionError
 from telstep.optimise.switch_fit import OFF_V, VECTORS, on_and_off, y_matrix
 
 GENERATOR = "python3 -m telstep.optimise.switch_extracted"
@@ -19,10 +20,6 @@ CHECK_WIDTH_UM = 64.0           # the design's series switch, which the switch b
 TOLERANCE = 0.05
 FREQ_HZ = 14e9
 FIGURES = ("ron", "coff", "port_a", "port_z")
-
-
-class ExtractionError(RuntimeError):
-    pass
 
 
 def cell_name(width_um):
@@ -54,24 +51,8 @@ def extract(spec, widths, work):
         layout.write(os.path.join(gds, f"{cell_name(width)}.gds"))
         with open(os.path.join(cells, f"{cell_name(width)}.spice"), "w") as stream:
             stream.write(netlist.switch_cell(cell_name(width), width, fingers, spec.switch.gate_length_um, "fit"))
-    config = os.path.join(work, "fit.toml")
-    with open(config, "w") as stream:
-        stream.write('kind = "analog"\nkit = "ihp-sg13g2"\n[library]\n'
-                     f'cells = [{", ".join(repr(cell_name(width)) for width in widths)}]\n'
-                     f'layout = "{gds}/{{cell}}.gds"\nschematic = "{cells}/{{cell}}.spice"\nparasitics = "rc"\n')
-    run = subprocess.run(["signoff", "extract", config, *(cell_name(width) for width in widths)], cwd=work,
-                         capture_output=True, text=True)
-    if run.returncode != 0:
-        raise ExtractionError(f"signoff extract failed:\n{run.stdout}{run.stderr}")
-    found = {}
-    for width in widths:
-        path = os.path.join(work, "build", "extracted", f"{cell_name(width)}.spice")
-        try:
-            with open(path) as stream:
-                found[width] = (stream.read(), records[width])
-        except OSError as error:
-            raise ExtractionError(f"no extraction of {cell_name(width)} at {path}") from error
-    return found
+    texts = extraction.extract([cell_name(width) for width in widths], os.path.abspath(work), gds, cells)
+    return {width: (texts[cell_name(width)], records[width]) for width in widths}
 
 
 # SMALL SIGNAL AT 14 GHZ
