@@ -53,7 +53,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - A 16 dB bit at 15.45 dB passes RMS amplitude error (0.39 dB) but makes the step from 31 to 32 negative and fails ``monotonic_attenuation``, with no margin left for Monte Carlo.
      - medium
      - Benches print ``min_step_db``, and the optimiser holds it at 0.1 dB or more at every corner.
-     - The figure: ``test_min_step_least_code_and_frequency`` and ``test_nonmonotonic_step_at_zero`` in ``tests/test_metrics.py`` compute ``min_step_db`` at 0.099 and 0.101 dB with the least step at the first and last code and frequency, and count a step of exactly 0 dB. The optimiser's hold at 0.1 dB is not built (``telstep:invariant:monotonic``).
+     - The figure: ``test_min_step_least_code_and_frequency`` and ``test_nonmonotonic_step_at_zero`` in ``tests/test_metrics.py`` compute ``min_step_db`` at 0.099 and 0.101 dB with the least step at the first and last code and frequency, and count a step of exactly 0 dB. The equation stage holds it at 0.1 dB on its chain model: ``tests/test_loaded.py`` keeps a round whose step from 31 to 32 is 0.09 dB out and one at 0.11 dB in (``test_a_round_that_breaks_the_step_guard_loses``), and the guarded fit mends a 16 dB bit 0.5 dB short (``test_guarded_fit_holds_the_guard_on_the_linear_model``). The design it wrote reads 0.135 dB or more at every corner on the core (``make core-junctions`` at 58c93d8). The scipy and optuna stages are not built (``telstep:invariant:monotonic``).
    * - 9
      - With a quarter of its Cf, a pump at -0.905 V or one that never reaches -0.9 V crashes the post script for want of ``startup_us``, and signoff counts a crash as an error, not a catch. A pump with f x Cf above about 25 uA/V stays below -0.9 V with a quarter of its Cf.
      - medium

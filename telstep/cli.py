@@ -2,7 +2,6 @@ import argparse
 import os
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 
 import numpy as np
@@ -33,11 +32,10 @@ class Row:
 
 # ESTIMATES OF THE EQUATIONS
 
-# the chain rows of the specification by their figure, and the optimiser's guard on the smallest step
+# the chain rows of the specification by their figure
 CHAIN_ROWS = {"rms_amp_db": "rms_amplitude_error", "rms_phase_deg": "rms_phase_error",
               "il_ref_db": "reference_insertion_loss", "rl_in_db": "input_return_loss",
               "rl_out_db": "output_return_loss", "nonmonotonic_steps": "monotonic_attenuation"}
-MIN_STEP_GUARD_DB = 0.1
 
 
 def worst(values):
@@ -47,18 +45,16 @@ def worst(values):
 
 def limits(path=cornerfile.LIMITS):
     """(min, max) of each chain row of the locked limits, by figure."""
-    try:
-        with open(path, "rb") as stream:
-            rows = {row.get("name"): row for row in tomllib.load(stream).get("spec", [])}
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise cornerfile.CornerError(f"can't read {path}: {error}") from error
+    rows = cornerfile.spec_rows(path)
     found = {}
     for figure, name in CHAIN_ROWS.items():
-        row = rows.get(name)
-        if row is None or not ({"min", "max"} & set(row)):
+        named = [row for row in rows if row.get("name") == name]
+        if len(named) > 1:
+            raise cornerfile.CornerError(f"{path}: {len(named)} {name} rows")
+        if not named or not ({"min", "max"} & set(named[0])):
             raise cornerfile.CornerError(f"{path}: no {name} row with a min or max")
-        found[figure] = (row.get("min"), row.get("max"))
-    found["min_step_db"] = (MIN_STEP_GUARD_DB, None)
+        found[figure] = (named[0].get("min"), named[0].get("max"))
+    found["min_step_db"] = (loaded.MIN_STEP_GUARD_DB, None)
     return found
 
 

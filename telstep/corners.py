@@ -25,3 +25,13 @@ def load(path=LIMITS):
     if set(NAMES) - set(corners):
         raise CornerError(f"{path}: corners {', '.join(sorted(set(NAMES) - set(corners)))} missing")
     return corners
+
+
+def spec_rows(path=LIMITS):
+    """The specification's rows, as the locked limits list them."""
+    try:
+        with open(path, "rb") as stream:
+            listed = tomllib.load(stream).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CornerError(f"can't read {path}: {error}") from error
+    return listed

@@ -5,7 +5,6 @@ import re
 import subprocess
 import sys
 import tempfile
-import tomllib
 
 from telstep import corners as cornerfile, spec as specfile
 from telstep.equations import capacitor, inductor, resistor
@@ -122,11 +121,9 @@ def coupling_check(geometry, work, tolerance):
 def phase_limit_deg(path=cornerfile.LIMITS):
     """The max of the specification's RMS phase row, as the locked limits give it."""
     try:
-        with open(path, "rb") as stream:
-            rows = tomllib.load(stream).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise PlanError(f"can't read {path}: {error}") from error
-    found = [row for row in rows if row.get("name") == PHASE_ROW]
+        found = [row for row in cornerfile.spec_rows(path) if row.get("name") == PHASE_ROW]
+    except cornerfile.CornerError as error:
+        raise PlanError(str(error)) from error
     if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)):
         raise PlanError(f"{path}: no single {PHASE_ROW} row with a max")
     return float(found[0]["max"])

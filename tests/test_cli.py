@@ -179,3 +179,10 @@ def test_garbled_limits_fail_with_path_and_row(tmp_path):
                                                             'name = "reference_loss"'))
     with pytest.raises(cornerfile.CornerError, match=f"{path}: no reference_insertion_loss row"):
         cli.limits(str(path))
+
+
+def test_doubled_row_in_the_limits_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(open(cornerfile.LIMITS).read() + '\n[[spec]]\nname = "input_return_loss"\nfigure = "sp64.rl_in_db"\nmin = 9\n')
+    with pytest.raises(cornerfile.CornerError, match="2 input_return_loss rows"):
+        cli.limits(str(path))

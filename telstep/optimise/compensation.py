@@ -226,14 +226,6 @@ def solve_extracted(design, name, cell_text, switches, root="runs/compensation_e
     return position, c_ff, bare, (expected, corner), runs
 
 
-def with_compensation(design, values):
-    """A copy of the design whose T cells carry the given (position, fF)."""
-    cells = dict(design.cells)
-    for name, (position, c_ff) in values.items():
-        cells[name] = replace(cells[name], comp_position=position, comp_ff=c_ff)
-    return replace(design, cells=cells)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m telstep.optimise.compensation")
     parser.add_argument("--design", default="design/ku_dsa.sized.toml")

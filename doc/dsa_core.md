@@ -97,7 +97,7 @@ The wider buses take about 0.5 dB off the reference loss at every corner and lea
 
 ## Second attempt: the equation stage
 
-The second recorded attempt keeps the spec's sizes and inductors and takes the trims and cmims of the equation stage (`doc/equation_stage.md`), which fits them on a model of the chain built from the extracted cells. The T generator now reaches the bridge cmim's top plate through the whole TA head, since one cut per level had put about 46 ohm in series with the 2 dB bit's cmim.
+The second recorded attempt keeps the spec's sizes and inductors and takes the trims and cmims of the equation stage (`doc/equation_stage.md`), which fits them on a model of the chain built from the extracted cells. The T generator now reaches the bridge cmim's top plate through the whole TA head, since one cut per level had put about 46 ohm in series with the 2 dB bit's cmim (signoff's extraction of an intermediate design, `doc/equation_stage.md`).
 
 | figure | row | first attempt, tt / ss_hot / ff_cold | equation stage, tt / ss_hot / ff_cold |
 |---|---|---|---|

@@ -4,7 +4,7 @@ The equation stage is the first stage of the optimiser (`telstep size`). It keep
 
 ## Chain model
 
-The stage judges a design on a nodal model of the whole core (`telstep/equations/nodal.py`, assembled in `telstep/optimise/loaded.py`). It solves all 64 codes over 17 points at one corner in about 0.35 s, so a round of trims at three corners and two netlists takes about 2 s. The model holds:
+The stage judges a design on a nodal model of the whole core (`telstep/equations/nodal.py`, assembled in `telstep/optimise/loaded.py`). It solves all 64 codes over 17 points at one corner in about 0.35 s on this machine, so a round of trims at three corners and two netlists takes about 2 s. The model holds:
 
 | part | model | data |
 |---|---|---|
@@ -15,7 +15,7 @@ The stage judges a design on a nodal model of the whole core (`telstep/equations
 
 `make cell-data` writes the data file from the cells drawn for the sized design. It is committed with its generator, and the committed design is what `telstep size` writes from it (the T cells in it were drawn for the design before). The stage measures each T again on its own drawing once the cmims are chosen, and its last round of trims uses those. The junction netlist takes the switch cells with their junctions and the leads' inductance, as `make core-junctions` does. The other netlist takes neither, as signoff's stitched netlist does. Each corner is judged on the worse of the two.
 
-The measured switch cells matter. At tt the dpdt's on paths read 13.50 ohm (AC), 18.05 ohm (AD), 15.68 ohm (BC) and 13.48 ohm (BD), against 11.41 ohm for the lone 64 um `sw_series` from the extracted fit, because the crossing paths run through longer buses (`cell_data.toml`, bare, tt). The lone `sw_shunt` reads 48.7 ohm on, against 41.9 ohm that the series fit gives at 16 um.
+The measured switch cells matter. At tt the dpdt's on paths read 13.50 ohm (AC), 18.05 ohm (AD), 15.68 ohm (BC) and 13.48 ohm (BD), against 11.41 ohm for the lone 64 um `sw_series` from the extracted fit, because the crossing paths run through longer buses (the real part of -1/Y21 of each on path in the blocks of `cell_data.toml` as committed at 58c93d8, without junctions, tt). The lone `sw_shunt` reads 48.7 ohm on, against 41.9 ohm that the series fit gives at 16 um.
 
 ## Trims
 
@@ -32,7 +32,7 @@ Each T's cmim is refitted on its extracted cell between the extracted `sw_series
 | `tpad_8db` | 5.473 fF bridge | 5.601 fF | -0.219 at ff_cold | -0.917 / -0.697 / -0.887 |
 | `tpad_16db` | 2.15 fF centre | 2.15 fF | -0.901 at ff_cold | -0.487 / +0.067 / -0.535 |
 
-The 2 dB bit can't be brought to zero by its cmim. Its series arms are 13.7 ohm, so the cap must be large, and a larger cap adds its own lag through its plate and wiring. The resized netlist pointed at 751.2 fF, while on the drawn trials the worst corner is least at 375.6 fF, still -2.6 degrees. Its first layout also reached the cmim's top plate through one cut per metal level, about 46 ohm in series with the cap in the extraction (Magic's wiring resistors between TA and the plate), and the chain model's first check missed the bit's phase step by 3 degrees. The pad now takes the whole TA head above the plate, which brings that path to about 5 ohm. An inductor pair that gives the reference path more inductance than the attenuating path would lead the bit instead, within the drift share that the inductor check allows.
+The 2 dB bit can't be brought to zero by its cmim. Its series arms are 13.7 ohm, so the cap must be large, and a larger cap adds its own lag through its plate and wiring. The resized netlist pointed at 751.2 fF, while on the drawn trials the worst corner is least at 375.6 fF, still -2.6 degrees. Its first layout also reached the cmim's top plate through one cut per metal level, about 46 ohm in series with the cap (Magic's wiring resistors between TA and the plate in signoff's extraction of that layout with a 501 fF cmim, an intermediate design of 2026-12-20 that was not committed), and the chain model's check on that design missed the bit's phase step by 3 degrees. The pad now takes the whole TA head above the plate, which brought that path to about 5 ohm in the same extraction. An inductor pair that gives the reference path more inductance than the attenuating path would lead the bit instead, within the drift share that the inductor check allows.
 
 The figures above come from `telstep size` at 58c93d8, run once more after that commit, which wrote the committed design byte for byte. The 16 dB bit takes the kit's smallest cmim, which leaves it worse than no cmim at ff_cold (-0.901 against -0.535 degrees), and the T generator always draws one; this is a listed miss.
 
