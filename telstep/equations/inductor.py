@@ -17,6 +17,7 @@ THICKNESS_UM = {TOPMETAL2: 3.0, TOPMETAL1: 2.0}
 SHEET_OHM = {TOPMETAL2: 0.011, TOPMETAL1: 0.018}
 TC1 = {TOPMETAL2: 3700e-6, TOPMETAL1: 3500e-6}
 TOPVIA2_OHM = 1.1                   # one 0.9 um cut
+METAL1_SHEET_OHM = 0.110            # the kit's Magic extraction rules, nominal, for the leads' tongues
 VIA_OHM = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": TOPVIA2_OHM}
 TM2_TM1_AF_UM2 = 13.0
 SUBSTRATE_OHM_M = 0.50              # 50 ohm cm bulk
