@@ -19,9 +19,9 @@ PAD_CLEAR = 1.0             # a pad's via stack to a switch cell or shunt bit
 TEE_CLEAR = 1.35            # a pad's via stack to a T, whose TopMetal1 comes within 0.33 um of its edge (TM1.b)
 PAD_SPACE = 2.0             # between the TopMetal2 of two pads (TM2.b)
 PAD_M1_INSET = 0.32         # the stack's Metal1 inside its TopMetal1
-TONGUE_H = 0.8
+TONGUE_H = 1.6              # at most: a tongue takes the height of the port's own metal at the edge
 TONGUE_INTO = 0.3           # a tongue's overlap with its pad
-STACKED = STACK_H + PAD_SPACE + 0.03    # pad centres one above the other
+THROW_OVERLAP = 1.3         # a throw's line to the far edge of its pad's stack
 SIDE_BY_SIDE = STACK_W + PAD_SPACE      # pad centres side by side
 LEAD_W = 3.0
 JOG_SPACE = 2.0
@@ -83,6 +83,21 @@ def pins_of(cell):
     return found
 
 
+def edge_metal(placed, port, edge_x):
+    """Lowest and highest y of the cell's Metal1 along its edge at a port, within half a tongue of the
+    port's line, so that a tongue touches that metal and nothing else of the cell."""
+    layout = placed.drawn.layout()
+    line = placed.pin(port)[1].center().y
+    metal1 = db.Region(placed.drawn.begin_shapes_rec(layout.layer(*METAL1))).merged().transformed(
+        placed.trans.to_itrans(layout.dbu))
+    probe = db.DBox(edge_x - 0.01, line - TONGUE_H / 2, edge_x + 0.01, line + TONGUE_H / 2).to_itype(layout.dbu)
+    touching = [polygon.bbox().to_dtype(layout.dbu) for polygon in (metal1 & db.Region(probe)).each()]
+    found = [box for box in touching if box.bottom <= line <= box.top]
+    if len(found) != 1:
+        raise RuntimeError(f"{placed.name}: {len(found)} pieces of Metal1 on port {port} at the edge")
+    return kit.um(found[0].bottom), kit.um(found[0].top)
+
+
 # LEAVES
 
 def draw_leaves(layout, spec, design):
@@ -135,15 +150,17 @@ def floor_plan(spec, design, drawn):
     def port_y(placed, port):
         return placed.pin(port)[1].center().y
 
-    def side_pad(placed, port, toward, clear, y=None, tongue_y=None):
-        """A pad beside a port on the cell's left (toward = -1) or right (+1) edge."""
+    def side_pad(placed, port, toward, clear, hang=0):
+        """A pad beside a port on the cell's left (toward = -1) or right (+1) edge, centred on the port's
+        line, or hung above it (hang = +1) or below it (-1) where two throws sit too close for two pads."""
         box = placed.bbox()
         edge = box.right if toward > 0 else box.left
         centre_x = edge + toward * (clear + STACK_W / 2)
-        line = port_y(placed, port) if tongue_y is None else tongue_y
-        centre_y = line if y is None else y
+        line = port_y(placed, port)
+        centre_y = line + hang * (STACK_H / 2 - THROW_OVERLAP)
         inner = centre_x - toward * (STACK_W / 2 - PAD_M1_INSET - TONGUE_INTO)
-        tongue = (min(edge, inner), line - TONGUE_H / 2, max(edge, inner), line + TONGUE_H / 2)
+        low, high = edge_metal(placed, port, edge)
+        tongue = (min(edge, inner), low, max(edge, inner), high)
         return centre_x, centre_y, tongue
 
     def top_pad(placed, x):
@@ -151,7 +168,8 @@ def floor_plan(spec, design, drawn):
         line = placed.pin("A")[1]
         top = placed.bbox().top
         centre_y = top + PAD_CLEAR + STACK_H / 2
-        tongue = (x - TONGUE_H / 2, line.top, x + TONGUE_H / 2, centre_y - STACK_H / 2 + PAD_M1_INSET + TONGUE_INTO)
+        tongue = (x - TONGUE_H / 2, line.top - 0.3, x + TONGUE_H / 2,
+                  centre_y - STACK_H / 2 + PAD_M1_INSET + TONGUE_INTO)
         return x, centre_y, tongue
 
     order = design.order
@@ -192,9 +210,9 @@ def floor_plan(spec, design, drawn):
             att_a = side_pad(tee, "TB", +1, TEE_CLEAR)
             spdt_x = att_a[0] + SIDE_BY_SIDE + STACK_W / 2 + PAD_CLEAR
             right = put("xspdt_out", spdt_x, SPDT_LIFT, mirror_x=True)
-            att_z = side_pad(right, "P1", -1, PAD_CLEAR)
+            att_z = side_pad(right, "P1", -1, PAD_CLEAR, hang=-1)
             ref_a = side_pad(left, "C", +1, PAD_CLEAR)
-            ref_z = side_pad(right, "P0", -1, PAD_CLEAR, y=att_z[1] + STACKED)
+            ref_z = side_pad(right, "P0", -1, PAD_CLEAR, hang=+1)
         else:
             dpdt_x = xr + PAD_CLEAR + STACK_W + PAD_SPACE + STACK_W + TEE_CLEAR + tee_w[weight]
             right = put(dpdts[index], dpdt_x, 0)
@@ -202,8 +220,8 @@ def floor_plan(spec, design, drawn):
             tee_x = dpdt_x - tee.bbox().width()
             tee = put(tees[weight], tee_x, port_y(right, "B") - port_y(tee, "TB"))
             if first:
-                att_a = side_pad(left, "P1", +1, PAD_CLEAR)
-                ref_a = side_pad(left, "P0", +1, PAD_CLEAR, y=att_a[1] + STACKED)
+                att_a = side_pad(left, "P1", +1, PAD_CLEAR, hang=-1)
+                ref_a = side_pad(left, "P0", +1, PAD_CLEAR, hang=+1)
             else:
                 att_a = side_pad(left, "D", +1, PAD_CLEAR)
                 ref_a = side_pad(left, "C", +1, PAD_CLEAR)

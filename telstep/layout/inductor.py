@@ -29,10 +29,11 @@ TM2_W = 2.0
 # LEAD STACK, um
 # A lead's resistance is mostly its cuts (9 ohm for each Via1 to Via4, 2.2 for TopVia1, 1.1 for
 # TopVia2), and every ohm in series costs about 0.09 dB in the 50 ohm line, while a fF of pad
-# costs the match far less. The stack therefore takes two columns and three rows of TopVia2,
-# reaches out from the pin's inner edge, and is filled with cuts at the array spacing of V1.b1.
-TV2_ROWS = 3
-TV2_COLUMNS = 2
+# costs the match far less. The stack therefore takes three columns and five rows of TopVia2
+# (0.28 ohm in all, against 0.74 ohm for two by three), reaches out from the pin's inner edge, and
+# is filled with cuts at the array spacing of V1.b1.
+TV2_ROWS = 5
+TV2_COLUMNS = 3
 ARRAY_SPACE = 0.29
 VIA_END = 0.05              # endcap enclosure, kept on every side
 TM1_PAD_MIN = 2 * TV1_SIZE + TV1_SPACE + 2 * TV1_TM1
