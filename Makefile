@@ -5,7 +5,7 @@ CONFIGS := dsa cpump dsa_top
 SIZED ?= design/ku_dsa.sized.toml
 
 .PHONY: all install size design cell-data chain-model switch-fit switch-extracted models benchmark netlists layouts extract inductors inductor-check junctions nport \
-	welltie stitched core-junctions connectivity signoff test clean
+	welltie stitched core-junctions connectivity lead-paths signoff test clean
 
 all: install netlists layouts signoff
 
@@ -82,6 +82,11 @@ stitched: extract inductors
 core-junctions: stitched
 	$(PYTHON) -m telstep.stitch --run
 
+# each lead's resistance from its spiral's pin to the switch device that it feeds, against the drawing of
+# 9e2af18; a lead that falls less than the target fails unless it is a listed miss
+lead-paths: extract inductors
+	$(PYTHON) -m telstep.leadpath $(SPEC) --baseline tests/cases/leadpath/before_9e2af18.toml
+
 # the equation stage's chain model against the core's own sp64 runs at 14 GHz
 chain-model:
 	@test -d runs/stitched || { echo "chain-model: no runs/stitched, run make core-junctions first"; exit 1; }
@@ -113,6 +118,7 @@ test: install
 	@$(call timed,connectivity,$(MAKE) connectivity)
 	@$(call timed,core-junctions,$(MAKE) core-junctions)
 	@$(call timed,chain-model,$(MAKE) chain-model)
+	@$(call timed,lead-paths,$(MAKE) lead-paths)
 	@$(call timed,nport,$(MAKE) nport)
 	@$(call timed,signoff,$(MAKE) signoff)
 

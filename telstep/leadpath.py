@@ -13,7 +13,7 @@ DEVICES = {"spdt": {"C": ("x0_gate", "x1_gate"), "P0": ("x0_gate",), "P1": ("x1_
                     "C": ("xac_gate", "xbc_gate"), "D": ("xad_gate", "xbd_gate")},
            "sw_series": {"A": ("gate",), "Z": ("gate",)}}
 TARGET_DROP_OHM = 0.45
-_SCALE = {"": 1.0, "m": 1e-3, "k": 1e3, "u": 1e-6}
+_SCALE = {"m": 1e-3, "k": 1e3, "u": 1e-6}
 
 
 class PathError(ValueError):
@@ -22,9 +22,9 @@ class PathError(ValueError):
 
 def _value(text, path, line):
     lowered = text.lower()
-    unit = lowered[-1] if lowered[-1] in _SCALE and lowered[-1] != "" else ""
+    unit = lowered[-1] if lowered[-1] in _SCALE else ""
     try:
-        return float(lowered[:-1] if unit else lowered) * _SCALE[unit]
+        return float(lowered[:-1] if unit else lowered) * _SCALE.get(unit, 1.0)
     except ValueError:
         raise PathError(f"{path}: can't read a value in: {line}") from None
 
@@ -216,7 +216,15 @@ def main(argv=None):
             print("|---|---|---|---|---|---|")
             for cell, lead, before, now, drop, met in found:
                 print(f"| {cell} | {lead} | {before:.3f} | {now:.3f} | {drop:.3f} | {'met' if met else 'MISSED'} |")
-            return 0 if all(row[5] for row in found) else 1
+            from telstep.stitch import pending_keys
+
+            listed = pending_keys()
+            missed = [f"{cell}-{lead}" for cell, lead, *_, met in found
+                      if not met and f"telstep:miss:lead_path[{cell}-{lead}]" not in listed]
+            if missed:
+                print(f"leadpath: leads that fell less than {TARGET_DROP_OHM:g} ohm and are not listed misses: "
+                      + ", ".join(missed), file=sys.stderr)
+                return 1
     except (specfile.SpecError, designfile.DesignError, PlanError, PathError) as error:
         print(f"leadpath: {error}", file=sys.stderr)
         return 1
