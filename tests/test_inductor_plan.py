@@ -258,18 +258,18 @@ def _leads_of(geometry):
 
 
 def test_lead_resistance_by_hand():
-    # 77 cuts on each of Via1 to Via4 at 9 ohm, 24 TopVia1 at 2.2 ohm and 6 TopVia2 at 1.1 ohm, in series
+    # 209 cuts on each of Via1 to Via4 at 9 ohm, 66 TopVia1 at 2.2 ohm and 15 TopVia2 at 1.1 ohm, in series
     layout, drawn = _leads_of(GEOMETRY)
     for port in ("A", "Z"):
         found = inductors.lead_resistance_ohm(layout, drawn.cell, drawn.ports[port][1], "inductor2", drawn.keepout[1])
-        assert found == pytest.approx(4 * 9 / 77 + 2.2 / 24 + 1.1 / 6, rel=1e-9)
+        assert found == pytest.approx(4 * 9 / 209 + 2.2 / 66 + 1.1 / 15, rel=1e-9)
 
 
 def test_lead_resistance_of_inductor3_has_no_topvia2():
     three = inductor.Geometry("inductor3", 2.0, 2.1, 25.84, 2)
     layout, drawn = _leads_of(three)
     found = inductors.lead_resistance_ohm(layout, drawn.cell, drawn.ports["A"][1], "inductor3", drawn.keepout[1])
-    assert found == pytest.approx(4 * 9 / 77 + 2.2 / 24, rel=1e-9)
+    assert found == pytest.approx(4 * 9 / 209 + 2.2 / 66, rel=1e-9)
 
 
 def test_lead_without_a_via_level_fails():
