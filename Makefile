@@ -4,7 +4,7 @@ PACKAGES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(ope
 CONFIGS := dsa cpump dsa_top
 SIZED ?= design/ku_dsa.sized.toml
 
-.PHONY: all install size design cell-data chain-model switch-fit switch-extracted models benchmark netlists layouts extract inductors inductor-check junctions nport \
+.PHONY: all install size design cell-data chain-model loss switch-fit switch-extracted models benchmark netlists layouts extract inductors inductor-check junctions nport \
 	welltie stitched core-junctions connectivity signoff test clean
 
 all: install netlists layouts signoff
@@ -20,6 +20,10 @@ size:
 # the sized design of the equation stage alone
 design:
 	$(PYTHON) -m telstep.optimise.equations $(SPEC)
+
+# where code 0's power goes on the chain model, instance by instance, at every corner
+loss:
+	$(PYTHON) -m telstep.cli loss $(SPEC)
 
 # the switch cells as measured, each T's extraction against its parts, the other bit cells' port wiring and
 # the inductor leads, which the equation stage's chain model reads; from the cells drawn for the sized design

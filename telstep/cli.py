@@ -10,15 +10,15 @@ from telstep import bitcells, corners as cornerfile, design as designfile, induc
     spec as specfile
 from telstep.equations import inductor, measured, nodal, switch
 from telstep.files import write_atomic
-from telstep.optimise import compensation, equations, loaded
+from telstep.optimise import compensation, equations, loaded, loss
 
 GENERATOR = "telstep size"
 UNBUILT = ("scipy", "optuna")
-PASSED = {"netlist": "telstep.netlist", "layout": "telstep.layout.__main__"}
+PASSED = {"netlist": "telstep.netlist", "layout": "telstep.layout.__main__", "loss": "telstep.optimise.loss"}
 ERRORS = (specfile.SpecError, designfile.DesignError, compensation.CompensationError, ngspice.RunError,
           inductors.PlanError, inductor.InductorError, switch.FitError, bitcells.CellError, cornerfile.CornerError,
           measured.CellDataError, loaded.LoadedError, nodal.NodalError, equations.ExtractionError,
-          metrics.MeasureError)
+          metrics.MeasureError, loss.LossError)
 
 
 @dataclass(frozen=True)
@@ -151,7 +151,8 @@ def size(args):
 
     write_atomic(args.out, text)
     print(f"wrote {args.out}")
-    found = rows(spec, designfile.load(args.out), report)
+    written = designfile.load(args.out)
+    found = rows(spec, written, report)
     print()
     print(table(found))
     print()
@@ -161,6 +162,8 @@ def size(args):
           "on the cells last drawn, the inductors from the own model with their leads. "
           "Each corner takes the worse of the netlist with the isolbox junctions and the leads' inductance "
           "and the one without.")
+    print()
+    print(loss.report(written, loaded.Model(spec, report.data, junctions=True), cornerfile.load()))
     return 0
 
 

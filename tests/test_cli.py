@@ -8,8 +8,8 @@ import sys
 import pytest
 
 from conftest import ROOT
-from telstep import cli, corners as cornerfile, design
-from telstep.optimise import equations
+from telstep import cli, corners as cornerfile, design, spec as specfile
+from telstep.optimise import equations, loaded, loss
 
 SPEC = os.path.join(ROOT, "spec", "ku_dsa.toml")
 COMMITTED = os.path.join(ROOT, "design", "ku_dsa.sized.toml")
@@ -70,7 +70,8 @@ def test_stage_lines_name_the_stages_not_built(run):
 
 def test_table_has_every_figure_at_every_corner(run):
     text = run[1]
-    rows = [line for line in text.splitlines() if line.startswith("| ") and "estimate of the equations" not in line]
+    estimates = text.split("| estimate of the equations |", 1)[1].split("\n\n", 1)[0]
+    rows = [line for line in estimates.splitlines() if line.startswith("| ")]
     figures = [row.split(" | ")[0][2:] for row in rows]
     bits = ("shunt_0p5db", "shunt_1db", "tpad_2db", "tpad_4db", "tpad_8db", "tpad_16db")
     assert figures[:6] == [f"{name} own step in the chain (dB)" for name in bits]
@@ -82,6 +83,14 @@ def test_table_has_every_figure_at_every_corner(run):
     for row in rows:
         assert row.count(" | ") == 6
     assert "not a simulation of the core" in text
+
+
+def test_loss_budget_of_the_written_design_comes_last(run):
+    out, text, report = run
+    chain_model = loaded.Model(specfile.load(SPEC), report.data, junctions=True)
+    expected = loss.report(design.load(str(out)), chain_model, cornerfile.load())
+    assert expected.startswith("Loss budget of code 0 on the chain model with the isolbox junctions")
+    assert text.rstrip("\n").endswith("\n\n" + expected)
 
 
 TEES = ("tpad_2db", "tpad_4db", "tpad_8db", "tpad_16db")

@@ -18,6 +18,7 @@ class Network:
         self.nodes = {}
         self.entries = []
         self.blocks = []
+        self.owner = None       # carried with every element stamped from here on
 
     def _index(self, name):
         if name == GROUND:
@@ -28,7 +29,7 @@ class Network:
         y = np.broadcast_to(np.asarray(y, dtype=complex), self.freq_hz.shape)
         if not np.all(np.isfinite(y)):
             raise NodalError(f"admittance between {a} and {b} is not finite")
-        self.entries.append((self._index(a), self._index(b), y))
+        self.entries.append((self._index(a), self._index(b), y, self.owner))
 
     def block(self, nodes, conductance, capacitance):
         """An n-port measured to ground, Y = G + j omega C, stamped between the named nodes."""
@@ -39,7 +40,7 @@ class Network:
             raise NodalError(f"a block on {', '.join(nodes)} is not finite")
         indices = [self._index(name) for name in nodes]
         y = conductance[None] + 1j * self.omega[:, None, None] * capacitance[None]
-        self.blocks.append((indices, y))
+        self.blocks.append((indices, y, self.owner))
 
     def resistor(self, a, b, ohm):
         if not ohm > 0:
@@ -70,7 +71,7 @@ class Network:
         base = getattr(self, "_base", None)
         if base is not None:
             y[:, :base.shape[1], :base.shape[2]] = base
-        for a, b, value in self.entries:
+        for a, b, value, _ in self.entries:
             if a is not None:
                 y[:, a, a] += value
             if b is not None:
@@ -78,31 +79,59 @@ class Network:
             if a is not None and b is not None:
                 y[:, a, b] -= value
                 y[:, b, a] -= value
-        for indices, value in self.blocks:
+        for indices, value, _ in self.blocks:
             for row, i in enumerate(indices):
                 for column, j in enumerate(indices):
                     if i is not None and j is not None:
                         y[:, i, j] += value[:, row, column]
         return y
 
-    def two_port(self, first, second, z0_ohm=50.0):
-        """S11, S21 and S22 between two nodes, each port a z0 source or load to ground."""
-        for name in (first, second):
+    def _driven(self, ports, z0_ohm):
+        """Node voltages as (frequency, node, port), each port a z0 load and driven at each in turn."""
+        for name in ports:
             if name not in self.nodes:
                 raise NodalError(f"no element touches port node {name}")
-        p, q = self.nodes[first], self.nodes[second]
         y = self.matrix()
-        y[:, p, p] += 1 / z0_ohm
-        y[:, q, q] += 1 / z0_ohm
-        drive = np.zeros((len(self.freq_hz), len(self.nodes), 2), dtype=complex)
-        # a 2 V source behind z0 at each port in turn, so the node voltage is the wave ratio directly
-        drive[:, p, 0] = 2 / z0_ohm
-        drive[:, q, 1] = 2 / z0_ohm
+        drive = np.zeros((len(self.freq_hz), len(self.nodes), len(ports)), dtype=complex)
+        for column, name in enumerate(ports):
+            index = self.nodes[name]
+            y[:, index, index] += 1 / z0_ohm
+            # a 2 V source behind z0 at each port in turn, so the node voltage is the wave ratio directly
+            drive[:, index, column] = 2 / z0_ohm
         try:
-            v = np.linalg.solve(y, drive)
+            return np.linalg.solve(y, drive)
         except np.linalg.LinAlgError as error:
             raise NodalError(f"the network is singular: {error}") from error
+
+    def two_port(self, first, second, z0_ohm=50.0):
+        """S11, S21 and S22 between two nodes, each port a z0 source or load to ground."""
+        v = self._driven((first, second), z0_ohm)
+        p, q = self.nodes[first], self.nodes[second]
         return v[:, p, 0] - 1, v[:, q, 0], v[:, q, 1] - 1
+
+    def voltages(self, first, second, z0_ohm=50.0):
+        """Node voltages, as (frequency, node), with a 2 V source behind z0 at first and a z0 load at second."""
+        return self._driven((first, second), z0_ohm)[:, :, 0]
+
+    def dissipated(self, v):
+        """Power (W) that the elements of each owner take at node voltages v, as {owner: per frequency}, from
+        0.5 Re(V^H Y V) over the owner's own elements."""
+        if hasattr(self, "_base"):
+            raise NodalError("a branch holds no owners for the elements of its base")
+        grounded = np.concatenate([v, np.zeros((len(self.freq_hz), 1), dtype=complex)], axis=1)
+
+        def at(index):
+            return -1 if index is None else index
+
+        found = {}
+        for a, b, value, owner in self.entries:
+            drop = grounded[:, at(a)] - grounded[:, at(b)]
+            found[owner] = found.get(owner, 0.0) + 0.5 * (value * np.abs(drop) ** 2).real
+        for indices, value, owner in self.blocks:
+            local = grounded[:, [at(index) for index in indices]]
+            power = np.einsum("fi,fij,fj->f", local.conj(), value, local)
+            found[owner] = found.get(owner, 0.0) + 0.5 * power.real
+        return found
 
     def n_port(self, ports, z0_ohm=50.0):
         """S matrix between the named nodes, every other node eliminated, as (frequency, port, port)."""

@@ -113,6 +113,7 @@ def _inductor(network, instance, geometry, leads, corner, lead_inductance=True):
 
 def _stamp(found, design, chain_model, instance, levels, corner, geometries):
     cell = instance.cell
+    found.owner = instance.name
     if cell in SWITCH_CELLS:
         state = _state(cell, levels, instance.pins)
         _block(found, chain_model, cell, state, [instance.pins[port] for port in RF_PORTS[cell]], corner["name"])
@@ -150,6 +151,16 @@ def _code(base, geometries, design, chain_model, code, corner):
     for instance in core.instances(design):
         if not _fixed(instance, geometries):
             _stamp(found, design, chain_model, instance, levels, corner, geometries)
+    return found
+
+
+def network(design, chain_model, corner, code, freq_hz=BAND_HZ):
+    """The network of one code stamped whole, without a branch, so every element keeps its instance."""
+    geometries = spirals.geometries(chain_model.spec)
+    levels = decode.line_levels(design, code)
+    found = nodal.Network(freq_hz)
+    for instance in core.instances(design):
+        _stamp(found, design, chain_model, instance, levels, corner, geometries)
     return found
 
 
