@@ -210,7 +210,7 @@ def lead_segments(lead, frame, top, width_um):
 
     # TopMetal2
     corners = [pad, (pad[0], jog_y), (top[0], jog_y), tuple(top)]
-    widths = [stack, width_um, width_um]
+    widths = [stack, lead.jog_width(width_um), width_um]
     if not pad[1] < jog_y < top[1]:
         raise PlanError(f"the lead jogs at {jog_y:g} um, outside its pad at {pad[1]:g} um and pin at {top[1]:g} um")
     for start, end, width in zip(corners, corners[1:], widths):

@@ -23,7 +23,7 @@ TONGUE_H = 1.6              # at most: a tongue takes the height of the port's o
 TONGUE_INTO = 0.3           # a tongue's overlap with its pad
 THROW_OVERLAP = 1.3         # a throw's line to the far edge of its pad's stack
 SIDE_BY_SIDE = STACK_W + PAD_SPACE      # pad centres side by side
-LEAD_W = 3.0
+JOG_W = 5.0                 # at least: the leads' runs across under the keep-out, for their resistance
 JOG_SPACE = 2.0
 SPDT_LIFT = 11.4            # spdt and shunt bits above the dpdt's foot, to share the lead length between rows
 TAP_INSET = 1.2             # an inductor's tap centre inside the band edge
@@ -150,13 +150,16 @@ def floor_plan(spec, design, drawn):
     def port_y(placed, port):
         return placed.pin(port)[1].center().y
 
-    def side_pad(placed, port, toward, clear, hang=0):
-        """A pad beside a port on the cell's left (toward = -1) or right (+1) edge, centred on the port's
-        line, or hung above it (hang = +1) or below it (-1) where two throws sit too close for two pads."""
+    def side_pad(placed, port, toward, clear, hang=None):
+        """A pad beside a port on the cell's left (toward = -1) or right (+1) edge, hung above its line
+        (hang = +1) or below it (-1). It hangs toward the band's middle unless told, so that the leads'
+        runs across stay clear of it, and two close throws hang their pads apart."""
         box = placed.bbox()
         edge = box.right if toward > 0 else box.left
         centre_x = edge + toward * (clear + STACK_W / 2)
         line = port_y(placed, port)
+        if hang is None:
+            hang = -1 if line > middle else +1
         centre_y = line + hang * (STACK_H / 2 - THROW_OVERLAP)
         inner = centre_x - toward * (STACK_W / 2 - PAD_M1_INSET - TONGUE_INTO)
         low, high = edge_metal(placed, port, edge)
@@ -177,6 +180,7 @@ def floor_plan(spec, design, drawn):
             ((weight, core.designfile.cell_name(weight, "steered_tee")) for weight in order)}
     dpdts = [f"xdpdt_{position}" for position in core.DPDT_NAMES[:len(order) - 1]]
     tee_w = {weight: drawn[cell_of[tees[weight]]].cell.dbbox().width() for weight in order}
+    middle = drawn["dpdt"].cell.dbbox().center().y
     spdt_box = drawn["spdt"].cell.dbbox()
 
     # INPUT END: pad_in, the 0.5 dB bit, ind_in's pads, spdt_in
@@ -261,11 +265,12 @@ def floor_plan(spec, design, drawn):
     for row, names in rows.items():
         for k, name in enumerate(names):
             plan.spirals[name] = (origin + k * kit.um(pitch), row)
-            plan.leads[cell_of[name]] = _lead_plan(name, pads[name], plan.spirals[name], plan.band, plan)
+            jog_w = max(JOG_W, geometry[cell_of[name]].w_um)
+            plan.leads[cell_of[name]] = _lead_plan(name, pads[name], plan.spirals[name], plan.band, plan, jog_w)
     return plan
 
 
-def _lead_plan(name, pads, spiral, band, plan):
+def _lead_plan(name, pads, spiral, band, plan, jog_w):
     """Pads in core um into the inductor cell's frame: from the keep-out's bottom centre, y toward the band
     negative, for a cell in the top row (upright) or the bottom row (flipped)."""
     centre_x, row = spiral
@@ -283,14 +288,14 @@ def _lead_plan(name, pads, spiral, band, plan):
 
     a, z = local(pads["A"]), local(pads["Z"])
     # both leads jog the same way: the one on that side turns first, so that they never cross
-    first_jog = -(1.0 + LEAD_W / 2)
-    second_jog = first_jog - LEAD_W - JOG_SPACE
+    first_jog = -(1.0 + jog_w / 2)
+    second_jog = first_jog - jog_w - JOG_SPACE
     leftward = (a[0] + z[0]) / 2 < 0
     jog_a, jog_z = (first_jog, second_jog) if leftward else (second_jog, first_jog)
 
     # the tap sits in the band under the spiral, in a free spot that the core picks
     tap_x, tap_y = plan_tap(name, centre_x, row, band, plan)
-    return LeadPlan(a=Lead(a[0], a[1], jog_a, a[2]), z=Lead(z[0], z[1], jog_z, z[2]),
+    return LeadPlan(a=Lead(a[0], a[1], jog_a, a[2], jog_w), z=Lead(z[0], z[1], jog_z, z[2], jog_w),
                     tap_x=tap_x - centre_x, tap_y=local_y(tap_y))
 
 

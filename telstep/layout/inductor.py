@@ -52,6 +52,10 @@ class Lead:
     pad_y: float
     jog_y: float
     tongue: tuple = ()
+    jog_w: float = 0.0      # width of the jog across; 0 takes the trace's width
+
+    def jog_width(self, trace_um):
+        return self.jog_w or trace_um
 
 
 @dataclass(frozen=True)
@@ -191,13 +195,15 @@ def _planned(d, cell, width, height, keepout, pins, pin_metal, w_um, plan):
         x0, y0, x1, _ = pins[pin]
         pin_x = (x0 + x1) / 2
         pad_x, pad_y, jog_y = centre_x + lead.pad_x, bottom + lead.pad_y, bottom + lead.jog_y
+        across = lead.jog_width(w_um) / 2
         stack_top = pad_y + STACK_H / 2
-        if not stack_top + half <= jog_y <= y0 - half:
+        if not stack_top + across <= jog_y <= y0 - across:
             raise ValueError(f"{cell.name}: lead {port} jogs at {lead.jog_y:g} um, outside its pin and pad")
-        d.box(TOPMETAL2, pin_x - half, jog_y - half, pin_x + half, y0 + 0.5)
-        d.box(TOPMETAL2, min(pin_x, pad_x) - half, jog_y - half, max(pin_x, pad_x) + half, jog_y + half)
+        d.box(TOPMETAL2, pin_x - half, jog_y - across, pin_x + half, y0 + 0.5)
+        d.box(TOPMETAL2, min(pin_x - half, pad_x - across), jog_y - across, max(pin_x + half, pad_x + across),
+              jog_y + across)
         # the drop into the stack is as wide as the stack, so no notch opens under the jog (TM2.b)
-        d.box(TOPMETAL2, pad_x - width_of_stack / 2, stack_top - 0.5, pad_x + width_of_stack / 2, jog_y + half)
+        d.box(TOPMETAL2, pad_x - width_of_stack / 2, stack_top - 0.5, pad_x + width_of_stack / 2, jog_y + across)
         pad = _lead(d, kit.um(pad_x), kit.um(stack_top), pin_metal, width_of_stack)
         if lead.tongue:
             tx0, ty0, tx1, ty1 = lead.tongue
