@@ -5,7 +5,7 @@ CONFIGS := dsa cpump dsa_top
 SIZED ?= design/ku_dsa.sized.toml
 
 .PHONY: all install size design cell-data chain-model switch-fit switch-extracted models benchmark netlists layouts extract inductors inductor-check junctions nport \
-	welltie stitched core-junctions connectivity signoff test clean
+	welltie stitched core-junctions connectivity spiral-choice signoff test clean
 
 all: install netlists layouts signoff
 
@@ -81,6 +81,10 @@ stitched: extract inductors
 # sp64 at every corner on both stitched netlists; a binding row that misses fails unless it is pending
 core-junctions: stitched
 	$(PYTHON) -m telstep.stitch --run
+
+# the spirals' trace width and inductance under the floor plan's limits, and the end pads, on the chain model
+spiral-choice:
+	$(PYTHON) -m telstep.optimise.spiral_choice $(SPEC)
 
 # the equation stage's chain model against the core's own sp64 runs at 14 GHz
 chain-model:
