@@ -4,7 +4,8 @@ import os
 import sys
 from dataclasses import dataclass, replace
 
-from telstep import cli, core, corners as cornerfile, design as designfile, inductors, metrics, spec as specfile, spirals
+from telstep import cli, core, corners as cornerfile, design as designfile, inductors, metrics, spec as specfile, \
+    spirals
 from telstep.equations import inductor, measured, nodal
 from telstep.optimise import loaded
 
@@ -306,8 +307,9 @@ def print_geometry_table(rows, plans, spec, corners, out):
           f"as drawn for the sized design ({plans.band[1] - plans.band[0]:.2f} x {plans.band[3] - plans.band[2]:.2f} "
           f"um with its clearance) and one keep-out above and below it, rows placed by the floor plan's own rule",
           file=out)
-    print("| width (um) | asked (pH) | device, d (um) | L (pH) | R DC (ohm) | R 14 GHz (ohm) | Q 14 GHz | keep-out (um) "
-          "| row of five (um) | core box (um) | core (um2) | split row (um), core (um2) | fits | drawn |", file=out)
+    print("| width (um) | asked (pH) | device, d (um) | L (pH) | R DC (ohm) | R 14 GHz (ohm) | Q 14 GHz "
+          "| keep-out (um) | row of five (um) | core box (um) | core (um2) | split row (um), core (um2) | fits "
+          "| drawn |", file=out)
     print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|", file=out)
     for each in rows:
         values = inductor.evaluate(each.geometry)
@@ -367,7 +369,7 @@ def spiral_study(spec, design, data, corners, bounds, rows, folder, out):
     print("| width (um) | L (pH) | " + " | ".join(f"reference loss {name} (dB)" for name in corners)
           + " | " + " | ".join(f"RL in / out {name} (dB)" for name in corners) + " | |", file=out)
     print("|---|---|" + "---|" * (2 * len(corners)) + "---|", file=out)
-    entries = []
+    entries, undrawn = [], []
     judged = ("rl_in_db", "rl_out_db")
     for each in rows:
         found = figures(with_spiral(spec, each.width_um, each.value_ph), design, data, corners)
@@ -376,8 +378,10 @@ def spiral_study(spec, design, data, corners, bounds, rows, folder, out):
         reasons = missed + ([] if passed else [f"Greenhouse: {note}"]) + \
             ([f"not drawn: {each.refused}"] if each.refused else [])
         area = each.core_um[0] * each.core_um[1]
-        entries.append(Entry(f"{each.width_um:g} um, {each.value_ph:g} pH",
-                             (worst(found, "il_ref_db", OBJECTIVE_CORNER), area), not reasons, (each, found)))
+        name = f"{each.width_um:g} um, {each.value_ph:g} pH"
+        score = (worst(found, "il_ref_db", OBJECTIVE_CORNER), area)
+        entries.append(Entry(name, score, not reasons, (each, found)))
+        undrawn.append(Entry(name, score, bool(each.refused) and not missed and passed, each))
         losses = " | ".join(_pair(found, "il_ref_db", name) for name in corners)
         match = " | ".join(f"{_pair(found, 'rl_in_db', name)}; {_pair(found, 'rl_out_db', name)}" for name in corners)
         print(f"| {each.width_um:g} | {each.value_ph:g} | {losses} | {match} "
@@ -387,6 +391,10 @@ def spiral_study(spec, design, data, corners, bounds, rows, folder, out):
           f"{best.score[1]:,.0f} um2", file=out)
     if runner is not None:
         print(f"runner-up: {runner.name}, {runner.score[0]:.3f} dB, core {runner.score[1]:,.0f} um2", file=out)
+    lower = [entry for entry in ranked(undrawn) if entry.score < best.score]
+    if lower:
+        print(f"lower loss, but the core's generator refuses it as it stands: {lower[0].name}, "
+              f"{lower[0].score[0]:.3f} dB ({lower[0].item.refused})", file=out)
     return best.item[0]
 
 
