@@ -121,6 +121,25 @@ The own run also holds each steered bit's phase drift from tt to its share of th
 
 signoff's run of the same design (`signoff run signoff/dsa.toml` at 58c93d8, 2026-12-20) passes RMS amplitude error, RMS phase error, return loss and the monotonic row at every corner on the stitched netlist, and holds reference loss open at 12.91 dB at ss_hot. Its 40 fixed-seed mismatch samples of `sp64_short` at tt read 0.301 to 0.474 dB of RMS amplitude error, 2.24 to 2.39 degrees of RMS phase error and no non-monotonic step. The 0.5 dB bit's own step spreads from 0.297 to 0.349 dB over them, short of the 0.4 dB that the stretch row asks, since the trims fit every code rather than each bit alone. The planted fault (the 8 dB bit's R2 doubled) is now caught, at 1.669 dB of RMS amplitude error at tt.
 
+## End pads
+
+The end pads no longer earn their loss. With the inductors in place the chain is matched without them, and a 0.5 dB pad adds 0.45 to 0.58 dB to the reference loss, depending on the corner. We therefore leave both out (`[pad] in_db = 0`, `out_db = 0`), which takes 1.16 dB off the reference loss at ss_hot on the chain model and keeps every other row.
+
+The figures come from `make spiral-choice` at cfbee84, on the equation stage's chain model at today's spirals (3 um, 145 pH) and at the chosen ones (3 um, 146 pH, `doc/inductor_cells.md`). For each pair of pads the command refits the six trims with `loaded.fit_trims` (three rounds over both netlists and the three corners) and holds the committed cmims. Reference loss is code 0, worst over 12 to 16 GHz, on the junction netlist / the stitched netlist. Return loss is the worst of 64 codes and 17 points over both netlists at the worst corner, which is ss_hot in every case. The errors are the worst over the corners and both netlists after the refit.
+
+| spirals | pads in / out (dB) | reference loss tt (dB) | reference loss ss_hot (dB) | reference loss ff_cold (dB) | RL in / out (dB) | RMS amplitude error (dB) | RMS phase error (deg) | smallest step (dB) |
+|---|---|---|---|---|---|---|---|---|
+| 145 pH | 0.5 / 0.5 | 10.72 / 10.37 | 13.37 / 12.94 | 9.45 / 9.21 | 12.00 / 12.08 | 0.426 | 2.56 | 0.103 |
+| 145 pH | 0.25 / 0.25 | 10.22 / 9.87 | 12.79 / 12.37 | 9.00 / 8.76 | 11.47 / 11.60 | 0.443 | 2.55 | 0.105 |
+| 145 pH | 0 / 0 | 9.72 / 9.36 | 12.21 / 11.78 | 8.55 / 8.30 | 11.08 / 11.26 | 0.435 | 2.54 | 0.104 |
+| 146 pH | 0.5 / 0.5 | 10.71 / 10.36 | 13.36 / 12.93 | 9.45 / 9.20 | 12.02 / 12.09 | 0.427 | 2.57 | 0.102 |
+| 146 pH | 0.25 / 0.25 | 10.21 / 9.86 | 12.78 / 12.36 | 9.00 / 8.75 | 11.49 / 11.61 | 0.434 | 2.56 | 0.108 |
+| 146 pH | 0 / 0 | 9.71 / 9.35 | 12.20 / 11.77 | 8.54 / 8.29 | 11.11 / 11.29 | 0.433 | 2.54 | 0.103 |
+
+The pairs with a pad at one end only fall in between. A 0.25 dB pad costs 0.29 dB of reference loss at ss_hot and a 0.5 dB pad 0.58 dB, and at ss_hot a 0.25 dB pad raises the return loss at its own port by 0.2 to 0.4 dB and a 0.5 dB pad by 0.6 to 0.9 dB. Every one of the nine pairs at each spiral meets return loss, RMS amplitude and phase error and the monotonic row at every corner on both netlists, so the pads are chosen by loss alone. Without pads the RMS amplitude error keeps 0.065 dB or more to its 0.5 dB row and the return loss 3.1 dB to its 8 dB row.
+
+The refit moves no trim by more than 0.031 dB (the 16 dB bit, from -0.789 to -0.820 dB without pads at 146 pH), and with the committed trims the model reads 0.445 dB (145 pH) and 0.448 dB (146 pH) at worst without pads, so the pads can go without a new trim fit. The equation stage also refits the cmims, and `make design` on the changed spec gives the figures that count. With the 0.5 dB pads, code 0 of the model at 145 pH reads 0.15, 0.04 and 0.23 dB below the second attempt's run on the junction netlist at tt, ss_hot and ff_cold (10.87 / 13.41 / 9.68 dB above). If that offset holds, the core's own run without pads would read about 9.9 dB at tt and 12.25 dB at ss_hot, and reference loss at ss_hot would still miss its row by about 2.25 dB. The spec still holds the 0.5 dB pads.
+
 ## Cascade and Monte Carlo
 
 The `cascade` bench writes the Touchstone files of every leaf in each of its states at both off levels, one ngspice process per cell, into its run folder under `build/`. It connects them with scikit-rf along the core's port map for each of the 64 codes of `design/ku_dsa.decode.tsv`, and compares S21 with the whole core's `sp64` run on the same netlist and models. Both sides come from the same leaf extractions, so the comparison checks the port map, the decode table and the per-cell runs rather than any coupling between cells, which neither holds.

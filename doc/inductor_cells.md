@@ -99,3 +99,35 @@ An inductor has no process corner, while a T's rppd and its cmim move about 10 %
 | ss_hot | with junctions | with inductors, no end pads | 12.999 | 12.877 / 12.807 |
 
 The inductors lift return loss from about 8 dB to 13.6 dB or more at every corner, so the 0.5 dB end pads are no longer needed for match and cost 1.1 dB of loss. Reference loss stays 3 to 4 dB over the 10 dB row at ss_hot with the first-pass switch sizes, which is the core's work.
+
+## Trace width and inductance
+
+We choose the trace width together with the inductance by the core's reference loss at ss_hot on the equation stage's chain model, taking the worse of its two netlists, with the same width and inductance at all ten places. A candidate must fit the floor plan of `doc/dsa_core.md`. Each row of five spirals at the closest pitch is one merged no-fill region, whose box must stay under the 400 um of GFil.i (the kit's deck flags a box of 400.001 um or more), and the core's box must stay within 0.15 mm2. A wider trace has a higher Q at the same inductance but a larger keep-out, so under GFil.i it must give up inductance.
+
+`python3 -m telstep.optimise.spiral_choice` (`make spiral-choice`) tabulates the model at 3, 4, 5, 6, 8 and 10 um from 145 to 300 pH, and below 145 pH the values whose row fits, up to the largest whole pH at each width. The core's box is estimated from the band as the floor plan draws it for the sized design (328.44 um long and 77.74 um high with its 0.3 um clearance to the keep-outs), one keep-out above and one below it, and the rows placed against today's lead pads by the floor plan's own rule. For today's 145 pH this gives 396.62 x 329.22 um, and `make layouts` at 9e2af18 draws 396.62 x 329.23 um. The command also runs the floor plan and draws every lead of each candidate, so that a candidate which the core's generator refuses is marked. Each lead's cuts, inductance and capacitance are held at `telstep/equations/cell_data.toml`, as measured on today's 3 um cells, whatever the candidate.
+
+The figures below come from `make spiral-choice` at cfbee84. R is the spiral alone (no leads) at 27 C / 125 C, and Q is that of the spiral alone at 14 GHz. Reference loss is code 0, worst over 12 to 16 GHz, on the junction netlist / the stitched netlist.
+
+| width (um) | L (pH) | device, d (um) | R DC (ohm) | R at 14 GHz (ohm) | Q | row of five (um) | core box (um) | core (um2) | reference loss, ss_hot (dB) | worst return loss (dB) | drawn |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 3 | 145 | inductor2, 59.72 | 0.982 / 1.338 | 1.283 / 1.749 | 9.80 / 7.20 | 396.62 | 396.62 x 329.22 | 130,577 | 13.37 / 12.94 | 12.00 | yes |
+| 3 | 146 | inductor2, 60.08 | 0.986 / 1.344 | 1.289 / 1.757 | 9.82 / 7.22 | 398.42 | 398.42 x 329.94 | 131,457 | 13.36 / 12.93 | 12.03 | yes |
+| 3 | 150 | inductor2, 61.52 | 1.004 / 1.367 | 1.312 / 1.788 | 9.90 / 7.28 | 405.62, misses | 405.62 x 332.82 | 135,000 | | | |
+| 3 | 300 | inductor3, 38.74 | 5.990 / 6.556 | 6.364 / 7.063 | 4.02 / 3.62 | 342.82 | 342.82 x 307.70 | 105,487 | 14.44 / 13.85 | 11.61 | no, leads are planned for inductor2 only |
+| 4 | 137 | inductor2, 58.14 | 0.731 / 0.996 | 1.041 / 1.418 | 11.41 / 8.39 | 398.72 | 398.72 x 330.06 | 131,604 | 13.34 / 12.94 | 11.79 | no, lead jog |
+| 5 | 129 | inductor2, 56.22 | 0.578 / 0.788 | 0.869 / 1.185 | 12.86 / 9.45 | 399.12 | 399.12 x 330.22 | 131,799 | 13.37 / 12.98 | 11.57 | no, lead jog |
+| 6 | 122 | inductor2, 54.36 | 0.477 / 0.649 | 0.745 / 1.014 | 14.19 / 10.43 | 399.82 | 399.82 x 330.50 | 132,143 | 13.41 / 13.05 | 11.37 | no, lead jog |
+| 8 | 109 | inductor2, 50.32 | 0.348 / 0.474 | 0.572 / 0.779 | 16.50 / 12.14 | 399.62 | 399.62 x 330.42 | 132,044 | 13.55 / 13.22 | 10.98 | no, lead jog |
+| 10 | 145 | inductor2, 67.16 | 0.347 / 0.473 | 0.588 / 0.802 | 21.00 / 15.49 | 503.82, misses | 503.82 x 372.11 | 187,474 | | | |
+
+At 10 um no inductance fits, since the smallest inductor2 (113.39 pH) already spans 434.92 um. The worst return loss is taken over both ports, the 64 codes, the band, the three corners and both netlists, and it stays above the 8 dB row for every candidate that fits. The full table, with tt and ff_cold and every value from 100 to 300 pH, is in the command's output.
+
+We also looked at each row drawn as two no-fill regions of three and two spirals. With the two groups' keep-outs just touching, which is the shortest such row, it is one keep-out less one pitch longer than the merged row (about 58 um). Where the merged row reaches 400 um the keep-out is about 126 um at every width, so the split row is at least 458 um long and the core at least 151,000 um2, over the area row. At 150 pH and 3 um it spans 463.64 um and the core needs 154,311 um2.
+
+Greenhouse's sum agrees with the model for every candidate that fits. The command draws each one's cell with the kit PCell alone, without leads, into `build/spiral_choice/`, and all 23 pass the 10 % check of `make inductor-check`. The inductor2 cells read from -0.61 % to +0.05 % (146.00 pH against 146.17 pH for the chosen cell, 136.98 pH against 136.98 pH at 4 um), and the 300 pH inductor3 reads -3.30 %.
+
+The core's floor plan jogs the first lead 2.5 um below the keep-out, half of a 3 um lead below the pins' foot (`LEAD_W` in `telstep/layout/dsa_core.py`), while the inductor cell's generator draws each lead as wide as the trace and refuses a jog whose run would reach up past the pin's foot ("lead A jogs at -2.5 um, outside its pin and pad"). No trace wider than 3 um can therefore be drawn in the core as it stands.
+
+We choose 3 um and 146 pH at all ten places, the largest whole value whose row fits. The trace width buys nothing under GFil.i. At the largest value that fits, 3, 4 and 5 um land within 0.03 dB of each other at ss_hot, because the inductance that a wider trace gives up costs about what its lower resistance saves, and 6 and 8 um lose 0.05 and 0.19 dB. The 4 um, 137 pH candidate is 0.017 dB below the chosen one on the model, which is far inside the 0.14 dB to which the model's code 0 agrees with the core's own run (`doc/equation_stage.md`), and it would need the lead jog changed and the leads measured again. The chosen spiral gains only 0.009 dB on today's 145 pH. Its row spans 398.42 um, so it keeps 1.58 um to GFil.i. The spec still holds 145 pH.
+
+signoff's DRC passes the core drawn from a copy of the spec with 146 pH at every place (398.42 x 329.95 um). The core was drawn with `python3 -m telstep.layout` and checked with `signoff run --only drc` on a scratch configuration that names it alone, both at cfbee84. The same run at 150 pH fails GFil.i once in each row, as the rule predicts.
