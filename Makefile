@@ -5,7 +5,7 @@ CONFIGS := dsa cpump dsa_top
 SIZED ?= design/ku_dsa.sized.toml
 
 .PHONY: all install size design cell-data chain-model loss switch-fit switch-extracted models benchmark netlists layouts extract inductors inductor-check junctions nport \
-	welltie stitched core-junctions connectivity lead-paths signoff test clean
+	welltie stitched core-junctions connectivity lead-paths spiral-choice signoff test clean
 
 all: install netlists layouts signoff
 
@@ -90,6 +90,10 @@ core-junctions: stitched
 # 9e2af18; a lead that falls less than the target fails unless it is a listed miss
 lead-paths: extract inductors
 	$(PYTHON) -m telstep.leadpath $(SPEC) --baseline tests/cases/leadpath/before_9e2af18.toml
+
+# the spirals' trace width and inductance under the floor plan's limits, and the end pads, on the chain model
+spiral-choice:
+	$(PYTHON) -m telstep.optimise.spiral_choice $(SPEC)
 
 # the equation stage's chain model against the core's own sp64 runs at 14 GHz
 chain-model:
