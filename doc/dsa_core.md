@@ -138,7 +138,7 @@ The figures come from `make spiral-choice` at cfbee84, on the equation stage's c
 
 The pairs with a pad at one end only fall in between. A 0.25 dB pad costs 0.29 dB of reference loss at ss_hot and a 0.5 dB pad 0.58 dB, and at ss_hot a 0.25 dB pad raises the return loss at its own port by 0.2 to 0.4 dB and a 0.5 dB pad by 0.6 to 0.9 dB. Every one of the nine pairs at each spiral meets return loss, RMS amplitude and phase error and the monotonic row at every corner on both netlists, so the pads are chosen by loss alone. Without pads the RMS amplitude error keeps 0.065 dB or more to its 0.5 dB row and the return loss 3.1 dB to its 8 dB row.
 
-The refit moves no trim by more than 0.031 dB (the 16 dB bit, from -0.789 to -0.820 dB without pads at 146 pH), and with the committed trims the model reads 0.445 dB (145 pH) and 0.448 dB (146 pH) at worst without pads, so the pads can go without a new trim fit. The equation stage also refits the cmims, and `make design` on the changed spec gives the figures that count. With the 0.5 dB pads, code 0 of the model at 145 pH reads 0.15, 0.04 and 0.23 dB below the second attempt's run on the junction netlist at tt, ss_hot and ff_cold (10.87 / 13.41 / 9.68 dB above). If that offset holds, the core's own run without pads would read about 9.9 dB at tt and 12.25 dB at ss_hot, and reference loss at ss_hot would still miss its row by about 2.25 dB. The spec still holds the 0.5 dB pads.
+The refit moves no trim by more than 0.031 dB (the 16 dB bit, from -0.789 to -0.820 dB without pads at 146 pH), and with the committed trims the model reads 0.445 dB (145 pH) and 0.448 dB (146 pH) at worst without pads, so the pads can go without a new trim fit. The equation stage also refits the cmims, and `make design` on the changed spec gives the figures that count. With the 0.5 dB pads, code 0 of the model at 145 pH reads 0.15, 0.04 and 0.23 dB below the second attempt's run on the junction netlist at tt, ss_hot and ff_cold (10.87 / 13.41 / 9.68 dB above). If that offset holds, the core's own run without pads would read about 9.9 dB at tt and 12.25 dB at ss_hot, and reference loss at ss_hot would still miss its row by about 2.25 dB. The spec now leaves both pads out.
 
 ## Cascade and Monte Carlo
 

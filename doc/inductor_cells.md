@@ -126,8 +126,8 @@ We also looked at each row drawn as two no-fill regions of three and two spirals
 
 Greenhouse's sum agrees with the model for every candidate that fits. The command draws each one's cell with the kit PCell alone, without leads, into `build/spiral_choice/`, and all 23 pass the 10 % check of `make inductor-check`. The inductor2 cells read from -0.61 % to +0.05 % (146.00 pH against 146.17 pH for the chosen cell, 136.98 pH against 136.98 pH at 4 um), and the 300 pH inductor3 reads -3.30 %.
 
-The core's floor plan jogs the first lead 2.5 um below the keep-out, half of a 3 um lead below the pins' foot (`LEAD_W` in `telstep/layout/dsa_core.py`), while the inductor cell's generator draws each lead as wide as the trace and refuses a jog whose run would reach up past the pin's foot ("lead A jogs at -2.5 um, outside its pin and pad"). No trace wider than 3 um can therefore be drawn in the core as it stands.
+When this table was made, the core's floor plan jogged the first lead 2.5 um below the keep-out for a 3 um lead, while the inductor cell's generator drew each lead as wide as the trace, so no wider trace could be drawn in the core ("lead A jogs at -2.5 um, outside its pin and pad"). The leads now run across 5 um wide, or as wide as the trace where that is wider, and the jogs follow that width, so the wider candidates can be drawn. The choice below does not depend on it.
 
-We choose 3 um and 146 pH at all ten places, the largest whole value whose row fits. The trace width buys nothing under GFil.i. At the largest value that fits, 3, 4 and 5 um land within 0.03 dB of each other at ss_hot, because the inductance that a wider trace gives up costs about what its lower resistance saves, and 6 and 8 um lose 0.05 and 0.19 dB. The 4 um, 137 pH candidate is 0.017 dB below the chosen one on the model, which is far inside the 0.14 dB to which the model's code 0 agrees with the core's own run (`doc/equation_stage.md`), and it would need the lead jog changed and the leads measured again. The chosen spiral gains only 0.009 dB on today's 145 pH. Its row spans 398.42 um, so it keeps 1.58 um to GFil.i. The spec still holds 145 pH.
+We keep 3 um and 145 pH at all ten places. The trace width buys nothing under GFil.i. At the largest value that fits, 3, 4 and 5 um land within 0.03 dB of each other at ss_hot, because the inductance that a wider trace gives up costs about what its lower resistance saves, and 6 and 8 um lose 0.05 and 0.19 dB. The best candidates (4 um at 137 pH, 3 um at 146 pH) are 0.017 dB and 0.009 dB below 145 pH at 3 um on the model, far inside the 0.14 dB to which the model's code 0 agrees with the core's own run (`doc/equation_stage.md`). 145 pH keeps 3.4 um to GFil.i where 146 pH keeps 1.58 um.
 
 signoff's DRC passes the core drawn from a copy of the spec with 146 pH at every place (398.42 x 329.95 um). The core was drawn with `python3 -m telstep.layout` and checked with `signoff run --only drc` on a scratch configuration that names it alone, both at cfbee84. The same run at 150 pH fails GFil.i once in each row, as the rule predicts.
