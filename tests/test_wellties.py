@@ -260,8 +260,9 @@ def _strap(folder, cell, *ends):
                  id="body_to_vdd"),
     pytest.param("sw_series", [("body", "iso"), ("port", "Z")], ["body iso: shares its net with port Z"],
                  id="body_to_sources"),
-    pytest.param("spdt", [("ring", "x0_iso"), ("body", "x1_iso")],
-                 ["ring x0_iso: shares its net with body x1_iso", "body x1_iso: shares its net with ring x0_iso"],
+    # the lower switch's ring, since a Metal2 plate of C covers the rings where the two rows face
+    pytest.param("spdt", [("ring", "x1_iso"), ("body", "x0_iso")],
+                 ["body x0_iso: shares its net with ring x1_iso", "ring x1_iso: shares its net with body x0_iso"],
                  id="ring_to_other_body"),
     pytest.param("spdt", [("body", "x0_iso"), ("ring", "xs1_iso")],
                  ["body x0_iso: shares its net with ring xs1_iso", "ring xs1_iso: shares its net with body x0_iso"],

@@ -39,6 +39,7 @@ class SwitchCell:
     ports: dict             # port name -> (metal, box)
     rf_y: dict              # RF bus centre heights
     bus_width: float = BUS_W
+    buses: dict = None      # RF bus name -> (x0, y0, x1, y1) of its Metal1 and Metal2
 
 
 def draw_switch(layout, name, width, fingers, length, shunt, bus_width=BUS_W, pwell_block=0.0, compact=False):
@@ -185,6 +186,7 @@ def draw_switch(layout, name, width, fingers, length, shunt, bus_width=BUS_W, pw
     d.box(METAL1, 0, 0, cell_w, RAIL_H)
     ports["VSS"] = (METAL1, (0, 0, cell_w, RAIL_H))
 
+    buses = {"A": (0, abus_y0, abus_x1, abus_y1)}
     if shunt:
         # Z bus to the VSS rail on Metal2, outside the ring drop
         zx = cell_w - EDGE - BUS_W
@@ -194,6 +196,7 @@ def draw_switch(layout, name, width, fingers, length, shunt, bus_width=BUS_W, pw
     else:
         _bus(d, sources[0].left, zbus_y0, cell_w, zbus_y1)
         ports["Z"] = (METAL1, (cell_w - 0.5, zbus_y0, cell_w, zbus_y1))
+        buses["Z"] = (sources[0].left, zbus_y0, cell_w, zbus_y1)
 
     for port, (metal, box) in ports.items():
         d.port(port, metal, *box)
@@ -202,7 +205,8 @@ def draw_switch(layout, name, width, fingers, length, shunt, bus_width=BUS_W, pw
     record = Isolbox(name="iso", body="body", ring="ring", substrate="VSS", l_um=box_l, w_um=box_w, box=outer,
                      pwell_block_um=pwell_block)
     return SwitchCell(cell=cell, width=cell_w, height=cell_h, isolboxes=[record], ports=ports,
-                      rf_y={"A": (abus_y0 + abus_y1) / 2, "Z": (zbus_y0 + zbus_y1) / 2}, bus_width=bus_width)
+                      rf_y={"A": (abus_y0 + abus_y1) / 2, "Z": (zbus_y0 + zbus_y1) / 2}, bus_width=bus_width,
+                      buses={name: tuple(kit.um(v) for v in box) for name, box in buses.items()})
 
 
 def _bus(d, x0, y0, x1, y1):

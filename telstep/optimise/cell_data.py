@@ -11,7 +11,7 @@ from telstep.equations.measured import DATA, LEAD_KEYS, CellDataError
 from telstep.files import write_atomic
 
 GENERATOR = "python3 -m telstep.optimise.cell_data"
-SWITCH_CELLS = ("spdt", "dpdt", "sw_shunt")
+SWITCH_CELLS = ("spdt", "dpdt", "sw_shunt", "sw_series")
 FREQ_HZ = 14e9
 UNITS = {"p": 1e-12, "f": 1e-15}
 VARIANTS = {"bare": None, "junctions": "gds"}
@@ -58,14 +58,14 @@ def inductor_leads(path):
 
 # SWITCH CELLS AS MEASURED
 
-def blocks(extracted="build/extracted", gds="build/gds", root="runs/cell_data"):
+def blocks(extracted="build/extracted", gds="build/gds", root="runs/cell_data", workers=None):
     """G and C between the RF ports of every switch cell in each state at each corner, from ngspice's sp of the
     extracted cell at 14 GHz, without and with its isolbox junctions: Y = G + j omega C."""
     found = {}
     with tempfile.TemporaryDirectory(prefix="telstep_cells_") as folder:
         for variant, junctions in VARIANTS.items():
             written = nport.extract(SWITCH_CELLS, extracted, os.path.join(folder, variant),
-                                    os.path.join(root, variant), gds=gds if junctions else None)
+                                    os.path.join(root, variant), gds=gds if junctions else None, workers=workers)
             for (cell, corner, state), network in written.items():
                 column = int(np.argmin(np.abs(network.f - FREQ_HZ)))
                 y = network.y[column]
