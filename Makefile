@@ -4,7 +4,7 @@ PACKAGES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(ope
 CONFIGS := dsa cpump dsa_top
 SIZED ?= design/ku_dsa.sized.toml
 
-.PHONY: all install size design cell-data chain-model switch-fit switch-extracted models benchmark netlists layouts extract inductors inductor-check junctions nport \
+.PHONY: all install size design cell-data paths chain-model switch-fit switch-extracted models benchmark netlists layouts extract inductors inductor-check junctions nport \
 	welltie stitched core-junctions connectivity signoff test clean
 
 all: install netlists layouts signoff
@@ -81,6 +81,10 @@ stitched: extract inductors
 # sp64 at every corner on both stitched netlists; a binding row that misses fails unless it is pending
 core-junctions: stitched
 	$(PYTHON) -m telstep.stitch --run
+
+# Re(-1/Y) of every on path of the spdt and dpdt against the lone sw_series, from the committed cell data
+paths:
+	$(PYTHON) -m telstep.optimise.paths
 
 # the equation stage's chain model against the core's own sp64 runs at 14 GHz
 chain-model:
