@@ -22,7 +22,7 @@ The equation stage (`make design`, which runs `python3 -m telstep.optimise.equat
 
 `make size` runs `python3 -m telstep.cli size`. The command `telstep` (`telstep size SPEC`, `telstep netlist`, `telstep layout`) exists once the package itself is installed with `pip install -e .`, since `make install` installs only its dependencies.
 
-Other targets: `make netlists` (writes `cells/*.spice`), `make design` (writes the sized design `design/ku_dsa.sized.toml` of the equation stage), `make cell-data` (writes `telstep/equations/cell_data.toml`, the switch cells as measured, what each T's extraction adds to its parts, the other bit cells' port wiring and the inductor leads, from the cells drawn for the sized design), `make chain-model` (compares the equation stage's chain model with the core's own `sp64` runs at 14 GHz), `make switch-fit` (`python3 -m telstep.optimise.switch_fit` fits Ron and Coff of `sw_series` against width to ngspice at every corner and writes `telstep/equations/switch_fit.toml`), `make benchmark` (runs the 64 states of `dpdt` in one ngspice process and in 64, and prints the ratio of wall times), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make models` (writes the inductor model library `models/inductors.lib` from the equations), `make inductors` (writes each inductor cell's own extraction to `build/inductors/`), `make inductor-check` (compares every drawn spiral's model inductance with Greenhouse's sum of its drawn path, the model with the PCells' own estimates, and the model's coupling of two spirals side by side with Greenhouse's, and prints each T-network bit's phase drift from the difference of its paths' inductance), `make junctions` (extracts the switch cells, reruns the switch bench with the isolbox junctions and judges the rows), `make nport` (extracts every cell, prints the wiring capacitance on each RF port against the 3 fF budget, writes the S-parameters of every cell in each of its states at the three corners to `build/nport/`, and again with the isolbox junctions to `build/nport_junctions/`, prints code 0 of the chain assembled from each with scikit-rf, and prints the phase error of each T on its schematic and its extracted netlist; the code-0 tables also show the chain with its inductor cells), `make switch-extracted` (fits Ron, Coff and each port's capacitance of the drawn and extracted sw_series at three widths, with the isolbox junctions' share, and checks the fit against the switch bench at 64 um), `make connectivity` (the core's own connectivity check: its drawn joints against its schematic, and no core shape on an RF net), `make stitched` (the core's netlist stitched from its leaves' extractions to `build/stitched/`, and again with isolbox junctions and the leads' inductance), `make core-junctions` (runs `sp64` at every corner on both stitched netlists, the cascade on the second, and `sp64_short` at tt against `sp64` at 14 GHz, and holds the figures with junctions and lead inductance to the rows), `make signoff`.
+Other targets: `make netlists` (writes `cells/*.spice`), `make design` (writes the sized design `design/ku_dsa.sized.toml` of the equation stage), `make cell-data` (writes `telstep/equations/cell_data.toml`, the switch cells as measured, what each T's extraction adds to its parts, the other bit cells' port wiring and the inductor leads, from the cells drawn for the sized design), `make chain-model` (compares the equation stage's chain model with the core's own `sp64` runs at 14 GHz), `make paths` (prints Re(-1/Y) of every on path of the spdt and dpdt and of the lone `sw_series` from the cell data, at every corner without and with the isolbox junctions, and fails a path more than 1.5 ohm over the lone switch), `make switch-fit` (`python3 -m telstep.optimise.switch_fit` fits Ron and Coff of `sw_series` against width to ngspice at every corner and writes `telstep/equations/switch_fit.toml`), `make benchmark` (runs the 64 states of `dpdt` in one ngspice process and in 64, and prints the ratio of wall times), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make models` (writes the inductor model library `models/inductors.lib` from the equations), `make inductors` (writes each inductor cell's own extraction to `build/inductors/`), `make inductor-check` (compares every drawn spiral's model inductance with Greenhouse's sum of its drawn path, the model with the PCells' own estimates, and the model's coupling of two spirals side by side with Greenhouse's, and prints each T-network bit's phase drift from the difference of its paths' inductance), `make junctions` (extracts the switch cells, reruns the switch bench with the isolbox junctions and judges the rows), `make nport` (extracts every cell, prints the wiring capacitance on each RF port against the 3 fF budget, writes the S-parameters of every cell in each of its states at the three corners to `build/nport/`, and again with the isolbox junctions to `build/nport_junctions/`, prints code 0 of the chain assembled from each with scikit-rf, and prints the phase error of each T on its schematic and its extracted netlist; the code-0 tables also show the chain with its inductor cells), `make switch-extracted` (fits Ron, Coff and each port's capacitance of the drawn and extracted sw_series at three widths, with the isolbox junctions' share, and checks the fit against the switch bench at 64 um), `make connectivity` (the core's own connectivity check: its drawn joints against its schematic, and no core shape on an RF net), `make stitched` (the core's netlist stitched from its leaves' extractions to `build/stitched/`, and again with isolbox junctions and the leads' inductance), `make core-junctions` (runs `sp64` at every corner on both stitched netlists, the cascade on the second, and `sp64_short` at tt against `sp64` at 14 GHz, and holds the figures with junctions and lead inductance to the rows), `make signoff`.
 
 ## Sign-off
 

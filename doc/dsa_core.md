@@ -38,16 +38,18 @@ Magic's extraction of the whole flattened core, which signoff runs to compare, h
 
 The own run (`make core-junctions`) adds the first two. It runs the same `sp64` deck at every corner on `build/stitched/dsa_core_junctions.spice` and holds its figures to the same rows. The third stays open on the pending list.
 
-The leads' inductance comes from Greenhouse's sum of each cell's drawn path from pad A to pad Z, less the spiral alone (`python3 -m telstep.inductors leads`). The two paths of every bit differ by 4.5 pH at most, against about 58 pH that its share of the phase budget allows.
+The leads' inductance comes from Greenhouse's sum of each cell's drawn path from pad A to pad Z, less the spiral alone (`python3 -m telstep.inductors leads`). The two paths of every bit differ by 19.8 pH at most (the 16 dB bit), against about 58 pH that its share of the phase budget allows. The same command gave 15.4 pH on the cells drawn from 9e2af18, before the dpdt's C and D pins moved toward the middle of the cell (`doc/switch_variants.md`).
 
 | cell | spiral (pH) | lead A (pH) | lead Z (pH) |
 |---|---|---|---|
-| ind_in | 145.19 | 13.73 | 13.83 |
-| ind_t16_ref / ind_t16_att | 145.19 | 32.54 / 21.33 | 10.23 / 16.92 |
-| ind_t2_ref / ind_t2_att | 145.19 | 22.37 / 14.56 | 9.91 / 17.84 |
-| ind_t8_ref / ind_t8_att | 145.19 | 18.34 / 14.97 | 11.65 / 18.32 |
-| ind_t4_ref / ind_t4_att | 145.19 | 19.54 / 14.75 | 22.82 / 25.42 |
-| ind_out | 145.19 | 12.87 | 15.92 |
+| ind_in | 145.19 | 18.54 | 17.66 |
+| ind_t16_ref / ind_t16_att | 145.19 | 41.06 / 19.75 | 12.81 / 14.31 |
+| ind_t2_ref / ind_t2_att | 145.19 | 32.97 / 20.13 | 10.80 / 15.50 |
+| ind_t8_ref / ind_t8_att | 145.19 | 24.35 / 22.07 | 12.30 / 17.91 |
+| ind_t4_ref / ind_t4_att | 145.19 | 25.03 / 19.69 | 23.75 / 23.24 |
+| ind_out | 145.19 | 14.72 | 18.11 |
+
+These figures come from `make inductor-check` at 9287bc6.
 
 ## First figures
 

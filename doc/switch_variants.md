@@ -45,3 +45,57 @@ Eight series fingers give the lowest Ron x Coff, but the dpdt's rows get taller 
 ## Fit for the equations
 
 `python3 -m telstep.optimise.switch_extracted` (`make switch-extracted`) draws sw_series at 32, 48 and 96 um with the chosen layout and 4 um fingers, extracts each with signoff, and fits Ron = a / W + b and Coff and each port's capacitance to ground = c W + d by least squares at every corner. The width-free terms are the buses. The same runs with one kit isolbox per drawn isolbox give the junctions' share of each capacitance as its own terms. The command compares the fit at 64 um, which it does not use, with the switch bench on signoff's extraction of the design's cells, fails beyond 5 %, and writes `telstep/equations/switch_extracted.toml`. On the chosen layout the worst error is 0.63 % (Ron at ff_cold, `make switch-extracted` at db7f9a3, 2026-12-20), and `tests/test_switch_extracted.py` repeats the comparison on a fresh extraction. The equation stage does not size from this fit yet.
+
+## Wiring of the spdt and dpdt
+
+A path through a composite crosses one series switch and the wiring that the composite adds around it. As drawn at 9e2af18, that wiring put the dpdt's straight paths 2.1 ohm over the lone `sw_series`, its crossed paths 4.3 and 6.7 ohm over it, and the spdt's paths 1.0 ohm over it. Each ohm in the 50 ohm line costs about 0.09 dB, and code 0 crosses three dpdts and two spdts. We redrew both composites around what Magic's resistance extraction, which signoff's netlists carry, counts:
+
+- A line strapped with Via1 all along conducts less than its Metal1 and Metal2 side by side would, and layers strapped above Metal2 add nothing.
+- Each cut of Via1 to Via4 counts 9 ohm, so a line that changes layer pays for it unless its cuts are many.
+- Metal1 or Metal2 drawn beside a bus, in its own plane, adds conductance without a cut.
+
+The dpdt keeps its rows AC, AD, BC and BD from the top, mirrored in pairs, with a shunt at each port:
+
+- The A buses of the upper pair and the B buses of the lower pair face each other across their rings and join over an 8 um Metal2 plate. The A and B shunts sit at the left corners, and each shunt's bus runs on into its upper row's bus.
+- C and D gather on two trunks of Metal1 and Metal2, 2.4 um wide with Via1 all along, right of the series column. Their shunts sit at the middle of the trunks, so every path takes half a trunk (about 17 um) where a crossed path took the whole of one (34 um). The AD row's line crosses the C trunk on Metal1, where the trunk is Metal2 alone.
+- Each shunt bus that carries a port's line is widened with Metal2 over the shunt's ring out to the cell edge, and with Metal1 beside the isolbox.
+- A Metal3 strap joins the middle rows' rail to the edge rails, and a Metal4 strap joins their VDD bus to the edge buses. The C and D shunts tie their rails to the edge rails on Metal1 and carry their gates to the cell's edges on Metal2.
+
+A and B stay 54.7 um and 14.1 um above the cell's foot, while C and D move to 45.6 um and 24.8 um. The cell is 46.48 um wide, against 45.58 um, at the same height, and the core's floor plan takes the new pins without change. The spdt joins its two A buses over the same kind of plate, reaches each shunt from its series switch's Z bus through a 2.4 um strapped jog in the two cells' margins, and widens its shunt buses as the dpdt does.
+
+| path | tt, without / with junctions (ohm) | ss_hot, without / with junctions (ohm) | over the lone switch at tt (ohm) |
+|---|---|---|---|
+| lone `sw_series`, A to Z | 11.35 / 11.36 | 16.22 / 16.23 | |
+| dpdt A to C | 12.35 / 12.36 | 17.22 / 17.24 | +1.00 |
+| dpdt A to D | 12.67 / 12.68 | 17.54 / 17.56 | +1.32 |
+| dpdt B to C | 12.67 / 12.68 | 17.53 / 17.56 | +1.32 |
+| dpdt B to D | 12.39 / 12.40 | 17.25 / 17.28 | +1.04 |
+| spdt C to P0 and C to P1 | 11.68 / 11.69 | 16.55 / 16.57 | +0.33 |
+
+As drawn at 9e2af18:
+
+| path | tt, without / with junctions (ohm) | ss_hot, without / with junctions (ohm) | over the lone switch at tt (ohm) |
+|---|---|---|---|
+| lone `sw_series`, A to Z | 11.35 / 11.36 | 16.22 / 16.23 | |
+| dpdt A to C | 13.50 / 13.52 | 18.37 / 18.40 | +2.15 |
+| dpdt A to D | 18.05 / 18.07 | 22.92 / 22.95 | +6.70 |
+| dpdt B to C | 15.68 / 15.70 | 20.55 / 20.58 | +4.33 |
+| dpdt B to D | 13.48 / 13.49 | 18.35 / 18.38 | +2.13 |
+| spdt C to P0 and C to P1 | 12.37 / 12.38 | 17.23 / 17.25 | +1.02 |
+
+Each figure is Re(-1/Y) of the on path at 14 GHz. The redrawn cells' figures come from `make paths` (`python3 -m telstep.optimise.paths`) at e9c8c53, on the cell data that `make cell-data` wrote at 9287bc6. The figures at 9e2af18 come from the same command at e9c8c53 with `--extracted`, on signoff's extraction of the cells drawn from 9e2af18. A path's excess over the lone switch is the same within 0.02 ohm at every corner and on both netlists, and the worst path is A to D at ss_hot with junctions, 1.33 ohm over.
+
+The wiring that each composite adds to its RF ports, from `python3 -m telstep.wiring` on the same two extractions:
+
+| port | at 9e2af18 (fF) | redrawn (fF) | budget (fF) |
+|---|---|---|---|
+| dpdt A | 0.27 | 2.68 | 3 |
+| dpdt B | 0.28 | 2.79 | 3 |
+| dpdt C | 5.41 | 8.32 | 3 |
+| dpdt D | 5.83 | 9.57 | 3 |
+| spdt C | 0.05 | 0.37 | 3 |
+| spdt P0, P1 | 1.02 | 2.59 | 3 |
+
+C and D miss the budget by more than before. A stack of four rows needs about 81 um of vertical conductor over its four nodes, whatever the order of the rows, and joining A and B across facing buses leaves 34 um each to C and D. In Magic's extraction a strapped trunk of Metal1 and Metal2 adds about 0.2 fF a micron, and every trunk that adds less also carries more resistance. With 1.6 um trunks C and D add 7.13 and 8.16 fF, while B to C reads 1.55 ohm over the lone switch (the same two commands on a drawing of 9287bc6 with `TRUNK_W` at 1.6 um, not committed). A trunk of Metal2 or Metal3 alone pays for its change of layer at every row it joins, and a drawing that shared the vertical conductor among all four nodes, 17 to 23 um each, put A and B at 4.2 fF or more as well (not committed). The listed misses `test_rf_port_within_budget[dpdt-C]` and `[dpdt-D]` therefore stay.
+
+The new cell data changes the equation stage's inputs. On it, `telstep size` (`python3 -m telstep.cli size` at e9c8c53, with `--workers 2`) keeps trims with 0.450 dB of worst RMS amplitude error in the model and a smallest step of 0.054 dB, then stops at the 2 dB bit's cmim refit, where the worst corner's phase error still falls at the largest trial (1280 fF at the bridge). `design/ku_dsa.sized.toml` therefore still holds the design written from the cell data of 9e2af18, and `tests/test_cli.py` fails until the stage completes on the new data and the design is written again. The core's own run (`make core-junctions`) has not been repeated on the redrawn cells.
