@@ -4,7 +4,7 @@ PACKAGES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(ope
 CONFIGS := dsa cpump dsa_top
 SIZED ?= design/ku_dsa.sized.toml
 
-.PHONY: all install size design cell-data chain-model loss switch-fit switch-extracted models benchmark netlists layouts extract inductors inductor-check junctions nport \
+.PHONY: all install size design cell-data paths chain-model loss switch-fit switch-extracted models benchmark netlists layouts extract inductors inductor-check junctions nport \
 	welltie stitched core-junctions connectivity lead-paths spiral-choice signoff test clean
 
 all: install netlists layouts signoff
@@ -94,6 +94,10 @@ lead-paths: extract inductors
 # the spirals' trace width and inductance under the floor plan's limits, and the end pads, on the chain model
 spiral-choice:
 	$(PYTHON) -m telstep.optimise.spiral_choice $(SPEC)
+
+# Re(-1/Y) of every on path of the spdt and dpdt against the lone sw_series, from the committed cell data
+paths:
+	$(PYTHON) -m telstep.optimise.paths
 
 # the equation stage's chain model against the core's own sp64 runs at 14 GHz
 chain-model:
