@@ -125,3 +125,38 @@ def test_open_rf_joint_fails(opened):
     assert len(found) == 1
     assert "_att_out is drawn as 2 parts: " in found[0]
     assert "xdpdt_a.B" in found[0]
+
+
+# INDUCTOR TAPS
+class _Cell:
+    """A placed cell that spans the tap's row, so that it takes its whole width."""
+
+    def __init__(self, name, left, right):
+        self.name, self.cell, self.drawn = name, "shunt_1db", None
+        self._box = db.DBox(left, -10.0, right, 10.0)
+
+    def bbox(self):
+        return self._box
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_tap_takes_the_widest_gap_under_its_keep_out(order):
+    from types import SimpleNamespace
+
+    from telstep.layout.dsa_core import plan_tap
+
+    # gaps under the keep-out (-63 to 63 um about 0): -8 to 8 and 32 to 58; far wider ones lie outside it
+    cells = [_Cell("a", -80, -10), _Cell("b", 10, 30), _Cell("c", 60, 100), _Cell("d", 300, 400)]
+    plan = SimpleNamespace(placed={cells[index].name: cells[index] for index in order})
+    x, _ = plan_tap("xind", 0.0, "bottom", (-8.8, 60.0), plan)
+    assert x == pytest.approx(45.0)
+
+
+def test_tap_with_no_room_under_its_keep_out_fails():
+    from types import SimpleNamespace
+
+    from telstep.layout.dsa_core import plan_tap
+
+    plan = SimpleNamespace(placed={"a": _Cell("a", -80, 80), "b": _Cell("b", 200, 300)})
+    with pytest.raises(RuntimeError, match="no free stretch"):
+        plan_tap("xind", 0.0, "bottom", (-8.8, 60.0), plan)

@@ -322,10 +322,13 @@ def plan_tap(name, centre_x, row, band, plan):
                 continue
             taken.append((box.left - 2.0, box.right + 2.0) if metal == METAL1 else (pin.left - 2.0, pin.right + 2.0))
     taken.sort()
-    best, cursor = None, centre_x - half
-    for start, end in taken + [(centre_x + half, centre_x + half)]:
-        if start > cursor and (best is None or start - cursor > best[1] - best[0]):
-            best = (cursor, min(start, centre_x + half))
+    low, high = centre_x - half, centre_x + half
+    best, cursor = None, low
+    for start, end in taken + [(high, high)]:
+        # a gap counts only for its part under the keep-out
+        gap = (max(cursor, low), min(start, high))
+        if gap[1] > gap[0] and (best is None or gap[1] - gap[0] > best[1] - best[0]):
+            best = gap
         cursor = max(cursor, end)
     if best is None or best[1] - best[0] < 4.0:
         raise RuntimeError(f"{name}: no free stretch of the band edge under its keep-out for the tap")
