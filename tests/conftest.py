@@ -42,7 +42,7 @@ def pytest_collection_modifyitems(config, items):
 
 
 # EXTRACTED CELLS
-def _extract_config(gds):
+def _extract_config(gds, schematics=os.path.join(ROOT, "cells"), cells=None):
     """signoff/dsa.toml with absolute paths and the kind and kit of its locked limits."""
     import tomllib
 
@@ -50,7 +50,9 @@ def _extract_config(gds):
         config = tomllib.load(stream)
     with open(os.path.join(ROOT, config["include"]), "rb") as stream:
         limits = tomllib.load(stream)
-    library = dict(config["library"], layout=f"{gds}/{{cell}}.gds", schematic=f"{ROOT}/cells/{{cell}}.spice")
+    library = dict(config["library"], layout=f"{gds}/{{cell}}.gds", schematic=f"{schematics}/{{cell}}.spice")
+    if cells is not None:
+        library["cells"] = list(cells)
     lines = [f'kind = "{limits["kind"]}"', f'kit = "{limits["kit"]}"', "[library]"]
     lines += [f"{key} = {_toml(value)}" for key, value in library.items()]
     for cell in config.get("cell", []):
@@ -83,5 +85,38 @@ def extracted(tmp_path_factory):
     config = folder / "extract.toml"
     config.write_text(_extract_config(folder / "gds"))
     run = subprocess.run(["signoff", "extract", str(config), *cells], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder / "build" / "extracted"
+
+
+# The committed design leaves the end pads out, so the pad cells are drawn, netlisted and extracted
+# from the case that holds them.
+WITH_PADS = os.path.join(CASES, "design", "with_pads.toml")
+PAD_CELLS = ("pad_in", "pad_out")
+
+
+@pytest.fixture(scope="session")
+def padded_extracted(tmp_path_factory):
+    import subprocess
+    import sys
+
+    from telstep import bitcells, design, netlist
+
+    folder = tmp_path_factory.mktemp("extracted_pads")
+    built = subprocess.run([sys.executable, "-m", "telstep.layout", "--design", WITH_PADS, "--cells", *PAD_CELLS,
+                            "--out", str(folder / "gds")], cwd=ROOT, env={**os.environ, "PYTHONPATH": ROOT},
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    padded = design.load(WITH_PADS)
+    schematics = folder / "cells"
+    schematics.mkdir()
+    source = os.path.relpath(WITH_PADS, ROOT)
+    for cell in PAD_CELLS:
+        text = netlist.bit_cell(cell, bitcells.ports(cell), bitcells.parts(padded, cell), source)
+        (schematics / f"{cell}.spice").write_text(text)
+    config = folder / "extract.toml"
+    config.write_text(_extract_config(folder / "gds", schematics, PAD_CELLS))
+    run = subprocess.run(["signoff", "extract", "-j", "2", str(config), *PAD_CELLS], cwd=folder, capture_output=True,
+                         text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     return folder / "build" / "extracted"

@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from conftest import ROOT
+from conftest import PAD_CELLS, ROOT
 from telstep import bitcells, cascade, corners, design, devices, inductors, ngspice, nport, spec, wiring
 from telstep.equations import capacitor, resistor
 
@@ -12,6 +12,7 @@ SIZED = os.path.join(ROOT, "design", "ku_dsa.sized.toml")
 CODE0_RL_DB = 8.3
 CELLS = bitcells.cells(design.load(SIZED))
 COMPOSITES = [(cell, port) for cell in CELLS if cell not in wiring.SWITCHES for port in devices.RF_PORTS[cell]]
+PAD_PORTS = [(cell, port) for cell in PAD_CELLS for port in devices.RF_PORTS[cell]]
 
 
 @pytest.fixture(scope="module")
@@ -31,6 +32,13 @@ def junction_touchstones(extracted, tmp_path_factory):
     folder = tmp_path_factory.mktemp("nport_junctions")
     gds = extracted.parent.parent / "gds"
     nport.extract(CELLS, str(extracted), str(folder / "touchstone"), str(folder / "runs"), gds=str(gds))
+    return folder / "touchstone"
+
+
+@pytest.fixture(scope="module")
+def pad_touchstones(padded_extracted, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("nport_pads")
+    nport.extract(PAD_CELLS, str(padded_extracted), str(folder / "touchstone"), str(folder / "runs"), workers=2)
     return folder / "touchstone"
 
 
@@ -55,22 +63,30 @@ def inductor_touchstones(extracted, own_inductors, tmp_path_factory):
 
 
 # WIRING OF EVERY RF PORT
-@pytest.mark.parametrize("cell, port", COMPOSITES, ids=[f"{cell}-{port}" for cell, port in COMPOSITES])
-def test_rf_port_within_budget(extracted, cell, port):
-    row = {row.port: row for row in wiring.rows(cell, str(extracted), os.path.join(ROOT, "cells"))}[port]
+# the end pads from the case that holds them, with their schematics beside their extractions
+@pytest.mark.parametrize("cell, port", COMPOSITES + PAD_PORTS,
+                         ids=[f"{cell}-{port}" for cell, port in COMPOSITES + PAD_PORTS])
+def test_rf_port_within_budget(request, cell, port):
+    if cell in PAD_CELLS:
+        extracted = request.getfixturevalue("padded_extracted")
+        schematics = extracted.parent.parent / "cells"
+    else:
+        extracted, schematics = request.getfixturevalue("extracted"), os.path.join(ROOT, "cells")
+    row = {row.port: row for row in wiring.rows(cell, str(extracted), str(schematics))}[port]
     print(f"{cell} {port}: {row.added_ff:.2f} fF added ({row.total_ff:.2f} fF in all, {row.switch_ff:.2f} fF in its "
           f"switch cells), budget {wiring.BUDGET_FF:g} fF")
     assert row.passed, f"{cell} {port} adds {row.added_ff:.2f} fF against the {wiring.BUDGET_FF:g} fF budget"
 
 
 # PER-CELL S-PARAMETERS
-def test_every_state_of_every_cell_is_written_and_read_back(touchstones):
-    for corner in corners.NAMES:
-        for cell in CELLS:
-            for state in nport.states_of(cell):
-                network = nport.read(nport.touchstone_path(str(touchstones), corner, cell, state),
-                                     len(devices.RF_PORTS[cell]))
-                assert network.nports == len(devices.RF_PORTS[cell])
+def test_every_state_of_every_cell_is_written_and_read_back(touchstones, pad_touchstones):
+    for folder, cells in ((touchstones, CELLS), (pad_touchstones, PAD_CELLS)):
+        for corner in corners.NAMES:
+            for cell in cells:
+                for state in nport.states_of(cell):
+                    network = nport.read(nport.touchstone_path(str(folder), corner, cell, state),
+                                         len(devices.RF_PORTS[cell]))
+                    assert network.nports == len(devices.RF_PORTS[cell])
 
 
 # CODE 0 FROM THE EXTRACTED CELLS

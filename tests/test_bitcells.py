@@ -3,17 +3,23 @@ from dataclasses import replace
 
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 from telstep import bitcells, corners, design
 from telstep.equations import network, resistor
 
 SIZED = os.path.join(ROOT, "design", "ku_dsa.sized.toml")
+WITH_PADS = os.path.join(CASES, "design", "with_pads.toml")
 TT = corners.load()["tt"]
 
 
 @pytest.fixture(scope="module")
 def sized():
     return design.load(SIZED)
+
+
+@pytest.fixture(scope="module")
+def padded():
+    return design.load(WITH_PADS)
 
 
 # WIDTH RULE
@@ -61,9 +67,9 @@ def test_unknown_position_is_refused(sized):
         bitcells.parts(odd, "tpad_4db")
 
 
-def test_pad_arms_are_rsil_and_its_shunt_arm_rppd(sized):
-    parts = {part.name: part for part in bitcells.parts(sized, "pad_in")}
-    r1, r2 = network.tee_ideal(sized.pads["pad_in"].target_db, sized.z0_ohm)
+def test_pad_arms_are_rsil_and_its_shunt_arm_rppd(padded):
+    parts = {part.name: part for part in bitcells.parts(padded, "pad_in")}
+    r1, r2 = network.tee_ideal(padded.pads["pad_in"].target_db, padded.z0_ohm)
     assert [parts[name].kind for name in ("R1A", "R1B", "R2")] == ["rsil", "rsil", "rppd"]
     assert resistor.resistance_ohm("rsil", parts["R1A"].w_um, parts["R1A"].l_um, TT) == pytest.approx(r1, rel=0.01)
     assert resistor.resistance_ohm("rppd", parts["R2"].w_um, parts["R2"].l_um, TT) == pytest.approx(r2, rel=0.01)
@@ -75,8 +81,8 @@ def test_shunt_bit_is_an_rppd_into_a_shunt_switch(sized):
                                                           ("sw_shunt", ("tap", "G", "VDD", "VSS"))]
 
 
-def test_a_pad_of_0_db_leaves_the_cell_out(sized):
-    without = replace(sized, pads={"pad_out": sized.pads["pad_out"]})
+def test_a_pad_of_0_db_leaves_the_cell_out(padded):
+    without = replace(padded, pads={"pad_out": padded.pads["pad_out"]})
     assert "pad_in" not in bitcells.names(without) and "pad_out" in bitcells.names(without)
     with pytest.raises(bitcells.CellError, match="no pad pad_in"):
         bitcells.parts(without, "pad_in")

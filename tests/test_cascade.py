@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 import skrf
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 from telstep import cascade, design
 
 FREQUENCY = skrf.Frequency(12, 16, 17, unit="ghz")
@@ -16,6 +16,19 @@ TEES = {"tpad_2db": 2.0, "tpad_4db": 4.0, "tpad_8db": 8.0, "tpad_16db": 16.0}
 @pytest.fixture(scope="module")
 def sized():
     return design.load(os.path.join(ROOT, "design", "ku_dsa.sized.toml"))
+
+
+# the committed design leaves the end pads out; the case adds 0.5 dB at each end
+@pytest.fixture(scope="module", params=[os.path.join(ROOT, "design", "ku_dsa.sized.toml"),
+                                        os.path.join(CASES, "design", "with_pads.toml")],
+                ids=["committed", "with_pads"])
+def either(request):
+    return design.load(request.param)
+
+
+def _pads_db(sized, pad_db=0.5):
+    # the ideal pads' loss, whatever the design's targets
+    return pad_db * len(sized.pads)
 
 
 def _network(s):
@@ -58,20 +71,21 @@ def _loss(network):
     return -20 * np.log10(abs(network.s[:, 1, 0]))
 
 
-def test_reference_state_passes_only_the_pads(sized):
-    chain = cascade.chain(_ideal(), sized, cascade.reference(sized))
-    assert _loss(chain) == pytest.approx(1.0, abs=1e-9)
+def test_reference_state_passes_only_the_pads(either):
+    chain = cascade.chain(_ideal(), either, cascade.reference(either))
+    assert _loss(chain) == pytest.approx(_pads_db(either), abs=1e-9)
     assert np.all(abs(chain.s[:, 0, 0]) < 1e-9)
 
 
 @pytest.mark.parametrize("order", [(16, 2, 8, 4), (4, 8, 2, 16), (2, 4, 8, 16)])
-def test_each_steered_bit_adds_its_own_loss(sized, order):
-    ordered = replace(sized, order=tuple(float(weight) for weight in order))
+def test_each_steered_bit_adds_its_own_loss(either, order):
+    ordered = replace(either, order=tuple(float(weight) for weight in order))
+    pads = _pads_db(either)
     for name, db in TEES.items():
         attenuating = dict(cascade.reference(ordered), **{name: True})
-        assert _loss(cascade.chain(_ideal(), ordered, attenuating)) == pytest.approx(1.0 + db, abs=1e-9), name
-    every = {name: name in TEES for name in sized.cells}
-    assert _loss(cascade.chain(_ideal(), ordered, every)) == pytest.approx(31.0, abs=1e-9)
+        assert _loss(cascade.chain(_ideal(), ordered, attenuating)) == pytest.approx(pads + db, abs=1e-9), name
+    every = {name: name in TEES for name in either.cells}
+    assert _loss(cascade.chain(_ideal(), ordered, every)) == pytest.approx(pads + 30.0, abs=1e-9)
 
 
 def test_shunt_bit_loss_by_hand(sized):

@@ -6,10 +6,10 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 from telstep import cascade, core, decode, design, nport
 from telstep.devices import INDUCTOR_CELLS
-from test_cascade import FREQUENCY, _attenuator, _ideal, _network
+from test_cascade import FREQUENCY, _attenuator, _ideal, _network, _pads_db
 
 TEES = {"tpad_2db": 2.0, "tpad_4db": 4.0, "tpad_8db": 8.0, "tpad_16db": 16.0}
 
@@ -17,6 +17,14 @@ TEES = {"tpad_2db": 2.0, "tpad_4db": 4.0, "tpad_8db": 8.0, "tpad_16db": 16.0}
 @pytest.fixture(scope="module")
 def sized():
     return design.load(os.path.join(ROOT, "design", "ku_dsa.sized.toml"))
+
+
+# the committed design leaves the end pads out; the case adds 0.5 dB at each end
+@pytest.fixture(scope="module", params=[os.path.join(ROOT, "design", "ku_dsa.sized.toml"),
+                                        os.path.join(CASES, "design", "with_pads.toml")],
+                ids=["committed", "with_pads"])
+def either(request):
+    return design.load(request.param)
 
 
 def _core_networks(suffix=""):
@@ -55,25 +63,26 @@ def test_open_net_is_refused():
 
 # THE CORE'S PORT MAP AND THE DECODE TABLE
 @pytest.mark.parametrize("order", [(16, 2, 8, 4), (4, 8, 2, 16), (2, 16, 4, 8)])
-def test_every_code_of_an_ideal_core(sized, order):
-    """Ideal switches, thru inductors, matched T's of their weight and 0.5 dB pads; the shunt bits are
-    open in both states, so every code reads its steered bits plus 1 dB."""
-    ordered = replace(sized, order=tuple(float(weight) for weight in order))
+def test_every_code_of_an_ideal_core(either, order):
+    """Ideal switches, thru inductors, matched T's of their weight and any 0.5 dB pads; the shunt bits are
+    open in both states, so every code reads its steered bits plus the pads."""
+    ordered = replace(either, order=tuple(float(weight) for weight in order))
     networks = _core_networks()
     for name in ("shunt_0p5db", "shunt_1db"):
         networks[(name, "on")] = _network([[1.0]])
     for code in range(64):
         network = cascade.core_network(networks, ordered, decode.line_levels(ordered, code))
         steered = sum(weight for index, weight in enumerate((0.5, 1, 2, 4, 8, 16)) if code >> index & 1 and index >= 2)
-        assert _loss(network) == pytest.approx(1.0 + steered, abs=1e-9), code
+        assert _loss(network) == pytest.approx(_pads_db(either) + steered, abs=1e-9), code
 
 
-def test_level_suffix_picks_the_deep_networks(sized):
+def test_level_suffix_picks_the_deep_networks(either):
     networks = _core_networks("_deep")
-    levels = decode.line_levels(sized, 0)
-    assert _loss(cascade.core_network(networks, sized, levels, "_deep")) == pytest.approx(1.0, abs=1e-9)
+    levels = decode.line_levels(either, 0)
+    assert _loss(cascade.core_network(networks, either, levels, "_deep")) == \
+        pytest.approx(_pads_db(either), abs=1e-9)
     with pytest.raises(cascade.CascadeError, match="in state off$"):
-        cascade.core_network(networks, sized, levels, "")
+        cascade.core_network(networks, either, levels, "")
 
 
 def test_lines_that_match_no_state_fail(sized):
@@ -127,12 +136,14 @@ def _write_core(folder, corner, sized):
         nport.write(network, nport.touchstone_path(os.path.join(folder, "touchstone"), corner, cell, state))
 
 
-def test_written_cells_load_back(tmp_path, sized):
-    _write_core(str(tmp_path), "tt", sized)
-    networks = cascade.load_core(str(tmp_path), "tt", sized)
-    assert len(networks) == len({**_core_networks(), **_core_networks("_deep")})
-    assert _loss(cascade.core_network(networks, sized, decode.line_levels(sized, 63), "_deep")) == \
-        pytest.approx(31.0, abs=1e-6)
+def test_written_cells_load_back(tmp_path, either):
+    _write_core(str(tmp_path), "tt", either)
+    networks = cascade.load_core(str(tmp_path), "tt", either)
+    # a pad the design leaves out is not loaded
+    written = {**_core_networks(), **_core_networks("_deep")}
+    assert set(networks) == {key for key in written if key[0] not in design.PAD_NAMES or key[0] in either.pads}
+    assert _loss(cascade.core_network(networks, either, decode.line_levels(either, 63), "_deep")) == \
+        pytest.approx(_pads_db(either) + 30.0, abs=1e-6)
 
 
 def test_missing_touchstone_file_fails(tmp_path, sized):

@@ -209,5 +209,5 @@ def test_position_with_the_smaller_worst_corner_wins(sized, monkeypatch, first, 
 def test_worst_at_the_largest_trial_fails(sized, monkeypatch):
     slow = {corner: (lambda c: -5.0 + 0.001 * c) for corner in ("tt", "ss_hot", "ff_cold")}
     monkeypatch.setattr(compensation, "extracted_phase_errors", _fake_extracted({"bridge": slow, "centre": slow}))
-    with pytest.raises(compensation.CompensationError, match="largest trial, 1280 fF"):
+    with pytest.raises(compensation.CompensationError, match="largest trial, 2560 fF"):
         compensation.solve_extracted(sized, "tpad_8db", "", ("", ""))

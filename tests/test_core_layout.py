@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import subprocess
@@ -14,6 +15,7 @@ from telstep.layout.kit import LABEL_DATATYPE, METAL1
 
 ROOT = Path(__file__).resolve().parents[1]
 SWAPPED = ROOT / "tests" / "faults" / "core_swapped_gate_lines.patch"
+WITH_PADS = ROOT / "tests" / "cases" / "design" / "with_pads.toml"
 OPENED = ROOT / "tests" / "faults" / "core_open_rf_joint.patch"
 KINDS = ("joint", "open", "swap", "mixed", "rf", "internal", "label")
 
@@ -38,10 +40,11 @@ def _core(tmp_path_factory, patch=None):
     return out
 
 
-def _check(folder):
+def _check(folder, design=None):
     """Exit code and finding lines of the own check run from the checkout on the core in folder."""
+    given = ["--design", str(design)] if design else []
     result = subprocess.run([sys.executable, "-m", "telstep.connectivity", "--gds", str(folder / f"{CELL}.gds"),
-                             "--instances", str(folder / f"{CELL}.instances.json")],
+                             "--instances", str(folder / f"{CELL}.instances.json"), *given],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode in (0, 1), result.stdout + result.stderr
     found = [line for line in result.stdout.splitlines() if line.partition(":")[0] in KINDS]
@@ -100,6 +103,18 @@ def test_own_metal_on_rfin_fails(clean, tmp_path):
     assert code == 1
     assert _kinds(found) == ["rf"]
     assert len(found) == 1 and found[0].startswith("rf: the core's own metal touches RFIN (")
+
+
+# CORE WITH END PADS
+def test_core_with_end_pads_passes(tmp_path):
+    built = subprocess.run([sys.executable, "-m", "telstep.layout", "spec/ku_dsa.toml", "--design", str(WITH_PADS),
+                            "--out", str(tmp_path), "--cells", CELL], cwd=ROOT,
+                           env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    with open(tmp_path / f"{CELL}.instances.json") as stream:
+        placed = {instance["name"]: instance["cell"] for instance in json.load(stream)}
+    assert (placed["xpad_in"], placed["xpad_out"]) == ("pad_in", "pad_out")
+    assert _check(tmp_path, WITH_PADS) == (0, [])
 
 
 # PLANTED FAULTS

@@ -8,6 +8,7 @@ from telstep import design
 from telstep.equations import network, switch
 
 COMMITTED = os.path.join(ROOT, "design", "ku_dsa.sized.toml")
+WITH_PADS = os.path.join(CASES, "design", "with_pads.toml")
 TEES = ("tpad_2db", "tpad_4db", "tpad_8db", "tpad_16db")
 
 
@@ -16,9 +17,9 @@ def sized():
     return design.load(COMMITTED)
 
 
-def _variant(tmp_path, edit):
+def _variant(tmp_path, edit, source=COMMITTED):
     path = tmp_path / "sized.toml"
-    path.write_text(edit(open(COMMITTED).read()))
+    path.write_text(edit(open(source).read()))
     return str(path)
 
 
@@ -102,10 +103,6 @@ def test_unknown_resistor_key_is_refused(tmp_path):
     ('comp_position = "bridge"', 'comp_position = "across"', "comp_position must be one of bridge, centre"),
     ('comp_position = "bridge"', "comp_position = 1", "comp_position must be one of"),
     ("[cell.shunt_1db]\ntarget_db = 1\n", "[cell.shunt_1db]\ntarget_db = 1\ncomp_ff = 3\n", "unknown keys comp_ff"),
-    ("[cell.pad_in]\ntarget_db = 0.5", "[cell.pad_in]\ntarget_db = 1.01", "targets 1.01 dB, over the 1 dB"),
-    ("[cell.pad_in]\ntarget_db = 0.5", "[cell.pad_in]\ntarget_db = 0", "must be positive"),
-    ("[cell.pad_out]\ntarget_db = 0.5\n", "[cell.pad_out]\ntarget_db = 0.5\ntrim_db = 0\n", "pad_out must hold exactly"),
-    ("[cell.pad_out]", "[cell.pad_mid]", "expected"),
     ("scale = 1\n\n[cell.tpad_2db]", "scale = 0\n\n[cell.tpad_2db]", "positive"),
     ("scale = 1\n\n[cell.tpad_2db]", 'scale = "1"\n\n[cell.tpad_2db]', "finite number"),
     ("[cell.tpad_16db]", "[cell.tpad_32db]", "cells"),
@@ -117,6 +114,24 @@ def test_garbled_design_fails(tmp_path, old, new, message):
     path = _variant(tmp_path, lambda text: text.replace(old, new, 1))
     with pytest.raises(design.DesignError, match=message):
         design.load(path)
+
+
+# the committed design leaves the end pads out
+@pytest.mark.parametrize("old, new, message", [
+    ("[cell.pad_in]\ntarget_db = 0.5", "[cell.pad_in]\ntarget_db = 1.01", "targets 1.01 dB, over the 1 dB"),
+    ("[cell.pad_in]\ntarget_db = 0.5", "[cell.pad_in]\ntarget_db = 0", "must be positive"),
+    ("[cell.pad_out]\ntarget_db = 0.5\n", "[cell.pad_out]\ntarget_db = 0.5\ntrim_db = 0\n", "pad_out must hold exactly"),
+    ("[cell.pad_out]", "[cell.pad_mid]", "expected"),
+])
+def test_garbled_pad_fails(tmp_path, old, new, message):
+    path = _variant(tmp_path, lambda text: text.replace(old, new, 1), WITH_PADS)
+    with pytest.raises(design.DesignError, match=message):
+        design.load(path)
+
+
+def test_padded_design_loads_both_pads():
+    padded = design.load(WITH_PADS)
+    assert {name: pad.target_db for name, pad in padded.pads.items()} == {"pad_in": 0.5, "pad_out": 0.5}
 
 
 @pytest.mark.parametrize("new, message", [("comp_ff = 0\n", "cell tpad_16db comp_ff must be positive"),

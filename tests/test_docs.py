@@ -8,6 +8,7 @@ README = open(f"{ROOT}/README.md").read()
 STEP_WORDS = {"pytest": "pytest", "inductor-check": "inductor check", "welltie": "well-tie check",
               "junctions": "junction bench", "connectivity": "connectivity check",
               "core-junctions": "core's own run", "chain-model": "chain model's check",
+              "lead-paths": "leads' resistance from pin to device",
               "nport": "per-cell S-parameters", "signoff": "signoff configuration"}
 
 
@@ -35,7 +36,7 @@ def test_readme_names_every_step_of_the_test_target():
     steps = re.findall(r"-m (pytest)|\$\(MAKE\) ([\w-]+)", _recipe("test"))
     names = [module or target for module, target in steps]
     assert names == ["pytest", "inductor-check", "welltie", "junctions", "connectivity", "core-junctions",
-                     "chain-model", "nport", "signoff"]
+                     "chain-model", "lead-paths", "nport", "signoff"]
     assert all(STEP_WORDS[name] in row for name in names)
 
 

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -23,6 +24,19 @@ def _spec(tmp_path, *pairs):
     path = tmp_path / "case.toml"
     path.write_text(text)
     return path
+
+
+def _bit_line(weight):
+    """The spec's line of one bit's inductance, a value or a table."""
+    found = re.findall(rf"^t{weight}_ph = .*$", open(DEFAULT).read(), re.M)
+    assert len(found) == 1, weight
+    return found[0]
+
+
+def _one_value(tmp_path):
+    """The default spec with one value for both paths of every bit."""
+    return _spec(tmp_path, *((_bit_line(weight), f"t{weight}_ph = 145.0") for weight in (2, 4, 8, 16)
+                             if _bit_line(weight) != f"t{weight}_ph = 145.0"))
 
 
 def _largest_difference_ph(weight):
@@ -52,10 +66,18 @@ def test_places_follow_the_spec(tmp_path):
     assert (places["ind_in"], places["ind_t8_ref"], places["ind_t8_att"], places["ind_out"]) == (120.0, 140.0, 141.0, 145.0)
 
 
-def test_both_paths_of_a_bit_get_one_geometry():
-    picked = inductors.geometries(specfile.load(DEFAULT))
+def test_both_paths_of_a_bit_get_one_geometry(tmp_path):
+    picked = inductors.geometries(specfile.load(_one_value(tmp_path)))
     for weight in (2, 4, 8, 16):
         assert picked[f"ind_t{weight}_ref"] == picked[f"ind_t{weight}_att"]
+
+
+def test_default_spec_paths_differ_only_where_their_values_do():
+    spec = specfile.load(DEFAULT)
+    picked = inductors.geometries(spec)
+    for weight, pair in spec.inductor.bits.items():
+        same = picked[f"ind_t{weight:g}_ref"] == picked[f"ind_t{weight:g}_att"]
+        assert same == (pair.ref_ph == pair.att_ph), weight
 
 
 def test_schematics_of_both_devices():
@@ -112,15 +134,22 @@ def test_own_extraction_refuses_garbled_leads(leads, reason):
 
 
 # PHASE DRIFT OF A BIT
-def test_default_spec_has_no_drift():
-    assert all(drift == 0 for _, _, _, drift, _ in _drifts(DEFAULT))
+def test_one_value_per_bit_has_no_drift(tmp_path):
+    assert all(drift == 0 for _, _, _, drift, _ in _drifts(_one_value(tmp_path)))
+
+
+def test_default_spec_drifts_only_the_bits_set_apart():
+    apart = {weight for weight, pair in specfile.load(DEFAULT).inductor.bits.items() if pair.ref_ph != pair.att_ph}
+    table = _drifts(DEFAULT)
+    assert all(drift == 0 for bit, _, _, drift, _ in table if bit not in apart)
+    assert all(0 < abs(drift) <= limit for bit, _, _, drift, limit in table if bit in apart)
 
 
 @pytest.mark.parametrize("weight", [2, 16])
 @pytest.mark.parametrize("sense", [1, -1])
 def test_difference_just_inside_the_share_passes(tmp_path, weight, sense):
     delta = 0.99 * _largest_difference_ph(weight)
-    path = _spec(tmp_path, (f"t{weight}_ph = 145.0", f"t{weight}_ph = {{ ref = 145.0, att = {145.0 - sense * delta:.3f} }}"))
+    path = _spec(tmp_path, (_bit_line(weight), f"t{weight}_ph = {{ ref = 145.0, att = {145.0 - sense * delta:.3f} }}"))
     table = _drifts(path)
     worst = max(abs(drift) / limit for bit, _, _, drift, limit in table if bit == weight)
     assert 0.97 < worst <= 1.0
@@ -130,7 +159,7 @@ def test_difference_just_inside_the_share_passes(tmp_path, weight, sense):
 @pytest.mark.parametrize("sense", [1, -1])
 def test_difference_just_past_the_share_is_refused_by_name(tmp_path, weight, sense):
     delta = 1.01 * _largest_difference_ph(weight)
-    path = _spec(tmp_path, (f"t{weight}_ph = 145.0", f"t{weight}_ph = {{ ref = 145.0, att = {145.0 - sense * delta:.3f} }}"))
+    path = _spec(tmp_path, (_bit_line(weight), f"t{weight}_ph = {{ ref = 145.0, att = {145.0 - sense * delta:.3f} }}"))
     with pytest.raises(inductors.PlanError, match=rf"{path}: inductor.t{weight}_ph: the {weight} dB bit's paths"):
         _drifts(path)
 
@@ -139,14 +168,14 @@ def test_difference_just_past_the_share_is_refused_by_name(tmp_path, weight, sen
 def test_the_bit_past_its_share_is_named_whichever_comes_first(tmp_path, order):
     bad, good = order
     path = _spec(tmp_path,
-                 (f"t{bad}_ph = 145.0", f"t{bad}_ph = {{ ref = 145.0, att = {145.0 - 1.05 * _largest_difference_ph(bad):.3f} }}"),
-                 (f"t{good}_ph = 145.0", f"t{good}_ph = {{ ref = 145.0, att = {145.0 - 0.5 * _largest_difference_ph(good):.3f} }}"))
+                 (_bit_line(bad), f"t{bad}_ph = {{ ref = 145.0, att = {145.0 - 1.05 * _largest_difference_ph(bad):.3f} }}"),
+                 (_bit_line(good), f"t{good}_ph = {{ ref = 145.0, att = {145.0 - 0.5 * _largest_difference_ph(good):.3f} }}"))
     with pytest.raises(inductors.PlanError, match=rf"inductor.t{bad}_ph"):
         _drifts(path)
 
 
 def test_netlister_refuses_the_spec_by_the_bits_name(tmp_path):
-    path = _spec(tmp_path, ("t4_ph = 145.0", f"t4_ph = {{ ref = 145.0, att = {145.0 - 1.05 * _largest_difference_ph(4):.3f} }}"))
+    path = _spec(tmp_path, (_bit_line(4), f"t4_ph = {{ ref = 145.0, att = {145.0 - 1.05 * _largest_difference_ph(4):.3f} }}"))
     run = subprocess.run([sys.executable, "-m", "telstep.netlist", str(path), "--out", str(tmp_path / "cells")],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1

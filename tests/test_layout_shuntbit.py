@@ -25,6 +25,16 @@ def design():
     return designfile.load(os.path.join(ROOT, "design", "ku_dsa.sized.toml"))
 
 
+# the committed design leaves the end pads out
+@pytest.fixture(scope="module")
+def padded():
+    return designfile.load(os.path.join(ROOT, "tests", "cases", "design", "with_pads.toml"))
+
+
+def _parts(design, padded, name):
+    return bitcells.parts(padded if name in PADS else design, name)
+
+
 @pytest.fixture(scope="module")
 def switch_spec():
     return specfile.load(os.path.join(ROOT, "spec", "ku_dsa.toml")).switch
@@ -40,10 +50,10 @@ def _draw(name, parts, switch_spec):
 
 
 @pytest.fixture(scope="module")
-def drawn(design, switch_spec):
+def drawn(design, padded, switch_spec):
     cells = {}
     for name in SHUNTS + PADS:
-        parts = bitcells.parts(design, name)
+        parts = _parts(design, padded, name)
         layout, composite = _draw(name, parts, switch_spec)
         cells[name] = (parts, layout, composite)
     return cells
@@ -105,16 +115,16 @@ def test_isolbox_record_lies_on_the_drawn_isolbox(drawn, name):
 
 
 @pytest.mark.parametrize("name", SHUNTS + PADS)
-def test_a_missing_resistor_is_refused(design, switch_spec, name):
-    parts = bitcells.parts(design, name)
+def test_a_missing_resistor_is_refused(design, padded, switch_spec, name):
+    parts = _parts(design, padded, name)
     short = tuple(p for p in parts if p.kind not in ("rppd",))
     with pytest.raises(CellError, match=name):
         _draw(name, short, switch_spec)
 
 
 @pytest.mark.parametrize("name", SHUNTS + PADS)
-def test_an_unknown_kind_is_refused(design, switch_spec, name):
-    parts = bitcells.parts(design, name)
+def test_an_unknown_kind_is_refused(design, padded, switch_spec, name):
+    parts = _parts(design, padded, name)
     odd = (dataclasses.replace(parts[0], kind="rwire"),) + parts[1:]
     with pytest.raises(CellError, match=name):
         _draw(name, odd, switch_spec)

@@ -6,12 +6,23 @@ from conftest import ROOT
 from telstep import bitcells, core, decode, design, devices, inductors, netlist, spec
 
 SIZED = "design/ku_dsa.sized.toml"
+WITH_PADS = "tests/cases/design/with_pads.toml"
+PADS = {SIZED: set(), WITH_PADS: {"pad_in", "pad_out"}}
 
 
 @pytest.fixture(scope="module")
 def rendered():
     return netlist.render_cells(spec.load(os.path.join(ROOT, "spec", "ku_dsa.toml")), "spec/ku_dsa.toml",
                                 design.load(os.path.join(ROOT, SIZED)), SIZED)
+
+
+# the committed design leaves the end pads out; the case adds them
+@pytest.fixture(scope="module", params=[SIZED, WITH_PADS], ids=["committed", "with_pads"])
+def either(request):
+    sized = design.load(os.path.join(ROOT, request.param))
+    texts = netlist.render_cells(spec.load(os.path.join(ROOT, "spec", "ku_dsa.toml")), "spec/ku_dsa.toml",
+                                 sized, request.param)
+    return request.param, sized, texts
 
 
 def test_committed_netlists_are_current(rendered):
@@ -35,9 +46,10 @@ def test_generator_line_and_ports(rendered):
         assert lines[1].split() == [".subckt", cell, *ports]
 
 
-def test_every_bit_cell_pad_and_inductor_is_rendered(rendered):
+def test_every_bit_cell_pad_and_inductor_is_rendered(either):
+    path, _, rendered = either
     assert set(rendered) == set(devices.SWITCH_CELLS) | {"shunt_0p5db", "shunt_1db", "tpad_2db", "tpad_4db",
-                                                          "tpad_8db", "tpad_16db", "pad_in", "pad_out"} \
+                                                          "tpad_8db", "tpad_16db"} | PADS[path] \
         | set(devices.INDUCTOR_CELLS) | {"dsa_core"}
 
 
@@ -77,8 +89,8 @@ def test_core_instances_match_their_cells(rendered):
         assert len(nets) == len(ports) and dict(zip(ports, nets)) == instance.pins, instance.name
 
 
-def test_every_core_rf_net_joins_two_ports(rendered):
-    sized = design.load(os.path.join(ROOT, SIZED))
+def test_every_core_rf_net_joins_two_ports(either):
+    path, sized, rendered = either
     joins = {}
     for name, (cell, nets) in _instances(rendered["dsa_core"]).items():
         for port, net in zip(netlist.subckt_ports(rendered[cell], cell), nets):
@@ -86,10 +98,13 @@ def test_every_core_rf_net_joins_two_ports(rendered):
     for net in core.RF_PORTS:
         joins[net].append(f"dsa_core.{net}")
 
-    # the end pads' inner nodes also carry a shunt bit
-    pads = {instance.name: instance.pins for instance in core.instances(sized)}
-    three = {pads["xpad_in"]["Z"], pads["xpad_out"]["A"]}
-    assert three == {"in_pad", "out_pad"}
+    # the shunt bits sit on the end nodes, inside the end pads when there are pads
+    pins = {instance.name: instance.pins for instance in core.instances(sized)}
+    three = {pins["xsh0p5"]["A"], pins["xsh1"]["A"]}
+    if PADS[path]:
+        assert three == {pins["xpad_in"]["Z"], pins["xpad_out"]["A"]} == {"in_pad", "out_pad"}
+    else:
+        assert three == {"RFIN", "RFOUT"}
     rf = set(joins) - set(core.SUPPLIES) - set(decode.lines(sized))
     assert rf == set(core.rf_nets(sized))
     for net in sorted(rf):

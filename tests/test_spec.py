@@ -1,5 +1,6 @@
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -547,8 +548,15 @@ def test_inductor_values(tmp_path):
 
 
 def test_default_spec_gives_both_paths_of_a_bit_one_value():
-    for pair in spec.load(DEFAULT).inductor.bits.values():
-        assert pair.ref_ph == pair.att_ph
+    # unless a table sets them apart
+    with open(DEFAULT, "rb") as stream:
+        written = tomllib.load(stream)["inductor"]
+    for weight, pair in spec.load(DEFAULT).inductor.bits.items():
+        value = written[f"t{weight:g}_ph"]
+        if isinstance(value, dict):
+            assert (pair.ref_ph, pair.att_ph) == (value["ref"], value["att"]), weight
+        else:
+            assert pair.ref_ph == pair.att_ph == value, weight
 
 
 @pytest.mark.parametrize("old, new, key, reason", [

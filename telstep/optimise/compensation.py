@@ -13,7 +13,8 @@ from telstep.equations.compensation import minimax_ff, position as position_of, 
 FREQ_HZ = 14e9
 OFF_V = -0.9
 TRIAL_FF = (2.5, 5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
-EXTRACTED_TRIAL_FF = TRIAL_FF + (640.0, 1280.0)
+# The 2 dB bit's arms are near 4.4 ohm once trimmed, so its bridge cmim can reach 1 pF on one drawing.
+EXTRACTED_TRIAL_FF = TRIAL_FF + (640.0, 1280.0, 2560.0)
 POSITIONS = ("bridge", "centre")
 REFINE = (0.8, 0.9, 0.95, 1.05, 1.1, 1.25)
 VECTORS = ("s_2_1",)
