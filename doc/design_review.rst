@@ -130,6 +130,46 @@ A chain study on the first extracted switch cells showed that no series width fr
      - Not built yet. ``cosim`` is held to 6 minutes per corner, and CI runs the configurations in parallel jobs and prints each part's wall time.
      - ``.ci/run`` timing (CI step, ``telstep:review:table:case_ci_time``).
 
+Loss budget and the control steps
+---------------------------------
+
+The first drawn core met every DSA row but reference loss, and a probe of the equation stage's chain model split that loss by instance. The plan gained the loss budget and the series-resistance levers (the inductor leads, the spirals' trace width and the DPDT paths), and the steps for the gate driver, the control logic and the co-simulation were written out. One reviewer with the specification, the plan and those work items hunted faults across them with short ngspice and Python runs. The failing cases are that reviewer's figures, as the lead's design review gives them (section "Review of the loss budget and the control and co-simulation steps", 2026-12-20). L2 to L4 are covered by the loss-budget step. L1 and L5 belong to the pump, gate driver and control steps and stand on ``signoff/pending`` under the key in their last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 32 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - L1
+     - The pump settles at ss_hot near -0.965 V (f x Cf = 15 uA/V, alpha = 0.05). On 13 pF, 63 to 0 (0.84 pC into VNEG) steps the rail to -0.9006 V, and 0 to 63 two microseconds later peaks at -0.8954 V, while a check of one change against the pump's own figure passes.
+     - high
+     - Not built yet. The reservoir and f x Cf are sized on the whole frame sequence with the pump's recovery between frames, and the driver step prints the rail's peak over the sequence.
+     - The gdrv step's sequence figure and ``cosim``'s ``vneg_v`` at ss_hot (pump, gate driver and co-simulation steps, ``telstep:review:table:case_frame_sequence``).
+   * - L2
+     - Choosing the spiral's trace width by Q per keep-out area picks 10 um, where a row of five 145 pH spirals spans 504 um against the 400 um of GFil.i and the core grows to about 0.183 mm2.
+     - high
+     - Fixed. Trace width and inductance are chosen together by the reference loss at ss_hot on the chain model, within the core's box and the 400 um of every merged no-fill region. Under GFil.i a wider trace must give up inductance, which costs about what its lower resistance saves, so the spirals stay at 3 um and 145 pH.
+     - ``make spiral-choice`` at cfbee84 tables L, R, Q, the row span and the core box of every candidate from 3 to 10 um, and runs Greenhouse's sum on each candidate that fits (all within 10 %). ``tests/test_spiral_choice.py`` holds a span and a core box just inside and just past their limits. signoff's DRC passes the core at cf415f4, 396.62 x 331.89 um (``doc/inductor_cells.md``, ``doc/dsa_core.md``).
+   * - L3
+     - The cell levers add up to about 0.7 dB (leads 0.5 dB, DPDT 0.2 dB) and widths and inductance about 0.5 dB more, which leaves ss_hot near 11 dB. Counting the cell step as the third recorded attempt would let the row stand at a release before the search has run on the new cells.
+     - high
+     - Fixed in the plan. The cell step's run is recorded on the pending row as what it is, not as an attempt, and the third recorded attempt is the scipy and optuna stages on the new cells.
+     - The reference-loss row of ``signoff/pending`` and the table of ``doc/dsa_core.md``, with the run of each figure (``make core-junctions`` at cf415f4: 9.50, 12.14 and 8.26 dB at tt, ss_hot and ff_cold).
+   * - L4
+     - A lead target measured from pin to port passes when the same Via1 to Via4 cuts move from the lead into the switch cell, and the DPDT target then moves with the lone switch, so both pass while the path's resistance is unchanged.
+     - medium
+     - Fixed. Each lead is held from the spiral's pin to the switch device that it feeds, the lead's own extraction and the cell's extracted resistors together, and the lone ``sw_series`` is held at its extracted 11.35 ohm at tt.
+     - ``make lead-paths`` holds every lead to a fall of 0.45 ohm or more from the drawing of 9e2af18 (0.480 ohm or more at cf415f4), and ``tests/test_leadpath.py`` checks it by hand on a small ladder, with a fall just short of and just past 0.45 ohm. ``make paths`` gives every dpdt and spdt path within 1.33 ohm of the lone switch, which reads 11.35 ohm at tt (``doc/switch_variants.md``).
+   * - L5
+     - A delay check within a factor of 2 passes a delay at exactly twice the estimate. The SPI error cases had no expected code. "Or stay with what is left" could not fail. A CI figure for 2 cores of at least 42 minutes for the runs alone could not be a gate.
+     - medium
+     - Not built yet. Each edge within 30 % of 0.69 Ron C with a failing case at 2x, the register and latch behaviour written into the plan, unmet review cases standing as listed misses with their figures, and the 2-core time printed as information.
+     - The gdrv bench's tests and the control logic's tests against both models (gate driver and control step, ``telstep:review:table:case_control_checks``).
+
 Counting SOA warnings
 ---------------------
 

@@ -2,11 +2,11 @@
 
 Telstep sizes, draws and signs off a 6-bit digital step attenuator for 12 to 16 GHz (0.5 dB steps, 31.5 dB range) and the negative charge pump that biases its switches, on IHP SG13G2 with the 1.2 V devices. A TOML spec goes in. Sized SPICE netlists, KLayout layouts built from the kit's SG13_dev PCells, and the sign-off of every cell on its extracted netlist come out.
 
-The switch cells, the inductor cells and the bit cells are built. The series and shunt switches (`sw_series`, `sw_shunt`), the SPDT and the DPDT each hold sg13_lv_nmos devices at L = 0.13 um, every one in its own isolbox, with its gate behind rhigh from the gate line, its body behind rhigh to VSS and its isolbox ring behind rhigh to VDD. The bit cells are the T networks `tpad_2db` to `tpad_16db` (an rppd T and one phase-compensation cap_cmim), the shunt bits `shunt_0p5db` and `shunt_1db` (an rppd into a `sw_shunt`) and the end pads `pad_in` and `pad_out` (rsil series arms, rppd shunt arm). Their buses are 1.6 um wide, which `doc/switch_variants.md` chose among the layout variants that it measures. Everything that is not built or not met yet is listed in `signoff/pending`.
+The switch cells, the inductor cells and the bit cells are built. The series and shunt switches (`sw_series`, `sw_shunt`), the SPDT and the DPDT each hold sg13_lv_nmos devices at L = 0.13 um, every one in its own isolbox, with its gate behind rhigh from the gate line, its body behind rhigh to VSS and its isolbox ring behind rhigh to VDD. The bit cells are the T networks `tpad_2db` to `tpad_16db` (an rppd T and one phase-compensation cap_cmim), the shunt bits `shunt_0p5db` and `shunt_1db` (an rppd into a `sw_shunt`) and the optional end pads `pad_in` and `pad_out` (rsil series arms, rppd shunt arm), which the spec now leaves out because the inductors match the chain without them. Their buses are 1.6 um wide, which `doc/switch_variants.md` chose among the layout variants that it measures. Everything that is not built or not met yet is listed in `signoff/pending`.
 
 The inductor cells `ind_in`, `ind_out` and `ind_t2_ref` to `ind_t16_att` each hold one kit inductor2 or inductor3 PCell on TopMetal2, its leads stacked down to Metal1 ports `A` and `Z` below the keep-out, and a substrate tap on `VSS`. The spec gives the inductance of each place (RFIN, RFOUT, and one value for both paths of each T-network bit), and the equations pick the geometry with the smallest keep-out box. The kit has no inductor model, so `telstep/equations/inductor.py` holds the project's own, a pi network written to `models/inductors.lib` (`make models`), and every inductor cell is signed off on its own extraction: the kit device line and its leads' cuts and capacitance (`make inductors`). `doc/inductor_cells.md` has the model, its checks and the figures.
 
-The attenuator core `dsa_core` is built from these cells. Its switch cells and bit cells sit in one band from RFIN to RFOUT, between a row of five spirals above (the reference paths and `ind_in`) and a row of five below (the attenuating paths and `ind_out`), at the closest pitch that the kit's rules allow. Each inductor's leads run from its spiral to pads beside the ports that it joins, the cells abut at their RF ports, and the core draws only the gate lines, VDD and VSS, on Metal3 tracks under the keep-outs out to its left edge. The 22 gate lines follow one decode table generated from the sized design's bit order (`design/ku_dsa.decode.tsv`), which the netlister and the `sp64` benches read. The `cascade` bench (`python3 -m telstep.cascade --bench`) runs every leaf of the core in each of its states at both off levels, cascades them with scikit-rf along the core's port map for all 64 codes, and compares S21 with the whole core's `sp64` run. `doc/dsa_core.md` has the floor plan and the first figures.
+The attenuator core `dsa_core` is built from these cells. Its switch cells and bit cells sit in one band from RFIN to RFOUT, between a row of five spirals above (the reference paths and `ind_in`) and a row of five below (the attenuating paths and `ind_out`), at the closest pitch that the kit's rules allow. Each inductor's leads run from its spiral to pads beside the ports that it joins, the cells abut at their RF ports, and the core draws only the gate lines, VDD and VSS, on Metal3 tracks under the keep-outs out to its left edge. The 22 gate lines follow one decode table generated from the sized design's bit order (`design/ku_dsa.decode.tsv`), which the netlister and the `sp64` benches read. The `cascade` bench (`python3 -m telstep.cascade --bench`) runs every leaf of the core in each of its states at both off levels, cascades them with scikit-rf along the core's port map for all 64 codes, and compares S21 with the whole core's `sp64` run. `doc/dsa_core.md` has the floor plan and the figures of each recorded attempt. `make loss` prints where the reference loss goes, instance by instance, on the equation stage's chain model.
 
 No cell has a line from one of its ports to another, because signoff refuses a cell whose ports are shorted inside it. A T-network bit therefore holds the T alone (`TA TB VSS`), and its reference path is the connection between the switch cells at its ends. A shunt bit has one RF port, `A`, on a line that runs through the cell from edge to edge, as the `sw_shunt` bus does. An end pad of 0 dB in the spec is left out of the chain rather than drawn as a line.
 

@@ -1,28 +1,28 @@
 # The attenuator core
 
-`dsa_core` holds the chain of the plan from RFIN to RFOUT: `pad_in`, `shunt_0p5db`, `ind_in`, `spdt_in`, the four steered bits in the sized design's order (16, 2, 8, 4 dB from RFIN) with a `dpdt` between neighbours, `spdt_out`, `ind_out`, `shunt_1db` and `pad_out`. Each steered bit has one inductor cell in its reference path and one in its attenuating path, in series with its T. The last bit's attenuating path takes its T first and its inductor second, so that `spdt_out` meets an inductor's pad on both throws, as `spdt_in` does.
+`dsa_core` holds the chain of the plan from RFIN to RFOUT: `shunt_0p5db`, `ind_in`, `spdt_in`, the four steered bits in the sized design's order (16, 2, 8, 4 dB from RFIN) with a `dpdt` between neighbours, `spdt_out`, `ind_out` and `shunt_1db`. The end pads `pad_in` and `pad_out` are left out (section End pads). Each steered bit has one inductor cell in its reference path and one in its attenuating path, in series with its T. The last bit's attenuating path takes its T first and its inductor second, so that `spdt_out` meets an inductor's pad on both throws, as `spdt_in` does.
 
 ## Floor plan
 
 The switch cells and bit cells sit in one band. Above it is a row of five spirals (`ind_in` and the four reference paths), and below it a row of five (the four attenuating paths and `ind_out`), flipped so that every keep-out faces away from the band. Neighbours in a row sit at 67.72 um, where their outer turns are 2 um apart (TM2.b) and their keep-outs overlap. No switch or bit cell enters a keep-out, and the band stays 0.3 um clear of them (PWB.f).
 
-- Each inductor's two leads leave its pins on TopMetal2, jog sideways at 2.5 um and 7.5 um below the keep-out (the lead on the side of the jog turns first, so they never cross), and drop into a via stack to Metal1 beside the port that they join. A Metal1 tongue of about 1.6 um reaches from the pad to the neighbour's port, so that the stack keeps 1 um from a switch cell and 1.2 um from a T, whose TopMetal1 comes within 0.58 um of its edge.
-- At `spdt_in` and `spdt_out` the throws are only 5.4 um apart, so the attenuating path's pad sits at P1 and the reference path's pad 7.85 um above it, its tongue at P0.
-- `ind_in` lands on the top of the 0.5 dB bit's A line, where `pad_in` also abuts it, and `ind_out` likewise on the 1 dB bit.
+- Each inductor's two leads leave its pins on TopMetal2, run across 5 um wide at 3.5 um and 10.5 um below the keep-out (the lead on the side of the jog turns first, so they never cross), and drop into a via stack of three by five TopVia2 to Metal1 beside the port that they join. A Metal1 tongue as tall as the port's metal at the cell's edge (up to 1.6 um) reaches from the pad to the port, so that the stack keeps 1 um from a switch cell and 1.35 um from a T, whose TopMetal1 comes within 0.58 um of its edge.
+- A pad beside a port hangs toward the band's middle, its far edge 1.3 um past the port's line, so that the runs across stay clear of it. At `spdt_in` and `spdt_out` the throws are only 5.4 um apart, so the reference path's pad hangs above P0 and the attenuating path's below P1.
+- `ind_in` lands on the top of the 0.5 dB bit's A line, which is RFIN, and `ind_out` likewise on the 1 dB bit's line, which is RFOUT.
 - Each inductor cell's substrate tap sits in the band edge under its keep-out, in the widest stretch that no cell or riser needs. A tap inside a keep-out fails PWB.f and LU.a (probe of 2026-12-20).
-- The core draws gate lines, VDD and VSS only. They run on Metal3 tracks under the keep-outs' margins, 0.8 um apart, with a Metal2 riser from each pin (Metal4 for the composites' VDD straps, Metal5 for the dpdt's two middle gates). Lines with pins on both edges (T16A, T16R, T4A, T4R and VSS) meet on Metal4 left of `pad_in`. Every line leaves the core at its left edge.
+- The core draws gate lines, VDD and VSS only. They run on Metal3 tracks under the keep-outs' margins, 0.8 um apart, with a Metal2 riser from each pin (Metal4 for the composites' VDD straps, Metal5 for the dpdt's two middle gates). Lines with pins on both edges (T16A, T16R, T4A, T4R and VSS) meet on Metal4 left of the 0.5 dB bit. Every line leaves the core at its left edge.
 - The dpdt's middle rows share their rails under its VDD bus, so their gates (GAD and GBC) rise on Metal5 to the cell's top and bottom edges inside the dpdt.
 
 | port | metal | place |
 |---|---|---|
-| RFIN | Metal1 | `pad_in` A, left end of the band |
-| RFOUT | Metal1 | `pad_out` Z, right end of the band |
+| RFIN | Metal1 | `shunt_0p5db` A, left end of the band |
+| RFOUT | Metal1 | `shunt_1db` A, right end of the band |
 | VDD, VSS | Metal3 | left edge, lower channel |
 | S0P5, S1, TnR, TnA, DxAC to DxBD | Metal3 | left edge, the channel that holds the line's pins (lower where both do) |
 
 The lines and their level at each code are in `design/ku_dsa.decode.tsv`, which `python3 -m telstep.decode` writes from the sized design.
 
-The core measures 396.62 um x 320.53 um, 127,129 um2 against the 150,000 um2 row. Its area is set by the spirals. The spec first asked for 150 pH everywhere. Five such spirals in a row span 405.6 um, and the kit's DRC fails a merged no-fill region whose bounding box reaches 400 um (GFil.i). The spec now asks for 145 pH (d = 59.72 um), whose row spans 396.6 um.
+The core measures 396.62 um x 331.89 um, 131,634 um2 against the 150,000 um2 row (`make layouts` and signoff's `core_area` at cf415f4; it was 396.62 um x 320.53 um with the first dpdt and 0.8 um switch buses). Its area is set by the spirals. The spec first asked for 150 pH everywhere. Five such spirals in a row span 405.6 um, and the kit's DRC fails a merged no-fill region whose bounding box reaches 400 um (GFil.i). The spec now asks for 145 pH (d = 59.72 um), whose row spans 396.6 um.
 
 ## Checks
 
@@ -38,18 +38,18 @@ Magic's extraction of the whole flattened core, which signoff runs to compare, h
 
 The own run (`make core-junctions`) adds the first two. It runs the same `sp64` deck at every corner on `build/stitched/dsa_core_junctions.spice` and holds its figures to the same rows. The third stays open on the pending list.
 
-The leads' inductance comes from Greenhouse's sum of each cell's drawn path from pad A to pad Z, less the spiral alone (`python3 -m telstep.inductors leads`). The two paths of every bit differ by 19.8 pH at most (the 16 dB bit), against about 58 pH that its share of the phase budget allows. The same command gave 15.4 pH on the cells drawn from 9e2af18, before the dpdt's C and D pins moved toward the middle of the cell (`doc/switch_variants.md`).
+The leads' inductance comes from Greenhouse's sum of each cell's drawn path from pad A to pad Z, less the spiral alone (`python3 -m telstep.inductors leads`). The two paths of every bit differ by 22.0 pH at most (the 16 dB bit), against about 58 pH that its share of the phase budget allows.
 
 | cell | spiral (pH) | lead A (pH) | lead Z (pH) |
 |---|---|---|---|
-| ind_in | 145.19 | 18.54 | 17.66 |
-| ind_t16_ref / ind_t16_att | 145.19 | 41.06 / 19.75 | 12.81 / 14.31 |
-| ind_t2_ref / ind_t2_att | 145.19 | 32.97 / 20.13 | 10.80 / 15.50 |
-| ind_t8_ref / ind_t8_att | 145.19 | 24.35 / 22.07 | 12.30 / 17.91 |
-| ind_t4_ref / ind_t4_att | 145.19 | 25.03 / 19.69 | 23.75 / 23.24 |
-| ind_out | 145.19 | 14.72 | 18.11 |
+| ind_in | 145.19 | 22.15 | 17.14 |
+| ind_t16_ref / ind_t16_att | 145.19 | 38.86 / 14.99 | 13.77 / 15.60 |
+| ind_t2_ref / ind_t2_att | 145.19 | 32.81 / 20.50 | 11.53 / 17.49 |
+| ind_t8_ref / ind_t8_att | 145.19 | 24.90 / 22.70 | 11.89 / 20.59 |
+| ind_t4_ref / ind_t4_att | 145.19 | 24.20 / 23.91 | 18.77 / 23.84 |
+| ind_out | 145.19 | 18.39 | 21.42 |
 
-These figures come from `make inductor-check` at 9287bc6.
+These figures come from `make inductor-check` on the drawing of cf415f4.
 
 ## First figures
 
@@ -101,21 +101,21 @@ The wider buses take about 0.5 dB off the reference loss at every corner and lea
 
 The second recorded attempt keeps the spec's sizes and inductors and takes the trims and cmims of the equation stage (`doc/equation_stage.md`), which fits them on a model of the chain built from the extracted cells. The T generator now reaches the bridge cmim's top plate through the whole TA head, since one cut per level had put about 46 ohm in series with the 2 dB bit's cmim (signoff's extraction of an intermediate design, `doc/equation_stage.md`).
 
-| figure | row | first attempt, tt / ss_hot / ff_cold | equation stage, tt / ss_hot / ff_cold |
-|---|---|---|---|
-| RMS amplitude error (dB) | 0.5 max | 0.976 / 1.091 / 0.958 | 0.427 / 0.412 / 0.416 |
-| the same, stitched netlist | 0.5 max | 1.065 / 1.303 / 1.010 | 0.342 / 0.433 / 0.363 |
-| RMS phase error (deg) | 5 max | 2.971 / 3.138 / 2.696 | 2.615 / 2.481 / 2.456 |
-| the same, stitched netlist | 5 max | 2.374 / 3.049 / 2.203 | 2.232 / 2.059 / 2.302 |
-| reference insertion loss (dB) | 10 max | 10.89 / 13.44 / 9.70 | 10.87 / 13.41 / 9.68 |
-| the same, stitched netlist | 10 max | 10.43 / 12.90 / 9.35 | 10.45 / 12.91 / 9.37 |
-| input return loss (dB) | 8 min | 14.34 / 13.33 / 14.69 | 14.60 / 13.32 / 14.95 |
-| output return loss (dB) | 8 min | 14.57 / 13.08 / 14.34 | 14.69 / 13.19 / 14.28 |
-| non-monotonic steps | 0 max | 13 / 0 / 17 | 0 / 0 / 0 |
-| the same, stitched netlist | 0 max | 17 / 0 / 17 | 0 / 0 / 0 |
-| smallest step (dB) | | | 0.257 / 0.254 / 0.135 |
+| figure | row | first attempt, tt / ss_hot / ff_cold | equation stage, tt / ss_hot / ff_cold | redrawn cells, no end pads, tt / ss_hot / ff_cold |
+|---|---|---|---|---|
+| RMS amplitude error (dB) | 0.5 max | 0.976 / 1.091 / 0.958 | 0.427 / 0.412 / 0.416 | 0.455 / 0.467 / 0.452 |
+| the same, stitched netlist | 0.5 max | 1.065 / 1.303 / 1.010 | 0.342 / 0.433 / 0.363 | 0.381 / 0.441 / 0.407 |
+| RMS phase error (deg) | 5 max | 2.971 / 3.138 / 2.696 | 2.615 / 2.481 / 2.456 | 3.336 / 3.108 / 3.253 |
+| the same, stitched netlist | 5 max | 2.374 / 3.049 / 2.203 | 2.232 / 2.059 / 2.302 | 2.531 / 2.394 / 2.664 |
+| reference insertion loss (dB) | 10 max | 10.89 / 13.44 / 9.70 | 10.87 / 13.41 / 9.68 | 9.50 / 12.14 / 8.26 |
+| the same, stitched netlist | 10 max | 10.43 / 12.90 / 9.35 | 10.45 / 12.91 / 9.37 | 9.30 / 11.88 / 8.17 |
+| input return loss (dB) | 8 min | 14.34 / 13.33 / 14.69 | 14.60 / 13.32 / 14.95 | 13.97 / 12.87 / 13.83 |
+| output return loss (dB) | 8 min | 14.57 / 13.08 / 14.34 | 14.69 / 13.19 / 14.28 | 12.69 / 12.86 / 11.97 |
+| non-monotonic steps | 0 max | 13 / 0 / 17 | 0 / 0 / 0 | 0 / 0 / 0 |
+| the same, stitched netlist | 0 max | 17 / 0 / 17 | 0 / 0 / 0 | 0 / 0 / 0 |
+| smallest step (dB) | | | 0.257 / 0.254 / 0.135 | 0.266 / 0.348 / 0.046 |
 
-The first attempt's figures are those of the 1.6 um switch buses above (`make core-junctions` at 120f90d and in the CI run at 14ab144). The second attempt's come from `make core-junctions` at 58c93d8, 2026-12-20. Rows without "stitched" are on the netlist with the isolbox junctions and the leads' inductance, and the return loss of the stitched netlist reads 11.84 dB or more. Every figure is the worse of the two off levels.
+The first attempt's figures are those of the 1.6 um switch buses above (`make core-junctions` at 120f90d and in the CI run at 14ab144). The second attempt's come from `make core-junctions` at 58c93d8, 2026-12-20, and the last column's from `make core-junctions` at cf415f4, 2026-12-20 (section The cell levers). Rows without "stitched" are on the netlist with the isolbox junctions and the leads' inductance, and the return loss of the stitched netlist reads 11.84 dB or more. Every figure is the worse of the two off levels.
 
 RMS amplitude error, RMS phase error, return loss and the monotonic steps now pass at every corner on both netlists. Reference loss does not move, since no trim or cmim touches the reference path. It misses by 0.87 dB at tt and 3.41 dB at ss_hot, and passes at ff_cold. Its levers are the ones the equation stage leaves alone: the series width (the dpdt's crossing paths add up to 6.7 ohm to the lone switch's 11.4 ohm at tt), the inductors' Q and the 0.5 dB end pads, which return loss, at 11.8 dB or more, could spare. These belong to the scipy and optuna stages.
 
@@ -141,6 +141,32 @@ The figures come from `make spiral-choice` at cfbee84, on the equation stage's c
 The pairs with a pad at one end only fall in between. A 0.25 dB pad costs 0.29 dB of reference loss at ss_hot and a 0.5 dB pad 0.58 dB, and at ss_hot a 0.25 dB pad raises the return loss at its own port by 0.2 to 0.4 dB and a 0.5 dB pad by 0.6 to 0.9 dB. Every one of the nine pairs at each spiral meets return loss, RMS amplitude and phase error and the monotonic row at every corner on both netlists, so the pads are chosen by loss alone. Without pads the RMS amplitude error keeps 0.065 dB or more to its 0.5 dB row and the return loss 3.1 dB to its 8 dB row.
 
 The refit moves no trim by more than 0.031 dB (the 16 dB bit, from -0.789 to -0.820 dB without pads at 146 pH), and with the committed trims the model reads 0.445 dB (145 pH) and 0.448 dB (146 pH) at worst without pads, so the pads can go without a new trim fit. The equation stage also refits the cmims, and `make design` on the changed spec gives the figures that count. With the 0.5 dB pads, code 0 of the model at 145 pH reads 0.15, 0.04 and 0.23 dB below the second attempt's run on the junction netlist at tt, ss_hot and ff_cold (10.87 / 13.41 / 9.68 dB above). If that offset holds, the core's own run without pads would read about 9.9 dB at tt and 12.25 dB at ss_hot, and reference loss at ss_hot would still miss its row by about 2.25 dB. The spec now leaves both pads out.
+
+## The cell levers
+
+The equation stage left reference loss as the one DSA row open. A loss budget of code 0 on the stage's chain model (`telstep loss`, `make loss`) shows where it goes, instance by instance, as a share of the power available at RFIN and in dB of the power that reaches each instance. On the design of 58c93d8 at ss_hot and 16 GHz the chain lost 13.37 dB, of which the five switch cells took 9.70 dB, the six spirals of the reference path 2.03 dB and the two 0.5 dB end pads 1.16 dB. We then changed the cells around the switches and spirals:
+
+- The end pads are left out (section End pads).
+- The inductor leads have larger via stacks, wider runs and taller tongues, and every lead falls by 0.480 ohm or more from its spiral's pin to the switch device that it feeds (`doc/inductor_cells.md`, section Leads in the core).
+- The spdt and dpdt are redrawn, and every dpdt path is within 1.33 ohm of the lone `sw_series` at tt, against 2.1 to 6.7 ohm before (`doc/switch_variants.md`). The dpdt's ports C and D now carry 8.32 and 9.57 fF of its own wiring against the 3 fF budget, which stays a listed miss.
+- The equation stage's resized trials of a cmim reach 2560 fF, since the 2 dB bit's trimmed arms now want about 1 pF on one drawing (`doc/equation_stage.md`, section On the redrawn cells).
+- The trace width stays at 3 um and the other spirals at 145 pH, since under GFil.i a wider trace gains nothing (`doc/inductor_cells.md`).
+
+The equation stage then ran again on the new cell data, and the last column of the table in section Second attempt is its core, from `make core-junctions` at cf415f4. This run is not a recorded attempt at the reference-loss row. The third recorded attempt is the scipy and optuna stages on these cells. Reference loss now meets its row at tt and ff_cold (9.50 and 8.26 dB) and misses at ss_hot by 2.14 dB, 1.27 dB less than before. Every other row that passed still passes. RMS amplitude error keeps less room than with the pads at tt and ff_cold (0.381 and 0.407 dB on the stitched netlist, against 0.342 and 0.363 dB), since without the pads the bits load each other more, and the smallest step reads 0.046 dB at ff_cold on the netlist with junctions.
+
+signoff's run of the same design (`signoff run signoff/dsa.toml` at cf415f4, 2026-12-20) ends SIGNOFF OPEN, with lvs (the core's tool row) and reference loss (11.88 dB at ss_hot on the stitched netlist) open. Its 40 fixed-seed mismatch samples of `sp64_short` at tt read 0.321 to 0.472 dB of RMS amplitude error, 2.52 to 2.67 degrees of RMS phase error and no non-monotonic step, and the 0.5 dB bit's own step spreads from 0.410 to 0.435 dB, inside the stretch row's 0.4 to 0.6 dB. The planted fault (the 8 dB bit's R2 doubled) is caught at 1.672 dB of RMS amplitude error at ff_cold.
+
+The budget of the committed design at ss_hot (`make loss` at cf415f4, chain model with the isolbox junctions and the leads' inductance) reads 12.05 dB at 16 GHz:
+
+| instances | 58c93d8, 16 GHz (dB) | cf415f4, 16 GHz (dB) |
+|---|---|---|
+| `spdt_in`, `dpdt_a`, `dpdt_b`, `dpdt_c`, `spdt_out` | 1.853, 2.345, 2.257, 1.710, 1.538 | 1.855, 2.321, 2.314, 1.737, 1.521 |
+| the six spirals of the reference path with their leads | 2.032 | 1.846 |
+| end pads | 1.160 | none |
+| shunt bits, the off T's, the attenuating paths' spirals, mismatch at RFIN | 0.473 | 0.454 |
+| chain | 13.367 | 12.048 |
+
+The switch cells take 9.75 dB, about what they took before, although every path lost about 1 ohm. We have not found out yet why the saving does not show, and the wider wiring of the redrawn cells and the chain's impedance at their ports without the pads are the first suspects. Splitting each composite's measured admittance into branches between its ports shows that the series branch of the on path takes 89 % of the power that the five cells dissipate, and the off paths and the shunts to ground the rest (a probe on the same model, not committed). A resistor of 16.5 ohm, the lone switch's Ron at ss_hot, in series between two 50 ohm ports dissipates 24 % of the available power, 1.2 dB, so five such passes would take about 6 dB, and the 3.7 dB beyond that is not yet attributed. What is left at ss_hot is therefore in the switches (their own Ron x Coff, which the scipy stage's widths and the gate drive move, and the current that the chain drives through them) and 1.85 dB in the spirals and their leads.
 
 ## Cascade and Monte Carlo
 

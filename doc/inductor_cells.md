@@ -13,7 +13,7 @@ The spec gives the inductance of each place (`[inductor]` in `spec/ku_dsa.toml`)
 
 ## Layout
 
-The PCell sits with its keep-out octagon (IND, PWell block and the no-fill layers, 30 um around the spiral) at the top of the cell. Its pins stand 1 um below the keep-out, and each drops into a via stack to a Metal1 pad: `A` under LA and `Z` under LB, 2.1 um apart, since the switch cells' RF ports sit on Metal1. Each stack takes two columns and three rows of TopVia2 and reaches outward from the pin, so that its Via1 to Via4 arrays hold 77 cuts a level at the 0.29 um array spacing of rule V1.b1. A short Metal1 rail with a ptap1 under the pads ties the substrate to `VSS`, outside the keep-out. The kit's LVS joins the inductor's substrate terminal to the p-well under it, so the tap is what puts that terminal on `VSS`. The centre tap LC of an inductor3 stays as the PCell draws it, labelled on TopMetal2 and joined to nothing.
+The PCell sits with its keep-out octagon (IND, PWell block and the no-fill layers, 30 um around the spiral) at the top of the cell. Its pins stand 1 um below the keep-out, and each drops into a via stack to a Metal1 pad: `A` under LA and `Z` under LB, 2.1 um apart, since the switch cells' RF ports sit on Metal1. Each stack takes three columns and five rows of TopVia2 and reaches outward from the pin, so that its Via1 to Via4 arrays hold 209 cuts a level at the 0.29 um array spacing of rule V1.b1 (two columns and three rows, 77 cuts a level, until the leads were redrawn, below). A short Metal1 rail with a ptap1 under the pads ties the substrate to `VSS`, outside the keep-out. The kit's LVS joins the inductor's substrate terminal to the p-well under it, so the tap is what puts that terminal on `VSS`. The centre tap LC of an inductor3 stays as the PCell draws it, labelled on TopMetal2 and joined to nothing.
 
 The 150 pH cell is 127.54 um x 135.96 um (`make layouts`, and 17,340 um2 in signoff's report of the CI run at aea32bc), of which the keep-out box takes 127.54 um x 128.54 um as the equations give it. The two distances that the core's floor plan needs come from the kit's DRC on the project's cells (`doc/review_runs/inductor_probes.md`, signoff runs of 2026-12-20):
 
@@ -65,7 +65,7 @@ The inductor3 resistance miss is the four single TopVia2 cuts that the PCell dra
 
 ## Sign-off
 
-Each cell is signed off alone in `signoff/dsa.toml`. signoff extracts a cell with a kit inductor through the kit's KLayout deck, and its extraction is the project's own netlist (`build/inductors/CELL.spice`, `make inductors`). That holds the kit device line, which the model library expands, each lead's cuts as a resistor between its port and the device, and the capacitance that Magic finds on the cell drawn without its spiral. The cuts are counted on the drawn layout at the kit's typical resistance per cut (9 ohm for Via1 to Via4, 2.2 ohm for TopVia1, 1.1 ohm for TopVia2), 0.743 ohm per lead. Magic finds 3.89 fF from each lead to `VSS` and 1.15 fF between the two. The resistances and capacitances above are from `make inductors` run locally on this commit's tree (`build/inductors/ind_in.spice`). In the CI run at aea32bc `signoff run signoff/dsa.toml` passed drc, lvs and pex for all ten cells (2026-12-20).
+Each cell is signed off alone in `signoff/dsa.toml`. signoff extracts a cell with a kit inductor through the kit's KLayout deck, and its extraction is the project's own netlist (`build/inductors/CELL.spice`, `make inductors`). That holds the kit device line, which the model library expands, each lead's cuts as a resistor between its port and the device, and the capacitance that Magic finds on the cell drawn without its spiral. The cuts are counted on the drawn layout at the kit's typical resistance per cut (9 ohm for Via1 to Via4, 2.2 ohm for TopVia1, 1.1 ohm for TopVia2), and since the leads were redrawn each lead's resistor also holds its TopMetal2 run from the stack to the pin and its Metal1 tongue outside the pad, at the nominal sheet resistance of the kit's Magic rules (11 and 110 mohm/sq). Before, the cuts alone gave 0.743 ohm per lead, and Magic found 3.89 fF from each lead to `VSS` and 1.15 fF between the two (`make inductors` on the tree of aea32bc, `build/inductors/ind_in.spice`). In the CI run at aea32bc `signoff run signoff/dsa.toml` passed drc, lvs and pex for all ten cells (2026-12-20).
 
 The `inductor` bench drives 1 A of AC into `A` with `Z` at `VSS` and prints L and Q at 14 GHz and the first self-resonance of each cell, as stretch rows of `signoff/dsa.toml`. From the same run:
 
@@ -75,7 +75,7 @@ The `inductor` bench drives 1 A of AC into `A` with `Z` at `VSS` and prints L an
 | ss_hot | 152.03 | 3.98 | 116.9 |
 | ff_cold | 152.09 | 5.27 | 116.9 |
 
-Q misses the project's goal of 8 at every corner. The leads' 1.49 ohm of cuts is more than the spiral's own 1.31 ohm at 14 GHz, so the cell has half the Q of its spiral. Each ohm in the 50 ohm line costs about 0.09 dB, and the reference path holds six of these cells, so the lead stacks are a design variable for the core. A larger stack trades capacitance (3.9 fF per lead now) for fewer ohms. `tests/test_inductor_bench.py` checks the bench's post script against the model's closed form for one cell, with fixed lead capacitances. It reads 151.848 pH, Q 11.370 and 126.28 GHz by ngspice and by hand (pytest in the CI run at aea32bc).
+Q misses the project's goal of 8 at every corner. The leads' 1.49 ohm of cuts in that run was more than the spiral's own 1.31 ohm at 14 GHz, so the cell had half the Q of its spiral. Each ohm in the 50 ohm line costs about 0.09 dB, and the reference path holds six of these cells, so the lead stacks are a design variable for the core. A larger stack trades capacitance (3.9 fF per lead now) for fewer ohms. `tests/test_inductor_bench.py` checks the bench's post script against the model's closed form for one cell, with fixed lead capacitances. It reads 151.848 pH, Q 11.370 and 126.28 GHz by ngspice and by hand (pytest in the CI run at aea32bc).
 
 ## Phase drift of a bit
 
@@ -131,3 +131,41 @@ When this table was made, the core's floor plan jogged the first lead 2.5 um bel
 We keep 3 um and 145 pH at all ten places. The trace width buys nothing under GFil.i. At the largest value that fits, 3, 4 and 5 um land within 0.03 dB of each other at ss_hot, because the inductance that a wider trace gives up costs about what its lower resistance saves, and 6 and 8 um lose 0.05 and 0.19 dB. The best candidates (4 um at 137 pH, 3 um at 146 pH) are 0.017 dB and 0.009 dB below 145 pH at 3 um on the model, far inside the 0.14 dB to which the model's code 0 agrees with the core's own run (`doc/equation_stage.md`). 145 pH keeps 3.4 um to GFil.i where 146 pH keeps 1.58 um.
 
 signoff's DRC passes the core drawn from a copy of the spec with 146 pH at every place (398.42 x 329.95 um). The core was drawn with `python3 -m telstep.layout` and checked with `signoff run --only drc` on a scratch configuration that names it alone, both at cfbee84. The same run at 150 pH fails GFil.i once in each row, as the rule predicts.
+
+## Leads in the core
+
+Reference loss at ss_hot is the core's binding row, and each of the twelve leads in the reference path is in series with the line. We redrew the leads and the joints that they land on, and hold each lead to its resistance from the spiral's pin to the switch device that it feeds at tt. The lead's own part is its resistor in the own extraction (cuts, TopMetal2 run and Metal1 tongue). The part inside the cell that it lands on is the resistance that Magic's resistors of that cell's extraction give from the port to the device's terminals on the port's net, joined, for the farther of the two devices behind a composite's port. A lead that lands on a line (the shunt bits, a T) stops at the port. `python3 -m telstep.leadpath` (`make lead-paths`) prints both parts and holds every lead to a fall of 0.45 ohm or more from the drawing of 9e2af18, whose figures it wrote with the same code into `tests/cases/leadpath/before_9e2af18.toml`. A lead that falls less fails the step unless it is a listed miss.
+
+What changed:
+
+- Each stack takes three columns and five rows of TopVia2 instead of two by three, 0.279 ohm of cuts against 0.743 ohm. It adds about 3.7 fF to each lead end.
+- A pad beside a port hangs toward the band's middle, and the two pads at an spdt's close throws hang apart, so that the leads' runs across under the keep-outs clear them. Those runs are 5 um wide (or the trace's width where that is wider) instead of 3 um.
+- The Metal1 tongue from a pad into its port is as tall as the port's own metal at the cell's edge, up to 1.6 um, instead of 0.8 um.
+- The redrawn spdt and dpdt (`doc/switch_variants.md`) shorten the run from each port to its devices.
+
+| inductor | lead | lands on | at 9e2af18, pin to device (ohm) | now, lead (ohm) | now, port to device (ohm) | now, pin to device (ohm) | fall (ohm) |
+|---|---|---|---|---|---|---|---|
+| ind_in | A | RFIN line | 1.076 | 0.513 | 0 | 0.513 | 0.563 |
+| ind_in | Z | spdt C | 1.843 | 0.503 | 0.604 | 1.107 | 0.735 |
+| ind_t16_ref | A | spdt P0 | 2.892 | 0.541 | 1.192 | 1.733 | 1.159 |
+| ind_t16_ref | Z | dpdt A | 2.549 | 0.488 | 1.104 | 1.591 | 0.957 |
+| ind_t16_att | A | spdt P1 | 2.831 | 0.473 | 1.192 | 1.665 | 1.166 |
+| ind_t16_att | Z | 16 dB T, TA | 1.124 | 0.598 | 0 | 0.598 | 0.526 |
+| ind_t2_ref | A | dpdt C | 5.405 | 0.511 | 1.681 | 2.192 | 3.213 |
+| ind_t2_ref | Z | dpdt A | 2.526 | 0.465 | 1.104 | 1.569 | 0.957 |
+| ind_t2_att | A | dpdt D | 7.747 | 0.503 | 1.680 | 2.183 | 5.564 |
+| ind_t2_att | Z | 2 dB T, TA | 1.130 | 0.615 | 0 | 0.615 | 0.515 |
+| ind_t8_ref | A | dpdt C | 5.383 | 0.488 | 1.681 | 2.169 | 3.213 |
+| ind_t8_ref | Z | dpdt A | 2.552 | 0.467 | 1.104 | 1.571 | 0.981 |
+| ind_t8_att | A | dpdt D | 7.769 | 0.525 | 1.680 | 2.205 | 5.564 |
+| ind_t8_att | Z | 8 dB T, TA | 1.152 | 0.638 | 0 | 0.638 | 0.515 |
+| ind_t4_ref | A | dpdt C | 5.408 | 0.490 | 1.681 | 2.171 | 3.237 |
+| ind_t4_ref | Z | spdt P0 | 2.856 | 0.489 | 1.192 | 1.682 | 1.174 |
+| ind_t4_att | A | 4 dB T, TB | 1.162 | 0.682 | 0 | 0.682 | 0.480 |
+| ind_t4_att | Z | spdt P1 | 2.867 | 0.525 | 1.192 | 1.716 | 1.150 |
+| ind_out | A | spdt C | 1.813 | 0.501 | 0.604 | 1.105 | 0.708 |
+| ind_out | Z | RFOUT line | 1.068 | 0.519 | 0 | 0.519 | 0.549 |
+
+The figures come from `make lead-paths` on the drawing of cf415f4 (2026-12-20). The lone `sw_series` keeps 11.35 ohm at tt (`make paths`). Every lead falls by 0.480 ohm or more, and the leads alone, without the cells, fall by 0.480 to 0.645 ohm. Note that the old extraction held only the cuts, 0.743 ohm per lead, while the same leads also carried 0.30 to 0.42 ohm of TopMetal2 run and tongue that no netlist held, so the core's netlists now carry more of the leads' real resistance than before.
+
+The larger stacks cost capacitance. On the chain model at ss_hot and 16 GHz, 1 fF more at one end of every lead costs about 0.032 dB at code 0 and 0.1 ohm more in every lead 0.054 dB, so the 3.7 fF per end costs about as much as 0.2 ohm of each lead's fall (a probe of `telstep.optimise.loaded` on the design and cell data of e87d7a9, each figure shifted for all ten cells at once, not committed). A smaller stack of three by four would trade about as much of one for the other, and it leaves some leads short of the 0.45 ohm fall.

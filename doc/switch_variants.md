@@ -98,4 +98,4 @@ The wiring that each composite adds to its RF ports, from `python3 -m telstep.wi
 
 C and D miss the budget by more than before. A stack of four rows needs about 81 um of vertical conductor over its four nodes, whatever the order of the rows, and joining A and B across facing buses leaves 34 um each to C and D. In Magic's extraction a strapped trunk of Metal1 and Metal2 adds about 0.2 fF a micron, and every trunk that adds less also carries more resistance. With 1.6 um trunks C and D add 7.13 and 8.16 fF, while B to C reads 1.55 ohm over the lone switch (the same two commands on a drawing of 9287bc6 with `TRUNK_W` at 1.6 um, not committed). A trunk of Metal2 or Metal3 alone pays for its change of layer at every row it joins, and a drawing that shared the vertical conductor among all four nodes, 17 to 23 um each, put A and B at 4.2 fF or more as well (not committed). The listed misses `test_rf_port_within_budget[dpdt-C]` and `[dpdt-D]` therefore stay.
 
-The new cell data changes the equation stage's inputs. On it, `telstep size` (`python3 -m telstep.cli size` at e9c8c53, with `--workers 2`) keeps trims with 0.450 dB of worst RMS amplitude error in the model and a smallest step of 0.054 dB, then stops at the 2 dB bit's cmim refit, where the worst corner's phase error still falls at the largest trial (1280 fF at the bridge). `design/ku_dsa.sized.toml` therefore still holds the design written from the cell data of 9e2af18, and `tests/test_cli.py` fails until the stage completes on the new data and the design is written again. The core's own run (`make core-junctions`) has not been repeated on the redrawn cells.
+The new cell data changes the equation stage's inputs. On it `telstep size` first stopped at the 2 dB bit's cmim refit, where the worst corner's phase error still fell at the largest trial (1280 fF at the bridge), because the loaded trims had taken its arms down to about 4.4 ohm. The resized trials now reach 2560 fF, and the stage completes (`doc/equation_stage.md`, section On the redrawn cells).
