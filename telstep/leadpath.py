@@ -29,13 +29,17 @@ def _value(text, path, line):
         raise PathError(f"{path}: can't read a value in: {line}") from None
 
 
-def read_netlist(path):
-    """Resistors and devices of a flat extracted subcircuit: [(a, b, ohm)] and [(drain, gate, source)]."""
+def _lines(path, what):
     try:
         with open(path) as stream:
-            lines = stream.read().splitlines()
+            return stream.read().splitlines()
     except OSError as error:
-        raise PathError(f"can't read the extraction {path}: {error}") from error
+        raise PathError(f"can't read the {what} {path}: {error}") from error
+
+
+def read_netlist(path):
+    """Resistors and devices of a flat extracted subcircuit: [(a, b, ohm)] and [(drain, gate, source)]."""
+    lines = _lines(path, "extraction")
     resistors, devices, inside = [], [], False
     for line in lines:
         fields = line.split()
@@ -104,13 +108,8 @@ def port_to_device_ohm(resistors, devices, port, gate):
 
 def own_leads(path):
     """Rlead0 (A side) and Rlead1 (Z side) of an inductor cell's own extraction."""
-    try:
-        with open(path) as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise PathError(f"can't read the inductor cell {path}: {error}") from error
     found = {}
-    for line in lines:
+    for line in _lines(path, "inductor cell"):
         fields = line.split()
         if len(fields) == 4 and fields[0] in ("Rlead0", "Rlead1"):
             found[fields[0]] = _value(fields[3], path, line)

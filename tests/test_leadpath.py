@@ -110,3 +110,10 @@ def test_a_lead_with_no_stack_fails():
     jog = greenhouse.Segment((0.0, 25.0), (30.0, 25.0), 3.0, 3.0, greenhouse.TOPMETAL2, 0.0)
     with pytest.raises(leadpath.PlanError, match="0 via stacks"):
         lead_metal_ohm([jog], 6.0, 10.0)
+
+
+def test_an_inductor_cell_without_both_leads_fails():
+    with pytest.raises(leadpath.PathError, match="one_lead.spice: no Rlead0 and Rlead1"):
+        leadpath.own_leads(_case("one_lead.spice"))
+    with pytest.raises(leadpath.PathError, match="none.spice"):
+        leadpath.own_leads(_case("none.spice"))
