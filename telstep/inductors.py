@@ -432,16 +432,18 @@ def lead_resistance_ohm(layout, cell, port_box, device, below_um):
     return total
 
 
-def lead_metal_ohm(segments, stack_w_um, stack_h_um):
+def lead_metal_ohm(segments):
     """Series resistance of one lead's metal at the nominal sheet: the Metal1 tongue outside its pad and
-    the TopMetal2 from the top of the via stack to the pin, along the centreline."""
+    the TopMetal2 from the top of the via stack to the pin, along the centreline. The stack is the segment
+    that lead_segments gives it, as wide as the stack and as thick as its height."""
     from telstep import greenhouse
     from telstep.layout.inductor import M5_INSET
 
     sheet = {greenhouse.METAL1: inductor.METAL1_SHEET_OHM, greenhouse.TOPMETAL2: inductor.SHEET_OHM[inductor.TOPMETAL2]}
-    pads = [segment.start for segment in segments if segment.layer == "via stack"]
-    if len(pads) != 1:
-        raise PlanError(f"a lead has {len(pads)} via stacks")
+    stacks = [segment for segment in segments if segment.layer == "via stack"]
+    if len(stacks) != 1:
+        raise PlanError(f"a lead has {len(stacks)} via stacks")
+    pad, stack_w_um, stack_h_um = stacks[0].start, stacks[0].width_um, stacks[0].thickness_um
     total = 0.0
     for segment in segments:
         if segment.layer not in sheet:
@@ -451,7 +453,7 @@ def lead_metal_ohm(segments, stack_w_um, stack_h_um):
             # the tongue ends at the pad's centre, so its stretch over the pad's Metal1 is taken off
             along_x = abs(segment.end[0] - segment.start[0]) >= abs(segment.end[1] - segment.start[1])
             length -= (stack_w_um if along_x else stack_h_um) / 2 - M5_INSET
-        elif math.dist(segment.start, pads[0]) < 1e-6:
+        elif math.dist(segment.start, pad) < 1e-6:
             length -= stack_h_um / 2
         total += max(length, 0.0) / segment.width_um * sheet[segment.layer]
     return total
@@ -459,15 +461,13 @@ def lead_metal_ohm(segments, stack_w_um, stack_h_um):
 
 def planned_lead_ohm(drawn, plan, geometry):
     """Metal of lead A and lead Z of a cell drawn to the core's plan, from the pins that the PCell drew."""
-    from telstep.layout.inductor import STACK_H, STACK_W
-
     left, bottom, right, _ = drawn.keepout
     frame = ((left + right) / 2, bottom)
     found = []
     for lead, pin in ((plan.a, "LA"), (plan.z, "LB")):
         x0, y0, x1, _ = drawn.pins[pin]
         segments = lead_segments(lead, frame, ((x0 + x1) / 2, y0), geometry.w_um)
-        found.append(lead_metal_ohm(segments, max(geometry.w_um, STACK_W), STACK_H))
+        found.append(lead_metal_ohm(segments))
     return tuple(found)
 
 

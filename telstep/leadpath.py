@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from telstep import core, design as designfile, spec as specfile
+from telstep import core, design as designfile, spec as specfile, wiring
 from telstep.spirals import PlanError, geometries
 
 # the series switch devices behind each RF port of a composite, by their gate net in Magic's netlist
@@ -13,50 +13,27 @@ DEVICES = {"spdt": {"C": ("x0_gate", "x1_gate"), "P0": ("x0_gate",), "P1": ("x1_
                     "C": ("xac_gate", "xbc_gate"), "D": ("xad_gate", "xbd_gate")},
            "sw_series": {"A": ("gate",), "Z": ("gate",)}}
 TARGET_DROP_OHM = 0.45
-_SCALE = {"m": 1e-3, "k": 1e3, "u": 1e-6}
 
 
 class PathError(ValueError):
     pass
 
 
-def _value(text, path, line):
-    lowered = text.lower()
-    unit = lowered[-1] if lowered[-1] in _SCALE else ""
+def _netlist(path, cell=None):
+    """One extracted subcircuit, named after its file unless told."""
     try:
-        return float(lowered[:-1] if unit else lowered) * _SCALE.get(unit, 1.0)
-    except ValueError:
-        raise PathError(f"{path}: can't read a value in: {line}") from None
+        return wiring.read(path, cell or os.path.splitext(os.path.basename(path))[0])
+    except wiring.WiringError as error:
+        raise PathError(str(error)) from error
 
 
-def _lines(path, what):
-    try:
-        with open(path) as stream:
-            return stream.read().splitlines()
-    except OSError as error:
-        raise PathError(f"can't read the {what} {path}: {error}") from error
-
-
-def read_netlist(path):
+def read_netlist(path, cell=None):
     """Resistors and devices of a flat extracted subcircuit: [(a, b, ohm)] and [(drain, gate, source)]."""
-    lines = _lines(path, "extraction")
-    resistors, devices, inside = [], [], False
-    for line in lines:
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        word = fields[0].lower()
-        if word == ".subckt":
-            inside = True
-        elif word == ".ends":
-            inside = False
-        elif inside and word.startswith("r") and len(fields) >= 4:
-            resistors.append((fields[1], fields[2], _value(fields[3], path, line)))
-        elif inside and word.startswith("x") and "sg13_lv_nmos" in fields:
-            devices.append((fields[1], fields[2], fields[3]))
-    if not resistors and not devices:
+    netlist = _netlist(path, cell)
+    devices = [nodes[:3] for model, nodes in netlist.devices if model == "sg13_lv_nmos"]
+    if not netlist.resistors and not devices:
         raise PathError(f"{path}: no resistor or device in the extraction")
-    return resistors, devices
+    return list(netlist.resistors), devices
 
 
 def net_of(node):
@@ -106,16 +83,13 @@ def port_to_device_ohm(resistors, devices, port, gate):
     return float(voltage[0])
 
 
-def own_leads(path):
+def own_leads(path, cell=None):
     """Rlead0 (A side) and Rlead1 (Z side) of an inductor cell's own extraction."""
-    found = {}
-    for line in _lines(path, "inductor cell"):
-        fields = line.split()
-        if len(fields) == 4 and fields[0] in ("Rlead0", "Rlead1"):
-            found[fields[0]] = _value(fields[3], path, line)
-    if set(found) != {"Rlead0", "Rlead1"}:
+    sides = {("A", "pin_a"): "A", ("pin_z", "Z"): "Z"}
+    found = {sides[(a, b)]: ohm for a, b, ohm in _netlist(path, cell).resistors if (a, b) in sides}
+    if set(found) != {"A", "Z"}:
         raise PathError(f"{path}: no Rlead0 and Rlead1")
-    return {"A": found["Rlead0"], "Z": found["Rlead1"]}
+    return found
 
 
 def landings(design, spec):
@@ -138,7 +112,7 @@ def table(spec, design, extracted="build/extracted", inductors="build/inductors"
     """Rows of (inductor cell, lead, landing, own lead ohm, cell ohm to the nearer and the farther device)."""
     rows, netlists = [], {}
     for cell, lead, others in landings(design, spec):
-        own = own_leads(os.path.join(inductors, f"{cell}.spice"))[lead]
+        own = own_leads(os.path.join(inductors, f"{cell}.spice"), cell)[lead]
         switched = [(other, port) for other, port in others if port in DEVICES.get(other, {})]
         if len(switched) > 1:
             raise PathError(f"{cell} lead {lead} lands on {len(switched)} switch cells")
@@ -147,7 +121,7 @@ def table(spec, design, extracted="build/extracted", inductors="build/inductors"
             continue
         other, port = switched[0]
         if other not in netlists:
-            netlists[other] = read_netlist(os.path.join(extracted, f"{other}.spice"))
+            netlists[other] = read_netlist(os.path.join(extracted, f"{other}.spice"), other)
         values = [port_to_device_ohm(*netlists[other], port, gate) for gate in DEVICES[other][port]]
         rows.append((cell, lead, f"{other}.{port}", own, min(values), max(values)))
     return rows

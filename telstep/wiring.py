@@ -27,6 +27,7 @@ class Netlist:
     wires: list             # (node, node) of every wiring resistor
     caps: list              # (node, node, farad) of every wiring capacitor
     devices: list = ()      # (model, nodes) of every device
+    resistors: list = ()    # (node, node, ohm) of every wiring resistor
 
 
 def _value(text, path, number):
@@ -51,7 +52,7 @@ def read(path, cell):
     except (OSError, UnicodeDecodeError) as error:
         raise WiringError(f"can't read the extracted netlist {path}: {error}") from error
 
-    ports, wires, caps, devices, inside, ended = None, [], [], [], False, False
+    ports, wires, caps, devices, resistors, inside, ended = None, [], [], [], [], False, False
     for number, line in enumerate(lines, 1):
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -71,6 +72,7 @@ def read(path, cell):
             value = _value(words[3], path, number)
             if head[0] == "r":
                 wires.append((words[1], words[2]))
+                resistors.append((words[1], words[2], value))
             else:
                 caps.append((words[1], words[2], value))
         elif head[0] == "x":
@@ -82,7 +84,7 @@ def read(path, cell):
             raise WiringError(f"{path}:{number}: unexpected element '{words[0]}'")
     if ports is None or not ended:
         raise WiringError(f"{path}: no whole .subckt {cell} ... .ends")
-    return Netlist(path, cell, ports, wires, caps, devices)
+    return Netlist(path, cell, ports, wires, caps, devices, resistors)
 
 
 def _nets(netlist):

@@ -102,14 +102,14 @@ def test_lead_metal_by_hand():
     expected = ((5.0 - (stack_w / 2 - M5_INSET)) / 1.6 * inductor.METAL1_SHEET_OHM
                 + (25.0 - stack_h / 2) / stack_w * inductor.SHEET_OHM[inductor.TOPMETAL2]
                 + 30.0 / 3.0 * inductor.SHEET_OHM[inductor.TOPMETAL2])
-    assert lead_metal_ohm([tongue, stack, drop, jog], stack_w, stack_h) == pytest.approx(expected, rel=1e-12)
+    assert lead_metal_ohm([tongue, stack, drop, jog]) == pytest.approx(expected, rel=1e-12)
     assert expected == pytest.approx(0.1595 + 0.0367 + 0.11, abs=1e-3)
 
 
 def test_a_lead_with_no_stack_fails():
     jog = greenhouse.Segment((0.0, 25.0), (30.0, 25.0), 3.0, 3.0, greenhouse.TOPMETAL2, 0.0)
     with pytest.raises(leadpath.PlanError, match="0 via stacks"):
-        lead_metal_ohm([jog], 6.0, 10.0)
+        lead_metal_ohm([jog])
 
 
 def test_an_inductor_cell_without_both_leads_fails():
