@@ -28,7 +28,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - Return loss of 8 dB has under 1 dB of room without inductors. Schematic chains reach 8.0 to 8.5 dB at the worst corner, and 10 fF of wiring per path end brings 7.4 dB at ff_cold.
      - high
      - Return loss is a constraint from the equation stage on. 3 fF of wiring per RF node, narrow lines with no mesh under them, shunt widths per cell, optional end pads (see C3). The own spiral-inductor model comes forward after three recorded attempts.
-     - ``signoff run signoff/dsa.toml`` prints each cell's whole wiring (``CELL.wiring_fF``). The own per-port check ``python3 -m telstep.wiring`` (``make nport``, 2026-12-20) counts what loads each RF port and finds that the spdt and dpdt add 0.10 fF at spdt C, 0.87 fF at P0 and P1, 0.14 and 0.15 fF at dpdt A and B, and 4.78 and 5.18 fF at dpdt C and D, whose trunks cross the crossing rows. The switch cells' own buses load 2.8 to 3.2 fF per series terminal and 4.6 fF per shunt. The 2 and 4 dB T networks miss the budget too (8.06 and 9.88 fF, 3.19 and 3.82 fF), while the 8 and 16 dB bits, the shunt bits and the pads meet it. ``test_code0_return_loss`` assembles code 0 from the extracted cells' S-parameters with scikit-rf and reads 8.752 and 8.663 dB at ss_hot and 8.404 and 8.302 dB at ff_cold at 16 GHz with the 0.5 dB pads, and 7.448 dB at ff_cold without them. With the isolbox junctions (``test_code0_return_loss[junctions-ff_cold]``) ff_cold falls to 8.044 and 7.950 dB, 0.35 dB short (``doc/bit_cells.md``, ``make nport`` 2026-12-20). The failing ports and the ff_cold junction case are listed misses. With the inductor cells of the spec in place (150 pH at RFIN, RFOUT and in both paths of each steered bit), ``test_code0_return_loss_with_inductors`` reads 16.91 and 16.88 dB at ss_hot and 17.74 dB at ff_cold at 16 GHz with the junctions, and 12.8 dB or more over 12 to 16 GHz at every corner (``doc/inductor_cells.md``, ``make nport`` 2026-12-20). On the whole extracted core, ``sp64`` reads 13.03 dB or more at every corner and in all 64 states with the junctions and the leads' inductance (``make core-junctions`` at c088a2b, ``doc/dsa_core.md``), and 13.08 dB or more with 1.6 um switch buses (the CI run at 14ab144).
+     - ``signoff run signoff/dsa.toml`` prints each cell's whole wiring (``CELL.wiring_fF``). The own per-port check ``python3 -m telstep.wiring`` (``make nport``, 2026-12-20) counts what loads each RF port and finds that the spdt and dpdt add 0.10 fF at spdt C, 0.87 fF at P0 and P1, 0.14 and 0.15 fF at dpdt A and B, and 4.78 and 5.18 fF at dpdt C and D, whose trunks cross the crossing rows. The switch cells' own buses load 2.8 to 3.2 fF per series terminal and 4.6 fF per shunt. The 2 and 4 dB T networks miss the budget too (8.06 and 9.88 fF, 3.19 and 3.82 fF), while the 8 and 16 dB bits, the shunt bits and the pads meet it. ``test_code0_return_loss`` assembles code 0 from the extracted cells' S-parameters with scikit-rf and reads 8.752 and 8.663 dB at ss_hot and 8.404 and 8.302 dB at ff_cold at 16 GHz with the 0.5 dB pads, and 7.448 dB at ff_cold without them. With the isolbox junctions (``test_code0_return_loss[junctions-ff_cold]``) ff_cold falls to 8.044 and 7.950 dB, 0.35 dB short (``doc/bit_cells.md``, ``make nport`` 2026-12-20). The failing ports and the ff_cold junction case are listed misses. With the inductor cells of the spec in place (150 pH at RFIN, RFOUT and in both paths of each steered bit), ``test_code0_return_loss_with_inductors`` reads 16.91 and 16.88 dB at ss_hot and 17.74 dB at ff_cold at 16 GHz with the junctions, and 12.8 dB or more over 12 to 16 GHz at every corner (``doc/inductor_cells.md``, ``make nport`` 2026-12-20). On the whole extracted core, ``sp64`` reads 13.03 dB or more at every corner and in all 64 states with the junctions and the leads' inductance (``make core-junctions`` at c088a2b, ``doc/dsa_core.md``), and 13.08 dB or more with 1.6 um switch buses (the CI run at 14ab144). The spec now leaves out the end pads, which the chain with inductors no longer needs: without them ``sp64`` reads 11.97 dB or more with junctions and leads and 11.56 dB or more on the stitched netlist at every corner (``make core-junctions`` and ``signoff run signoff/dsa.toml`` at cf415f4, ``doc/dsa_core.md``), while ``test_code0_return_loss`` without inductors falls to 6.399 to 7.873 dB at ss_hot and ff_cold, four listed misses (pytest at d851b8c). The redrawn dpdt adds 2.68 and 2.79 fF at A and B and 8.32 and 9.57 fF at C and D, the last two listed misses (``python3 -m telstep.wiring`` on the cells of cf415f4, ``doc/switch_variants.md``).
    * - 4
      - A co-simulation with a 14 GHz tone takes about 3 h per corner, and comparing with the ideal A(0) + 0.5 dB x code flags 17 codes of a chain whose RMS error passes.
      - high
@@ -53,7 +53,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - A 16 dB bit at 15.45 dB passes RMS amplitude error (0.39 dB) but makes the step from 31 to 32 negative and fails ``monotonic_attenuation``, with no margin left for Monte Carlo.
      - medium
      - Benches print ``min_step_db``, and the optimiser holds it at 0.1 dB or more at every corner.
-     - The figure: ``test_min_step_least_code_and_frequency`` and ``test_nonmonotonic_step_at_zero`` in ``tests/test_metrics.py`` compute ``min_step_db`` at 0.099 and 0.101 dB with the least step at the first and last code and frequency, and count a step of exactly 0 dB. The equation stage holds it at 0.1 dB on its chain model: ``tests/test_loaded.py`` keeps a round whose step from 31 to 32 is 0.09 dB out and one at 0.11 dB in (``test_a_round_that_breaks_the_step_guard_loses``), and the guarded fit mends a 16 dB bit 0.5 dB short (``test_guarded_fit_holds_the_guard_on_the_linear_model``). The design it wrote reads 0.135 dB or more at every corner on the core (``make core-junctions`` at 58c93d8). The scipy and optuna stages are not built (``telstep:invariant:monotonic``).
+     - The figure: ``test_min_step_least_code_and_frequency`` and ``test_nonmonotonic_step_at_zero`` in ``tests/test_metrics.py`` compute ``min_step_db`` at 0.099 and 0.101 dB with the least step at the first and last code and frequency, and count a step of exactly 0 dB. The equation stage holds it at 0.1 dB on its chain model: ``tests/test_loaded.py`` keeps a round whose step from 31 to 32 is 0.09 dB out and one at 0.11 dB in (``test_a_round_that_breaks_the_step_guard_loses``), and the guarded fit mends a 16 dB bit 0.5 dB short (``test_guarded_fit_holds_the_guard_on_the_linear_model``). The design it wrote reads 0.135 dB or more at every corner on the core (``make core-junctions`` at 58c93d8). On the redrawn cells without end pads no round of the stage's second fit held the guard, and the kept round reads 0.052 dB on the model and 0.046 dB at ff_cold on the core with junctions and leads, every step still positive, while signoff's 40 mismatch samples at tt find no non-monotonic step (``telstep size``, ``make core-junctions`` and ``signoff run signoff/dsa.toml`` at cf415f4). The scipy and optuna stages are not built (``telstep:invariant:monotonic``).
    * - 9
      - With a quarter of its Cf, a pump at -0.905 V or one that never reaches -0.9 V crashes the post script for want of ``startup_us``, and signoff counts a crash as an error, not a catch. A pump with f x Cf above about 25 uA/V stays below -0.9 V with a quarter of its Cf.
      - medium
@@ -83,7 +83,7 @@ Each row names the test or run that covers it. Most are not built yet, and such 
      - A 0.5 dB end pad needs 1.44 ohm series arms. In rppd this is 138.9 um x 0.5 um with 24.0 fF of model capacitance, and the pad then lowers return loss instead of raising it.
      - high
      - Fixed. ``pad_in`` and ``pad_out`` have rsil series arms (9 um x 0.565 um at tt) and an rppd shunt arm (0.5 um x 1.435 um), both sized from the whole model. Every return-loss run of a pad uses the kit's resistor subcircuits, never ideal resistors.
-     - ``doc/review_runs/pad_0p5db_tt.cir``, run 2026-12-19 at tt and 16 GHz behind a load of 8.0 dB return loss, worst load phase: ideal arms 9.00 dB at 0.500 dB loss, rppd arms 6.97 dB at 0.563 dB, rsil arms 8.83 dB at 0.502 dB. The drawn pads pass signoff's DRC, LVS and extraction, load each port with 1.32 fF of wiring, and run with the kit's models in the code-0 chain of ``make nport`` (2026-12-20), where they raise return loss at 16 GHz by 0.85 to 0.87 dB for 1.12 to 1.16 dB of loss at each corner (``doc/bit_cells.md``).
+     - ``doc/review_runs/pad_0p5db_tt.cir``, run 2026-12-19 at tt and 16 GHz behind a load of 8.0 dB return loss, worst load phase: ideal arms 9.00 dB at 0.500 dB loss, rppd arms 6.97 dB at 0.563 dB, rsil arms 8.83 dB at 0.502 dB. The drawn pads pass signoff's DRC, LVS and extraction, load each port with 1.32 fF of wiring, and run with the kit's models in the code-0 chain of ``make nport`` (2026-12-20), where they raise return loss at 16 GHz by 0.85 to 0.87 dB for 1.12 to 1.16 dB of loss at each corner (``doc/bit_cells.md``). With the inductors the chain no longer needs them, and the spec leaves them out (``make spiral-choice`` at cfbee84, section End pads of ``doc/dsa_core.md``). The pad cells stay tested on ``tests/cases/design/with_pads.toml``, including a core drawn with them through the own connectivity check (pytest at adc1430).
    * - C4
      - Stacking alone does not keep the gate driver's output devices within 1.6 V of their bodies (VDB_MAX and VSB_MAX of the 3.3 V models). At ff_cold the output swings from 1.32 V to -1.25 V, and with shared wells at the rails the upper device of each half sees the whole swing to its body.
      - high
@@ -108,7 +108,7 @@ A chain study on the first extracted switch cells showed that no series width fr
      - A spiral has no process corner, but the T's rppd moves +11.7 % at ss_hot and -10.4 % at ff_cold and its cmim about 10 %. A T whose cmim was fitted at tt against 150 pH in the reference path alone drifts to 3.1 degrees of RMS phase error at ss_hot, and 260 pH to 5.1 degrees.
      - high
      - Fixed. Inductors sit at RFIN and RFOUT, which every state shares, and in pairs inside each T-network bit, one per path. The spec gives one value that both paths of a bit take. A spec that sets the paths apart is refused with the bit's name when the difference drifts the bit's phase at ss_hot or ff_cold past its share of the RMS phase row (0.2 of it, over four bits drifting alike, 0.444 degrees), with the drift computed from the kit's models of that bit's own R1 and cmim.
-     - ``tests/test_inductor_plan.py``: a difference 1 % past the share is refused by name and one 1 % inside passes, for the 2 and 16 dB bits in both senses, the bit past its share is named whichever bit comes first, and ``python3 -m telstep.netlist`` stops on such a spec. ``tests/test_inductor_model.py`` checks the drift formula by hand (150 pH, 1.117 x 1.10 gives 1.719 degrees). ``make inductor-check`` prints every bit's drift, 0 at 150 pH in both paths (2026-12-20). On the extracted core with the isolbox junctions and the leads' inductance, ``sp64`` reads 2.83, 3.00 and 2.58 degrees at tt, ss_hot and ff_cold (``make core-junctions`` at c088a2b, ``doc/dsa_core.md``). The same run holds each steered bit's own phase drift from tt, with its inductor pair, to its share (0.444 degrees). With the cmims fitted on the schematic bit at tt the 16 dB bit drifted +0.797 degrees at ss_hot and the 8 dB bit +0.552 degrees at ff_cold (the CI run at 14ab144, 2026-12-20). The equation stage now refits each cmim on the drawn and extracted bit between extracted switch cells, with its inductor pair, at the worst of the three corners (``telstep size``, ``doc/equation_stage.md``). The run for this row is ``make core-junctions`` at 58c93d8 (2026-12-20, ``doc/dsa_core.md``): the 8 dB bit drifts +0.466 degrees at ff_cold and the others stay within 0.383 degrees, and RMS phase error reads 2.62, 2.48 and 2.46 degrees at tt, ss_hot and ff_cold with junctions and leads. The 8 dB bit stays open (``telstep:optimiser:equations:phase_drift``).
+     - ``tests/test_inductor_plan.py``: a difference 1 % past the share is refused by name and one 1 % inside passes, for the 2 and 16 dB bits in both senses, the bit past its share is named whichever bit comes first, and ``python3 -m telstep.netlist`` stops on such a spec. ``tests/test_inductor_model.py`` checks the drift formula by hand (150 pH, 1.117 x 1.10 gives 1.719 degrees). ``make inductor-check`` prints every bit's drift, 0 at 150 pH in both paths (2026-12-20). On the extracted core with the isolbox junctions and the leads' inductance, ``sp64`` reads 2.83, 3.00 and 2.58 degrees at tt, ss_hot and ff_cold (``make core-junctions`` at c088a2b, ``doc/dsa_core.md``). The same run holds each steered bit's own phase drift from tt, with its inductor pair, to its share (0.444 degrees). With the cmims fitted on the schematic bit at tt the 16 dB bit drifted +0.797 degrees at ss_hot and the 8 dB bit +0.552 degrees at ff_cold (the CI run at 14ab144, 2026-12-20). The equation stage now refits each cmim on the drawn and extracted bit between extracted switch cells, with its inductor pair, at the worst of the three corners (``telstep size``, ``doc/equation_stage.md``). The run for this row is ``make core-junctions`` at 58c93d8 (2026-12-20, ``doc/dsa_core.md``): the 8 dB bit drifts +0.466 degrees at ff_cold and the others stay within 0.383 degrees, and RMS phase error reads 2.62, 2.48 and 2.46 degrees at tt, ss_hot and ff_cold with junctions and leads. The 8 dB bit stays open (``telstep:optimiser:equations:phase_drift``). On the redrawn cells without end pads (``make core-junctions`` at cf415f4) the 16 dB bit drifts +0.471 degrees at ss_hot and the others stay within 0.359 degrees, and RMS phase error reads 3.34, 3.11 and 3.25 degrees at tt, ss_hot and ff_cold with junctions and leads; the row's key now names the 16 dB bit.
    * - R2
      - The plan's inductor area was wrong. 100 pH needs a 106 um x 107 um box with its keep-out and 200 pH a 137 um x 138 um box, so eight 200 pH spirals and the devices come to 166,000 um2. inductor3's centre tap must be drawn for the kit to see the device, so a model line with three terminals can't call it.
      - high

@@ -144,10 +144,10 @@ The refit moves no trim by more than 0.031 dB (the 16 dB bit, from -0.789 to -0.
 
 ## The cell levers
 
-The equation stage left reference loss as the one DSA row open. A loss budget of code 0 on the stage's chain model (`telstep loss`, `make loss`) shows where it goes, instance by instance, as a share of the power available at RFIN and in dB of the power that reaches each instance. On the design of 58c93d8 at ss_hot and 16 GHz the chain lost 13.37 dB, of which the five switch cells took 9.70 dB, the six spirals of the reference path 2.03 dB and the two 0.5 dB end pads 1.16 dB. We then changed the cells around the switches and spirals:
+The equation stage left reference loss as the one DSA row open. A loss budget of code 0 on the stage's chain model (`telstep loss`, `make loss`) shows where it goes, instance by instance, as a share of the power available at RFIN and in dB of the power that reaches each instance. On the design of 58c93d8 at ss_hot and 16 GHz (`make loss` on the committed design and cell data of 9e2af18) the chain lost 13.37 dB, of which the five switch cells took 9.70 dB, the six spirals of the reference path 2.03 dB and the two 0.5 dB end pads 1.16 dB. We then changed the cells around the switches and spirals:
 
 - The end pads are left out (section End pads).
-- The inductor leads have larger via stacks, wider runs and taller tongues, and every lead falls by 0.480 ohm or more from its spiral's pin to the switch device that it feeds (`doc/inductor_cells.md`, section Leads in the core).
+- The inductor leads have larger via stacks, wider runs and taller tongues, and every lead falls by 0.480 ohm or more from its spiral's pin to the switch device that it feeds (`doc/inductor_cells.md`, section Leads in the core). The larger pads and runs add 4.3 fF a lead end on average, which on the chain model costs about as much as the leads alone gained.
 - The spdt and dpdt are redrawn, and every dpdt path is within 1.33 ohm of the lone `sw_series` at tt, against 2.1 to 6.7 ohm before (`doc/switch_variants.md`). The dpdt's ports C and D now carry 8.32 and 9.57 fF of its own wiring against the 3 fF budget, which stays a listed miss.
 - The equation stage's resized trials of a cmim reach 2560 fF, since the 2 dB bit's trimmed arms now want about 1 pF on one drawing (`doc/equation_stage.md`, section On the redrawn cells).
 - The trace width stays at 3 um and the other spirals at 145 pH, since under GFil.i a wider trace gains nothing (`doc/inductor_cells.md`).

@@ -52,7 +52,7 @@ Unit tests hold the nodal solver to hand calculations and to an ngspice run of a
 
 ## On the redrawn cells
 
-The stage was run again once the leads, the spdt and the dpdt were redrawn and the spec left out the end pads (`telstep size` at cf415f4, on the cell data that `make cell-data` wrote from those cells). Without the pads the loaded trims take the 2 dB bit down to about 1.3 dB, whose series arms are near 4.4 ohm, and on one drawing resized in the netlist its worst corner still fell at 1280 fF, then the largest trial, so the stage stopped. Resized up to 2560 fF the worst corner turns back (-0.67 degrees at ss_hot with 1280 fF, -1.28 degrees with 2560 fF), so the resized trials now reach 2560 fF and the first pick lands inside them. On the drawn trials the large plates bring their own lag, and the least worst corner falls at 282.2 fF.
+The stage was run again once the leads, the spdt and the dpdt were redrawn and the spec left out the end pads (`telstep size` at cf415f4, on the cell data that `make cell-data` wrote from those cells). Without the pads the loaded trims take the 2 dB bit down to about 1.3 dB, whose series arms are near 4.4 ohm, and on one drawing resized in the netlist its worst corner still fell at 1280 fF, then the largest trial, so the stage stopped. Resized up to 2560 fF the worst corner turns back (-0.67 degrees at ss_hot with 1280 fF, -1.28 degrees with 2560 fF, a probe of `compensation.extracted_phase_errors` on the stage's trimmed design of that run, not committed), so the resized trials now reach 2560 fF and the first pick lands inside them. On the drawn trials the large plates bring their own lag, and the least worst corner falls at 282.2 fF.
 
 | T | cmim | first pick on one drawing | worst corner on the drawn trials (deg) | bare, tt / ss_hot / ff_cold (deg) |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ The stage was run again once the leads, the spdt and the dpdt were redrawn and t
 | `tpad_8db` | 5.639 fF bridge | 5.758 fF | +0.217 at ss_hot | -0.924 / -0.707 / -0.892 |
 | `tpad_16db` | 2.15 fF centre | 2.15 fF | -0.905 at ff_cold | -0.488 / +0.071 / -0.537 |
 
-We also tried 40 pH less in the 2 dB bit's attenuating path (145 pH and 105 pH), within the bit's drift share. Its cmim then brought the bit to -1.752 degrees at ss_hot with 424.4 fF, but the difference between the paths tilted the bit's step over the band (1.79 to 1.99 dB from 12 to 16 GHz on the model against 1.79 to 1.93 dB with equal paths, at the same cmim), and the core's RMS amplitude error rose. signoff's 40 mismatch samples at tt then read up to 0.505 dB against the 0.5 dB row (`signoff run signoff/dsa.toml` at e87d7a9, 2026-12-20), so both paths are back at 145 pH.
+We also tried 40 pH less in the 2 dB bit's attenuating path (145 pH and 105 pH), within the bit's drift share. Its cmim then brought the bit to -1.752 degrees at ss_hot with 424.4 fF, but the difference between the paths tilted the bit's step over the band (1.79 to 1.99 dB from 12 to 16 GHz on the stitched model at tt against 1.79 to 1.93 dB with equal paths, at the same cmim and with the trims refitted, a probe of `telstep.optimise.loaded` on the design of e87d7a9, not committed), and the core's RMS amplitude error rose. signoff's 40 mismatch samples at tt then read up to 0.505 dB against the 0.5 dB row (`signoff run signoff/dsa.toml` at e87d7a9, 2026-12-20), so both paths are back at 145 pH.
 
 The model's worst-case RMS amplitude error went from 1.365 dB without trims to 0.449 dB, and stayed at 0.449 dB once the refitted cmims were in. No round of the second fit held the 0.1 dB guard on the smallest step (0.052 dB in the round kept, at ff_cold), so the kept round is the least worst of all rounds, and this stands on the pending list. Without the pads the bits load each other more. `make chain-model` on the runs of `make core-junctions` at cf415f4 holds code 0 within 0.009 dB, each bit's step within 0.009 dB and each phase step within 0.165 degrees, 78 of 78 figures within their limits.
 

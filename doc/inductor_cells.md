@@ -65,7 +65,7 @@ The inductor3 resistance miss is the four single TopVia2 cuts that the PCell dra
 
 ## Sign-off
 
-Each cell is signed off alone in `signoff/dsa.toml`. signoff extracts a cell with a kit inductor through the kit's KLayout deck, and its extraction is the project's own netlist (`build/inductors/CELL.spice`, `make inductors`). That holds the kit device line, which the model library expands, each lead's cuts as a resistor between its port and the device, and the capacitance that Magic finds on the cell drawn without its spiral. The cuts are counted on the drawn layout at the kit's typical resistance per cut (9 ohm for Via1 to Via4, 2.2 ohm for TopVia1, 1.1 ohm for TopVia2), and since the leads were redrawn each lead's resistor also holds its TopMetal2 run from the stack to the pin and its Metal1 tongue outside the pad, at the nominal sheet resistance of the kit's Magic rules (11 and 110 mohm/sq). Before, the cuts alone gave 0.743 ohm per lead, and Magic found 3.89 fF from each lead to `VSS` and 1.15 fF between the two (`make inductors` on the tree of aea32bc, `build/inductors/ind_in.spice`). In the CI run at aea32bc `signoff run signoff/dsa.toml` passed drc, lvs and pex for all ten cells (2026-12-20).
+Each cell is signed off alone in `signoff/dsa.toml`. signoff extracts a cell with a kit inductor through the kit's KLayout deck, and its extraction is the project's own netlist (`build/inductors/CELL.spice`, `make inductors`). That holds the kit device line, which the model library expands, each lead's cuts as a resistor between its port and the device, and the capacitance that Magic finds on the cell drawn without its spiral. The cuts are counted on the drawn layout at the kit's typical resistance per cut (9 ohm for Via1 to Via4, 2.2 ohm for TopVia1, 1.1 ohm for TopVia2), and since the leads were redrawn each lead's resistor also holds its TopMetal2 run from the stack to the pin and its Metal1 tongue outside the pad, at the nominal sheet resistance of the kit's Magic rules (11 and 110 mohm/sq). Before, the cuts alone gave 0.743 ohm per lead, and Magic found 3.89 fF from each lead to `VSS` and 1.15 fF between the two (`make inductors`, as this note gave them for the cells drawn without the core's plan). On the drawing of 9e2af18 the TopMetal2 runs and tongues added 0.30 to 0.43 ohm a lead (`python3 -m telstep.leadpath --write` on that drawing, `tests/cases/leadpath/before_9e2af18.toml`). In the CI run at aea32bc `signoff run signoff/dsa.toml` passed drc, lvs and pex for all ten cells (2026-12-20).
 
 The `inductor` bench drives 1 A of AC into `A` with `Z` at `VSS` and prints L and Q at 14 GHz and the first self-resonance of each cell, as stretch rows of `signoff/dsa.toml`. From the same run:
 
@@ -138,7 +138,7 @@ Reference loss at ss_hot is the core's binding row, and each of the twelve leads
 
 What changed:
 
-- Each stack takes three columns and five rows of TopVia2 instead of two by three, 0.279 ohm of cuts against 0.743 ohm. It adds about 3.7 fF to each lead end.
+- Each stack takes three columns and five rows of TopVia2 instead of two by three, 0.279 ohm of cuts against 0.743 ohm (`test_lead_resistance_by_hand`). With the wider runs it adds 2.5 to 5.8 fF to each lead end, 4.3 fF on average (the leads' capacitance in the cell data of 9e2af18 and cf415f4, `make cell-data`).
 - A pad beside a port hangs toward the band's middle, and the two pads at an spdt's close throws hang apart, so that the leads' runs across under the keep-outs clear them. Those runs are 5 um wide (or the trace's width where that is wider) instead of 3 um.
 - The Metal1 tongue from a pad into its port is as tall as the port's own metal at the cell's edge, up to 1.6 um, instead of 0.8 um.
 - The redrawn spdt and dpdt (`doc/switch_variants.md`) shorten the run from each port to its devices.
@@ -166,6 +166,6 @@ What changed:
 | ind_out | A | spdt C | 1.813 | 0.501 | 0.604 | 1.105 | 0.708 |
 | ind_out | Z | RFOUT line | 1.068 | 0.519 | 0 | 0.519 | 0.549 |
 
-The figures come from `make lead-paths` on the drawing of cf415f4 (2026-12-20). The lone `sw_series` keeps 11.35 ohm at tt (`make paths`). Every lead falls by 0.480 ohm or more, and the leads alone, without the cells, fall by 0.480 to 0.645 ohm. Note that the old extraction held only the cuts, 0.743 ohm per lead, while the same leads also carried 0.30 to 0.42 ohm of TopMetal2 run and tongue that no netlist held, so the core's netlists now carry more of the leads' real resistance than before.
+The figures come from `make lead-paths` on the drawing of cf415f4 (2026-12-20). The lone `sw_series` keeps 11.35 ohm at tt (`make paths`). Every lead falls by 0.480 ohm or more, and the leads alone, without the cells, fall by 0.480 to 0.645 ohm. Note that the old extraction held only the cuts, 0.743 ohm per lead, while the same leads also carried 0.30 to 0.43 ohm of TopMetal2 run and tongue that no netlist held, so the core's netlists now carry more of the leads' real resistance than before.
 
-The larger stacks cost capacitance. On the chain model at ss_hot and 16 GHz, 1 fF more at one end of every lead costs about 0.032 dB at code 0 and 0.1 ohm more in every lead 0.054 dB, so the 3.7 fF per end costs about as much as 0.2 ohm of each lead's fall (a probe of `telstep.optimise.loaded` on the design and cell data of e87d7a9, each figure shifted for all ten cells at once, not committed). A smaller stack of three by four would trade about as much of one for the other, and it leaves some leads short of the 0.45 ohm fall.
+The larger stacks cost capacitance. On the chain model at ss_hot and 16 GHz, 1 fF more at one end of every lead costs about 0.032 dB at code 0, the same at the other end, and 0.1 ohm more in every lead 0.054 dB (a probe of `telstep.optimise.loaded` on the design and cell data of e87d7a9, each figure shifted for all ten cells at once, not committed). On those figures the 4.3 fF added at both ends of a lead costs about as much as 0.5 ohm of its fall, nearly all that the lead alone gained, so the redrawn leads buy little reference loss, although every lead meets its resistance target. The fall from pin to device does not count capacitance. A smaller stack gives up resistance and capacitance together, and three by four already leaves some leads short of the 0.45 ohm fall.
