@@ -78,11 +78,13 @@ junctions: extract
 	$(PYTHON) -m telstep.junctions
 
 # the core's netlist stitched from its leaves' extractions, and the same with isolbox junctions and the
-# leads' inductance, which signoff's netlist can't hold
+# leads' inductance, and the spirals' mutual inductance as K lines, which signoff's netlist can't hold
 stitched: extract inductors
 	$(PYTHON) -m telstep.stitch
 
-# sp64 at every corner on both stitched netlists; a binding row that misses fails unless it is pending
+# sp64 at every corner on both stitched netlists and on the one with junctions, leads and the spirals'
+# coupling, which holds the rows, with its 40 mismatch samples of sp64_short at tt; a binding row that
+# misses fails unless it is pending
 core-junctions: stitched
 	$(PYTHON) -m telstep.stitch --run
 

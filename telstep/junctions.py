@@ -125,8 +125,9 @@ def _toml(path):
         raise JunctionError(f"can't read {path}: {error}") from error
 
 
-def configuration(path, bench=BENCH):
-    """Corners and one bench's rows of a signoff configuration and the files it includes."""
+def configuration(path, bench=BENCH, sampled=False):
+    """Corners and one bench's rows of a signoff configuration and the files it includes; with sampled, its
+    rows over mismatch samples instead, with the count of samples that they all take."""
     files = [_toml(path)]
     include = files[0].get("include", [])
     for name in [include] if isinstance(include, str) else include:
@@ -141,6 +142,16 @@ def configuration(path, bench=BENCH):
             if isinstance(row, dict) and str(row.get("figure", "")).startswith(bench + ".")]
     if not rows:
         raise JunctionError(f"{path}: no row on the {bench} bench")
+    if sampled:
+        plain = [row.get("name") for row in rows if "samples" not in row]
+        if plain:
+            raise JunctionError(f"{path}: rows {', '.join(map(str, plain))} of {bench} take no samples")
+        counts = {row["samples"] for row in rows}
+        if len(counts) != 1 or not all(isinstance(n, int) and not isinstance(n, bool) and n > 0 for n in counts):
+            raise JunctionError(f"{path}: the sampled rows of {bench} ask for {sorted(map(str, counts))} samples")
+        if any(row.get("statistic") for row in rows):
+            raise JunctionError(f"{path}: a statistic over the samples is not judged here")
+        rows = [{key: value for key, value in row.items() if key != "samples"} for row in rows]
 
     # a row that this run can't judge as signoff would (mismatch samples, sweeps) stops it
     for row in rows:
@@ -152,6 +163,8 @@ def configuration(path, bench=BENCH):
             raise JunctionError(f"{path}: row {row.get('name')}: no numeric min or max")
         if not set(row.get("corners", corners)) <= set(corners):
             raise JunctionError(f"{path}: row {row.get('name')}: unknown corner in {row['corners']}")
+    if sampled:
+        return corners, rows, counts.pop()
     return corners, rows
 
 

@@ -25,8 +25,9 @@ class RunError(RuntimeError):
     """An ngspice run that failed, with the path of its log."""
 
 
-def header(corner):
-    """Model sections and conditions of one corner, as signoff writes them."""
+def header(corner, seed=None):
+    """Model sections and conditions of one corner, as signoff writes them; with a seed, one mismatch sample
+    on the kit's mismatch sections, as signoff draws its samples."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise RunError("PDK_ROOT is not set")
@@ -34,13 +35,17 @@ def header(corner):
     process = corner["process"]
     res = corner.get("res", "typ")
     cap = corner.get("cap", "typ")
-    lines = [f"* {corner['name']}: {process}, {corner['vdd']} V, {corner['temp']} C, res {res}, cap {cap}",
-             f".lib {models}/cornerMOSlv.lib mos_{process}",
-             f".lib {models}/cornerMOShv.lib mos_{process}",
-             f".lib {models}/cornerRES.lib res_{res}",
-             f".lib {models}/cornerCAP.lib cap_{cap}",
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise RunError(f"a mismatch seed must be a positive whole number, got {seed!r}")
+    mismatch = "" if seed is None else "_mismatch"
+    lines = [f"* {corner['name']}: {process}, {corner['vdd']} V, {corner['temp']} C, res {res}, cap {cap}"
+             + ("" if seed is None else f", mismatch sample {seed}"),
+             f".lib {models}/cornerMOSlv.lib mos_{process}{mismatch}",
+             f".lib {models}/cornerMOShv.lib mos_{process}{mismatch}",
+             f".lib {models}/cornerRES.lib res_{res}{mismatch}",
+             f".lib {models}/cornerCAP.lib cap_{cap}{mismatch}",
              f".lib {models}/cornerDIO.lib dio_{process}",
-             ".option seed=1",
+             f".option seed={1 if seed is None else seed}",
              f".temp {corner['temp']}",
              f".param vdd={corner['vdd']}"]
     return "\n".join(lines) + "\n"

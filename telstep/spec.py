@@ -81,6 +81,7 @@ class Pair:
 @dataclass(frozen=True)
 class Inductors:
     width_um: float         # trace width of every spiral
+    spacing_um: float       # between the outer turns of neighbours in a row
     phase_share: float      # of the RMS phase row, for the drift of the bits' path differences
     rfin_ph: float
     rfout_ph: float
@@ -108,12 +109,14 @@ BUDGET_FIELDS = {"core_area_um2": "float"}
 RAIL_FIELDS = {"vneg_target_v": "float", "pump_load_ua": "float"}
 PAD_FIELDS = {"in_db": "float", "out_db": "float"}
 PAD_MAX_DB = 1.0
-INDUCTOR_FIELDS = {"width_um": "float", "phase_share": "float", "rfin_ph": "float", "rfout_ph": "float",
+INDUCTOR_FIELDS = {"width_um": "float", "spacing_um": "float", "phase_share": "float", "rfin_ph": "float",
+                   "rfout_ph": "float",
                    "t2_ph": "path", "t4_ph": "path", "t8_ph": "path", "t16_ph": "path"}
 PATH_FIELDS = {"ref": "float", "att": "float"}
 INDUCTOR_WIDTH_MIN_UM = 2.0         # the PCells' smallest w, drawn on a 0.02 um grid
 INDUCTOR_WIDTH_GRID_UM = 0.02
 INDUCTOR_MAX_PH = 1000.0
+INDUCTOR_SPACING_MIN_UM = 2.0       # TopMetal2 spacing (TM2.b) between neighbours' outer turns
 SWITCH_FIELDS = {
     "gate_length_um": "float",
     "series_width_um": "float",
@@ -280,6 +283,10 @@ def _inductor(path, raw, bits):
     if width < INDUCTOR_WIDTH_MIN_UM or abs(steps - round(steps)) > 1e-6:
         raise SpecError(path, key, f"{width:g} um must be at least {INDUCTOR_WIDTH_MIN_UM:g} um on a "
                                    f"{INDUCTOR_WIDTH_GRID_UM:g} um grid")
+    steps = fields["spacing_um"] / INDUCTOR_WIDTH_GRID_UM
+    if fields["spacing_um"] < INDUCTOR_SPACING_MIN_UM or abs(steps - round(steps)) > 1e-6:
+        raise SpecError(path, "inductor.spacing_um", f"{fields['spacing_um']:g} um must be at least "
+                                                     f"{INDUCTOR_SPACING_MIN_UM:g} um on a {INDUCTOR_WIDTH_GRID_UM:g} um grid")
     if not 0 < fields["phase_share"] <= 1:
         raise SpecError(path, "inductor.phase_share", f"must be above 0 and at most 1, got {fields['phase_share']:g}")
 
@@ -304,7 +311,7 @@ def _inductor(path, raw, bits):
                                         value(f"inductor.{name}.att", both["att"]))
         else:
             paths[bit.weight_db] = Pair(value(f"inductor.{name}", given), given)
-    return Inductors(width_um=width, phase_share=fields["phase_share"], rfin_ph=fields["rfin_ph"],
+    return Inductors(width_um=width, spacing_um=fields["spacing_um"], phase_share=fields["phase_share"], rfin_ph=fields["rfin_ph"],
                      rfout_ph=fields["rfout_ph"], bits=paths)
 
 

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import sys
@@ -7,14 +8,19 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 
 from telstep import (cascade, core, decode, design as designfile, inductors, isolbox, junctions, measure, ngspice, nport,
-                     spec as specfile)
+                     spec as specfile, spirals)
+from telstep.equations import inductor
 from telstep.devices import INDUCTOR_CELLS
 from telstep.files import write_atomic
 from telstep.metrics import MeasureError
 
 BENCH = "sp64"
+SHORT = "sp64_short"
 PENDING = "signoff/pending"
 MODELS = "models/inductors.lib"     # the own inductor model, which signoff takes through [spice] include
+INSTANCE = "XDUT"                   # the core in the sp64 decks
+COUPLING = "dsa_core_coupling.spice"
+OWN_KEY = "telstep:signoff:isolbox_junctions"   # a row that only the own run misses is listed under it
 
 
 class StitchError(RuntimeError):
@@ -68,21 +74,62 @@ def stitch(design, extracted="build/extracted", own="build/inductors", cells="ce
     return "\n\n".join(parts) + "\n"
 
 
+# COUPLING OF THE SPIRALS
+
+_SPIRAL = re.compile(r"^(x\S+)\s.*\binductor[23]\b", re.I | re.M)
+
+
+def spiral_instance(cell, text):
+    """The name of the kit spiral's instance in an inductor cell's netlist."""
+    found = _SPIRAL.findall(text)
+    if len(found) != 1:
+        raise StitchError(f"{cell}: {len(found)} spiral instances in its netlist, expected one")
+    return found[0].lower()
+
+
+def coupling(spec, design, texts, instance=INSTANCE):
+    """K lines for the mutual inductance of every two spirals in one row, on the series inductor of each
+    spiral's model, for a deck that places the core as `instance`; texts holds each inductor cell's
+    netlist."""
+    geometries = spirals.geometries(spec)
+    lines = [f"* mutual inductance of the spirals of {core.CELL} in each row, written by telstep.stitch for a deck "
+             f"that places the core as {instance}"]
+    for index, (first, second, ph) in enumerate(spirals.mutuals(spec, design.order)):
+        names = []
+        for cell in (first, second):
+            if cell not in texts:
+                raise StitchError(f"{cell}: no netlist to couple")
+            names.append(f"l.{instance}.x{cell}.{spiral_instance(cell, texts[cell])}.l1".lower())
+        henry = [inductor.evaluate(geometries[cell])["ls"] for cell in (first, second)]
+        factor = ph * 1e-12 / math.sqrt(henry[0] * henry[1])
+        if not abs(factor) < 1:
+            raise StitchError(f"{first} and {second}: coupling factor {factor:g}")
+        lines.append(f"Kspiral{index} {names[0]} {names[1]} {factor:.6g}")
+    return "\n".join(lines) + "\n"
+
+
 # OWN RUN OF THE SP64 DECK
 
-def _header(corner):
-    return ngspice.header(corner) + f".include {os.path.abspath(MODELS)}\n"
+def _header(corner, seed=None):
+    return ngspice.header(corner, seed) + f".include {os.path.abspath(MODELS)}\n"
 
 
 def _run(arguments):
-    netlist_path, corner, folder, deck = arguments
+    netlist_path, corner, folder, deck, seed, coupling_path = arguments
     bench = os.path.splitext(os.path.basename(deck))[0]
     os.makedirs(folder, exist_ok=True)
+    includes = ".include cells.spice\n"
     with open(netlist_path) as stream:
         netlist = stream.read()
     with open(os.path.join(folder, "cells.spice"), "w") as stream:
         stream.write(netlist)
-    log = ngspice.run(folder, _header(corner) + ".include cells.spice\n" + ngspice.bench_body(deck))
+    if coupling_path:
+        with open(coupling_path) as stream:
+            text = stream.read()
+        with open(os.path.join(folder, COUPLING), "w") as stream:
+            stream.write(text)
+        includes += f".include {COUPLING}\n"
+    log = ngspice.run(folder, _header(corner, seed) + includes + ngspice.bench_body(deck))
     return measure.figures(bench, folder, log)
 
 
@@ -130,10 +177,44 @@ def pending_rows(path=PENDING, config="dsa"):
     return {key[len(prefix):]: reason.strip() for key, reason in pending_keys(path).items() if key.startswith(prefix)}
 
 
+def own_rows(path=PENDING):
+    """Rows that only the own run misses, listed under OWN_KEY: row name -> reason."""
+    prefix = f"{OWN_KEY}:"
+    return {key[len(prefix):]: reason.strip() for key, reason in pending_keys(path).items() if key.startswith(prefix)}
+
+
 def judge(rows, results, pending):
     """Lines for every row at every corner, and the binding rows that missed while not pending."""
     lines, missed = junctions.judged(rows, results)
     return lines, [f"{name} at {corner}" for name, corner in missed if name not in pending]
+
+
+def judge_samples(rows, samples, pending):
+    """Every sample's figures against the rows: a line for each row with its worst sample and how many
+    missed, and the binding rows that missed while not pending."""
+    if not samples:
+        raise MeasureError("no mismatch sample ran")
+    lines, failed = [], []
+    for row in rows:
+        figure = row["figure"].split(".", 1)[1]
+        values = []
+        for seed, figures in samples.items():
+            if figure not in figures:
+                raise junctions.JunctionError(f"row {row['name']}: sample {seed} gave no {figure}")
+            values.append((figures[figure], seed))
+        low, high = row.get("min", -math.inf), row.get("max", math.inf)
+        outside = [(value, seed) for value, seed in values
+                   if not (math.isfinite(value) and low <= value <= high)]
+        worst = max(values, key=lambda item: max(low - item[0], item[0] - high))
+        kind = "stretch" if row.get("stretch") else "binding"
+        verdict = "pass" if not outside else ("missed" if kind == "stretch" else "FAIL")
+        bound = " and ".join(f"at {word} {row[key]:g}" for key, word in (("min", "least"), ("max", "most")) if key in row)
+        spread = f"{min(v for v, _ in values):.4g} to {max(v for v, _ in values):.4g}"
+        lines.append(f"{verdict:6} {kind} {row['name']} over {len(values)} samples: {figure} from {spread}, worst "
+                     f"{worst[0]:.4g} in sample {worst[1]}, {len(outside)} outside ({bound})")
+        if outside and kind == "binding" and row["name"] not in pending:
+            failed.append(f"{row['name']} in {len(outside)} of {len(values)} samples")
+    return lines, failed
 
 
 # PHASE DRIFT OF EACH STEERED BIT WITH ITS INDUCTOR PAIR
@@ -174,69 +255,95 @@ def main(argv=None):
     parser.add_argument("--inductors", default="build/inductors")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="build/stitched")
-    parser.add_argument("--run", action="store_true", help="run sp64 on the netlist with the junctions and leads")
+    parser.add_argument("--run", action="store_true",
+                        help="run sp64 on the netlist with the junctions, leads and coupling, and its Monte Carlo")
     parser.add_argument("--config", default="signoff/dsa.toml")
     parser.add_argument("--runs", default="runs/stitched")
+    parser.add_argument("--uncoupled-samples", action="store_true",
+                        help="run the Monte Carlo once more without the coupling, for comparison")
     args = parser.parse_args(argv)
     try:
         design = designfile.load(args.design)
+        spec = specfile.load(design.spec)
         plain = os.path.join(args.out, f"{core.CELL}.spice")
         joined = os.path.join(args.out, f"{core.CELL}_junctions.spice")
+        couplings = os.path.join(args.out, COUPLING)
+        leads = os.path.join(args.inductors, "with_leads")
         write_atomic(plain, stitch(design, args.extracted, args.inductors))
-        write_atomic(joined, stitch(design, args.extracted, args.inductors, gds=args.gds,
-                                    leads=os.path.join(args.inductors, "with_leads")))
-        print(f"wrote {plain} and {joined}")
+        write_atomic(joined, stitch(design, args.extracted, args.inductors, gds=args.gds, leads=leads))
+        write_atomic(couplings, coupling(spec, design, {cell: _leaf(cell, args.extracted, leads)[1]
+                                                        for cell in core.leaf_cells(design) if cell in INDUCTOR_CELLS}))
+        print(f"wrote {plain}, {joined} and {couplings}")
         if not args.run:
             return 0
 
         corners, rows = junctions.configuration(args.config, BENCH)
         rows += junctions.configuration(args.config, "cascade")[1]
-        jobs = [(path, corner, os.path.join(args.runs, name, label), f"benches/{BENCH}.sp")
-                for name, corner in corners.items()
-                for label, path in (("plain", plain), ("junctions", joined))]
-        short = (plain, corners["tt"], os.path.join(args.runs, "tt", "short"), "benches/sp64_short.sp")
+        _, sampled, count = junctions.configuration(args.config, SHORT, sampled=True)
+        labels = {"plain": (plain, None), "junctions": (joined, None), "coupled": (joined, couplings)}
+        jobs = [(path, corner, os.path.join(args.runs, name, label), f"benches/{BENCH}.sp", None, extra)
+                for name, corner in corners.items() for label, (path, extra) in labels.items()]
+        short = (plain, corners["tt"], os.path.join(args.runs, "tt", "short"), f"benches/{SHORT}.sp", None, None)
+        sets = {"coupled": couplings}
+        if args.uncoupled_samples:
+            sets["junctions"] = None
+        samples = [(joined, corners["tt"], os.path.join(args.runs, "tt", f"samples_{label}", f"sample_{seed}"),
+                    f"benches/{SHORT}.sp", seed, extra)
+                   for label, extra in sets.items() for seed in range(1, count + 1)]
         with ProcessPoolExecutor(max_workers=min(len(jobs) + 1, os.cpu_count() or 1)) as pool:
-            found = list(pool.map(_run, jobs + [short]))
+            found = list(pool.map(_run, jobs + [short] + samples))
             cascades = list(pool.map(_cascade, [(joined, corner, os.path.join(args.runs, name, "cascade"),
                                                  os.path.join(args.runs, name, "junctions"), args.design)
                                                 for name, corner in corners.items()]))
-        results = {label: {} for label in ("plain", "junctions")}
-        for (path, corner, folder, deck), figures in zip(jobs, found):
+        results = {label: {} for label in labels}
+        for (path, corner, folder, *_), figures in zip(jobs, found):
             results[os.path.basename(folder)][corner["name"]] = figures
+        drawn = {label: {} for label in sets}
+        for (path, corner, folder, deck, seed, extra), figures in zip(samples, found[len(jobs) + 1:]):
+            drawn["coupled" if extra else "junctions"][seed] = figures
         for name, figures in zip(corners, cascades):
-            results["junctions"][name].update(figures)
+            results["coupled"][name].update(figures)
         agree_db, agree_deg = short_agrees(os.path.join(args.runs, "tt", "plain"), short[2])
-        lines, failed = judge(rows, results["junctions"], pending_rows())
-        spec = specfile.load(design.spec)
+        pending = set(pending_rows()) | set(own_rows())
+        lines, failed = judge(rows, results["coupled"], pending)
+        sample_lines, sample_failed = judge_samples(sampled, drawn["coupled"], pending)
         limit, _ = inductors.budgets(spec, design)
-        drift_rows = drifts({name: os.path.join(args.runs, name, "junctions") for name in corners},
+        drift_rows = drifts({name: os.path.join(args.runs, name, "coupled") for name in corners},
                             design.order, limit)
-    except (StitchError, designfile.DesignError, junctions.JunctionError, ngspice.RunError, MeasureError,
-            nport.NportError, OSError, ValueError) as error:
+    except (StitchError, designfile.DesignError, specfile.SpecError, spirals.PlanError, junctions.JunctionError,
+            ngspice.RunError, MeasureError, nport.NportError, OSError, ValueError) as error:
         print(f"stitch: {error}", file=sys.stderr)
         return 1
 
-    print("| corner | figure | stitched netlist | with isolbox junctions and lead inductance |")
-    print("|---|---|---|---|")
+    print("| corner | figure | stitched netlist | with isolbox junctions and lead inductance | and the spirals' coupling |")
+    print("|---|---|---|---|---|")
     for name in corners:
-        for figure, value in results["junctions"][name].items():
-            plain_value = results["plain"][name].get(figure)
-            shown = "-" if plain_value is None else f"{plain_value:.4g}"
-            print(f"| {name} | {figure} | {shown} | {value:.4g} |")
+        for figure, value in results["coupled"][name].items():
+            shown = ["-" if results[label][name].get(figure) is None else f"{results[label][name][figure]:.4g}"
+                     for label in ("plain", "junctions")]
+            print(f"| {name} | {figure} | {shown[0]} | {shown[1]} | {value:.4g} |")
+    print(f"\nthe cascade of the cells against the netlist with junctions and leads, without the coupling, which "
+          f"no cascade of cells can hold")
     print(f"\nsp64_short against sp64 at 14 GHz, tt, no mismatch, stitched netlist: {agree_db:.3g} dB and "
           f"{agree_deg:.3g} deg at most (limits {AGREE_DB:g} dB and {AGREE_DEG:g} deg)")
     if agree_db > AGREE_DB or agree_deg > AGREE_DEG:
         failed.append("sp64_short against sp64 at 14 GHz")
-    print(f"\neach steered bit's phase drift at 14 GHz from tt, with its inductor pair, junctions and leads, "
-          f"against one bit's share of the phase row ({limit:.3f} deg):")
+    print(f"\neach steered bit's phase drift at 14 GHz from tt, with its inductor pair, junctions, leads and "
+          f"coupling, against one bit's share of the phase row ({limit:.3f} deg):")
     print("| bit (dB) | corner | drift (deg) | result |")
     print("|---|---|---|---|")
     for weight, corner, drift, passed in drift_rows:
         print(f"| {weight:g} | {corner} | {drift:+.3f} | {'pass' if passed else 'past its share'} |")
     if not all(passed for *_, passed in drift_rows) and DRIFT_KEY not in pending_keys():
         failed.append("phase drift of a steered bit")
-    print(f"\nrows of {args.config} on the netlist with junctions and lead inductance:")
+    print(f"\nrows of {args.config} on the netlist with junctions, lead inductance and the spirals' coupling:")
     print("\n".join(lines))
+    print(f"\n{count} mismatch samples of {SHORT} at tt on the same netlist (seeds 1 to {count}):")
+    print("\n".join(sample_lines))
+    if args.uncoupled_samples:
+        print(f"\nthe same samples without the spirals' coupling, for comparison:")
+        print("\n".join(judge_samples(sampled, drawn["junctions"], {row["name"] for row in sampled})[0]))
+    failed += sample_failed
     if failed:
         print("stitch: binding rows missed and not on the pending list: " + ", ".join(failed), file=sys.stderr)
         return 1

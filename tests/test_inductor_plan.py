@@ -4,11 +4,12 @@ import re
 import subprocess
 import sys
 import tomllib
+from dataclasses import replace
 
 import pytest
 
 from conftest import ROOT
-from telstep import bitcells, corners, design as designfile, inductors, spec as specfile
+from telstep import bitcells, corners, design as designfile, inductors, spec as specfile, spirals
 from telstep.equations import inductor
 
 DEFAULT = os.path.join(ROOT, "spec", "ku_dsa.toml")
@@ -308,3 +309,31 @@ def test_lead_without_a_via_level_fails():
     layout.clear_layer(layout.layer(*kit.VIA3))
     with pytest.raises(inductors.PlanError, match="no Via3 cut"):
         inductors.lead_resistance_ohm(layout, drawn.cell, drawn.ports["A"][1], "inductor2", drawn.keepout[1])
+
+
+# ROWS OF THE CORE AND THEIR COUPLING
+def test_rows_follow_the_chain_from_rfin():
+    found = spirals.rows((16.0, 2.0, 8.0, 4.0))
+    assert found["top"] == ["ind_in", "ind_t16_ref", "ind_t2_ref", "ind_t8_ref", "ind_t4_ref"]
+    assert found["bottom"] == ["ind_t16_att", "ind_t2_att", "ind_t8_att", "ind_t4_att", "ind_out"]
+
+
+@pytest.mark.parametrize("spacing", [2.0, 18.34])
+def test_pitch_is_the_largest_spiral_plus_the_spacing(spacing):
+    spec = specfile.load(DEFAULT)
+    spec = replace(spec, inductor=replace(spec.inductor, spacing_um=spacing))
+    largest = max(spirals.closest_pitch_um(each) for each in spirals.geometries(spec).values())
+    assert spirals.pitch_um(spec) == pytest.approx(largest - 2.0 + spacing)
+
+
+def test_far_pairs_of_a_row_agree_with_two_dipoles():
+    # coplanar loops far apart: M = -mu0 A^2 / (4 pi r^3), the octagon's area 2 (sqrt 2 - 1) F^2 at flat F
+    spec = specfile.load(DEFAULT)
+    pairs = spirals.mutuals(spec, (16.0, 2.0, 8.0, 4.0))
+    assert len(pairs) == 20
+    geometry = spirals.geometries(spec)["ind_in"]
+    area = 2 * (math.sqrt(2) - 1) * (geometry.d_um + geometry.w_um) ** 2 * 1e-12
+    found = {second: ph for first, second, ph in pairs if first == "ind_in"}
+    distance = 4 * spirals.pitch_um(spec) * 1e-6
+    assert found["ind_t4_ref"] == pytest.approx(-1e-7 * area ** 2 / distance ** 3 * 1e12, rel=0.05)
+    assert found["ind_t16_ref"] < found["ind_t2_ref"] < found["ind_t8_ref"] < found["ind_t4_ref"] < 0

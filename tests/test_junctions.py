@@ -216,3 +216,27 @@ def test_well_names_read_every_way():
     assert junctions._well_points("well_12_18_dw") == [(12.0, 18.0)]
     assert junctions._well_points("well_1_2_3_4_5_dw") == []
     assert junctions._well_points("x1_ring") == []
+
+
+# ROWS OVER MISMATCH SAMPLES
+def test_sampled_rows_and_their_count(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    corners, rows, count = configuration(os.path.join(JUNCTION_CASES, "sampled.toml"), "short", sampled=True)
+    assert count == 40
+    assert [row["name"] for row in rows] == ["rms_mc", "steps_mc"]
+    assert all("samples" not in row for row in rows)
+
+
+@pytest.mark.parametrize("name, message", [("sampled_unequal.toml", "ask for"), ("sampled_mixed.toml", "take no samples"),
+                                           ("sampled.toml", "samples not judged")])
+def test_unusable_sampled_configuration_fails(monkeypatch, name, message):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(JunctionError, match=message):
+        configuration(os.path.join(JUNCTION_CASES, name), "short", sampled=name != "sampled.toml")
+
+
+def test_project_configuration_samples_sp64_short_forty_times(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    _, rows, count = configuration("signoff/dsa.toml", "sp64_short", sampled=True)
+    assert count == 40
+    assert {"rms_amplitude_error_mc", "rms_phase_error_mc", "monotonic_attenuation_mc"} <= {row["name"] for row in rows}

@@ -158,3 +158,40 @@ def test_ten_ports_or_a_gap_in_their_numbers_is_refused(tmp_path):
     assert not (tmp_path / "ports").exists()
     with pytest.raises(ngspice.RunError, match=r"not numbered 1 to 2"):
         ngspice.deck(ngspice.Job(**dict(vars(nine), circuit=ports((1, 3)))))
+
+
+# MISMATCH SAMPLES
+def _resistor_volts(folder, header):
+    # 1 mA through a small rppd; the mismatch sections draw its sheet and ends per sample
+    deck = header + "\n".join(["XR1 n1 0 0 rppd w=1u l=1u", "I1 0 n1 1m", ".control", "optran 1 10 10 0 0 0", "op",
+                               "print v(n1)", ".endc", ".end", ""])
+    log = ngspice.run(folder, deck)
+    for line in open(log):
+        if line.startswith("v(n1) = "):
+            return float(line.split("=")[1])
+    raise AssertionError(f"no v(n1) in {log}")
+
+
+def test_sample_header_takes_the_mismatch_sections_and_its_seed():
+    text = ngspice.header(TT, seed=7)
+    assert "cornerRES.lib res_typ_mismatch" in text and "cornerMOSlv.lib mos_tt_mismatch" in text
+    assert ".option seed=7" in text
+    assert "cornerDIO.lib dio_tt\n" in text
+    nominal = ngspice.header(TT)
+    assert "_mismatch" not in nominal and ".option seed=1" in nominal
+
+
+def test_samples_differ_from_each_other_and_stay_near_nominal(tmp_path):
+    nominal = _resistor_volts(str(tmp_path / "nominal"), ngspice.header(TT))
+    first = _resistor_volts(str(tmp_path / "one"), ngspice.header(TT, seed=1))
+    again = _resistor_volts(str(tmp_path / "again"), ngspice.header(TT, seed=1))
+    second = _resistor_volts(str(tmp_path / "two"), ngspice.header(TT, seed=2))
+    assert first == again
+    assert first != second
+    assert abs(first / nominal - 1) < 0.2 and abs(second / nominal - 1) < 0.2
+
+
+@pytest.mark.parametrize("seed", [0, -1, 1.5, True, "3"])
+def test_a_seed_that_is_no_positive_whole_number_is_refused(seed):
+    with pytest.raises(ngspice.RunError, match="positive whole number"):
+        ngspice.header(TT, seed=seed)

@@ -67,6 +67,7 @@ compact_isolbox = false
 
 [inductor]
 width_um = 3.0
+spacing_um = 12.0
 phase_share = 0.2
 rfin_ph = 150.0
 rfout_ph = 120.0
@@ -542,7 +543,8 @@ def test_cli_without_file():
 # INDUCTORS
 def test_inductor_values(tmp_path):
     found = passes(tmp_path).inductor
-    assert (found.width_um, found.phase_share, found.rfin_ph, found.rfout_ph) == (3.0, 0.2, 150.0, 120.0)
+    assert (found.width_um, found.spacing_um, found.phase_share, found.rfin_ph, found.rfout_ph) == \
+        (3.0, 12.0, 0.2, 150.0, 120.0)
     assert found.bits[4.0] == spec.Pair(160.0, 160.0)
     assert found.bits[16.0] == spec.Pair(180.0, 190.0)
 
@@ -562,6 +564,10 @@ def test_default_spec_gives_both_paths_of_a_bit_one_value():
 @pytest.mark.parametrize("old, new, key, reason", [
     ("width_um = 3.0", "width_um = 1.98", "inductor.width_um", "at least 2"),
     ("width_um = 3.0", "width_um = 3.01", "inductor.width_um", "0.02 um grid"),
+    ("spacing_um = 12.0", "spacing_um = 1.98", "inductor.spacing_um", "at least 2"),
+    ("spacing_um = 12.0", "spacing_um = 12.01", "inductor.spacing_um", "0.02 um grid"),
+    ("spacing_um = 12.0", 'spacing_um = "12"', "inductor.spacing_um", ""),
+    ("spacing_um = 12.0\n", "", "inductor.spacing_um", "missing"),
     ("phase_share = 0.2", "phase_share = 0.0", "inductor.phase_share", "above 0 and at most 1"),
     ("phase_share = 0.2", "phase_share = 1.01", "inductor.phase_share", "above 0 and at most 1"),
     ("rfin_ph = 150.0", "rfin_ph = 0.0", "inductor.rfin_ph", "above 0"),
@@ -582,8 +588,8 @@ def test_inductor_refused(tmp_path, old, new, key, reason):
 
 def test_inductor_limits_pass(tmp_path):
     found = passes(tmp_path, ("width_um = 3.0", "width_um = 2.0"), ("phase_share = 0.2", "phase_share = 1.0"),
-                   ("rfin_ph = 150.0", "rfin_ph = 1000.0")).inductor
-    assert (found.width_um, found.phase_share, found.rfin_ph) == (2.0, 1.0, 1000.0)
+                   ("rfin_ph = 150.0", "rfin_ph = 1000.0"), ("spacing_um = 12.0", "spacing_um = 2.0")).inductor
+    assert (found.width_um, found.phase_share, found.rfin_ph, found.spacing_um) == (2.0, 1.0, 1000.0, 2.0)
 
 
 def test_missing_inductor_section(tmp_path):

@@ -4,7 +4,8 @@ import shutil
 import numpy as np
 import pytest
 
-from telstep import core, design as designfile, stitch
+from telstep import core, design as designfile, junctions, stitch
+from telstep.metrics import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIZED = os.path.join(ROOT, "design", "ku_dsa.sized.toml")
@@ -186,3 +187,105 @@ def test_drift_takes_the_worse_level_in_both_orders(tmp_path, deep):
 def test_drift_without_tt_fails(tmp_path):
     with pytest.raises(stitch.MeasureError, match="no run at tt"):
         stitch.drifts({"ss_hot": _corner_run(str(tmp_path / "ss"), 0.0)}, (8.0,), 1.0)
+
+
+# COUPLING OF THE SPIRALS
+SPIRAL_CELL = """.subckt ind_x A Z VSS
+XL1 pin_a pin_z VSS inductor2 w=3u s=2.1u d=59.72u nr_r=1
+Llead0 A pin_a 10p
+Llead1 pin_z Z 10p
+.ends ind_x
+"""
+
+
+def _inductor_texts(design):
+    from telstep import spirals, spec as specfile
+
+    names = [cell for row in spirals.rows(design.order).values() for cell in row]
+    return specfile.load(os.path.join(ROOT, design.spec)), {cell: SPIRAL_CELL.replace("ind_x", cell) for cell in names}
+
+
+def test_coupling_names_each_spiral_by_its_path_in_the_deck():
+    design = designfile.load(SIZED)
+    spec, texts = _inductor_texts(design)
+    lines = stitch.coupling(spec, design, texts).splitlines()[1:]
+    assert len(lines) == 20         # every two of five, in both rows
+    assert "l.xdut.xind_in.xl1.l1 l.xdut.xind_t16_ref.xl1.l1" in lines[0]
+
+
+def test_coupling_factor_is_the_mutual_over_the_model_inductance():
+    from telstep import spirals
+    from telstep.equations import inductor
+
+    design = designfile.load(SIZED)
+    spec, texts = _inductor_texts(design)
+    first = stitch.coupling(spec, design, texts).splitlines()[1]
+    geometry = spirals.geometries(spec)["ind_in"]
+    # two equal spirals side by side: k = M / L, negative, and by hand about -0.06 at the 2 um spacing
+    expected = inductor.mutual_ph(geometry, geometry, spirals.pitch_um(spec)) / inductor.inductance_ph(geometry)
+    assert float(first.split()[-1]) == pytest.approx(expected, rel=1e-5)
+    assert -0.07 < expected < -0.05
+
+
+def test_coupling_without_a_spiral_netlist_fails():
+    design = designfile.load(SIZED)
+    spec, texts = _inductor_texts(design)
+    del texts["ind_t8_att"]
+    with pytest.raises(stitch.StitchError, match="ind_t8_att"):
+        stitch.coupling(spec, design, texts)
+
+
+@pytest.mark.parametrize("text", ["* no spiral\n", SPIRAL_CELL + "XL2 a b VSS inductor2 w=3u s=2.1u d=40u nr_r=1\n"])
+def test_a_cell_without_exactly_one_spiral_is_refused(text):
+    with pytest.raises(stitch.StitchError, match="spiral instances"):
+        stitch.spiral_instance("ind_in", text)
+
+
+# MISMATCH SAMPLES
+SAMPLED = [{"name": "rms_amplitude_error_mc", "figure": "sp64_short.rms_amp_db", "max": 0.5},
+           {"name": "monotonic_attenuation_mc", "figure": "sp64_short.nonmonotonic_steps", "max": 0},
+           {"name": "half_db_bit_mc", "figure": "sp64_short.bit0p5_db", "min": 0.4, "max": 0.6, "stretch": True}]
+
+
+def _samples(*amplitudes, steps=0):
+    return {seed: {"rms_amp_db": value, "nonmonotonic_steps": steps, "bit0p5_db": 0.45}
+            for seed, value in enumerate(amplitudes, 1)}
+
+
+def test_every_sample_just_inside_passes():
+    lines, failed = stitch.judge_samples(SAMPLED, _samples(0.3, 0.4999, 0.45), {})
+    assert failed == []
+    assert "worst 0.4999 in sample 2" in lines[0]
+
+
+@pytest.mark.parametrize("amplitudes, worst", [((0.3, 0.5001, 0.52), 3), ((0.52, 0.5001, 0.3), 1)])
+def test_samples_just_past_fail_and_name_the_worst_in_both_orders(amplitudes, worst):
+    lines, failed = stitch.judge_samples(SAMPLED, _samples(*amplitudes), {})
+    assert failed == ["rms_amplitude_error_mc in 2 of 3 samples"]
+    assert f"worst 0.52 in sample {worst}" in lines[0]
+
+
+def test_sampled_row_on_the_pending_list_does_not_fail():
+    _, failed = stitch.judge_samples(SAMPLED, _samples(0.6, 0.3, steps=1), {"rms_amplitude_error_mc"})
+    assert failed == ["monotonic_attenuation_mc in 2 of 2 samples"]
+
+
+def test_sample_without_a_figure_or_no_sample_fails():
+    samples = _samples(0.3, 0.4)
+    del samples[2]["nonmonotonic_steps"]
+    with pytest.raises(junctions.JunctionError, match="sample 2 gave no nonmonotonic_steps"):
+        stitch.judge_samples(SAMPLED, samples, {})
+    with pytest.raises(MeasureError, match="no mismatch sample"):
+        stitch.judge_samples(SAMPLED, {}, {})
+
+
+def test_sample_not_a_number_fails():
+    _, failed = stitch.judge_samples(SAMPLED, _samples(0.3, float("nan")), {})
+    assert failed == ["rms_amplitude_error_mc in 1 of 2 samples"]
+
+
+def test_own_rows_read_only_their_key(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"{stitch.OWN_KEY}:monotonic_attenuation  26 points at ff_cold\n"
+                    f"{stitch.OWN_KEY}   tool: the parent row\ndsa:spec:rms_amplitude_error  x\n")
+    assert stitch.own_rows(str(path)) == {"monotonic_attenuation": "26 points at ff_cold"}

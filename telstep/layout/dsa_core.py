@@ -252,10 +252,9 @@ def floor_plan(spec, design, drawn):
     plan.band = (foot, top)
 
     # SPIRAL GRID: two rows on one pitch, shifted so that the longest jog is least
-    rows = {"top": ["xind_in"] + [f"xind_t{label(weight)}_ref" for weight in order],
-            "bottom": [f"xind_t{label(weight)}_att" for weight in order] + ["xind_out"]}
+    rows = {row: [f"x{cell}" for cell in cells] for row, cells in spirals.rows(order).items()}
     geometry = spirals.geometries(spec)
-    pitch = max(spirals.closest_pitch_um(each) for each in geometry.values())
+    pitch = spirals.pitch_um(spec)
     offsets = []
     for row, names in rows.items():
         for k, name in enumerate(names):

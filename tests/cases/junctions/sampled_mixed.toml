@@ -1,0 +1,12 @@
+include = "tests/cases/junctions/corners.toml"
+
+[[spec]]
+name = "rms_mc"
+figure = "short.rms_amp_db"
+max = 0.5
+samples = 40
+
+[[spec]]
+name = "rms"
+figure = "short.rms_amp_db"
+max = 0.5
