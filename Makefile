@@ -93,9 +93,11 @@ core-junctions: stitched
 lead-paths: extract inductors
 	$(PYTHON) -m telstep.leadpath $(SPEC) --baseline tests/cases/leadpath/before_9e2af18.toml
 
-# the spirals' trace width and inductance under the floor plan's limits, and the end pads, on the chain model
+# the spirals' trace width and inductance under the floor plan's limits, and the end pads, on the chain model;
+# then each inductance spread to the widest spacing that its rows allow, against the spirals' coupling
 spiral-choice:
 	$(PYTHON) -m telstep.optimise.spiral_choice $(SPEC)
+	$(PYTHON) -m telstep.optimise.spiral_choice $(SPEC) --coupling
 
 # Re(-1/Y) of every on path of the spdt and dpdt against the lone sw_series, from the committed cell data
 paths:

@@ -6,7 +6,7 @@ import subprocess
 import sys
 import tempfile
 
-from telstep import corners as cornerfile, spec as specfile
+from telstep import corners as cornerfile, spec as specfile, spirals
 from telstep.equations import capacitor, inductor, resistor
 from telstep.spirals import PlanError, closest_pitch_um, geometries, names, places
 
@@ -92,13 +92,14 @@ def greenhouse_row(cell, geometry, path, tolerance=GREENHOUSE_TOLERANCE):
     return compare(cell, inductor.inductance_ph(geometry), found, tolerance)
 
 
-def coupling_check(geometry, work, tolerance):
-    """Mutual inductance of two cells side by side at the closest pitch: the model's against Greenhouse's."""
+def coupling_check(geometry, work, tolerance, pitch=None):
+    """Mutual inductance of two cells side by side, at the closest pitch unless given: the model's against
+    Greenhouse's."""
     from telstep import greenhouse
     from telstep.layout import kit
     from telstep.layout.inductor import draw_inductor
 
-    pitch = closest_pitch_um(geometry)
+    pitch = closest_pitch_um(geometry) if pitch is None else pitch
     layout = kit.new_layout()
     top = layout.create_cell("ind_pair")
     for index in range(2):
@@ -558,16 +559,19 @@ def _check(spec, gds):
     for name, model, estimate, error, passed in estimate_check():
         print(f"| {name} | {model:.4g} | {estimate:.4g} | {100 * error:+.1f} %{'' if passed else ' (miss)'} |")
 
-    print(f"\ncoupling of two spirals side by side, within {100 * COUPLING_TOLERANCE:g} %")
+    print(f"\ncoupling of two spirals side by side, within {100 * COUPLING_TOLERANCE:g} % at the closest pitch (at the "
+          f"floor plan's pitch a miss is listed on signoff/pending, not judged)")
     print("| geometry | pitch (um) | model (pH) | Greenhouse (pH) | error | coupling factor |")
     print("|---|---|---|---|---|---|")
     with tempfile.TemporaryDirectory(prefix="telstep_pair_") as work:
         for geometry in dict.fromkeys(picked.values()):
-            pitch, (name, model, found, error, passed) = coupling_check(geometry, work, COUPLING_TOLERANCE)
-            own = inductor.inductance_ph(geometry)
-            print(f"| {geometry.device} {geometry.params()} | {pitch:.2f} | {-model:.3f} | {-found:.3f} "
-                  f"| {100 * error:+.1f} % | {-model / own:.4f} |")
-            failed |= not passed
+            closest = closest_pitch_um(geometry)
+            for pitch in dict.fromkeys((closest, spirals.pitch_um(spec))):
+                pitch, (name, model, found, error, passed) = coupling_check(geometry, work, COUPLING_TOLERANCE, pitch)
+                own = inductor.inductance_ph(geometry)
+                print(f"| {geometry.device} {geometry.params()} | {pitch:.2f} | {-model:.3f} | {-found:.3f} "
+                      f"| {100 * error:+.1f} %{'' if passed else ' (miss)'} | {-model / own:.4f} |")
+                failed |= not passed and pitch == closest
     return 1 if failed else 0
 
 

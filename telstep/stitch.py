@@ -87,14 +87,45 @@ def spiral_instance(cell, text):
     return found[0].lower()
 
 
-def coupling(spec, design, texts, instance=INSTANCE):
-    """K lines for the mutual inductance of every two spirals in one row, on the series inductor of each
-    spiral's model, for a deck that places the core as `instance`; texts holds each inductor cell's
-    netlist."""
+def drawn_mutuals(gds_path, order, cell=core.CELL):
+    """Mutual inductance in pH of every two spirals of one row, by Greenhouse's sum of the drawn core's
+    spirals where they sit, as (cell, cell, pH). The rows are told apart by height and each is read from
+    the RFIN end."""
+    from telstep import greenhouse
+
+    try:
+        found = greenhouse.paths(gds_path, cell)
+    except (greenhouse.GreenhouseError, OSError, RuntimeError, ValueError) as error:
+        raise StitchError(f"{gds_path}: {error}") from error
+    names = spirals.rows(order)
+    if len(found) != sum(len(row) for row in names.values()):
+        raise StitchError(f"{gds_path}: {len(found)} spirals in {cell}, expected "
+                          f"{sum(len(row) for row in names.values())}")
+    centres = [(sum((piece.start[0] + piece.end[0]) / 2 for piece in path) / len(path),
+                sum((piece.start[1] + piece.end[1]) / 2 for piece in path) / len(path)) for path in found]
+    middle = (min(y for _, y in centres) + max(y for _, y in centres)) / 2
+    placed = {"top": sorted((index for index, (_, y) in enumerate(centres) if y > middle), key=lambda i: centres[i][0]),
+              "bottom": sorted((index for index, (_, y) in enumerate(centres) if y <= middle),
+                               key=lambda i: centres[i][0])}
+    pairs = []
+    for row, indices in placed.items():
+        if len(indices) != len(names[row]):
+            raise StitchError(f"{gds_path}: {len(indices)} spirals in the {row} row, expected {len(names[row])}")
+        for first in range(len(indices)):
+            for second in range(first + 1, len(indices)):
+                pairs.append((names[row][first], names[row][second],
+                              greenhouse.mutual_ph(found[indices[first]], found[indices[second]])))
+    return pairs
+
+
+def coupling(spec, design, texts, pairs, instance=INSTANCE):
+    """K lines for the mutual inductance of every two spirals in `pairs` (cell, cell, pH), on the series
+    inductor of each spiral's model, for a deck that places the core as `instance`; texts holds each
+    inductor cell's netlist."""
     geometries = spirals.geometries(spec)
     lines = [f"* mutual inductance of the spirals of {core.CELL} in each row, written by telstep.stitch for a deck "
              f"that places the core as {instance}"]
-    for index, (first, second, ph) in enumerate(spirals.mutuals(spec, design.order)):
+    for index, (first, second, ph) in enumerate(pairs):
         names = []
         for cell in (first, second):
             if cell not in texts:
@@ -271,9 +302,16 @@ def main(argv=None):
         leads = os.path.join(args.inductors, "with_leads")
         write_atomic(plain, stitch(design, args.extracted, args.inductors))
         write_atomic(joined, stitch(design, args.extracted, args.inductors, gds=args.gds, leads=leads))
+        drawn = drawn_mutuals(os.path.join(args.gds, f"{core.CELL}.gds"), design.order)
         write_atomic(couplings, coupling(spec, design, {cell: _leaf(cell, args.extracted, leads)[1]
-                                                        for cell in core.leaf_cells(design) if cell in INDUCTOR_CELLS}))
+                                                        for cell in core.leaf_cells(design) if cell in INDUCTOR_CELLS},
+                                         drawn))
         print(f"wrote {plain}, {joined} and {couplings}")
+        modelled = {(first, second): ph for first, second, ph in spirals.mutuals(spec, design.order)}
+        print("| spirals | drawn, Greenhouse's sum (pH) | model (pH) |")
+        print("|---|---|---|")
+        for first, second, ph in drawn:
+            print(f"| {first}, {second} | {ph:.3f} | {modelled[(first, second)]:.3f} |")
         if not args.run:
             return 0
 
@@ -298,15 +336,15 @@ def main(argv=None):
         results = {label: {} for label in labels}
         for (path, corner, folder, *_), figures in zip(jobs, found):
             results[os.path.basename(folder)][corner["name"]] = figures
-        drawn = {label: {} for label in sets}
+        sampled_runs = {label: {} for label in sets}
         for (path, corner, folder, deck, seed, extra), figures in zip(samples, found[len(jobs) + 1:]):
-            drawn["coupled" if extra else "junctions"][seed] = figures
+            sampled_runs["coupled" if extra else "junctions"][seed] = figures
         for name, figures in zip(corners, cascades):
             results["coupled"][name].update(figures)
         agree_db, agree_deg = short_agrees(os.path.join(args.runs, "tt", "plain"), short[2])
         pending = set(pending_rows()) | set(own_rows())
         lines, failed = judge(rows, results["coupled"], pending)
-        sample_lines, sample_failed = judge_samples(sampled, drawn["coupled"], pending)
+        sample_lines, sample_failed = judge_samples(sampled, sampled_runs["coupled"], pending)
         limit, _ = inductors.budgets(spec, design)
         drift_rows = drifts({name: os.path.join(args.runs, name, "coupled") for name in corners},
                             design.order, limit)
@@ -342,7 +380,7 @@ def main(argv=None):
     print("\n".join(sample_lines))
     if args.uncoupled_samples:
         print(f"\nthe same samples without the spirals' coupling, for comparison:")
-        print("\n".join(judge_samples(sampled, drawn["junctions"], {row["name"] for row in sampled})[0]))
+        print("\n".join(judge_samples(sampled, sampled_runs["junctions"], {row["name"] for row in sampled})[0]))
     failed += sample_failed
     if failed:
         print("stitch: binding rows missed and not on the pending list: " + ", ".join(failed), file=sys.stderr)

@@ -55,7 +55,7 @@ def test_readme_folders_exist():
 
 
 def test_isolbox_tool_row_says_what_signoff_does():
-    rows = [line for line in open(f"{ROOT}/signoff/pending") if line.startswith("telstep:signoff:isolbox_junctions")]
+    rows = [line for line in open(f"{ROOT}/signoff/pending") if line.split(None, 1)[:1] == ["telstep:signoff:isolbox_junctions"]]
     assert len(rows) == 1
     reason = rows[0].split(None, 1)[1]
     assert reason.startswith("tool: ")

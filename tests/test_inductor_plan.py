@@ -36,8 +36,8 @@ def _bit_line(weight):
 
 def _one_value(tmp_path):
     """The default spec with one value for both paths of every bit."""
-    return _spec(tmp_path, *((_bit_line(weight), f"t{weight}_ph = 145.0") for weight in (2, 4, 8, 16)
-                             if _bit_line(weight) != f"t{weight}_ph = 145.0"))
+    return _spec(tmp_path, *((_bit_line(weight), f"t{weight}_ph = 110.0") for weight in (2, 4, 8, 16)
+                             if _bit_line(weight) != f"t{weight}_ph = 110.0"))
 
 
 def _largest_difference_ph(weight):
@@ -60,11 +60,11 @@ def _drifts(path):
 
 # PLACES AND NETLISTS
 def test_places_follow_the_spec(tmp_path):
-    path = _spec(tmp_path, ("rfin_ph = 145.0", "rfin_ph = 120.0"), ("t8_ph = 145.0", "t8_ph = { ref = 140.0, att = 141.0 }"))
+    path = _spec(tmp_path, ("rfin_ph = 110.0", "rfin_ph = 120.0"), ("t8_ph = 110.0", "t8_ph = { ref = 140.0, att = 141.0 }"))
     places = inductors.places(specfile.load(path))
     assert list(places) == ["ind_in", "ind_t2_ref", "ind_t2_att", "ind_t4_ref", "ind_t4_att", "ind_t8_ref",
                             "ind_t8_att", "ind_t16_ref", "ind_t16_att", "ind_out"]
-    assert (places["ind_in"], places["ind_t8_ref"], places["ind_t8_att"], places["ind_out"]) == (120.0, 140.0, 141.0, 145.0)
+    assert (places["ind_in"], places["ind_t8_ref"], places["ind_t8_att"], places["ind_out"]) == (120.0, 140.0, 141.0, 110.0)
 
 
 def test_both_paths_of_a_bit_get_one_geometry(tmp_path):
@@ -150,7 +150,7 @@ def test_default_spec_drifts_only_the_bits_set_apart():
 @pytest.mark.parametrize("sense", [1, -1])
 def test_difference_just_inside_the_share_passes(tmp_path, weight, sense):
     delta = 0.99 * _largest_difference_ph(weight)
-    path = _spec(tmp_path, (_bit_line(weight), f"t{weight}_ph = {{ ref = 145.0, att = {145.0 - sense * delta:.3f} }}"))
+    path = _spec(tmp_path, (_bit_line(weight), f"t{weight}_ph = {{ ref = 110.0, att = {110.0 - sense * delta:.3f} }}"))
     table = _drifts(path)
     worst = max(abs(drift) / limit for bit, _, _, drift, limit in table if bit == weight)
     assert 0.97 < worst <= 1.0
@@ -160,7 +160,7 @@ def test_difference_just_inside_the_share_passes(tmp_path, weight, sense):
 @pytest.mark.parametrize("sense", [1, -1])
 def test_difference_just_past_the_share_is_refused_by_name(tmp_path, weight, sense):
     delta = 1.01 * _largest_difference_ph(weight)
-    path = _spec(tmp_path, (_bit_line(weight), f"t{weight}_ph = {{ ref = 145.0, att = {145.0 - sense * delta:.3f} }}"))
+    path = _spec(tmp_path, (_bit_line(weight), f"t{weight}_ph = {{ ref = 110.0, att = {110.0 - sense * delta:.3f} }}"))
     with pytest.raises(inductors.PlanError, match=rf"{path}: inductor.t{weight}_ph: the {weight} dB bit's paths"):
         _drifts(path)
 
@@ -169,14 +169,14 @@ def test_difference_just_past_the_share_is_refused_by_name(tmp_path, weight, sen
 def test_the_bit_past_its_share_is_named_whichever_comes_first(tmp_path, order):
     bad, good = order
     path = _spec(tmp_path,
-                 (_bit_line(bad), f"t{bad}_ph = {{ ref = 145.0, att = {145.0 - 1.05 * _largest_difference_ph(bad):.3f} }}"),
-                 (_bit_line(good), f"t{good}_ph = {{ ref = 145.0, att = {145.0 - 0.5 * _largest_difference_ph(good):.3f} }}"))
+                 (_bit_line(bad), f"t{bad}_ph = {{ ref = 110.0, att = {110.0 - 1.05 * _largest_difference_ph(bad):.3f} }}"),
+                 (_bit_line(good), f"t{good}_ph = {{ ref = 110.0, att = {110.0 - 0.5 * _largest_difference_ph(good):.3f} }}"))
     with pytest.raises(inductors.PlanError, match=rf"inductor.t{bad}_ph"):
         _drifts(path)
 
 
 def test_netlister_refuses_the_spec_by_the_bits_name(tmp_path):
-    path = _spec(tmp_path, (_bit_line(4), f"t4_ph = {{ ref = 145.0, att = {145.0 - 1.05 * _largest_difference_ph(4):.3f} }}"))
+    path = _spec(tmp_path, (_bit_line(4), f"t4_ph = {{ ref = 110.0, att = {110.0 - 1.05 * _largest_difference_ph(4):.3f} }}"))
     run = subprocess.run([sys.executable, "-m", "telstep.netlist", str(path), "--out", str(tmp_path / "cells")],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1
@@ -272,6 +272,17 @@ def test_coupling_at_the_closest_pitch(tmp_path, d_um):
     geometry = inductor.Geometry("inductor2", 3.0, 2.1, d_um, 1)
     pitch, (name, model, found, error, passed) = inductors.coupling_check(geometry, str(tmp_path), 0.10)
     assert pitch == pytest.approx(d_um + 6.0 + 2.0)
+    print(f"two spirals at {pitch:g} um: model {model:.3f} pH, Greenhouse {found:.3f} pH, {100 * error:+.1f} %")
+    assert passed
+
+
+def test_coupling_at_the_floor_plans_pitch(tmp_path):
+    # the spec spreads its spirals past the closest pitch, where the PCell's lead bars weigh more
+    spec = specfile.load(DEFAULT)
+    geometry = spirals.geometries(spec)["ind_in"]
+    pitch, (name, model, found, error, passed) = inductors.coupling_check(geometry, str(tmp_path), 0.10,
+                                                                          spirals.pitch_um(spec))
+    assert pitch == pytest.approx(spirals.pitch_um(spec))
     print(f"two spirals at {pitch:g} um: model {model:.3f} pH, Greenhouse {found:.3f} pH, {100 * error:+.1f} %")
     assert passed
 

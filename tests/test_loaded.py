@@ -61,11 +61,11 @@ def _fake_rounds(monkeypatch, rounds):
         level, drop = next(seen)
         found = np.full((63, 1), level)
         found[31:] -= drop
-        return {"only": found}
+        return {(True, "ss_hot"): found}
 
     monkeypatch.setattr(loaded, "code_errors", fake_errors)
-    monkeypatch.setattr(loaded, "guarded_trims", lambda errors, guard: None)
-    monkeypatch.setattr(loaded, "least_squares_trims", lambda errors: np.full(6, 0.01))
+    monkeypatch.setattr(loaded, "guarded_trims", lambda errors, guard, room: None)
+    monkeypatch.setattr(loaded, "least_squares_trims", lambda errors, room_db: np.full(6, 0.01))
 
 
 def test_fit_keeps_the_round_with_the_least_worst_error(monkeypatch):
@@ -102,6 +102,27 @@ def test_guarded_fit_holds_the_guard_on_the_linear_model():
     change = loaded.guarded_trims(errors, 0.1)
     moved = {name: value + (BITS @ change)[:, None] for name, value in errors.items()}
     assert loaded.min_step_db(moved) >= 0.1 - 1e-6
+
+
+# ROOM FOR THE MONTE CARLO AT TT
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_room_holds_its_corner_lower_in_either_order(order):
+    # the 2 dB bit 0.3 dB long at tt and short at ss_hot: without room the trim is 0; with 0.1 dB at tt the
+    # minimax sits where c |0.3 + t| + 0.1 = c |0.3 - t|, c = sqrt(32 / 63), so t = -0.1 / (2 c)
+    cases = {"tt": _errors([0, 0, 0.3, 0, 0, 0]), "ss_hot": _errors([0, 0, -0.3, 0, 0, 0])}
+    errors = {(True, name): cases[name] for name in order}
+    scale = np.sqrt(32 / 63)
+    assert loaded.least_squares_trims(errors)[2] == pytest.approx(0.0, abs=1e-3)
+    assert loaded.least_squares_trims(errors, room_db={"tt": 0.1})[2] == pytest.approx(-0.1 / (2 * scale), abs=2e-3)
+    assert loaded.guarded_trims(errors, 0.1, {"tt": 0.1})[2] == pytest.approx(-0.1 / (2 * scale), abs=1e-4)
+
+
+def test_worst_rms_adds_each_corners_room():
+    errors = {(True, "tt"): _errors([0, 0, 0.3, 0, 0, 0]), (False, "ss_hot"): _errors([0, 0, 0.35, 0, 0, 0])}
+    scale = np.sqrt(32 / 63)
+    assert loaded.worst_rms_db(errors) == pytest.approx(0.35 * scale)
+    assert loaded.worst_rms_db(errors, {"tt": 0.1}) == pytest.approx(0.3 * scale + 0.1)
+    assert loaded.worst_rms_db(errors, {"tt": 0.01}) == pytest.approx(0.35 * scale)
 
 
 def test_fit_that_does_not_converge_gives_none(monkeypatch):
@@ -154,3 +175,28 @@ def test_missing_cell_data_fails_with_its_path(tmp_path):
 def test_bit_of_no_cell_fails(chain):
     with pytest.raises(loaded.LoadedError, match="3 dB"):
         loaded.bit_cell(chain[0], 3.0)
+
+
+def test_the_own_runs_model_couples_the_spirals_and_the_other_does_not(chain, monkeypatch):
+    from telstep import spirals
+
+    sized, joined, bare, corner_list = chain
+    network = loaded.network(sized, joined, corner_list["tt"], 0, [14e9])
+    assert len(network.coupled) == 1 and len(network.coupled[0][0]) == 10
+    assert loaded.network(sized, bare, corner_list["tt"], 0, [14e9]).coupled == []
+
+    # with the mutuals at zero the steps move, so the coupling is in the sweep
+    coupled = loaded.sweep(sized, joined, corner_list["tt"], (0, 32), [14e9])[1]
+    pairs = spirals.mutuals(joined.spec, sized.order)
+    monkeypatch.setattr(spirals, "mutuals", lambda spec, order: [(a, b, 0.0) for a, b, _ in pairs])
+    uncoupled = loaded.sweep(sized, joined, corner_list["tt"], (0, 32), [14e9])[1]
+    assert not np.allclose(coupled, uncoupled, rtol=1e-4)
+
+
+def test_a_row_pair_outside_the_chain_fails(chain, monkeypatch):
+    from telstep import spirals
+
+    sized, joined, _, corner_list = chain
+    monkeypatch.setattr(spirals, "mutuals", lambda spec, order: [("ind_in", "ind_t32_ref", -1.0)])
+    with pytest.raises(loaded.LoadedError, match="ind_t32_ref"):
+        loaded.sweep(sized, joined, corner_list["tt"], (0,), [14e9])

@@ -132,3 +132,81 @@ def test_floating_node_is_singular():
 def test_frequencies_must_be_positive():
     with pytest.raises(nodal.NodalError):
         nodal.Network([0.0, 14e9])
+
+
+# COUPLED BRANCHES
+def _pair(mutual_h, reverse=False, ohms=(1.0, 2.0)):
+    net = nodal.Network(F)
+    second = ("b", "m") if reverse else ("m", "b")
+    net.coupled_rl([("a", "m", ohms[0], 100e-12, "first"), (*second, ohms[1], 150e-12, "second")],
+                   [[0.0, mutual_h], [mutual_h, 0.0]])
+    return net
+
+
+def test_uncoupled_branches_equal_the_same_stamped_alone():
+    alone = nodal.Network(F)
+    alone.series_rl("a", "m", 1.0, 100e-12)
+    alone.series_rl("m", "b", 2.0, 150e-12)
+    for first, second in zip(_pair(0.0).two_port("a", "b"), alone.two_port("a", "b")):
+        assert np.allclose(first, second, rtol=1e-12)
+
+
+@pytest.mark.parametrize("reverse, sign", [(False, 1), (True, -1)])
+def test_series_aiding_and_opposing_by_hand(reverse, sign):
+    # in series the pair is one R-L of L1 + L2 + 2M, or L1 + L2 - 2M with the second branch turned round
+    z = 3.0 + 1j * 2 * np.pi * F * (250e-12 + sign * 2 * 20e-12)
+    assert np.allclose(_pair(20e-12, reverse).two_port("a", "b")[1], 100 / (100 + z), rtol=1e-12)
+
+
+@pytest.mark.parametrize("ohms", [(1.0, 2.0), (2.0, 1.0)])
+def test_dissipation_splits_by_branch_in_both_orders(ohms):
+    net = _pair(-10e-12, ohms=ohms)
+    powers = net.dissipated(net.voltages("a", "b"))
+    # one current through both, so each branch takes its share of 3 ohm
+    assert powers["first"] / powers["second"] == pytest.approx(ohms[0] / ohms[1], rel=1e-9)
+    total = powers["first"] + powers["second"]
+    current = net.voltages("a", "b")[:, net.nodes["b"]] / 50.0
+    assert total == pytest.approx(0.5 * 3.0 * np.abs(current) ** 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("mutual", [np.zeros((3, 3)), [[0.0, 1e-12], [2e-12, 0.0]], [[1e-12, 0.0], [0.0, 0.0]],
+                                    [[0.0, 130e-12], [130e-12, 0.0]]])
+def test_garbled_or_impossible_coupling_fails(mutual):
+    net = nodal.Network(F)
+    with pytest.raises(nodal.NodalError):
+        net.coupled_rl([("a", "m", 1.0, 100e-12, "x"), ("m", "b", 1.0, 150e-12, "y")], mutual)
+
+
+@pytest.mark.parametrize("ohm, henry", [(0.0, 100e-12), (1.0, -1e-12)])
+def test_coupled_branch_without_resistance_or_inductance_fails(ohm, henry):
+    net = nodal.Network(F)
+    with pytest.raises(nodal.NodalError):
+        net.coupled_rl([("a", "m", ohm, henry, "x"), ("m", "b", 1.0, 150e-12, "y")], np.zeros((2, 2)))
+
+
+def test_coupled_ladder_against_ngspice(tmp_path):
+    # two spirals' series branches in one chain with switch-like loads, k = -0.06 as in the core's rows
+    mutual = -0.06 * np.sqrt(145e-12 * 120e-12)
+    net = nodal.Network([14e9])
+    net.coupled_rl([("in", "m1", 1.3, 145e-12, "first"), ("m2", "out", 1.1, 120e-12, "second")],
+                   [[0.0, mutual], [mutual, 0.0]])
+    net.capacitor("m1", "0", 60e-15)
+    net.resistor("m1", "m2", 12.0)
+    net.capacitor("m2", "0", 45e-15)
+    s11, s21, _ = net.two_port("in", "out")
+    circuit = "\n".join(["Vp1 in 0 dc 0 ac 1 portnum 1 z0 50", "Vp2 out 0 dc 0 ac 1 portnum 2 z0 50",
+                         "L1 in x1 145p", "R1 x1 m1 1.3", "C1 m1 0 60f", "R2 m1 m2 12", "C2 m2 0 45f",
+                         "L2 m2 x2 120p", "R3 x2 out 1.1", "K1 L1 L2 -0.06"]) + "\n"
+    job = ngspice.Job(name="coupled", corner=corners.load()["tt"], circuit=circuit, states=(ngspice.State("only"),),
+                      analysis="sp lin 1 14g 14g", vectors=("s_1_1", "s_2_1"), points=1)
+    (result,) = ngspice.run_jobs([job], str(tmp_path), 1)
+    assert result.data["only"]["s_2_1"][0] == pytest.approx(s21[0], abs=1e-6)
+    assert result.data["only"]["s_1_1"][0] == pytest.approx(s11[0], abs=1e-6)
+    # and the coupling is seen: without it S21 moves by far more than the agreement
+    alone = nodal.Network([14e9])
+    alone.series_rl("in", "m1", 1.3, 145e-12)
+    alone.series_rl("m2", "out", 1.1, 120e-12)
+    alone.capacitor("m1", "0", 60e-15)
+    alone.resistor("m1", "m2", 12.0)
+    alone.capacitor("m2", "0", 45e-15)
+    assert abs(alone.two_port("in", "out")[1][0] - s21[0]) > 1e-4

@@ -1,8 +1,10 @@
+import os
 from dataclasses import replace
 
 import pytest
 
-from telstep import design as designfile
+from conftest import ROOT
+from telstep import design as designfile, spirals
 from telstep.equations import inductor
 from telstep.optimise import spiral_choice
 from telstep.optimise.spiral_choice import Entry, SpiralChoiceError
@@ -149,3 +151,37 @@ def test_a_garbled_width_on_the_command_line_fails(root, capsys, monkeypatch):
     monkeypatch.chdir(root)
     assert spiral_choice.main(["--widths", "1.5", "--no-pads"]) == 1
     assert "trace width 1.5 um" in capsys.readouterr().err
+
+
+# SPACING AGAINST THE COUPLING
+@pytest.mark.parametrize("value", [100.0, 110.0, 130.0])
+def test_widest_spacing_keeps_the_room_and_one_step_more_does_not(value):
+    geometry = inductor.pick(value, 3.0)
+    spacing = spiral_choice.widest_spacing_um(geometry)
+    limit = spiral_choice.NOFILL_MAX_UM - spiral_choice.NOFILL_ROOM_UM
+
+    def span(gap):
+        return 4 * (spirals.closest_pitch_um(geometry) - 2.0 + gap) + inductor.keepout_um(geometry)
+
+    assert span(spacing) <= limit + 1e-9
+    assert span(spacing + 0.02) > limit
+    assert round(spacing / 0.02, 6).is_integer()
+
+
+def test_todays_row_at_the_closest_pitch_takes_the_closest_spacing():
+    assert spiral_choice.widest_spacing_um(inductor.pick(145.0, 3.0)) == pytest.approx(2.0)
+
+
+def test_a_value_whose_closest_row_is_too_long_is_refused():
+    with pytest.raises(SpiralChoiceError, match="closest pitch"):
+        spiral_choice.widest_spacing_um(inductor.pick(150.0, 3.0))
+
+
+def test_coupling_variant_keeps_the_width_and_sets_every_place():
+    from telstep import spec as specfile
+
+    spec = specfile.load(os.path.join(ROOT, "spec", "ku_dsa.toml"))
+    variant = spiral_choice.with_coupling(spec, 120.0, 13.56)
+    assert variant.inductor.width_um == spec.inductor.width_um
+    assert variant.inductor.spacing_um == 13.56
+    assert set(spirals.places(variant).values()) == {120.0}

@@ -205,10 +205,16 @@ def _inductor_texts(design):
     return specfile.load(os.path.join(ROOT, design.spec)), {cell: SPIRAL_CELL.replace("ind_x", cell) for cell in names}
 
 
+def _model_pairs(spec, design):
+    from telstep import spirals
+
+    return spirals.mutuals(spec, design.order)
+
+
 def test_coupling_names_each_spiral_by_its_path_in_the_deck():
     design = designfile.load(SIZED)
     spec, texts = _inductor_texts(design)
-    lines = stitch.coupling(spec, design, texts).splitlines()[1:]
+    lines = stitch.coupling(spec, design, texts, _model_pairs(spec, design)).splitlines()[1:]
     assert len(lines) == 20         # every two of five, in both rows
     assert "l.xdut.xind_in.xl1.l1 l.xdut.xind_t16_ref.xl1.l1" in lines[0]
 
@@ -217,14 +223,19 @@ def test_coupling_factor_is_the_mutual_over_the_model_inductance():
     from telstep import spirals
     from telstep.equations import inductor
 
+    from dataclasses import replace
+
     design = designfile.load(SIZED)
     spec, texts = _inductor_texts(design)
-    first = stitch.coupling(spec, design, texts).splitlines()[1]
     geometry = spirals.geometries(spec)["ind_in"]
-    # two equal spirals side by side: k = M / L, negative, and by hand about -0.06 at the 2 um spacing
-    expected = inductor.mutual_ph(geometry, geometry, spirals.pitch_um(spec)) / inductor.inductance_ph(geometry)
-    assert float(first.split()[-1]) == pytest.approx(expected, rel=1e-5)
-    assert -0.07 < expected < -0.05
+    for spacing, low, high in ((spec.inductor.spacing_um, -0.03, -0.005), (2.0, -0.07, -0.05)):
+        # two equal spirals side by side: k = M / L, negative; at the closest spacing the 8.7 pH of the
+        # first floor plan over 145 pH gave -0.06, and the spec's spacing must keep it far smaller
+        spaced = replace(spec, inductor=replace(spec.inductor, spacing_um=spacing))
+        first = stitch.coupling(spaced, design, texts, _model_pairs(spaced, design)).splitlines()[1]
+        expected = inductor.mutual_ph(geometry, geometry, spirals.pitch_um(spaced)) / inductor.inductance_ph(geometry)
+        assert float(first.split()[-1]) == pytest.approx(expected, rel=1e-5)
+        assert low < expected < high, spacing
 
 
 def test_coupling_without_a_spiral_netlist_fails():
@@ -232,7 +243,49 @@ def test_coupling_without_a_spiral_netlist_fails():
     spec, texts = _inductor_texts(design)
     del texts["ind_t8_att"]
     with pytest.raises(stitch.StitchError, match="ind_t8_att"):
-        stitch.coupling(spec, design, texts)
+        stitch.coupling(spec, design, texts, _model_pairs(spec, design))
+
+
+def test_coupling_factor_of_one_or_more_is_refused():
+    design = designfile.load(SIZED)
+    spec, texts = _inductor_texts(design)
+    with pytest.raises(stitch.StitchError, match="coupling factor"):
+        stitch.coupling(spec, design, texts, [("ind_in", "ind_t16_ref", -200.0)])
+
+
+def _fake_paths(monkeypatch, count=10, shuffle=False):
+    """Stand-in spiral paths of the drawn core: two rows of five on a 70 um pitch, each a single segment whose
+    position tells its place, and a mutual that names both places."""
+    from telstep import greenhouse
+
+    found = [[greenhouse.Segment((70.0 * k, y), (70.0 * k + 1.0, y), 3.0, 3.0, "TopMetal2", 6.3, 0.0)]
+             for y in (200.0, -50.0) for k in range(5)][:count]
+    if shuffle:
+        found = found[::-1]
+    monkeypatch.setattr(greenhouse, "paths", lambda path, cell: found)
+    monkeypatch.setattr(greenhouse, "mutual_ph",
+                        lambda a, b: -(a[0].start[0] + b[0].start[0]) / 1000 - (a[0].start[1] > 0) * 10)
+
+
+@pytest.mark.parametrize("shuffle", [False, True])
+def test_drawn_mutuals_name_each_spiral_by_row_and_place(monkeypatch, shuffle):
+    _fake_paths(monkeypatch, shuffle=shuffle)
+    pairs = {(a, b): ph for a, b, ph in stitch.drawn_mutuals("core.gds", (16.0, 2.0, 8.0, 4.0))}
+    assert len(pairs) == 20
+    # top row, first and second place: x 0 and 70
+    assert pairs[("ind_in", "ind_t16_ref")] == pytest.approx(-0.07 - 10)
+    assert pairs[("ind_t4_att", "ind_out")] == pytest.approx(-(210.0 + 280.0) / 1000)
+
+
+def test_drawn_core_with_a_spiral_missing_fails(monkeypatch):
+    _fake_paths(monkeypatch, count=9)
+    with pytest.raises(stitch.StitchError, match="9 spirals"):
+        stitch.drawn_mutuals("core.gds", (16.0, 2.0, 8.0, 4.0))
+
+
+def test_unreadable_core_fails(tmp_path):
+    with pytest.raises(stitch.StitchError, match="none.gds"):
+        stitch.drawn_mutuals(str(tmp_path / "none.gds"), (16.0, 2.0, 8.0, 4.0))
 
 
 @pytest.mark.parametrize("text", ["* no spiral\n", SPIRAL_CELL + "XL2 a b VSS inductor2 w=3u s=2.1u d=40u nr_r=1\n"])

@@ -18,6 +18,7 @@ class Network:
         self.nodes = {}
         self.entries = []
         self.blocks = []
+        self.coupled = []
         self.owner = None       # carried with every element stamped from here on
 
     def _index(self, name):
@@ -55,6 +56,26 @@ class Network:
     def series_rl(self, a, b, ohm, henry):
         self.admittance(a, b, 1 / (ohm + 1j * self.omega * henry))
 
+    def coupled_rl(self, branches, mutual_h):
+        """Series R-L branches, each (a, b, ohm, henry, owner), with mutual inductance between them: a symmetric
+        matrix in H with a zero diagonal. The set is stamped as one block, and its dissipation is split by
+        branch."""
+        mutual_h = np.asarray(mutual_h, float)
+        count = len(branches)
+        if mutual_h.shape != (count, count) or not np.allclose(mutual_h, mutual_h.T, rtol=0, atol=1e-18) \
+                or np.any(np.diag(mutual_h) != 0):
+            raise NodalError(f"{count} coupled branches need a symmetric {count} x {count} matrix with a zero diagonal")
+        ohm = np.array([branch[2] for branch in branches], float)
+        henry = np.array([branch[3] for branch in branches], float)
+        if not (np.all(ohm > 0) and np.all(henry > 0)):
+            raise NodalError("a coupled branch needs a positive resistance and inductance")
+        # a passive set needs a positive definite inductance matrix
+        if np.linalg.eigvalsh(np.diag(henry) + mutual_h).min() <= 0:
+            raise NodalError("the coupled branches' inductance matrix is not positive definite")
+        z = np.diag(ohm)[None] + 1j * self.omega[:, None, None] * (np.diag(henry) + mutual_h)[None]
+        ends = [(self._index(branch[0]), self._index(branch[1])) for branch in branches]
+        self.coupled.append((ends, np.linalg.inv(z), ohm, [branch[4] for branch in branches]))
+
     def branch(self):
         """A network that starts from this one's elements as they stand, sharing their matrix once built, so
         that the elements that change between states can be added to a fresh branch each time."""
@@ -84,6 +105,13 @@ class Network:
                 for column, j in enumerate(indices):
                     if i is not None and j is not None:
                         y[:, i, j] += value[:, row, column]
+        for ends, value, _, _ in self.coupled:
+            for row, first in enumerate(ends):
+                for column, second in enumerate(ends):
+                    for i, sign_i in zip(first, (1, -1)):
+                        for j, sign_j in zip(second, (1, -1)):
+                            if i is not None and j is not None:
+                                y[:, i, j] += sign_i * sign_j * value[:, row, column]
         return y
 
     def _driven(self, ports, z0_ohm):
@@ -131,6 +159,11 @@ class Network:
             local = grounded[:, [at(index) for index in indices]]
             power = np.einsum("fi,fij,fj->f", local.conj(), value, local)
             found[owner] = found.get(owner, 0.0) + 0.5 * power.real
+        for ends, value, ohm, owners in self.coupled:
+            drops = np.stack([grounded[:, at(a)] - grounded[:, at(b)] for a, b in ends], axis=1)
+            currents = np.einsum("fij,fj->fi", value, drops)
+            for index, owner in enumerate(owners):
+                found[owner] = found.get(owner, 0.0) + 0.5 * ohm[index] * np.abs(currents[:, index]) ** 2
         return found
 
     def n_port(self, ports, z0_ohm=50.0):

@@ -9,7 +9,7 @@ from telstep.optimise import cell_data, loaded
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m telstep.optimise.chain_check")
-    parser.add_argument("runs", help="the core's own sp64 runs, RUNS/CORNER/junctions and RUNS/CORNER/plain")
+    parser.add_argument("runs", help="the core's own sp64 runs, RUNS/CORNER/coupled and RUNS/CORNER/plain")
     parser.add_argument("spec", nargs="?", default="spec/ku_dsa.toml")
     parser.add_argument("--design", default="design/ku_dsa.sized.toml")
     parser.add_argument("--extracted", default="build/extracted", help="the T cells as drawn for the design")

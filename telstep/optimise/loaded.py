@@ -17,6 +17,9 @@ WEIGHTS = tuple(decode.WEIGHTS)
 SINGLE_CODES = tuple(1 << index for index in range(len(WEIGHTS)))
 MINIMAX_ROUNDS = 40
 MIN_STEP_GUARD_DB = 0.1         # the optimiser's hold on the smallest step, room for Monte Carlo
+# The Monte Carlo runs at tt, where the samples spread the RMS amplitude error by about 0.04 dB (one sigma,
+# 40 samples on the own run at cf415f4), so the fit holds tt that much lower than the other corners.
+SAMPLE_ROOM_DB = {"tt": 0.1}
 
 
 class LoadedError(ValueError):
@@ -28,7 +31,8 @@ class Model:
     """What the closed forms need besides the sized design: the spec and the measured fixed cells."""
     spec: object
     data: dict              # cell_data: switch cells as measured, bit cells' port wiring, inductor leads
-    junctions: bool = True  # the isolbox junctions and the leads' inductance, as the own run holds them
+    junctions: bool = True  # the isolbox junctions, the leads' inductance and the spirals' coupling, as the
+                            # own run holds them
 
 
 def model(spec, junctions=True, path=measured.DATA):
@@ -91,7 +95,7 @@ def _parts(network, design, instance, corner, levels, chain_model):
             raise LoadedError(f"{instance.cell}: no closed form for a part of kind {part.kind}")
 
 
-def _inductor(network, instance, geometry, leads, corner, lead_inductance=True):
+def _inductor(network, instance, geometry, leads, corner, lead_inductance=True, coupled=None):
     pins = {port: _local(instance, port) for port in ("A", "Z")}
     pin_a, pin_z = f"{instance.name}.pin_a", f"{instance.name}.pin_z"
     scale = 1e-12 if lead_inductance else 0.0
@@ -103,7 +107,10 @@ def _inductor(network, instance, geometry, leads, corner, lead_inductance=True):
 
     # the own model's pi network
     pi = inductor.pi_network(geometry, corner["temp"])
-    network.series_rl(pin_a, pin_z, pi["rs"], pi["ls"])
+    if coupled is None:
+        network.series_rl(pin_a, pin_z, pi["rs"], pi["ls"])
+    else:
+        coupled[instance.cell] = (pin_a, pin_z, pi["rs"], pi["ls"], network.owner)
     network.capacitor(pin_a, pin_z, pi["cs"])
     omega = network.omega
     substrate = 1 / (1j * omega * pi["cox"]) + 1 / (1 / pi["rsub"] + 1j * omega * pi["csub"])
@@ -111,7 +118,7 @@ def _inductor(network, instance, geometry, leads, corner, lead_inductance=True):
     network.admittance(pin_z, nodal.GROUND, 1 / substrate)
 
 
-def _stamp(found, design, chain_model, instance, levels, corner, geometries):
+def _stamp(found, design, chain_model, instance, levels, corner, geometries, coupled=None):
     cell = instance.cell
     found.owner = instance.name
     if cell in SWITCH_CELLS:
@@ -119,7 +126,7 @@ def _stamp(found, design, chain_model, instance, levels, corner, geometries):
         _block(found, chain_model, cell, state, [instance.pins[port] for port in RF_PORTS[cell]], corner["name"])
     elif cell in geometries:
         leads = {key: measured.value(chain_model.data, "lead", cell, key) for key in measured.LEAD_KEYS}
-        _inductor(found, instance, geometries[cell], leads, corner, chain_model.junctions)
+        _inductor(found, instance, geometries[cell], leads, corner, chain_model.junctions, coupled)
     elif cell in chain_model.data["correction"]:
         # a T's parts from the equations, and what its extraction adds to them as measured
         _parts(found, design, instance, corner, levels, chain_model)
@@ -135,13 +142,35 @@ def _fixed(instance, geometries):
                                            and bitcells.kind_of(instance.cell) in ("tee", "pad"))
 
 
+def _coupled(chain_model):
+    """Where the spirals' series branches wait for their coupling, or None in a model without it."""
+    return {} if chain_model.junctions else None
+
+
+def _couple(network, design, chain_model, coupled):
+    """The spirals' series branches, with the mutual inductance of every two in one row."""
+    if coupled is None:
+        return
+    names = list(coupled)
+    index = {name: k for k, name in enumerate(names)}
+    mutual = np.zeros((len(names), len(names)))
+    for first, second, ph in spirals.mutuals(chain_model.spec, design.order):
+        if first not in index or second not in index:
+            raise LoadedError(f"{first} and {second} share a row, but the chain has no such spiral")
+        mutual[index[first], index[second]] = mutual[index[second], index[first]] = ph * 1e-12
+    network.owner = None
+    network.coupled_rl([coupled[name] for name in names], mutual)
+
+
 def _base(design, chain_model, corner, freq_hz):
     """The elements that no code changes: inductors, T cells and pads."""
     geometries = spirals.geometries(chain_model.spec)
     found = nodal.Network(freq_hz)
+    coupled = _coupled(chain_model)
     for instance in core.instances(design):
         if _fixed(instance, geometries):
-            _stamp(found, design, chain_model, instance, {}, corner, geometries)
+            _stamp(found, design, chain_model, instance, {}, corner, geometries, coupled)
+    _couple(found, design, chain_model, coupled)
     return found, geometries
 
 
@@ -159,8 +188,10 @@ def network(design, chain_model, corner, code, freq_hz=BAND_HZ):
     geometries = spirals.geometries(chain_model.spec)
     levels = decode.line_levels(design, code)
     found = nodal.Network(freq_hz)
+    coupled = _coupled(chain_model)
     for instance in core.instances(design):
-        _stamp(found, design, chain_model, instance, levels, corner, geometries)
+        _stamp(found, design, chain_model, instance, levels, corner, geometries, coupled)
+    _couple(found, design, chain_model, coupled)
     return found
 
 
@@ -217,11 +248,17 @@ def code_errors(design, chain_models, corners, freq_hz=BAND_HZ):
     return found
 
 
-def least_squares_trims(errors, reweights=MINIMAX_ROUNDS):
+def _room(errors, room_db):
+    """Each case's room in dB, by the corner in its key."""
+    return np.array([room_db.get(key[-1], 0.0) for key in errors])
+
+
+def least_squares_trims(errors, reweights=MINIMAX_ROUNDS, room_db=None):
     """The change of every bit's trim that brings the worst case's RMS code error down, each trim taken to
     move its own bit's step one for one. A least-squares fit over every case and frequency, then Lawson's
     reweighting: each case's weight is multiplied by its RMS error and the fit repeated, which moves the
-    fit toward the least worst case."""
+    fit toward the least worst case. A case with room counts its RMS error plus that room."""
+    room = _room(errors, room_db or {})
     bits = np.array([[code >> index & 1 for index in range(len(WEIGHTS))] for code in range(1, 64)], float)
     stacked = np.stack(list(errors.values()))                   # case, code, frequency
     cases = stacked.shape[0]
@@ -234,7 +271,7 @@ def least_squares_trims(errors, reweights=MINIMAX_ROUNDS):
         change, *_ = np.linalg.lstsq((rows * scale[:, :, None]).reshape(-1, len(WEIGHTS)),
                                      (targets * scale).reshape(-1), rcond=None)
         residual = stacked + (bits @ change)[None, :, None]
-        per_case = np.sqrt(np.mean(residual ** 2, axis=1)).max(axis=1)
+        per_case = np.sqrt(np.mean(residual ** 2, axis=1)).max(axis=1) + room
         if best is None or per_case.max() < best[0]:
             best = (per_case.max(), change)
         weights = weights * per_case
@@ -243,7 +280,7 @@ def least_squares_trims(errors, reweights=MINIMAX_ROUNDS):
     return best[1]
 
 
-def guarded_trims(errors, guard_db=MIN_STEP_GUARD_DB):
+def guarded_trims(errors, guard_db=MIN_STEP_GUARD_DB, room_db=None):
     """The change of every bit's trim that minimises the worst case's RMS code error while every step from
     one code to the next stays at guard_db or more, in every case and at every frequency, on the same
     linear model as least_squares_trims. It starts from that fit; where SLSQP finds no point that holds
@@ -256,11 +293,12 @@ def guarded_trims(errors, guard_db=MIN_STEP_GUARD_DB):
     # step k -> k + 1 = 0.5 + e(k + 1) - e(k) + (b(k + 1) - b(k)) . change
     steps = (0.5 + padded[:, 1:] - padded[:, :-1]).transpose(0, 2, 1).reshape(-1, 63)
     flips = bits[1:] - bits[:-1]
-    start = least_squares_trims(errors)
+    start = least_squares_trims(errors, room_db=room_db)
+    room = np.repeat(_room(errors, room_db or {}), stacked.shape[2])
 
     def rms(change):
         residual = stacked + (bits[1:] @ change)[None, :, None]
-        return np.sqrt(np.mean(residual ** 2, axis=1)).reshape(-1)
+        return np.sqrt(np.mean(residual ** 2, axis=1)).reshape(-1) + room
 
     constraints = [{"type": "ineq", "fun": lambda x: x[-1] - rms(x[:-1])},
                    {"type": "ineq", "fun": lambda x: (steps + (flips @ x[:-1])[None, :] - guard_db).reshape(-1),
@@ -274,8 +312,11 @@ def guarded_trims(errors, guard_db=MIN_STEP_GUARD_DB):
     return change if found.success and held else None
 
 
-def worst_rms_db(errors):
-    return max(float(np.sqrt(np.mean(value ** 2, axis=0)).max()) for value in errors.values())
+def worst_rms_db(errors, room_db=None):
+    """The worst case's RMS code error, each case's plus its room."""
+    room = room_db or {}
+    return max(float(np.sqrt(np.mean(value ** 2, axis=0)).max()) + room.get(key[-1], 0.0)
+               for key, value in errors.items())
 
 
 def min_step_db(errors):
@@ -285,27 +326,28 @@ def min_step_db(errors):
     return float((0.5 + padded[:, 1:] - padded[:, :-1]).min())
 
 
-def fit_trims(design, chain_models, corners, rounds=3, freq_hz=BAND_HZ, guard_db=MIN_STEP_GUARD_DB):
+def fit_trims(design, chain_models, corners, rounds=3, freq_hz=BAND_HZ, guard_db=MIN_STEP_GUARD_DB,
+              room_db=SAMPLE_ROOM_DB):
     """Rounds of trims on the chain model, each the guarded fit where one exists and the Lawson fit where
-    not. The design kept is the one with the least worst-case RMS amplitude error among those whose
-    smallest step holds the guard, or among all where none does; the worst-case error after every round
-    is returned with it."""
+    not. The design kept is the one with the least worst-case RMS amplitude error, each corner's plus its
+    room, among those whose smallest step holds the guard, or among all where none does; that worst case
+    after every round is returned with it."""
     current = design
     errors = code_errors(current, chain_models, corners, freq_hz)
-    history = [worst_rms_db(errors)]
+    history = [worst_rms_db(errors, room_db)]
 
     def score(found):
-        return (min_step_db(found) < guard_db, worst_rms_db(found))
+        return (min_step_db(found) < guard_db, worst_rms_db(found, room_db))
 
     best = (score(errors), current)
     for _ in range(rounds):
-        change = guarded_trims(errors, guard_db)
+        change = guarded_trims(errors, guard_db, room_db)
         if change is None:
-            change = least_squares_trims(errors)
+            change = least_squares_trims(errors, room_db=room_db)
         current = with_trims(current, {weight: current.cells[bit_cell(current, weight)].trim_db + change[index]
                                        for index, weight in enumerate(WEIGHTS)})
         errors = code_errors(current, chain_models, corners, freq_hz)
-        history.append(worst_rms_db(errors))
+        history.append(worst_rms_db(errors, room_db))
         if score(errors) < best[0]:
             best = (score(errors), current)
     return best[1], history
@@ -316,7 +358,7 @@ def fit_trims(design, chain_models, corners, rounds=3, freq_hz=BAND_HZ, guard_db
 STEP_TOLERANCE_DB = 0.1         # each bit's own step at 14 GHz
 LOSS_TOLERANCE_DB = 0.3         # code 0
 PHASE_TOLERANCE_DEG = 1.0       # each bit's own phase step at 14 GHz
-FOLDERS = {True: "junctions", False: "plain"}
+FOLDERS = {True: "coupled", False: "plain"}
 
 
 def compare(design, chain_models, corners, root):
@@ -336,7 +378,7 @@ def compare(design, chain_models, corners, root):
             column = measure.centre_column(freq)
             simulated = raw[sp64.LEVELS[0]]["s_2_1"][list(codes), column]
             modelled = sweep(design, chain_model, corner, codes, [freq[column]])[1][:, 0]
-            label = "junctions and leads" if chain_model.junctions else "stitched"
+            label = "junctions, leads and coupling" if chain_model.junctions else "stitched"
             loss = loss_db(np.array([modelled, simulated]))
             rows.append((label, name, "code 0 loss (dB)", loss[0, 0], loss[1, 0], LOSS_TOLERANCE_DB))
             for index, weight in enumerate(WEIGHTS):

@@ -18,8 +18,11 @@ NOFILL_MAX_UM = 400.0       # GFil.i: the kit's DRC fails a merged GatPoly:nofil
 PADS_DB = (0.0, 0.25, 0.5)
 PAD_ROUNDS = 3
 OBJECTIVE_CORNER = "ss_hot"
-MODELS = (True, False)      # with the isolbox junctions and the leads' inductance, and without
+MODELS = (True, False)      # with the isolbox junctions, the leads' inductance and the spirals' coupling, and without
 LABELS = {True: "junctions", False: "stitched"}
+COUPLING_VALUES_PH = (100.0, 105.0, 110.0, 115.0, 120.0, 130.0, 145.0)
+NOFILL_ROOM_UM = 3.38       # what the row of 145 pH spirals at the closest pitch kept to GFil.i
+COUPLING_ROUNDS = 3
 
 
 class SpiralChoiceError(ValueError):
@@ -148,10 +151,27 @@ def candidates(widths=WIDTHS_UM, values=VALUES_PH, below=BELOW_PH):
 # SPEC AND DESIGN VARIANTS
 
 def with_spiral(spec, width_um, value_ph):
-    """The spec with one width and one inductance at all ten places."""
+    """The spec with one width and one inductance at all ten places, its rows at the closest pitch."""
     bits = {weight: specfile.Pair(value_ph, value_ph) for weight in spec.inductor.bits}
-    return replace(spec, inductor=replace(spec.inductor, width_um=width_um, rfin_ph=value_ph, rfout_ph=value_ph,
-                                          bits=bits))
+    return replace(spec, inductor=replace(spec.inductor, width_um=width_um, spacing_um=spirals.SPIRAL_SPACE_UM,
+                                          rfin_ph=value_ph, rfout_ph=value_ph, bits=bits))
+
+
+def widest_spacing_um(geometry, nofill_um=NOFILL_MAX_UM, room_um=NOFILL_ROOM_UM):
+    """The largest spacing on the PCell's grid whose row of five keep-outs stays room_um inside GFil.i."""
+    pitch = (nofill_um - room_um - inductor.keepout_um(geometry)) / (ROW - 1)
+    closest = spirals.closest_pitch_um(geometry)
+    if pitch < closest:
+        raise SpiralChoiceError(f"{inductor.inductance_ph(geometry):.1f} pH spans {row_span_um(geometry):.2f} um at the "
+                                f"closest pitch, past {nofill_um - room_um:g} um")
+    steps = math.floor((pitch - closest) / specfile.INDUCTOR_WIDTH_GRID_UM + 1e-9)
+    return round(spirals.SPIRAL_SPACE_UM + steps * specfile.INDUCTOR_WIDTH_GRID_UM, 4)
+
+
+def with_coupling(spec, value_ph, spacing_um):
+    """The spec with one inductance at all ten places at this spacing, its width kept."""
+    spiral = with_spiral(spec, spec.inductor.width_um, value_ph)
+    return replace(spiral, inductor=replace(spiral.inductor, spacing_um=spacing_um))
 
 
 def with_pads(design, in_db, out_db):
@@ -448,6 +468,42 @@ def pad_study(spirals_by_name, design, data, corners, bounds, out):
             print(f"runner-up: {runner.name}, {runner.score[0]:.3f} dB", file=out)
 
 
+def coupling_study(spec, design, data, corners, out, values=COUPLING_VALUES_PH):
+    """Each inductance at all ten places, spread to the widest spacing that its rows allow, on the chain
+    model with the spirals' coupling; the trims refitted as the equation stage fits them, the committed
+    cmims held. Returns (value, spacing, worst RMS with the room at tt) for each."""
+    print(f"\ninductance and spacing against the neighbours' coupling: each row of five kept {NOFILL_ROOM_UM:g} um inside "
+          f"GFil.i, trims refitted by loaded.fit_trims ({COUPLING_ROUNDS} rounds, both models, three corners, "
+          f"{', '.join(f'{corner} {room:g} dB' for corner, room in loaded.SAMPLE_ROOM_DB.items())} of room for the "
+          f"Monte Carlo), the committed cmims held; pairs are junctions and coupling / stitched", file=out)
+    print("| L (pH) | d (um) | spacing (um) | pitch (um) | row (um) | M of neighbours (pH) | k | worst RMS amplitude "
+          "with room (dB) | RMS amplitude tt / ss_hot / ff_cold (dB) | smallest step (dB) | RMS phase, worst (deg) "
+          "| reference loss ss_hot (dB) | worst return loss (dB) |", file=out)
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|", file=out)
+    found = []
+    for value in values:
+        geometry = inductor.pick(value, spec.inductor.width_um)
+        spacing = widest_spacing_um(geometry)
+        variant = with_coupling(spec, value, spacing)
+        pitch = spirals.pitch_um(variant)
+        mutual = inductor.mutual_ph(geometry, geometry, pitch)
+        chain_models = [loaded.Model(variant, data, junctions) for junctions in MODELS]
+        fitted, _ = loaded.fit_trims(design, chain_models, corners, COUPLING_ROUNDS)
+        errors = loaded.code_errors(fitted, chain_models, corners)
+        objective = loaded.worst_rms_db(errors, loaded.SAMPLE_ROOM_DB)
+        chain = figures(variant, fitted, data, corners)
+        amplitude = "; ".join(_pair(chain, "rms_amp_db", name, 3) for name in corners)
+        step = min(values_["min_step_db"] for values_ in chain.values())
+        phase = max(values_["rms_phase_deg"] for values_ in chain.values())
+        match = min(min(values_["rl_in_db"], values_["rl_out_db"]) for values_ in chain.values())
+        print(f"| {inductor.inductance_ph(geometry):.1f} | {geometry.d_um:g} | {spacing:g} | {pitch:.2f} "
+              f"| {(ROW - 1) * pitch + inductor.keepout_um(geometry):.2f} | {mutual:.2f} "
+              f"| {mutual / inductor.inductance_ph(geometry):.4f} | {objective:.3f} | {amplitude} | {step:.3f} "
+              f"| {phase:.2f} | {_pair(chain, 'il_ref_db', OBJECTIVE_CORNER)} | {match:.2f} |", file=out)
+        found.append((value, spacing, objective))
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m telstep.optimise.spiral_choice")
     parser.add_argument("spec", nargs="?", default="spec/ku_dsa.toml")
@@ -456,6 +512,8 @@ def main(argv=None):
     parser.add_argument("--widths", type=float, nargs="+", default=list(WIDTHS_UM))
     parser.add_argument("--out", default="build/spiral_choice", help="scratch GDS of each candidate's cell")
     parser.add_argument("--no-pads", action="store_true", help="the spiral study alone")
+    parser.add_argument("--coupling", action="store_true",
+                        help="the study of inductance and spacing against the spirals' coupling alone")
     args = parser.parse_args(argv)
     out = sys.stdout
     try:
@@ -467,6 +525,9 @@ def main(argv=None):
         listed = cornerfile.load()
         corners = {name: listed[name] for name in cornerfile.NAMES}
         bounds = cli.limits()
+        if args.coupling:
+            coupling_study(spec, design, data, corners, out)
+            return 0
         rows = candidates(args.widths)
 
         plans = Plans(spec, design)

@@ -22,7 +22,7 @@ The equation stage (`make design`, which runs `python3 -m telstep.optimise.equat
 
 `make size` runs `python3 -m telstep.cli size`. The command `telstep` (`telstep size SPEC`, `telstep loss`, `telstep netlist`, `telstep layout`) exists once the package itself is installed with `pip install -e .`, since `make install` installs only its dependencies.
 
-Other targets: `make netlists` (writes `cells/*.spice`), `make design` (writes the sized design `design/ku_dsa.sized.toml` of the equation stage), `make cell-data` (writes `telstep/equations/cell_data.toml`, the switch cells as measured, what each T's extraction adds to its parts, the other bit cells' port wiring and the inductor leads, from the cells drawn for the sized design), `make chain-model` (compares the equation stage's chain model with the core's own `sp64` runs at 14 GHz), `make loss` (prints the loss budget of code 0 on the chain model at 12, 14 and 16 GHz and every corner, with each instance's share of the power available at RFIN and its loss in dB of the power that reaches it), `make switch-fit` (`python3 -m telstep.optimise.switch_fit` fits Ron and Coff of `sw_series` against width to ngspice at every corner and writes `telstep/equations/switch_fit.toml`), `make benchmark` (runs the 64 states of `dpdt` in one ngspice process and in 64, and prints the ratio of wall times), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make models` (writes the inductor model library `models/inductors.lib` from the equations), `make inductors` (writes each inductor cell's own extraction to `build/inductors/`), `make inductor-check` (compares every drawn spiral's model inductance with Greenhouse's sum of its drawn path, the model with the PCells' own estimates, and the model's coupling of two spirals side by side with Greenhouse's, and prints each T-network bit's phase drift from the difference of its paths' inductance), `make junctions` (extracts the switch cells, reruns the switch bench with the isolbox junctions and judges the rows), `make nport` (extracts every cell, prints the wiring capacitance on each RF port against the 3 fF budget, writes the S-parameters of every cell in each of its states at the three corners to `build/nport/`, and again with the isolbox junctions to `build/nport_junctions/`, prints code 0 of the chain assembled from each with scikit-rf, and prints the phase error of each T on its schematic and its extracted netlist; the code-0 tables also show the chain with its inductor cells), `make switch-extracted` (fits Ron, Coff and each port's capacitance of the drawn and extracted sw_series at three widths, with the isolbox junctions' share, and checks the fit against the switch bench at 64 um), `make connectivity` (the core's own connectivity check: its drawn joints against its schematic, and no core shape on an RF net), `make stitched` (the core's netlist stitched from its leaves' extractions to `build/stitched/`, and again with isolbox junctions and the leads' inductance), `make spiral-choice` (`python3 -m telstep.optimise.spiral_choice` tabulates the spiral model at each trace width and inductance with its keep-out, row and core box, sums each candidate that fits by Greenhouse's method, and picks the width and inductance, then the end pads, by reference loss on the chain model), `make paths` (prints Re(-1/Y) of every on path of the spdt and dpdt and of the lone `sw_series` from the cell data, at every corner without and with the isolbox junctions, and fails a path more than 1.5 ohm over the lone switch), `make lead-paths` (prints each inductor lead's resistance from its spiral's pin to the switch device that it feeds, the lead from the own extraction and the rest from Magic's resistors of the cell that it lands on, and fails on a lead that fell less than 0.45 ohm from the drawing of 9e2af18 unless that lead is a listed miss), `make core-junctions` (runs `sp64` at every corner on both stitched netlists, the cascade on the second, and `sp64_short` at tt against `sp64` at 14 GHz, and holds the figures with junctions and lead inductance to the rows), `make signoff`.
+Other targets: `make netlists` (writes `cells/*.spice`), `make design` (writes the sized design `design/ku_dsa.sized.toml` of the equation stage), `make cell-data` (writes `telstep/equations/cell_data.toml`, the switch cells as measured, what each T's extraction adds to its parts, the other bit cells' port wiring and the inductor leads, from the cells drawn for the sized design), `make chain-model` (compares the equation stage's chain model with the core's own `sp64` runs at 14 GHz), `make loss` (prints the loss budget of code 0 on the chain model at 12, 14 and 16 GHz and every corner, with each instance's share of the power available at RFIN and its loss in dB of the power that reaches it), `make switch-fit` (`python3 -m telstep.optimise.switch_fit` fits Ron and Coff of `sw_series` against width to ngspice at every corner and writes `telstep/equations/switch_fit.toml`), `make benchmark` (runs the 64 states of `dpdt` in one ngspice process and in 64, and prints the ratio of wall times), `make layouts` (writes `build/gds/`), `make welltie` (the own well-tie check on the drawn layouts), `make models` (writes the inductor model library `models/inductors.lib` from the equations), `make inductors` (writes each inductor cell's own extraction to `build/inductors/`), `make inductor-check` (compares every drawn spiral's model inductance with Greenhouse's sum of its drawn path, the model with the PCells' own estimates, and the model's coupling of two spirals side by side with Greenhouse's, and prints each T-network bit's phase drift from the difference of its paths' inductance), `make junctions` (extracts the switch cells, reruns the switch bench with the isolbox junctions and judges the rows), `make nport` (extracts every cell, prints the wiring capacitance on each RF port against the 3 fF budget, writes the S-parameters of every cell in each of its states at the three corners to `build/nport/`, and again with the isolbox junctions to `build/nport_junctions/`, prints code 0 of the chain assembled from each with scikit-rf, and prints the phase error of each T on its schematic and its extracted netlist; the code-0 tables also show the chain with its inductor cells), `make switch-extracted` (fits Ron, Coff and each port's capacitance of the drawn and extracted sw_series at three widths, with the isolbox junctions' share, and checks the fit against the switch bench at 64 um), `make connectivity` (the core's own connectivity check: its drawn joints against its schematic, and no core shape on an RF net), `make stitched` (the core's netlist stitched from its leaves' extractions to `build/stitched/`, again with isolbox junctions and the leads' inductance, and the spirals' mutual inductance by Greenhouse's sum of the drawn core as K lines), `make spiral-choice` (`python3 -m telstep.optimise.spiral_choice` tabulates the spiral model at each trace width and inductance with its keep-out, row and core box, sums each candidate that fits by Greenhouse's method, and picks the width and inductance, then the end pads, by reference loss on the chain model, and with `--coupling` each inductance spread to the widest spacing that its rows allow, on the chain model with the spirals' coupling), `make paths` (prints Re(-1/Y) of every on path of the spdt and dpdt and of the lone `sw_series` from the cell data, at every corner without and with the isolbox junctions, and fails a path more than 1.5 ohm over the lone switch), `make lead-paths` (prints each inductor lead's resistance from its spiral's pin to the switch device that it feeds, the lead from the own extraction and the rest from Magic's resistors of the cell that it lands on, and fails on a lead that fell less than 0.45 ohm from the drawing of 9e2af18 unless that lead is a listed miss), `make core-junctions` (runs `sp64` at every corner on both stitched netlists and on the second with the spirals' coupling, the cascade on the second, `sp64_short` at tt against `sp64` at 14 GHz and 40 mismatch samples of `sp64_short` at tt on the coupled netlist, and holds the figures with junctions, lead inductance and coupling to the rows), `make signoff`.
 
 ## Sign-off
 
