@@ -129,6 +129,11 @@ A chain study on the first extracted switch cells showed that no series width fr
      - medium
      - Not built yet. ``cosim`` is held to 6 minutes per corner, and CI runs the configurations in parallel jobs and prints each part's wall time.
      - ``.ci/run`` timing (CI step, ``telstep:review:table:case_ci_time``).
+   * - R6
+     - Neighbouring spirals 2 um apart (k = -0.06) reversed steps at ff_cold.
+     - high
+     - 110 pH spirals at 70.98 um pitch, coupling in chain model and own run.
+     - ``make core-junctions`` with its 40 samples.
 
 Loss budget and the control steps
 ---------------------------------

@@ -56,7 +56,8 @@ def pitch_um(spec):
 def mutuals(spec, order):
     """Mutual inductance in pH of every two spirals of one row, by the model at their distance on the row's
     pitch, as (cell, cell, pH). Every cell has its A toward RFIN, so the two are traversed the same way
-    and the model's sign holds. The rows sit over 150 um apart across the band, so no pair spans them."""
+    and the model's sign holds. The rows' centres sit about 170 um apart across the band, where the drawn
+    core gives under 0.02 pH, so no pair spans them."""
     found = geometries(spec)
     pitch = pitch_um(spec)
     pairs = []

@@ -477,7 +477,7 @@ def coupling_study(spec, design, data, corners, out, values=COUPLING_VALUES_PH):
           f"{', '.join(f'{corner} {room:g} dB' for corner, room in loaded.SAMPLE_ROOM_DB.items())} of room for the "
           f"Monte Carlo), the committed cmims held; pairs are junctions and coupling / stitched", file=out)
     print("| L (pH) | d (um) | spacing (um) | pitch (um) | row (um) | M of neighbours (pH) | k | worst RMS amplitude "
-          "with room (dB) | RMS amplitude tt / ss_hot / ff_cold (dB) | smallest step (dB) | RMS phase, worst (deg) "
+          "with room (dB) | RMS amplitude at tt; ss_hot; ff_cold (dB) | smallest step (dB) | RMS phase, worst (deg) "
           "| reference loss ss_hot (dB) | worst return loss (dB) |", file=out)
     print("|---|---|---|---|---|---|---|---|---|---|---|---|---|", file=out)
     found = []

@@ -4,7 +4,7 @@
 
 ## Floor plan
 
-The switch cells and bit cells sit in one band. Above it is a row of five spirals (`ind_in` and the four reference paths), and below it a row of five (the four attenuating paths and `ind_out`), flipped so that every keep-out faces away from the band. Neighbours in a row sit at 67.72 um, where their outer turns are 2 um apart (TM2.b) and their keep-outs overlap. No switch or bit cell enters a keep-out, and the band stays 0.3 um clear of them (PWB.f).
+The switch cells and bit cells sit in one band. Above it is a row of five spirals (`ind_in` and the four reference paths), and below it a row of five (the four attenuating paths and `ind_out`), flipped so that every keep-out faces away from the band. Neighbours in a row sit at 70.98 um, with 18.34 um between their outer turns, and their keep-outs overlap. The spacing keeps their coupling small (section Coupling of the spirals). No switch or bit cell enters a keep-out, and the band stays 0.3 um clear of them (PWB.f).
 
 - Each inductor's two leads leave its pins on TopMetal2, run across 5 um wide at 3.5 um and 10.5 um below the keep-out (the lead on the side of the jog turns first, so they never cross), and drop into a via stack of three by five TopVia2 to Metal1 beside the port that they join. A Metal1 tongue as tall as the port's metal at the cell's edge (up to 1.6 um) reaches from the pad to the port, so that the stack keeps 1 um from a switch cell and 1.35 um from a T, whose TopMetal1 comes within 0.58 um of its edge.
 - A pad beside a port hangs toward the band's middle, its far edge 1.3 um past the port's line, so that the runs across stay clear of it. At `spdt_in` and `spdt_out` the throws are only 5.4 um apart, so the reference path's pad hangs above P0 and the attenuating path's below P1.
@@ -22,7 +22,7 @@ The switch cells and bit cells sit in one band. Above it is a row of five spiral
 
 The lines and their level at each code are in `design/ku_dsa.decode.tsv`, which `python3 -m telstep.decode` writes from the sized design.
 
-The core measures 396.62 um x 331.89 um, 131,634 um2 against the 150,000 um2 row (`make layouts` and signoff's `core_area` at cf415f4; it was 396.62 um x 320.53 um with the first dpdt and 0.8 um switch buses). Its area is set by the spirals. The spec first asked for 150 pH everywhere. Five such spirals in a row span 405.6 um, and the kit's DRC fails a merged no-fill region whose bounding box reaches 400 um (GFil.i). The spec now asks for 145 pH (d = 59.72 um), whose row spans 396.6 um.
+The core measures 396.58 um x 305.74 um, 121,250 um2 against the 150,000 um2 row (`make layouts` at c75a71f). Its width is set by the rows of spirals. The kit's DRC fails a merged no-fill region whose bounding box reaches 400 um (GFil.i), and a row of five 110 pH spirals (d = 46.64 um) at the 70.98 um pitch spans 396.58 um. The core was 396.62 um x 331.89 um with 145 pH spirals at the closest pitch (cf415f4).
 
 ## Checks
 
@@ -32,24 +32,24 @@ The netlist that signoff simulates is `build/stitched/dsa_core.spice`, the leave
 
 - the isolbox junctions of every switch, which signoff's extraction can't hold against a schematic without isolboxes,
 - the leads' inductance, because signoff takes no inductor element in an own extraction,
-- the mutual inductance of neighbouring spirals (8.7 pH at this pitch by the model).
+- the mutual inductance of the spirals in each row, because signoff takes no coupling element either ("Kspiral0 is no kit device, resistor or capacitor").
 
 Magic's extraction of the whole flattened core, which signoff runs to compare, holds 1062 fF of capacitance against 868 fF in the stitched netlist (`build/signoff/dsa/cells/dsa_core/flat.spice`, 2026-12-20). The difference holds the core's gate tracks, the spirals' own capacitance, which the model carries in its own way, and the coupling between cells, such as a lead's TopMetal2 over a dpdt or over `shunt_1db`. We have not yet split it by net, so the part that loads the RF nets is not known.
 
-The own run (`make core-junctions`) adds the first two. It runs the same `sp64` deck at every corner on `build/stitched/dsa_core_junctions.spice` and holds its figures to the same rows. The third stays open on the pending list.
+The own run (`make core-junctions`) adds all three. `build/stitched/dsa_core_junctions.spice` holds the junctions and the leads, and `build/stitched/dsa_core_coupling.spice` one K line for every two spirals of a row on the series inductor of each spiral's model, with the mutual inductance that Greenhouse's sum gives for the drawn core's spirals where they sit. The own run includes both, runs the same `sp64` deck at every corner and holds its figures to the same rows. It also runs the 40 mismatch samples of `sp64_short` at tt on that netlist (section Cascade and Monte Carlo).
 
-The leads' inductance comes from Greenhouse's sum of each cell's drawn path from pad A to pad Z, less the spiral alone (`python3 -m telstep.inductors leads`). The two paths of every bit differ by 22.0 pH at most (the 16 dB bit), against about 58 pH that its share of the phase budget allows.
+The leads' inductance comes from Greenhouse's sum of each cell's drawn path from pad A to pad Z, less the spiral alone (`python3 -m telstep.inductors leads`). The two paths of every bit differ by 18.4 pH at most (the 16 dB bit), against the 59.65 pH that its share of the phase budget allows.
 
 | cell | spiral (pH) | lead A (pH) | lead Z (pH) |
 |---|---|---|---|
-| ind_in | 145.19 | 22.15 | 17.14 |
-| ind_t16_ref / ind_t16_att | 145.19 | 38.86 / 14.99 | 13.77 / 15.60 |
-| ind_t2_ref / ind_t2_att | 145.19 | 32.81 / 20.50 | 11.53 / 17.49 |
-| ind_t8_ref / ind_t8_att | 145.19 | 24.90 / 22.70 | 11.89 / 20.59 |
-| ind_t4_ref / ind_t4_att | 145.19 | 24.20 / 23.91 | 18.77 / 23.84 |
-| ind_out | 145.19 | 18.39 | 21.42 |
+| ind_in | 110.52 | 20.64 | 16.02 |
+| ind_t16_ref / ind_t16_att | 110.52 | 38.42 / 16.18 | 13.57 / 17.41 |
+| ind_t2_ref / ind_t2_att | 110.52 | 34.67 / 21.09 | 11.53 / 18.28 |
+| ind_t8_ref / ind_t8_att | 110.52 | 25.70 / 23.21 | 12.50 / 21.20 |
+| ind_t4_ref / ind_t4_att | 110.52 | 26.07 / 23.58 | 20.04 / 23.39 |
+| ind_out | 110.52 | 17.41 | 19.89 |
 
-These figures come from `make inductor-check` on the drawing of cf415f4.
+These figures come from `python3 -m telstep.inductors leads` on the drawing of c75a71f.
 
 ## First figures
 
@@ -127,7 +127,7 @@ signoff's run of the same design (`signoff run signoff/dsa.toml` at 58c93d8, 202
 
 The end pads no longer earn their loss. With the inductors in place the chain is matched without them, and a 0.5 dB pad adds 0.45 to 0.58 dB to the reference loss, depending on the corner. We therefore leave both out (`[pad] in_db = 0`, `out_db = 0`), which takes 1.16 dB off the reference loss at ss_hot on the chain model and keeps every other row.
 
-The figures come from `make spiral-choice` at cfbee84, on the equation stage's chain model at today's spirals (3 um, 145 pH) and at the chosen ones (3 um, 146 pH, `doc/inductor_cells.md`). For each pair of pads the command refits the six trims with `loaded.fit_trims` (three rounds over both netlists and the three corners) and holds the committed cmims. Reference loss is code 0, worst over 12 to 16 GHz, on the junction netlist / the stitched netlist. Return loss is the worst of 64 codes and 17 points over both netlists at the worst corner, which is ss_hot in every case. The errors are the worst over the corners and both netlists after the refit.
+The figures come from `make spiral-choice` at cfbee84, on the equation stage's chain model at the spirals of that commit (3 um, 145 pH) and at the chosen ones (3 um, 146 pH, `doc/inductor_cells.md`). For each pair of pads the command refits the six trims with `loaded.fit_trims` (three rounds over both netlists and the three corners) and holds the committed cmims. Reference loss is code 0, worst over 12 to 16 GHz, on the junction netlist / the stitched netlist. Return loss is the worst of 64 codes and 17 points over both netlists at the worst corner, which is ss_hot in every case. The errors are the worst over the corners and both netlists after the refit.
 
 | spirals | pads in / out (dB) | reference loss tt (dB) | reference loss ss_hot (dB) | reference loss ff_cold (dB) | RL in / out (dB) | RMS amplitude error (dB) | RMS phase error (deg) | smallest step (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -150,7 +150,7 @@ The equation stage left reference loss as the one DSA row open. A loss budget of
 - The inductor leads have larger via stacks, wider runs and taller tongues, and every lead falls by 0.480 ohm or more from its spiral's pin to the switch device that it feeds (`doc/inductor_cells.md`, section Leads in the core). The larger pads and runs add 4.3 fF a lead end on average, which on the chain model costs about as much as the leads alone gained.
 - The spdt and dpdt are redrawn, and every dpdt path is within 1.33 ohm of the lone `sw_series` at tt, against 2.1 to 6.7 ohm before (`doc/switch_variants.md`). The dpdt's ports C and D now carry 8.32 and 9.57 fF of its own wiring against the 3 fF budget, which stays a listed miss.
 - The equation stage's resized trials of a cmim reach 2560 fF, since the 2 dB bit's trimmed arms now want about 1 pF on one drawing (`doc/equation_stage.md`, section On the redrawn cells).
-- The trace width stays at 3 um and the other spirals at 145 pH, since under GFil.i a wider trace gains nothing (`doc/inductor_cells.md`).
+- The trace width stayed at 3 um and the spirals at 145 pH in that step, since under GFil.i a wider trace gains nothing (`doc/inductor_cells.md`). They have since become 110 pH at a wider pitch (section Coupling of the spirals).
 
 The equation stage then ran again on the new cell data, and the last column of the table in section Second attempt is its core, from `make core-junctions` at cf415f4. This run is not a recorded attempt at the reference-loss row. The third recorded attempt is the scipy and optuna stages on these cells. Reference loss now meets its row at tt and ff_cold (9.50 and 8.26 dB) and misses at ss_hot by 2.14 dB, 1.27 dB less than before. Every other row that passed still passes. RMS amplitude error keeps less room than with the pads at tt and ff_cold (0.381 and 0.407 dB on the stitched netlist, against 0.342 and 0.363 dB), since without the pads the bits load each other more, and the smallest step reads 0.046 dB at ff_cold on the netlist with junctions.
 
@@ -168,16 +168,35 @@ The budget of the committed design at ss_hot (`make loss` at cf415f4, chain mode
 
 The switch cells take 9.75 dB, about what they took before, although every path lost about 1 ohm. We have not found out yet why the saving does not show, and the wider wiring of the redrawn cells and the chain's impedance at their ports without the pads are the first suspects. Splitting each composite's measured admittance into branches between its ports shows that the series branch of the on path takes 89 % of the power that the five cells dissipate, and the off paths and the shunts to ground the rest (a probe on the same model, not committed). A resistor of 16.5 ohm, the lone switch's Ron at ss_hot, in series between two 50 ohm ports dissipates 24 % of the available power, 1.2 dB, so five such passes would take about 6 dB, and the 3.7 dB beyond that is not yet attributed. What is left at ss_hot is therefore in the switches (their own Ron x Coff, which the scipy stage's widths and the gate drive move, and the current that the chain drives through them) and 1.85 dB in the spirals and their leads.
 
+## Coupling of the spirals
+
+Which neighbours in a row carry the signal changes with the code, because each steered bit has its reference spiral above the band and its attenuating spiral below it. Their mutual inductance thus changes each path's inductance by code, and at a carry the step moves with it. The spirals are now 110 pH at a 70.98 um pitch, 18.34 um apart, where Greenhouse's sum of the drawn core gives 1.97 pH between neighbours (k = -0.018). The choice is in `doc/inductor_cells.md` (section Coupling between neighbours). The equation stage fits its trims on a chain model that carries the coupling and holds tt 0.1 dB under the other corners for the Monte Carlo (`doc/equation_stage.md`).
+
+`make core-junctions` at c75a71f, 2026-12-21, each figure the worse of the two off levels:
+
+| figure | row | with junctions, leads and coupling, tt / ss_hot / ff_cold | with junctions and leads | stitched netlist |
+|---|---|---|---|---|
+| RMS amplitude error (dB) | 0.5 max | 0.381 / 0.390 / 0.386 | 0.396 / 0.403 / 0.402 | 0.348 / 0.456 / 0.386 |
+| RMS phase error (deg) | 5 max | 3.79 / 3.24 / 3.70 | 3.60 / 3.12 / 3.52 | 2.80 / 2.31 / 3.03 |
+| reference insertion loss (dB) | 10 max | 9.92 / 12.59 / 8.68 | 9.83 / 12.49 / 8.59 | 9.75 / 12.31 / 8.62 |
+| input / output return loss, worst (dB) | 8 min | 10.88 | 10.93 | 10.23 |
+| non-monotonic steps | 0 max | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| smallest step (dB) | | 0.207 / 0.334 / 0.081 | 0.249 / 0.336 / 0.120 | 0.181 / 0.270 / 0.071 |
+
+The netlist with junctions, leads and coupling is the one the chip has, and the own run holds the rows on it. It meets every DSA row at every corner except reference loss at ss_hot, which misses by 2.59 dB and stays on the pending list. Against the 145 pH spirals at the closest spacing without the coupling (section The cell levers) the reference loss at ss_hot is 0.45 dB higher. The smaller spirals tune out less of the switches' capacitance, and at ss_hot and 16 GHz the five switch cells now take 10.27 dB of the chain model's 12.50 dB and the reference path's spirals with their leads 1.71 dB (`make loss` at c75a71f). The 16 dB bit's phase drifts +0.614 degrees from tt at ss_hot, past its share of 0.444 degrees, which stays on the pending list.
+
+The 40 mismatch samples of `sp64_short` at tt on the same netlist read 0.347 to 0.478 dB of RMS amplitude error, 3.85 to 4.00 degrees of RMS phase error and no reversed step. signoff's run at c75a71f (2026-12-21) ends SIGNOFF OPEN with lvs (the core's tool row) and reference loss (12.31 dB at ss_hot) open. Its 40 samples on the stitched netlist read 0.311 to 0.447 dB and 2.85 to 3.00 degrees with no reversed step, the 0.5 dB bit's own step stays at 0.408 dB or more, and the planted fault (the 8 dB bit's R2 doubled) is caught at 1.654 dB of RMS amplitude error at ff_cold. The core measures 396.58 um x 305.74 um, 121,250 um2.
+
 ## Cascade and Monte Carlo
 
-The `cascade` bench writes the Touchstone files of every leaf in each of its states at both off levels, one ngspice process per cell, into its run folder under `build/`. It connects them with scikit-rf along the core's port map for each of the 64 codes of `design/ku_dsa.decode.tsv`, and compares S21 with the whole core's `sp64` run on the same netlist and models. Both sides come from the same leaf extractions, so the comparison checks the port map, the decode table and the per-cell runs rather than any coupling between cells, which neither holds.
+The `cascade` bench writes the Touchstone files of every leaf in each of its states at both off levels, one ngspice process per cell, into its run folder under `build/`. It connects them with scikit-rf along the core's port map for each of the 64 codes of `design/ku_dsa.decode.tsv`, and compares S21 with the whole core's `sp64` run on the same netlist and models. Both sides come from the same leaf extractions, so the comparison checks the port map, the decode table and the per-cell runs rather than any coupling between cells. The own run therefore compares the cascade with its netlist with junctions and leads, without the spirals' coupling, which no cascade of cells can hold.
 
 | run | corner | largest magnitude error (dB) | largest phase error (deg) |
 |---|---|---|---|
 | `signoff run signoff/dsa.toml` at 01bd3ce, stitched netlist, 2026-12-20 | worst of tt, ss_hot, ff_cold | 3.6e-6 | 4.3e-6 |
 | `make core-junctions` at 01bd3ce, with junctions and lead inductance, 2026-12-20 | tt / ss_hot / ff_cold | 1.5e-6 / 5.0e-7 / 3.5e-6 | 1.9e-6 / 1.1e-6 / 2.4e-6 |
 
-The Monte Carlo draws 40 fixed-seed mismatch samples of `sp64_short` at tt in signoff (`signoff run signoff/dsa.toml` at 01bd3ce, 2026-12-20). The samples differ. The 0.5 dB bit's own step at 14 GHz (`bit0p5_db`, off gates at -0.9 V) spreads from 0.355 to 0.389 dB over them, against 0.381 dB on the same netlist at tt without mismatch (0.367 dB with junctions and lead inductance). `make core-junctions` also runs `sp64_short` at tt without mismatch and finds it equal to `sp64` at 14 GHz within 1e-15 dB over every code and both levels.
+The Monte Carlo draws 40 fixed-seed mismatch samples of `sp64_short` at tt in signoff (`signoff run signoff/dsa.toml` at 01bd3ce, 2026-12-20). The samples differ. The 0.5 dB bit's own step at 14 GHz (`bit0p5_db`, off gates at -0.9 V) spreads from 0.355 to 0.389 dB over them, against 0.381 dB on the same netlist at tt without mismatch (0.367 dB with junctions and lead inductance). `make core-junctions` also runs `sp64_short` at tt without mismatch and finds it equal to `sp64` at 14 GHz within 1e-15 dB over every code and both levels. It draws the same 40 samples as signoff (the kit's mismatch sections, seeds 1 to 40) on its netlist with junctions, leads and coupling, and holds the three Monte Carlo rows on every sample (section Coupling of the spirals). With `python3 -m telstep.stitch --run --uncoupled-samples` it draws them once more without the coupling, for comparison.
 
 Each sample took about 40 s of one core, so the 40 samples take about 27 minutes of CPU against the plan's budget of 12 minutes, and 262 s of wall time in a full `signoff run`. One cascade run takes about 65 s per corner, most of it the whole core's `sp64`.
 

@@ -13,13 +13,13 @@ The stage judges a design on a nodal model of the whole core (`telstep/equations
 | shunt bits, end pads | rppd and rsil from the kit's equations, and the wiring on each RF port | `port` |
 | inductor cells | the own pi model at the corner's temperature, and each lead's cuts, inductance and capacitance from the own extraction | `lead` |
 
-`make cell-data` writes the data file from the cells drawn for the sized design. It is committed with its generator, and the committed design is what `telstep size` writes from it (the T cells in it were drawn for the design before). The stage measures each T again on its own drawing once the cmims are chosen, and its last round of trims uses those. The junction netlist takes the switch cells with their junctions and the leads' inductance, as `make core-junctions` does. The other netlist takes neither, as signoff's stitched netlist does. Each corner is judged on the worse of the two.
+`make cell-data` writes the data file from the cells drawn for the sized design. It is committed with its generator, and the committed design is what `telstep size` writes from it (the T cells in it were drawn for the design before). The stage measures each T again on its own drawing once the cmims are chosen, and its last round of trims uses those. The junction netlist takes the switch cells with their junctions, the leads' inductance and the mutual inductance of every two spirals in a row, as `make core-junctions` does. The spirals' series branches are then one coupled block in the nodal network, and the model's mutual inductance is used, since the stage runs before the core is drawn. The other netlist takes neither, as signoff's stitched netlist does. Each corner is judged on the worse of the two.
 
 The measured switch cells matter. At tt the dpdt's on paths read 13.50 ohm (AC), 18.05 ohm (AD), 15.68 ohm (BC) and 13.48 ohm (BD), against 11.41 ohm for the lone 64 um `sw_series` from the extracted fit, because the crossing paths run through longer buses (the real part of -1/Y21 of each on path in the blocks of `cell_data.toml` as committed at 58c93d8, without junctions, tt). The lone `sw_shunt` reads 48.7 ohm on, against 41.9 ohm that the series fit gives at 16 um.
 
 ## Trims
 
-A trim moves its bit's own step about one for one. The stage fits the six trims to the errors of all 63 codes, at 17 points, three corners and both netlists at once. A least-squares fit with Lawson's reweighting moves the fit toward the worst case, and SLSQP then minimises the worst case's RMS amplitude error with every step from one code to the next held at 0.1 dB or more, the optimiser's guard for Monte Carlo. Each round sweeps the model again. The kept round is the one with the least worst-case error among those that hold the guard. In the run that wrote the design of 58c93d8 the model's worst-case RMS amplitude error fell from 1.397 dB without trims to 0.403 dB, and ended at 0.432 dB with a smallest step of 0.104 dB once the refitted cmims were in.
+A trim moves its bit's own step about one for one. The stage fits the six trims to the errors of all 63 codes, at 17 points, three corners and both netlists at once. A least-squares fit with Lawson's reweighting moves the fit toward the worst case, and SLSQP then minimises the worst case's RMS amplitude error with every step from one code to the next held at 0.1 dB or more, the optimiser's guard for Monte Carlo. Each round sweeps the model again. The kept round is the one with the least worst-case error among those that hold the guard. The Monte Carlo runs at tt, so the fit counts tt's error 0.1 dB higher than it is, which holds tt about that much under the other corners. That is about 2.5 times the spread (one sigma, 0.04 dB) that the own run's 40 samples showed on the design of eef0ec5. In the run that wrote the design of 58c93d8 the model's worst-case RMS amplitude error fell from 1.397 dB without trims to 0.403 dB, and ended at 0.432 dB with a smallest step of 0.104 dB once the refitted cmims were in.
 
 ## Compensation
 
@@ -64,6 +64,19 @@ The stage was run again once the leads, the spdt and the dpdt were redrawn and t
 We also tried 40 pH less in the 2 dB bit's attenuating path (145 pH and 105 pH), within the bit's drift share. Its cmim then brought the bit to -1.752 degrees at ss_hot with 424.4 fF, but the difference between the paths tilted the bit's step over the band (1.79 to 1.99 dB from 12 to 16 GHz on the stitched model at tt against 1.79 to 1.93 dB with equal paths, at the same cmim and with the trims refitted, a probe of `telstep.optimise.loaded` on the design of e87d7a9, not committed), and the core's RMS amplitude error rose. signoff's 40 mismatch samples at tt then read up to 0.505 dB against the 0.5 dB row (`signoff run signoff/dsa.toml` at e87d7a9, 2026-12-20), so both paths are back at 145 pH.
 
 The model's worst-case RMS amplitude error went from 1.365 dB without trims to 0.449 dB, and stayed at 0.449 dB once the refitted cmims were in. No round of the second fit held the 0.1 dB guard on the smallest step (0.052 dB in the round kept, at ff_cold), so the kept round is the least worst of all rounds, and this stands on the pending list. Without the pads the bits load each other more. `make chain-model` on the runs of `make core-junctions` at cf415f4 holds code 0 within 0.009 dB, each bit's step within 0.009 dB and each phase step within 0.165 degrees, 78 of 78 figures within their limits.
+
+## On the spread spirals
+
+The stage ran again once the spirals became 110 pH at the 70.98 um pitch, with the coupling in the junction model and the room at tt (`telstep size` at c75a71f, on the cell data that `make cell-data` wrote from the first drawing of those spirals).
+
+| T | cmim | first pick on one drawing | worst corner on the drawn trials (deg) | bare, tt / ss_hot / ff_cold (deg) |
+|---|---|---|---|---|
+| `tpad_2db` | 403.2 fF bridge | 1152 fF | -3.500 at ss_hot | -3.555 / -3.791 / -3.398 |
+| `tpad_4db` | 64.56 fF bridge | 50.4 fF | +0.229 at ss_hot | -1.608 / -1.582 / -1.516 |
+| `tpad_8db` | 5.38 fF bridge | 5.5 fF | -0.223 at ff_cold | -0.918 / -0.676 / -0.879 |
+| `tpad_16db` | 2.15 fF centre | 2.15 fF | -0.889 at ff_cold | -0.472 / +0.133 / -0.517 |
+
+The model's worst-case RMS amplitude error, tt's counted 0.1 dB higher, went from 1.278 dB without trims to 0.461 dB with the refitted cmims. No round of the second fit held the 0.1 dB guard on the smallest step (0.091 dB in the round kept, at ff_cold). `make chain-model` on the runs of `make core-junctions` at c75a71f, whose coupled netlist takes Greenhouse's mutuals of the drawn core (1.97 pH between neighbours against the model's 1.69 pH), holds code 0 within 0.004 dB, each bit's step within 0.010 dB and each phase step within 0.184 degrees on that netlist, and within 0.007 dB, 0.007 dB and 0.090 degrees on the stitched one.
 
 ## What it does not do
 

@@ -9,7 +9,7 @@ Ten series spiral inductors tune out the off capacitance of the switch cells in 
 | `ind_t2_att` ... `ind_t16_att` | each steered bit's attenuating path: before its T, after it in the last bit | `A Z VSS` |
 | `ind_out` | RFOUT, before the 1 dB bit | `A Z VSS` |
 
-The spec gives the inductance of each place (`[inductor]` in `spec/ku_dsa.toml`): RFIN, RFOUT, and one value per T-network bit that both of its paths take. A table `{ ref = ..., att = ... }` sets the two paths apart, and the netlister and the layout generator refuse a spec whose difference drifts a bit's phase past its share (below). All ten places were 150 pH when the figures of this note were taken, in the 100 to 200 pH range of the chain study. The core then needed 145 pH (d = 59.72 um), because five 150 pH spirals in a row break the kit's 400 um limit on one merged no-fill region (`doc/dsa_core.md`). The equations pick, for the spec's trace width (3 um) and the smallest spacing (2.1 um), the device and inner diameter with the smallest keep-out box, on the PCell's 0.02 um grid. For 150 pH that is a one-turn inductor2 with d = 61.52 um. inductor3 starts near 200 pH at w = 2 um and carries four single TopVia2 cuts in its path, so it only wins the box at narrow traces and high values.
+The spec gives the inductance of each place (`[inductor]` in `spec/ku_dsa.toml`): RFIN, RFOUT, and one value per T-network bit that both of its paths take. A table `{ ref = ..., att = ... }` sets the two paths apart, and the netlister and the layout generator refuse a spec whose difference drifts a bit's phase past its share (below). All ten places were 150 pH when the figures of this note were taken, in the 100 to 200 pH range of the chain study. The core then needed 145 pH (d = 59.72 um), because five 150 pH spirals in a row break the kit's 400 um limit on one merged no-fill region (`doc/dsa_core.md`), and now takes 110 pH (d = 46.64 um) spread to a wider pitch against the neighbours' coupling (section Coupling between neighbours). The equations pick, for the spec's trace width (3 um) and the smallest spacing (2.1 um), the device and inner diameter with the smallest keep-out box, on the PCell's 0.02 um grid. For 150 pH that is a one-turn inductor2 with d = 61.52 um. inductor3 starts near 200 pH at w = 2 um and carries four single TopVia2 cuts in its path, so it only wins the box at narrow traces and high values.
 
 ## Layout
 
@@ -47,17 +47,20 @@ At the drawn geometry (inductor2, w 3, s 2.1, d 61.52, one turn) the model gives
 
 ## Checks of the model
 
-`make inductor-check` runs both checks of the model and the coupling check, and fails when a check that gates misses or can't run. The figures below are from its run in CI at aea32bc (2026-12-20).
+`make inductor-check` runs both checks of the model and the coupling check, and fails when a check that gates misses or can't run. The 150 pH figures below are from its run in CI at aea32bc (2026-12-20), and the 110 pH ones from `python3 -m telstep.inductors check` on the drawing of c75a71f.
 
 | check | case | model | reference | result |
 |---|---|---|---|---|
 | Greenhouse's sum, within 10 % (gates) | every drawn cell, 150 pH | 149.97 pH | 150.12 pH | -0.1 %, all ten pass |
+| | every drawn cell, 110 pH | 110.02 pH | 110.52 pH | -0.5 %, all ten pass |
 | PCell estimate, within 15 % | inductor2 defaults, L | 38.14 pH | 33.30 pH | +14.5 % |
 | | inductor2 defaults, DC R | 0.648 ohm | 0.578 ohm | +12.2 % |
 | | inductor3 defaults, L | 197.8 pH | 221.5 pH | -10.7 % |
 | | inductor3 defaults, DC R | 6.213 ohm | 1.386 ohm | +348 %, a listed miss |
 | coupling of two cells at the closest pitch, within 10 % (gates) | 150 pH cells at 69.52 um | -9.11 pH | -9.65 pH | -5.6 %, k = 0.061 |
 | | 40 um spirals at 48 um | -4.75 pH | -5.29 pH | -10.1 %, a listed miss |
+| | 110 pH cells at 54.64 um | -6.01 pH | -6.55 pH | -8.2 %, k = 0.055 |
+| coupling at the floor plan's pitch, within 10 % (does not gate) | 110 pH cells at 70.98 um | -1.69 pH | -1.97 pH | -14.4 %, a listed miss |
 
 Greenhouse's sum (`telstep/greenhouse.py`) reads the drawn TopMetal2 and TopMetal1 of each inductor inside its IND outline and pins from the generated GDS, finds the centreline of every piece, chains the pieces from LA to LB through the TopVia2 cuts, drops the open centre tap, and sums the partial self inductance of every straight segment and the partial mutual inductance of every pair, each segment split into four strands across its width. It shares no expression with the model.
 
@@ -104,7 +107,7 @@ The inductors lift return loss from about 8 dB to 13.6 dB or more at every corne
 
 We choose the trace width together with the inductance by the core's reference loss at ss_hot on the equation stage's chain model, taking the worse of its two netlists, with the same width and inductance at all ten places. A candidate must fit the floor plan of `doc/dsa_core.md`. Each row of five spirals at the closest pitch is one merged no-fill region, whose box must stay under the 400 um of GFil.i (the kit's deck flags a box of 400.001 um or more), and the core's box must stay within 0.15 mm2. A wider trace has a higher Q at the same inductance but a larger keep-out, so under GFil.i it must give up inductance.
 
-`python3 -m telstep.optimise.spiral_choice` (`make spiral-choice`) tabulates the model at 3, 4, 5, 6, 8 and 10 um from 145 to 300 pH, and below 145 pH the values whose row fits, up to the largest whole pH at each width. The core's box is estimated from the band as the floor plan draws it for the sized design (328.44 um long and 77.74 um high with its 0.3 um clearance to the keep-outs), one keep-out above and one below it, and the rows placed against today's lead pads by the floor plan's own rule. For today's 145 pH this gives 396.62 x 329.22 um, and `make layouts` at 9e2af18 draws 396.62 x 329.23 um. The command also runs the floor plan and draws every lead of each candidate, so that a candidate which the core's generator refuses is marked. Each lead's cuts, inductance and capacitance are held at `telstep/equations/cell_data.toml`, as measured on today's 3 um cells, whatever the candidate.
+`python3 -m telstep.optimise.spiral_choice` (`make spiral-choice`) tabulates the model at 3, 4, 5, 6, 8 and 10 um from 145 to 300 pH, and below 145 pH the values whose row fits, up to the largest whole pH at each width. The core's box is estimated from the band as the floor plan draws it for the sized design (328.44 um long and 77.74 um high with its 0.3 um clearance to the keep-outs), one keep-out above and one below it, and the rows placed against the sized design's lead pads by the floor plan's own rule. For the 145 pH of that study this gives 396.62 x 329.22 um, and `make layouts` at 9e2af18 draws 396.62 x 329.23 um. The command also runs the floor plan and draws every lead of each candidate, so that a candidate which the core's generator refuses is marked. Each lead's cuts, inductance and capacitance are held at `telstep/equations/cell_data.toml`, as measured on the committed 3 um cells, whatever the candidate.
 
 The figures below come from `make spiral-choice` at cfbee84. R is the spiral alone (no leads) at 27 C / 125 C, and Q is that of the spiral alone at 14 GHz. Reference loss is code 0, worst over 12 to 16 GHz, on the junction netlist / the stitched netlist.
 
@@ -128,9 +131,29 @@ Greenhouse's sum agrees with the model for every candidate that fits. The comman
 
 When this table was made, the core's floor plan jogged the first lead 2.5 um below the keep-out for a 3 um lead, while the inductor cell's generator drew each lead as wide as the trace, so no wider trace could be drawn in the core ("lead A jogs at -2.5 um, outside its pin and pad"). The leads now run across 5 um wide, or as wide as the trace where that is wider, and the jogs follow that width, so the wider candidates can be drawn. The choice below does not depend on it.
 
-We keep 3 um and 145 pH at all ten places. The trace width buys nothing under GFil.i. At the largest value that fits, 3, 4 and 5 um land within 0.03 dB of each other at ss_hot, because the inductance that a wider trace gives up costs about what its lower resistance saves, and 6 and 8 um lose 0.05 and 0.19 dB. The best candidates (4 um at 137 pH, 3 um at 146 pH) are 0.017 dB and 0.009 dB below 145 pH at 3 um on the model, far inside the 0.14 dB to which the model's code 0 agrees with the core's own run (`doc/equation_stage.md`). 145 pH keeps 3.4 um to GFil.i where 146 pH keeps 1.58 um.
+On this study we kept 3 um and 145 pH at all ten places at the closest pitch. The spirals have since moved to 110 pH at a wider pitch for their coupling (next section), and the width stays at 3 um. The trace width buys nothing under GFil.i. At the largest value that fits, 3, 4 and 5 um land within 0.03 dB of each other at ss_hot, because the inductance that a wider trace gives up costs about what its lower resistance saves, and 6 and 8 um lose 0.05 and 0.19 dB. The best candidates (4 um at 137 pH, 3 um at 146 pH) are 0.017 dB and 0.009 dB below 145 pH at 3 um on the model, far inside the 0.14 dB to which the model's code 0 agrees with the core's own run (`doc/equation_stage.md`). 145 pH keeps 3.4 um to GFil.i where 146 pH keeps 1.58 um.
 
 signoff's DRC passes the core drawn from a copy of the spec with 146 pH at every place (398.42 x 329.95 um). The core was drawn with `python3 -m telstep.layout` and checked with `signoff run --only drc` on a scratch configuration that names it alone, both at cfbee84. The same run at 150 pH fails GFil.i once in each row, as the rule predicts.
+
+## Coupling between neighbours
+
+Each steered bit has its reference spiral in the row above the band and its attenuating spiral in the row below, so which neighbours in a row carry the signal changes with the code. Their mutual inductance therefore changes each path's inductance by code, which no per-bit trim can take up. At the closest spacing (2 um, 145 pH, k = -0.06 by the model) the core's own run with the coupling reversed steps at ff_cold. We keep the rows as long as they were and spread smaller spirals over them.
+
+`python3 -m telstep.optimise.spiral_choice --coupling` (a step of `make spiral-choice`) takes each inductance at all ten places at 3 um, spreads its rows to the widest spacing on the PCell's grid that keeps a row of five 3.38 um inside GFil.i (what the 145 pH row at the closest pitch kept), and refits the trims on the chain model with the coupling as the equation stage does, with tt's 0.1 dB of room for the Monte Carlo. The cmims of the committed design are held. The figures below come from its run at c75a71f. RMS amplitude error, reference loss and return loss are the worst over 12 to 16 GHz, each pair junctions and coupling / stitched.
+
+| L (pH) | d (um) | spacing (um) | pitch (um) | M of neighbours (pH) | k | worst RMS amplitude error with room (dB) | RMS amplitude error at tt; ss_hot; ff_cold (dB) | RMS phase error, worst (deg) | reference loss, ss_hot (dB) | worst return loss (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 100 | 42.74 | 23.22 | 71.96 | -1.08 | -0.011 | 0.470 | 0.370 / 0.361; 0.407 / 0.408; 0.355 / 0.375 | 3.63 | 12.60 / 12.45 | 9.81 |
+| 105 | 44.70 | 20.76 | 71.46 | -1.35 | -0.013 | 0.474 | 0.374 / 0.363; 0.385 / 0.444; 0.380 / 0.397 | 3.57 | 12.55 / 12.38 | 10.00 |
+| 110 | 46.64 | 18.34 | 70.98 | -1.69 | -0.015 | 0.455 | 0.355 / 0.344; 0.382 / 0.443; 0.349 / 0.366 | 3.55 | 12.50 / 12.31 | 10.19 |
+| 115 | 48.56 | 15.94 | 70.50 | -2.10 | -0.018 | 0.462 | 0.362 / 0.350; 0.376 / 0.454; 0.364 / 0.381 | 3.51 | 12.46 / 12.24 | 10.38 |
+| 120 | 50.46 | 13.56 | 70.02 | -2.62 | -0.022 | 0.466 | 0.366 / 0.354; 0.385 / 0.457; 0.367 / 0.384 | 3.51 | 12.43 / 12.17 | 10.58 |
+| 130 | 54.20 | 8.90 | 69.10 | -4.08 | -0.031 | 0.466 | 0.366 / 0.354; 0.433 / 0.466; 0.362 / 0.379 | 3.56 | 12.38 / 12.04 | 10.98 |
+| 145 | 59.72 | 2.00 | 67.72 | -8.72 | -0.060 | 0.539 | 0.438 / 0.427; 0.539 / 0.429; 0.425 / 0.447 | 4.17 | 12.42 / 11.87 | 11.58 |
+
+With the coupling, 145 pH at the closest spacing misses the RMS amplitude row at ss_hot even after the trims are refitted, and its phase error is the largest of all. From 100 to 130 pH the worst case with room lies within 0.02 dB, while reference loss at ss_hot falls by about 0.04 dB for each 10 pH more. We take 110 pH at 18.34 um (`[inductor] spacing_um`), the least worst case with room, whose coupling is a quarter of the closest spacing's. A refit that holds no round at the 0.1 dB step guard keeps its least worst round, so this table's smallest steps (0.008 to 0.091 dB) say little. The equation stage's own fit for the committed design keeps 0.091 dB on the model (`doc/equation_stage.md`).
+
+The model's mutual inductance takes each spiral as closed octagons without the PCell's lead bars. At the closest pitch it reads 8.2 % under Greenhouse's sum of two drawn cells (-6.01 pH against -6.55 pH at 54.64 um), within the 10 % that gates, and at the floor plan's 70.98 um pitch 14.4 % under (-1.69 pH against -1.97 pH), where the lead bars weigh more. That is a listed miss. The own run therefore takes its K lines from Greenhouse's sum of the drawn core's spirals where they sit (-1.97 pH between neighbours, -0.20 pH one further), and the equation stage, which runs before the core is drawn, takes the model's (`python3 -m telstep.inductors check` and `python3 -m telstep.stitch` at c75a71f). Across the band, a spiral and the one under it couple by -0.018 pH (a probe of `greenhouse.paths` on the same drawing, not committed), so neither model nor netlist couples the two rows.
 
 ## Leads in the core
 
