@@ -151,6 +151,37 @@ def test_minimax_keeps_to_the_smallest_cmim():
     assert c_ff == pytest.approx(10.0) and corner == "ff_cold" and error == pytest.approx(0.6)
 
 
+# A SMALLER PLATE WHERE THE PHASE ALLOWS
+# the 2 dB bit's drawn trials at 110 pH (telstep size at c75a71f, worst corner ss_hot)
+FLAT = {"tt": [(201.6, -3.502), (282.2, -3.387), (403.2, -3.315), (576.0, -3.335)],
+        "ss_hot": [(201.6, -3.679), (282.2, -3.554), (403.2, -3.500), (576.0, -3.586)],
+        "ff_cold": [(201.6, -3.458), (282.2, -3.373), (403.2, -3.316), (576.0, -3.307)]}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_smallest_trial_within_the_tie_wins_in_either_order(reverse):
+    curves = {corner: (points[::-1] if reverse else points) for corner, points in FLAT.items()}
+    pick = closed.minimax_ff(curves)
+    assert pick[0] == pytest.approx(403.2, abs=1.0)
+    # 282.2 fF is 0.054 deg worse, inside 0.1 deg; 201.6 fF is 0.179 deg worse
+    assert closed.smallest_within(curves, pick) == (282.2, -3.554, "ss_hot")
+
+
+@pytest.mark.parametrize("tie, expected", [(0.053, 403.2), (0.055, 282.2)])
+def test_tie_just_short_of_and_past_the_difference(tie, expected):
+    pick = (403.2, -3.500, "ss_hot")
+    assert closed.smallest_within(FLAT, pick, tie)[0] == expected
+
+
+def test_a_pick_below_every_trial_stays():
+    assert closed.smallest_within(FLAT, (150.0, -3.9, "ss_hot")) == (150.0, -3.9, "ss_hot")
+
+
+def test_tie_needs_one_grid():
+    with pytest.raises(ValueError, match="same cmim trials"):
+        closed.smallest_within({"tt": [(1.0, 0.1), (2.0, 0.2)], "ss_hot": [(1.0, 0.1), (3.0, 0.2)]}, (2.0, 0.2, "tt"))
+
+
 def test_minimax_needs_one_grid():
     with pytest.raises(ValueError, match="same two or more"):
         closed.minimax_ff({"tt": [(0.0, 1.0), (10.0, 0.0)], "ss_hot": [(0.0, 1.0), (20.0, 0.0)]})

@@ -87,6 +87,33 @@ def test_a_round_that_breaks_the_step_guard_loses(monkeypatch, drop, kept_round)
     assert kept.cells["tpad_8db"].trim_db == pytest.approx(expected)
 
 
+def test_where_no_fit_holds_the_guard_half_of_it_is_tried(monkeypatch):
+    sized = design.load(SIZED)
+    _fake_rounds(monkeypatch, [(0.9, 0.0), (0.3, 0.0)])
+    tried = []
+
+    def guarded(errors, guard, room):
+        tried.append(guard)
+        return None if guard > 0.06 else np.full(6, 0.02)
+
+    monkeypatch.setattr(loaded, "guarded_trims", guarded)
+    kept, _ = loaded.fit_trims(sized, [], {}, rounds=1)
+    assert tried == [0.1, 0.05]
+    assert kept.cells["tpad_8db"].trim_db == pytest.approx(round(sized.cells["tpad_8db"].trim_db + 0.02, 4))
+
+
+@pytest.mark.parametrize("drop, kept_round", [(0.46, 2), (0.44, 1)])
+def test_a_round_that_holds_half_the_guard_beats_one_that_does_not(monkeypatch, drop, kept_round):
+    # the start breaks even half the guard (0.03 dB); round 1 has the smaller error and a step of
+    # 0.5 - drop; round 2 a step of 0.06 dB, which holds half of it
+    sized = design.load(SIZED)
+    _fake_rounds(monkeypatch, [(0.9, 0.47), (0.3, drop), (0.5, 0.44)])
+    kept, _ = loaded.fit_trims(sized, [], {}, rounds=2)
+    trim = sized.cells["tpad_8db"].trim_db
+    expected = round(round(trim + 0.01, 4) + 0.01, 4) if kept_round == 2 else round(trim + 0.01, 4)
+    assert kept.cells["tpad_8db"].trim_db == pytest.approx(expected)
+
+
 def test_min_step_picks_the_smallest_in_either_order():
     falling = _errors([0, 0, 0, 0, 0, -0.45])
     rising = _errors([0, 0, 0, 0, 0, 0.2])

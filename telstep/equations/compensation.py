@@ -14,6 +14,27 @@ def zero_crossing_ff(points):
     return None
 
 
+PLATE_TIE_DEG = 0.1     # phase that a larger cmim must buy over a smaller drawn trial
+
+
+def smallest_within(curves, pick, tie_deg=PLATE_TIE_DEG):
+    """The smallest trial under a pick (fF, error, corner) whose worst corner lies within tie_deg of the
+    pick's, as (fF, that error with its sign, its corner), or the pick where none does. A larger cmim
+    brings its own plate onto the T's ports, so a gain under tie_deg does not pay for it."""
+    c_ff, expected, _ = pick
+    grids = {corner: dict(points) for corner, points in curves.items()}
+    values = sorted(next(iter(grids.values())))
+    if not grids or any(sorted(points) != values for points in grids.values()):
+        raise ValueError("every corner needs the same cmim trials")
+    for value in values:
+        if value >= c_ff:
+            break
+        corner, error = max(((name, points[value]) for name, points in grids.items()), key=lambda item: abs(item[1]))
+        if abs(error) <= abs(expected) + tie_deg:
+            return float(value), float(error), corner
+    return pick
+
+
 def minimax_ff(curves, lowest=0.0, steps=400):
     """cmim of at least `lowest` whose largest phase error over the corners is least, with each corner's
     error taken linear between its (fF, degrees) trials: (fF, that error with its sign, its corner)."""

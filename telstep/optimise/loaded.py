@@ -17,9 +17,10 @@ WEIGHTS = tuple(decode.WEIGHTS)
 SINGLE_CODES = tuple(1 << index for index in range(len(WEIGHTS)))
 MINIMAX_ROUNDS = 40
 MIN_STEP_GUARD_DB = 0.1         # the optimiser's hold on the smallest step, room for Monte Carlo
-# The Monte Carlo runs at tt, where the samples spread the RMS amplitude error by about 0.04 dB (one sigma,
-# 40 samples on the own run at cf415f4), so the fit holds tt that much lower than the other corners.
-SAMPLE_ROOM_DB = {"tt": 0.1}
+# The Monte Carlo runs at tt, where 40 samples reach about 0.1 dB past the nominal RMS amplitude error
+# (the own run on the design of eef0ec5), and the model reads tt up to 0.035 dB under the core's own run,
+# so the fit holds tt 0.13 dB under the other corners.
+SAMPLE_ROOM_DB = {"tt": 0.13}
 
 
 class LoadedError(ValueError):
@@ -328,20 +329,24 @@ def min_step_db(errors):
 
 def fit_trims(design, chain_models, corners, rounds=3, freq_hz=BAND_HZ, guard_db=MIN_STEP_GUARD_DB,
               room_db=SAMPLE_ROOM_DB):
-    """Rounds of trims on the chain model, each the guarded fit where one exists and the Lawson fit where
-    not. The design kept is the one with the least worst-case RMS amplitude error, each corner's plus its
-    room, among those whose smallest step holds the guard, or among all where none does; that worst case
-    after every round is returned with it."""
+    """Rounds of trims on the chain model, each the guarded fit where one exists, else the fit guarded at
+    half the guard, else the Lawson fit. The design kept is the one with the least worst-case RMS
+    amplitude error, each corner's plus its room, among those whose smallest step holds the guard, else
+    half of it, else among all; that worst case after every round is returned with it."""
     current = design
     errors = code_errors(current, chain_models, corners, freq_hz)
     history = [worst_rms_db(errors, room_db)]
 
     def score(found):
-        return (min_step_db(found) < guard_db, worst_rms_db(found, room_db))
+        step = min_step_db(found)
+        return (step < guard_db, step < guard_db / 2, worst_rms_db(found, room_db))
 
     best = (score(errors), current)
     for _ in range(rounds):
+        # where no fit holds the guard, half of it is still worth holding
         change = guarded_trims(errors, guard_db, room_db)
+        if change is None:
+            change = guarded_trims(errors, guard_db / 2, room_db)
         if change is None:
             change = least_squares_trims(errors, room_db=room_db)
         current = with_trims(current, {weight: current.cells[bit_cell(current, weight)].trim_db + change[index]
