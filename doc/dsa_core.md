@@ -22,7 +22,7 @@ The switch cells and bit cells sit in one band. Above it is a row of five spiral
 
 The lines and their level at each code are in `design/ku_dsa.decode.tsv`, which `python3 -m telstep.decode` writes from the sized design.
 
-The core measures 396.58 um x 305.74 um, 121,250 um2 against the 150,000 um2 row (`make layouts` at c75a71f). Its width is set by the rows of spirals. The kit's DRC fails a merged no-fill region whose bounding box reaches 400 um (GFil.i), and a row of five 110 pH spirals (d = 46.64 um) at the 70.98 um pitch spans 396.58 um. The core was 396.62 um x 331.89 um with 145 pH spirals at the closest pitch (cf415f4).
+The core measures 396.58 um x 305.73 um, 121,145 um2 against the 150,000 um2 row (`make layouts` and signoff's `core_area` at cd94724). Its width is set by the rows of spirals. The kit's DRC fails a merged no-fill region whose bounding box reaches 400 um (GFil.i), and a row of five 110 pH spirals (d = 46.64 um) at the 70.98 um pitch spans 396.58 um. The core was 396.62 um x 331.89 um with 145 pH spirals at the closest pitch (cf415f4).
 
 ## Checks
 
@@ -38,18 +38,18 @@ Magic's extraction of the whole flattened core, which signoff runs to compare, h
 
 The own run (`make core-junctions`) adds all three. `build/stitched/dsa_core_junctions.spice` holds the junctions and the leads, and `build/stitched/dsa_core_coupling.spice` one K line for every two spirals of a row on the series inductor of each spiral's model, with the mutual inductance that Greenhouse's sum gives for the drawn core's spirals where they sit. The own run includes both, runs the same `sp64` deck at every corner and holds its figures to the same rows. It also runs the 40 mismatch samples of `sp64_short` at tt on that netlist (section Cascade and Monte Carlo).
 
-The leads' inductance comes from Greenhouse's sum of each cell's drawn path from pad A to pad Z, less the spiral alone (`python3 -m telstep.inductors leads`). The two paths of every bit differ by 18.4 pH at most (the 16 dB bit), against the 59.65 pH that its share of the phase budget allows.
+The leads' inductance comes from Greenhouse's sum of each cell's drawn path from pad A to pad Z, less the spiral alone (`python3 -m telstep.inductors leads`). The two paths of every bit differ by 17.4 pH at most (the 16 dB bit), against the 59.65 pH that its share of the phase budget allows.
 
 | cell | spiral (pH) | lead A (pH) | lead Z (pH) |
 |---|---|---|---|
-| ind_in | 110.52 | 20.64 | 16.02 |
-| ind_t16_ref / ind_t16_att | 110.52 | 38.42 / 16.18 | 13.57 / 17.41 |
-| ind_t2_ref / ind_t2_att | 110.52 | 34.67 / 21.09 | 11.53 / 18.28 |
-| ind_t8_ref / ind_t8_att | 110.52 | 25.70 / 23.21 | 12.50 / 21.20 |
-| ind_t4_ref / ind_t4_att | 110.52 | 26.07 / 23.58 | 20.04 / 23.39 |
-| ind_out | 110.52 | 17.41 | 19.89 |
+| ind_in | 110.52 | 20.32 | 15.79 |
+| ind_t16_ref / ind_t16_att | 110.52 | 38.05 / 16.32 | 13.33 / 17.68 |
+| ind_t2_ref / ind_t2_att | 110.52 | 33.21 / 21.23 | 11.91 / 18.54 |
+| ind_t8_ref / ind_t8_att | 110.52 | 26.45 / 22.75 | 12.76 / 20.66 |
+| ind_t4_ref / ind_t4_att | 110.52 | 26.47 / 23.25 | 20.26 / 23.01 |
+| ind_out | 110.52 | 17.13 | 19.49 |
 
-These figures come from `python3 -m telstep.inductors leads` on the drawing of c75a71f.
+These figures come from `python3 -m telstep.inductors leads` on the drawing of cd94724.
 
 ## First figures
 
@@ -172,20 +172,20 @@ The switch cells take 9.75 dB, about what they took before, although every path 
 
 Which neighbours in a row carry the signal changes with the code, because each steered bit has its reference spiral above the band and its attenuating spiral below it. Their mutual inductance thus changes each path's inductance by code, and at a carry the step moves with it. The spirals are now 110 pH at a 70.98 um pitch, 18.34 um apart, where Greenhouse's sum of the drawn core gives 1.97 pH between neighbours (k = -0.018). The choice is in `doc/inductor_cells.md` (section Coupling between neighbours). The equation stage fits its trims on a chain model that carries the coupling and holds tt 0.1 dB under the other corners for the Monte Carlo (`doc/equation_stage.md`).
 
-`make core-junctions` at c75a71f, 2026-12-21, each figure the worse of the two off levels:
+`make core-junctions` at cd94724, 2026-12-21, each figure the worse of the two off levels:
 
 | figure | row | with junctions, leads and coupling, tt / ss_hot / ff_cold | with junctions and leads | stitched netlist |
 |---|---|---|---|---|
-| RMS amplitude error (dB) | 0.5 max | 0.381 / 0.390 / 0.386 | 0.396 / 0.403 / 0.402 | 0.348 / 0.456 / 0.386 |
-| RMS phase error (deg) | 5 max | 3.79 / 3.24 / 3.70 | 3.60 / 3.12 / 3.52 | 2.80 / 2.31 / 3.03 |
-| reference insertion loss (dB) | 10 max | 9.92 / 12.59 / 8.68 | 9.83 / 12.49 / 8.59 | 9.75 / 12.31 / 8.62 |
-| input / output return loss, worst (dB) | 8 min | 10.88 | 10.93 | 10.23 |
+| RMS amplitude error (dB) | 0.5 max | 0.360 / 0.408 / 0.357 | 0.375 / 0.394 / 0.373 | 0.329 / 0.471 / 0.358 |
+| RMS phase error (deg) | 5 max | 3.96 / 3.43 / 3.82 | 3.76 / 3.28 / 3.62 | 2.98 / 2.40 / 3.17 |
+| reference insertion loss (dB) | 10 max | 9.93 / 12.59 / 8.68 | 9.83 / 12.50 / 8.59 | 9.75 / 12.31 / 8.63 |
+| input / output return loss, worst (dB) | 8 min | 10.91 | 10.96 | 10.24 |
 | non-monotonic steps | 0 max | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| smallest step (dB) | | 0.207 / 0.334 / 0.081 | 0.249 / 0.336 / 0.120 | 0.181 / 0.270 / 0.071 |
+| smallest step (dB) | | 0.292 / 0.335 / 0.046 | 0.274 / 0.337 / 0.080 | 0.160 / 0.240 / 0.059 |
 
-The netlist with junctions, leads and coupling is the one the chip has, and the own run holds the rows on it. It meets every DSA row at every corner except reference loss at ss_hot, which misses by 2.59 dB and stays on the pending list. Against the 145 pH spirals at the closest spacing without the coupling (section The cell levers) the reference loss at ss_hot is 0.45 dB higher. The smaller spirals tune out less of the switches' capacitance, and at ss_hot and 16 GHz the five switch cells now take 10.27 dB of the chain model's 12.50 dB and the reference path's spirals with their leads 1.71 dB (`make loss` at c75a71f). The 16 dB bit's phase drifts +0.614 degrees from tt at ss_hot, past its share of 0.444 degrees, which stays on the pending list.
+The netlist with junctions, leads and coupling is the one the chip has, and the own run holds the rows on it. It meets every DSA row at every corner except reference loss at ss_hot, which misses by 2.59 dB and stays on the pending list. Against the 145 pH spirals at the closest spacing without the coupling (section The cell levers) the reference loss at ss_hot is 0.45 dB higher. The smaller spirals tune out less of the switches' capacitance, and at ss_hot and 16 GHz the five switch cells now take 10.27 dB of the chain model's 12.50 dB and the reference path's spirals with their leads 1.71 dB (`make loss` at cd94724). The 16 dB bit's phase drifts +0.613 degrees from tt at ss_hot, past its share of 0.444 degrees and 0.14 degrees more than with the 145 pH spirals, which stays on the pending list. On the chain model that drift grows as the spirals shrink. The two designs that held it (135 pH everywhere, and the 16 dB pair at 145 pH) each lost a binding row in the Monte Carlo or at ss_hot.
 
-The 40 mismatch samples of `sp64_short` at tt on the same netlist read 0.347 to 0.478 dB of RMS amplitude error, 3.85 to 4.00 degrees of RMS phase error and no reversed step. signoff's run at c75a71f (2026-12-21) ends SIGNOFF OPEN with lvs (the core's tool row) and reference loss (12.31 dB at ss_hot) open. Its 40 samples on the stitched netlist read 0.311 to 0.447 dB and 2.85 to 3.00 degrees with no reversed step, the 0.5 dB bit's own step stays at 0.408 dB or more, and the planted fault (the 8 dB bit's R2 doubled) is caught at 1.654 dB of RMS amplitude error at ff_cold. The core measures 396.58 um x 305.74 um, 121,250 um2.
+The 40 mismatch samples of `sp64_short` at tt on the same netlist read 0.336 to 0.457 dB of RMS amplitude error, 3.98 to 4.17 degrees of RMS phase error and no reversed step. signoff's run at cd94724 (2026-12-21) ends SIGNOFF OPEN with lvs (the core's tool row) and reference loss (12.31 dB at ss_hot) open, and RMS amplitude error at 0.471 dB at ss_hot on the stitched netlist. Its 40 samples on the stitched netlist read 0.305 to 0.428 dB and 3.00 to 3.18 degrees with no reversed step, and the planted fault (the 8 dB bit's R2 doubled) is caught at 1.644 dB of RMS amplitude error at ff_cold. The core measures 396.58 um x 305.73 um, 121,145 um2.
 
 ## Cascade and Monte Carlo
 

@@ -19,7 +19,7 @@ The measured switch cells matter. At tt the dpdt's on paths read 13.50 ohm (AC),
 
 ## Trims
 
-A trim moves its bit's own step about one for one. The stage fits the six trims to the errors of all 63 codes, at 17 points, three corners and both netlists at once. A least-squares fit with Lawson's reweighting moves the fit toward the worst case, and SLSQP then minimises the worst case's RMS amplitude error with every step from one code to the next held at 0.1 dB or more, the optimiser's guard for Monte Carlo. Each round sweeps the model again. The kept round is the one with the least worst-case error among those that hold the guard. The Monte Carlo runs at tt, so the fit counts tt's error 0.1 dB higher than it is, which holds tt about that much under the other corners. That is about 2.5 times the spread (one sigma, 0.04 dB) that the own run's 40 samples showed on the design of eef0ec5. In the run that wrote the design of 58c93d8 the model's worst-case RMS amplitude error fell from 1.397 dB without trims to 0.403 dB, and ended at 0.432 dB with a smallest step of 0.104 dB once the refitted cmims were in.
+A trim moves its bit's own step about one for one. The stage fits the six trims to the errors of all 63 codes, at 17 points, three corners and both netlists at once. A least-squares fit with Lawson's reweighting moves the fit toward the worst case, and SLSQP then minimises the worst case's RMS amplitude error with every step from one code to the next held at 0.1 dB or more, the optimiser's guard for Monte Carlo. Each round sweeps the model again. The kept round is the one with the least worst-case error among those that hold the guard. The Monte Carlo runs at tt, so the fit holds tt's error under the other corners' (section On the spread spirals). In the run that wrote the design of 58c93d8 the model's worst-case RMS amplitude error fell from 1.397 dB without trims to 0.403 dB, and ended at 0.432 dB with a smallest step of 0.104 dB once the refitted cmims were in.
 
 ## Compensation
 
@@ -67,16 +67,20 @@ The model's worst-case RMS amplitude error went from 1.365 dB without trims to 0
 
 ## On the spread spirals
 
-The stage ran again once the spirals became 110 pH at the 70.98 um pitch, with the coupling in the junction model and the room at tt (`telstep size` at c75a71f, on the cell data that `make cell-data` wrote from the first drawing of those spirals).
+The stage ran again once the spirals became 110 pH at the 70.98 um pitch, with the coupling in the junction model (`telstep size` at cd94724, on the cell data that `make cell-data` wrote from the first drawings of those spirals). Three of its rules changed with it.
+
+- Among the drawn trials, the stage takes the smallest cmim whose worst corner lies within 0.1 degrees of its pick, since a larger cmim brings its own plate onto the T's ports. The 2 dB bit's trials from 282.2 to 403.2 fF lie within 0.054 degrees of each other, and 403.2 fF put 14.39 fF of wiring on TB against 12.91 fF with 282.2 fF.
+- Where no round of trims holds the 0.1 dB step guard, the fit guarded at half of it is tried, and a round that holds half beats one that holds less.
+- The fit counts tt's error 0.13 dB higher than it is: 0.1 dB for the spread of the 40 mismatch samples past the nominal core, and the rest for the model, which reads tt up to 0.035 dB under the core's own run.
 
 | T | cmim | first pick on one drawing | worst corner on the drawn trials (deg) | bare, tt / ss_hot / ff_cold (deg) |
 |---|---|---|---|---|
-| `tpad_2db` | 403.2 fF bridge | 1152 fF | -3.500 at ss_hot | -3.555 / -3.791 / -3.398 |
-| `tpad_4db` | 64.56 fF bridge | 50.4 fF | +0.229 at ss_hot | -1.608 / -1.582 / -1.516 |
-| `tpad_8db` | 5.38 fF bridge | 5.5 fF | -0.223 at ff_cold | -0.918 / -0.676 / -0.879 |
-| `tpad_16db` | 2.15 fF centre | 2.15 fF | -0.889 at ff_cold | -0.472 / +0.133 / -0.517 |
+| `tpad_2db` | 282.2 fF bridge | 1152 fF | -3.550 at ss_hot | -3.552 / -3.787 / -3.395 |
+| `tpad_4db` | 65.56 fF bridge | 50.98 fF | +0.227 at ss_hot | -1.605 / -1.579 / -1.514 |
+| `tpad_8db` | 4.675 fF bridge | 5.5 fF | -0.305 at ff_cold | -0.918 / -0.676 / -0.879 |
+| `tpad_16db` | 2.15 fF centre | 2.15 fF | -0.902 at ff_cold | -0.483 / +0.123 / -0.528 |
 
-The model's worst-case RMS amplitude error, tt's counted 0.1 dB higher, went from 1.278 dB without trims to 0.461 dB with the refitted cmims. No round of the second fit held the 0.1 dB guard on the smallest step (0.091 dB in the round kept, at ff_cold). `make chain-model` on the runs of `make core-junctions` at c75a71f, whose coupled netlist takes Greenhouse's mutuals of the drawn core (1.97 pH between neighbours against the model's 1.69 pH), holds code 0 within 0.004 dB, each bit's step within 0.010 dB and each phase step within 0.184 degrees on that netlist, and within 0.007 dB, 0.007 dB and 0.090 degrees on the stitched one.
+The model's worst-case RMS amplitude error, tt's counted with its room, went from 1.271 dB without trims to 0.468 dB with the refitted cmims, with a smallest step of 0.070 dB at ff_cold (no round held the whole guard). `make chain-model` on the runs of `make core-junctions` at cd94724, whose coupled netlist takes Greenhouse's mutuals of the drawn core (1.97 pH between neighbours against the model's 1.69 pH), holds code 0 within 0.004 dB, each bit's step within 0.009 dB and each phase step within 0.083 degrees on that netlist, and within 0.007 dB, 0.008 dB and 0.091 degrees on the stitched one.
 
 ## What it does not do
 

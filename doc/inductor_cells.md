@@ -47,7 +47,7 @@ At the drawn geometry (inductor2, w 3, s 2.1, d 61.52, one turn) the model gives
 
 ## Checks of the model
 
-`make inductor-check` runs both checks of the model and the coupling check, and fails when a check that gates misses or can't run. The 150 pH figures below are from its run in CI at aea32bc (2026-12-20), and the 110 pH ones from `python3 -m telstep.inductors check` on the drawing of c75a71f.
+`make inductor-check` runs both checks of the model and the coupling check, and fails when a check that gates misses or can't run. The 150 pH figures below are from its run in CI at aea32bc (2026-12-20), and the 110 pH ones from `python3 -m telstep.inductors check` on the drawing of c75a71f, whose spirals cd94724 keeps.
 
 | check | case | model | reference | result |
 |---|---|---|---|---|
@@ -139,21 +139,21 @@ signoff's DRC passes the core drawn from a copy of the spec with 146 pH at every
 
 Each steered bit has its reference spiral in the row above the band and its attenuating spiral in the row below, so which neighbours in a row carry the signal changes with the code. Their mutual inductance therefore changes each path's inductance by code, which no per-bit trim can take up. At the closest spacing (2 um, 145 pH, k = -0.06 by the model) the core's own run with the coupling reversed steps at ff_cold. We keep the rows as long as they were and spread smaller spirals over them.
 
-`python3 -m telstep.optimise.spiral_choice --coupling` (a step of `make spiral-choice`) takes each inductance at all ten places at 3 um, spreads its rows to the widest spacing on the PCell's grid that keeps a row of five 3.38 um inside GFil.i (what the 145 pH row at the closest pitch kept), and refits the trims on the chain model with the coupling as the equation stage does, with tt's 0.1 dB of room for the Monte Carlo. The cmims of the committed design are held. The figures below come from its run at c75a71f. RMS amplitude error, reference loss and return loss are the worst over 12 to 16 GHz, each pair junctions and coupling / stitched.
+`python3 -m telstep.optimise.spiral_choice --coupling` (a step of `make spiral-choice`) takes each inductance at all ten places at 3 um, spreads its rows to the widest spacing on the PCell's grid that keeps a row of five 3.38 um inside GFil.i (what the 145 pH row at the closest pitch kept), and refits the trims on the chain model with the coupling as the equation stage does, with tt's room for the Monte Carlo. The cmims of the committed design are held. The figures below come from its run at cd94724. RMS amplitude error, reference loss and return loss are the worst over 12 to 16 GHz, each pair junctions and coupling / stitched.
 
 | L (pH) | d (um) | spacing (um) | pitch (um) | M of neighbours (pH) | k | worst RMS amplitude error with room (dB) | RMS amplitude error at tt; ss_hot; ff_cold (dB) | RMS phase error, worst (deg) | reference loss, ss_hot (dB) | worst return loss (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 100 | 42.74 | 23.22 | 71.96 | -1.08 | -0.011 | 0.470 | 0.370 / 0.361; 0.407 / 0.408; 0.355 / 0.375 | 3.63 | 12.60 / 12.45 | 9.81 |
-| 105 | 44.70 | 20.76 | 71.46 | -1.35 | -0.013 | 0.474 | 0.374 / 0.363; 0.385 / 0.444; 0.380 / 0.397 | 3.57 | 12.55 / 12.38 | 10.00 |
-| 110 | 46.64 | 18.34 | 70.98 | -1.69 | -0.015 | 0.455 | 0.355 / 0.344; 0.382 / 0.443; 0.349 / 0.366 | 3.55 | 12.50 / 12.31 | 10.19 |
-| 115 | 48.56 | 15.94 | 70.50 | -2.10 | -0.018 | 0.462 | 0.362 / 0.350; 0.376 / 0.454; 0.364 / 0.381 | 3.51 | 12.46 / 12.24 | 10.38 |
-| 120 | 50.46 | 13.56 | 70.02 | -2.62 | -0.022 | 0.466 | 0.366 / 0.354; 0.385 / 0.457; 0.367 / 0.384 | 3.51 | 12.43 / 12.17 | 10.58 |
-| 130 | 54.20 | 8.90 | 69.10 | -4.08 | -0.031 | 0.466 | 0.366 / 0.354; 0.433 / 0.466; 0.362 / 0.379 | 3.56 | 12.38 / 12.04 | 10.98 |
-| 145 | 59.72 | 2.00 | 67.72 | -8.72 | -0.060 | 0.539 | 0.438 / 0.427; 0.539 / 0.429; 0.425 / 0.447 | 4.17 | 12.42 / 11.87 | 11.58 |
+| 100 | 42.74 | 23.22 | 71.96 | -1.08 | -0.011 | 0.475 | 0.325 / 0.315; 0.366 / 0.475; 0.313 / 0.331 | 4.10 | 12.60 / 12.45 | 9.83 |
+| 105 | 44.70 | 20.76 | 71.46 | -1.35 | -0.013 | 0.480 | 0.350 / 0.339; 0.377 / 0.458; 0.345 / 0.362 | 4.04 | 12.55 / 12.38 | 10.03 |
+| 110 | 46.64 | 18.34 | 70.98 | -1.69 | -0.015 | 0.475 | 0.345 / 0.331; 0.389 / 0.456; 0.326 / 0.342 | 3.96 | 12.50 / 12.31 | 10.22 |
+| 115 | 48.56 | 15.94 | 70.50 | -2.10 | -0.018 | 0.483 | 0.350 / 0.336; 0.394 / 0.483; 0.353 / 0.368 | 3.96 | 12.46 / 12.24 | 10.41 |
+| 120 | 50.46 | 13.56 | 70.02 | -2.62 | -0.022 | 0.493 | 0.363 / 0.349; 0.403 / 0.479; 0.364 / 0.379 | 3.97 | 12.43 / 12.17 | 10.62 |
+| 130 | 54.20 | 8.90 | 69.10 | -4.08 | -0.031 | 0.494 | 0.359 / 0.345; 0.455 / 0.494; 0.360 / 0.375 | 3.99 | 12.38 / 12.04 | 11.04 |
+| 145 | 59.72 | 2.00 | 67.72 | -8.72 | -0.060 | 0.563 | 0.433 / 0.421; 0.545 / 0.438; 0.422 / 0.442 | 4.56 | 12.42 / 11.87 | 11.59 |
 
-With the coupling, 145 pH at the closest spacing misses the RMS amplitude row at ss_hot even after the trims are refitted, and its phase error is the largest of all. From 100 to 130 pH the worst case with room lies within 0.02 dB, while reference loss at ss_hot falls by about 0.04 dB for each 10 pH more. We take 110 pH at 18.34 um (`[inductor] spacing_um`), the least worst case with room, whose coupling is a quarter of the closest spacing's. A refit that holds no round at the 0.1 dB step guard keeps its least worst round, so this table's smallest steps (0.008 to 0.091 dB) say little. The equation stage's own fit for the committed design keeps 0.091 dB on the model (`doc/equation_stage.md`).
+With the coupling, 145 pH at the closest spacing misses the RMS amplitude row at ss_hot even after the trims are refitted, and its phase error is the largest of all. From 120 pH up the worst case with room comes within 0.01 dB of the row, while reference loss at ss_hot falls by about 0.04 dB for each 10 pH more. We take 110 pH at 18.34 um (`[inductor] spacing_um`), which ties with 100 pH for the least worst case with room at 0.1 dB less reference loss, and whose coupling is a quarter of the closest spacing's. The smallest steps of this table come from three rounds of refit, none of which holds the whole 0.1 dB guard. Smaller spirals also let the 16 dB bit's phase drift further from tt (`doc/dsa_core.md`, section Coupling of the spirals).
 
-The model's mutual inductance takes each spiral as closed octagons without the PCell's lead bars. At the closest pitch it reads 8.2 % under Greenhouse's sum of two drawn cells (-6.01 pH against -6.55 pH at 54.64 um), within the 10 % that gates, and at the floor plan's 70.98 um pitch 14.4 % under (-1.69 pH against -1.97 pH), where the lead bars weigh more. That is a listed miss. The own run therefore takes its K lines from Greenhouse's sum of the drawn core's spirals where they sit (-1.97 pH between neighbours, -0.20 pH one further), and the equation stage, which runs before the core is drawn, takes the model's (`python3 -m telstep.inductors check` and `python3 -m telstep.stitch` at c75a71f). Across the band, a spiral and the one under it couple by -0.018 pH (a probe of `greenhouse.paths` on the same drawing, not committed), so neither model nor netlist couples the two rows.
+The model's mutual inductance takes each spiral as closed octagons without the PCell's lead bars. At the closest pitch it reads 8.2 % under Greenhouse's sum of two drawn cells (-6.01 pH against -6.55 pH at 54.64 um), within the 10 % that gates, and at the floor plan's 70.98 um pitch 14.4 % under (-1.69 pH against -1.97 pH), where the lead bars weigh more. That is a listed miss. The own run therefore takes its K lines from Greenhouse's sum of the drawn core's spirals where they sit (-1.97 pH between neighbours, -0.20 pH one further), and the equation stage, which runs before the core is drawn, takes the model's (`python3 -m telstep.inductors check` and `python3 -m telstep.stitch` at cd94724). Across the band, a spiral and the one under it couple by -0.018 pH (a probe of `greenhouse.paths` on the same drawing, not committed), so neither model nor netlist couples the two rows.
 
 ## Leads in the core
 
