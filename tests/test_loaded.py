@@ -76,11 +76,16 @@ def test_fit_keeps_the_round_with_the_least_worst_error(monkeypatch):
     assert kept.cells["tpad_8db"].trim_db == pytest.approx(round(sized.cells["tpad_8db"].trim_db + 0.01, 4))
 
 
-@pytest.mark.parametrize("drop, kept_round", [(0.41, 2), (0.39, 1)])
-def test_a_round_that_breaks_the_step_guard_loses(monkeypatch, drop, kept_round):
-    # round 1 has the smaller error, but a step of 0.5 - drop at code 31 to 32; 0.41 leaves 0.09 dB
+# (error, drop at code 32) of the start and two rounds; a step is 0.5 - drop
+@pytest.mark.parametrize("rounds, kept_round", [
+    ([(0.9, 0.0), (0.3, 0.41), (0.5, 0.0)], 2),     # round 1 leaves 0.09 dB, short of the guard
+    ([(0.9, 0.0), (0.3, 0.39), (0.5, 0.0)], 1),
+    ([(0.9, 0.47), (0.3, 0.46), (0.5, 0.44)], 2),   # nothing holds the guard; round 2 holds half of it
+    ([(0.9, 0.47), (0.3, 0.44), (0.5, 0.44)], 1),
+], ids=["guard-broken", "guard-held", "half-broken", "half-held"])
+def test_the_kept_round_holds_the_guard_else_half_of_it(monkeypatch, rounds, kept_round):
     sized = design.load(SIZED)
-    _fake_rounds(monkeypatch, [(0.9, 0.0), (0.3, drop), (0.5, 0.0)])
+    _fake_rounds(monkeypatch, rounds)
     kept, _ = loaded.fit_trims(sized, [], {}, rounds=2)
     trim = sized.cells["tpad_8db"].trim_db
     expected = round(round(trim + 0.01, 4) + 0.01, 4) if kept_round == 2 else round(trim + 0.01, 4)
@@ -100,18 +105,6 @@ def test_where_no_fit_holds_the_guard_half_of_it_is_tried(monkeypatch):
     kept, _ = loaded.fit_trims(sized, [], {}, rounds=1)
     assert tried == [0.1, 0.05]
     assert kept.cells["tpad_8db"].trim_db == pytest.approx(round(sized.cells["tpad_8db"].trim_db + 0.02, 4))
-
-
-@pytest.mark.parametrize("drop, kept_round", [(0.46, 2), (0.44, 1)])
-def test_a_round_that_holds_half_the_guard_beats_one_that_does_not(monkeypatch, drop, kept_round):
-    # the start breaks even half the guard (0.03 dB); round 1 has the smaller error and a step of
-    # 0.5 - drop; round 2 a step of 0.06 dB, which holds half of it
-    sized = design.load(SIZED)
-    _fake_rounds(monkeypatch, [(0.9, 0.47), (0.3, drop), (0.5, 0.44)])
-    kept, _ = loaded.fit_trims(sized, [], {}, rounds=2)
-    trim = sized.cells["tpad_8db"].trim_db
-    expected = round(round(trim + 0.01, 4) + 0.01, 4) if kept_round == 2 else round(trim + 0.01, 4)
-    assert kept.cells["tpad_8db"].trim_db == pytest.approx(expected)
 
 
 def test_min_step_picks_the_smallest_in_either_order():
