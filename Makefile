@@ -78,7 +78,8 @@ junctions: extract
 	$(PYTHON) -m telstep.junctions
 
 # the core's netlist stitched from its leaves' extractions, and the same with isolbox junctions and the
-# leads' inductance, and the spirals' mutual inductance as K lines, which signoff's netlist can't hold
+# leads' inductance, and the spirals' mutual inductance by Greenhouse's sum of the drawn core as K lines, which
+# signoff's netlist can't hold
 stitched: extract inductors
 	$(PYTHON) -m telstep.stitch
 

@@ -160,8 +160,8 @@ def size(args):
           "cells as extracted and measured at 14 GHz, the bit cells and pads from the kit's resistor and cmim "
           "equations, with what each T's extraction added to them and the other cells' port wiring as measured "
           "on the cells last drawn, the inductors from the own model with their leads. "
-          "Each corner takes the worse of the netlist with the isolbox junctions and the leads' inductance "
-          "and the one without.")
+          "Each corner takes the worse of the netlist with the isolbox junctions, the leads' inductance and the "
+          "spirals' coupling and the one without them.")
     print()
     print(loss.report(written, loaded.Model(spec, report.data, junctions=True), cornerfile.load()))
     return 0

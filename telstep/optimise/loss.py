@@ -95,8 +95,8 @@ def table(found):
 def report(design, chain_model, corners, freq_hz=FREQ_HZ):
     """The budget of code 0 at every corner, one table each."""
     order = [instance.name for instance in core.instances(design)]
-    label = "with the isolbox junctions and the leads' inductance" if chain_model.junctions else \
-        "without the isolbox junctions and the leads' inductance"
+    label = "with the isolbox junctions, the leads' inductance and the spirals' coupling" if chain_model.junctions \
+        else "without the isolbox junctions, the leads' inductance and the spirals' coupling"
     blocks = [f"Loss budget of code {CODE} on the chain model {label}, {design.path}"]
     for name in cornerfile.NAMES:
         found = budget(loaded.network(design, chain_model, corners[name], CODE, freq_hz), order)
