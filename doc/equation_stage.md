@@ -67,7 +67,7 @@ The model's worst-case RMS amplitude error went from 1.365 dB without trims to 0
 
 ## On the spread spirals
 
-The stage ran again once the spirals became 110 pH at the 70.98 um pitch, with the coupling in the junction model (`telstep size` at cd94724, on the cell data that `make cell-data` wrote from the first drawings of those spirals). Three of its rules changed with it.
+The stage ran again once the spirals became 110 pH at the 70.98 um pitch, with the coupling in the junction model (`telstep size` at cd94724, on the cell data that `make cell-data` wrote from the 110 pH spirals and the T's of the design tried just before, with the 16 dB pair at 145 pH, so `make cell-data` on the committed design gives slightly different T corrections). Three of its rules changed with it.
 
 - Among the drawn trials, the stage takes the smallest cmim whose worst corner lies within 0.1 degrees of its pick, since a larger cmim brings its own plate onto the T's ports. The 2 dB bit's trials from 282.2 to 403.2 fF lie within 0.054 degrees of each other, and 403.2 fF put 14.39 fF of wiring on TB against 12.91 fF with 282.2 fF.
 - Where no round of trims holds the 0.1 dB step guard, the fit guarded at half of it is tried, and a round that holds half beats one that holds less.
