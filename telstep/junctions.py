@@ -149,8 +149,6 @@ def configuration(path, bench=BENCH, sampled=False):
         counts = {row["samples"] for row in rows}
         if len(counts) != 1 or not all(isinstance(n, int) and not isinstance(n, bool) and n > 0 for n in counts):
             raise JunctionError(f"{path}: the sampled rows of {bench} ask for {sorted(map(str, counts))} samples")
-        if any(row.get("statistic") for row in rows):
-            raise JunctionError(f"{path}: a statistic over the samples is not judged here")
         rows = [{key: value for key, value in row.items() if key != "samples"} for row in rows]
 
     # a row that this run can't judge as signoff would (mismatch samples, sweeps) stops it

@@ -277,16 +277,12 @@ def _switch(path, raw):
 
 def _inductor(path, raw, bits):
     fields = _table(path, "inductor", raw, INDUCTOR_FIELDS)
-    key = "inductor.width_um"
+    for name, least in (("width_um", INDUCTOR_WIDTH_MIN_UM), ("spacing_um", INDUCTOR_SPACING_MIN_UM)):
+        steps = fields[name] / INDUCTOR_WIDTH_GRID_UM
+        if fields[name] < least or abs(steps - round(steps)) > 1e-6:
+            raise SpecError(path, f"inductor.{name}", f"{fields[name]:g} um must be at least {least:g} um on a "
+                                                      f"{INDUCTOR_WIDTH_GRID_UM:g} um grid")
     width = fields["width_um"]
-    steps = width / INDUCTOR_WIDTH_GRID_UM
-    if width < INDUCTOR_WIDTH_MIN_UM or abs(steps - round(steps)) > 1e-6:
-        raise SpecError(path, key, f"{width:g} um must be at least {INDUCTOR_WIDTH_MIN_UM:g} um on a "
-                                   f"{INDUCTOR_WIDTH_GRID_UM:g} um grid")
-    steps = fields["spacing_um"] / INDUCTOR_WIDTH_GRID_UM
-    if fields["spacing_um"] < INDUCTOR_SPACING_MIN_UM or abs(steps - round(steps)) > 1e-6:
-        raise SpecError(path, "inductor.spacing_um", f"{fields['spacing_um']:g} um must be at least "
-                                                     f"{INDUCTOR_SPACING_MIN_UM:g} um on a {INDUCTOR_WIDTH_GRID_UM:g} um grid")
     if not 0 < fields["phase_share"] <= 1:
         raise SpecError(path, "inductor.phase_share", f"must be above 0 and at most 1, got {fields['phase_share']:g}")
 
@@ -311,8 +307,8 @@ def _inductor(path, raw, bits):
                                         value(f"inductor.{name}.att", both["att"]))
         else:
             paths[bit.weight_db] = Pair(value(f"inductor.{name}", given), given)
-    return Inductors(width_um=width, spacing_um=fields["spacing_um"], phase_share=fields["phase_share"], rfin_ph=fields["rfin_ph"],
-                     rfout_ph=fields["rfout_ph"], bits=paths)
+    return Inductors(width_um=width, spacing_um=fields["spacing_um"], phase_share=fields["phase_share"],
+                     rfin_ph=fields["rfin_ph"], rfout_ph=fields["rfout_ph"], bits=paths)
 
 
 def load(path):

@@ -202,16 +202,18 @@ def pending_keys(path=PENDING):
                     if line.strip() and not line.startswith("#"))
 
 
+def _rows_under(prefix, path):
+    return {key[len(prefix):]: reason.strip() for key, reason in pending_keys(path).items() if key.startswith(prefix)}
+
+
 def pending_rows(path=PENDING, config="dsa"):
     """Rows of the sign-off's pending list for this configuration's spec: row name -> reason."""
-    prefix = f"{config}:spec:"
-    return {key[len(prefix):]: reason.strip() for key, reason in pending_keys(path).items() if key.startswith(prefix)}
+    return _rows_under(f"{config}:spec:", path)
 
 
 def own_rows(path=PENDING):
     """Rows that only the own run misses, listed under OWN_KEY: row name -> reason."""
-    prefix = f"{OWN_KEY}:"
-    return {key[len(prefix):]: reason.strip() for key, reason in pending_keys(path).items() if key.startswith(prefix)}
+    return _rows_under(f"{OWN_KEY}:", path)
 
 
 def judge(rows, results, pending):

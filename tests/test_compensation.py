@@ -242,3 +242,8 @@ def test_worst_at_the_largest_trial_fails(sized, monkeypatch):
     monkeypatch.setattr(compensation, "extracted_phase_errors", _fake_extracted({"bridge": slow, "centre": slow}))
     with pytest.raises(compensation.CompensationError, match="largest trial, 2560 fF"):
         compensation.solve_extracted(sized, "tpad_8db", "", ("", ""))
+
+
+def test_tie_without_curves_fails():
+    with pytest.raises(ValueError, match="same cmim trials"):
+        closed.smallest_within({}, (2.0, 0.2, "tt"))

@@ -23,8 +23,10 @@ def smallest_within(curves, pick, tie_deg=PLATE_TIE_DEG):
     brings its own plate onto the T's ports, so a gain under tie_deg does not pay for it."""
     c_ff, expected, _ = pick
     grids = {corner: dict(points) for corner, points in curves.items()}
+    if not grids:
+        raise ValueError("every corner needs the same cmim trials")
     values = sorted(next(iter(grids.values())))
-    if not grids or any(sorted(points) != values for points in grids.values()):
+    if any(sorted(points) != values for points in grids.values()):
         raise ValueError("every corner needs the same cmim trials")
     for value in values:
         if value >= c_ff:

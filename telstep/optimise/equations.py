@@ -8,8 +8,7 @@ from dataclasses import dataclass
 
 from telstep import bitcells, corners as cornerfile, design as designfile, inductors, netlist, spec as specfile, spirals
 from telstep.equations import capacitor
-from telstep.equations import compensation as compensation_equations
-from telstep.equations.compensation import minimax_ff
+from telstep.equations.compensation import minimax_ff, smallest_within
 from telstep.files import write_atomic
 from telstep.optimise import cell_data, compensation, extraction, loaded
 from telstep.optimise.extraction import ExtractionError
@@ -179,7 +178,7 @@ def size(spec, source, root="runs/design", workers=None, generator=GENERATOR, pr
                 f"{name}: the worst corner's phase error is least at the end of the drawn trials, {c_ff:g} fF "
                 f"of {', '.join(f'{c:g}' for c in values)} fF at {position}")
 
-        c_ff, expected, corner = compensation_equations.smallest_within(curves, (c_ff, expected, corner))
+        c_ff, expected, corner = smallest_within(curves, (c_ff, expected, corner))
 
         # the pick drawn as it will be, and run once more
         drawn[name] = extract_trials(spec, source, trimmed, name, position, [c_ff], os.path.join(folder, "pick"))
