@@ -11,7 +11,7 @@ GAP = 0.0                   # switch cells keep their isolboxes 1.2 inside their
 STRAP_COLUMN = 1.4          # VSS (Metal2) and VDD (Metal4) straps at the spdt's right edge
 RISER_W = 0.5               # Metal5 gate risers of the dpdt's middle rows
 RISER_LIFT = 3.0            # rail edge to the riser's via stack on the gate stub
-M1_SPACE = 0.2
+M1_SPACE = 0.22             # beside a line wider than 0.3 um over more than 1 um (M1.e)
 M2_SPACE = 0.25
 ARRAY_SPACE = 0.29          # Via1 and Via2 in arrays of more than three rows and columns (V1.b1, V2.b1)
 
