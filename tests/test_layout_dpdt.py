@@ -1,7 +1,6 @@
 import json
 import os
 
-import klayout.db as db
 import pytest
 
 from telstep import spec as specfile
